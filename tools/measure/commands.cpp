@@ -1,0 +1,421 @@
+#include "commands.hpp"
+
+#include "figures.hpp"
+#include "signal.hpp"
+#include "table.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace {
+
+const char* usage =
+    "usage: golvane-measure COMMAND ...\n"
+    "  edges FILE --col NAME --threshold V [--falling]\n"
+    "  frequency FILE --col NAME --threshold V [--cycles N]      (N 20)\n"
+    "  bands FILE                                                (columns band vctrl freq amp cvctrl)\n"
+    "  divider LIST [--in NAME] [--out NAME] [--threshold V] [--out-threshold V] [--skip K]\n"
+    "                                                            (v(tp,tn) v(div) 0 0.9 2)\n"
+    "  lock FILE ... --ref NAME --div NAME --vctrl NAME --threshold V [--fref HZ] [--cycles N] [--sequence OUT]\n"
+    "                                                            (fref 160e6, N 32)\n"
+    "  power FILE ... --current NAME --vdd V --from T --to T\n"
+    "Tables are ngspice wrdata output with wr_singlescale and wr_vecnames. A divider LIST holds lines\n"
+    "'fin_hz ratio datafile', with data files relative to the list's folder.\n";
+
+// SPICE scale suffixes are accepted on the command line, never in tables. The suffix becomes an exponent
+// before conversion, so that 300n reads exactly as the 3.00000000e-07 that wrdata writes.
+double option_value(const std::string& text, const std::string& where)
+{
+    static const std::vector<std::pair<std::string, std::string>> scales = {
+        {"meg", "e6"}, {"f", "e-15"}, {"p", "e-12"}, {"n", "e-9"}, {"u", "e-6"},
+        {"m", "e-3"},  {"k", "e3"},   {"g", "e9"},   {"t", "e12"}};
+
+    std::string lower = text;
+    for (char& c : lower)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    for (const auto& [suffix, exponent] : scales) {
+        if (lower.size() <= suffix.size() || lower.compare(lower.size() - suffix.size(), suffix.size(), suffix) != 0)
+            continue;
+        const std::string mantissa = text.substr(0, text.size() - suffix.size());
+        if (mantissa.find_first_of("eE") != std::string::npos)
+            throw MeasureError(where + ": cannot read '" + text + "' as a number");
+        return parse_number(mantissa + exponent, where);
+    }
+    return parse_number(text, where);
+}
+
+struct Options {
+    std::vector<std::string> files;
+    std::map<std::string, std::string> values;
+    std::set<std::string> flags;
+
+    bool has(const std::string& name) const { return values.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = values.find(name);
+        if (found == values.end())
+            throw MeasureError("option --" + name + " is required");
+        return found->second;
+    }
+
+    std::string text(const std::string& name, const std::string& fallback) const
+    {
+        return has(name) ? text(name) : fallback;
+    }
+
+    double number(const std::string& name) const { return option_value(text(name), "option --" + name); }
+
+    double number(const std::string& name, double fallback) const { return has(name) ? number(name) : fallback; }
+
+    int count(const std::string& name, int fallback, int least) const
+    {
+        if (!has(name))
+            return fallback;
+        const double value = number(name);
+        if (value < least || value > 1e6 || value != static_cast<int>(value))
+            throw MeasureError("option --" + name + " needs a whole number of at least " + std::to_string(least));
+        return static_cast<int>(value);
+    }
+};
+
+Options parse_options(const std::vector<std::string>& args, const std::set<std::string>& valued,
+                      const std::set<std::string>& switches)
+{
+    Options options;
+    for (std::size_t k = 1; k < args.size(); ++k) {
+        const std::string& arg = args[k];
+        if (arg.rfind("--", 0) != 0) {
+            options.files.push_back(arg);
+            continue;
+        }
+
+        const std::string name = arg.substr(2);
+        if (switches.count(name)) {
+            options.flags.insert(name);
+        } else if (valued.count(name)) {
+            if (k + 1 >= args.size())
+                throw MeasureError("option " + arg + " needs a value");
+            options.values[name] = args[++k];
+        } else {
+            throw MeasureError("unknown option " + arg + " for " + args[0]);
+        }
+    }
+    return options;
+}
+
+void need_files(const Options& options, const std::string& command, bool several)
+{
+    if (options.files.empty())
+        throw MeasureError(command + " needs a file");
+    if (!several && options.files.size() > 1)
+        throw MeasureError(command + " takes one file");
+}
+
+// figures are rounded to a stated resolution, so that a zero reads 0 rather than 5e-11 of interpolation noise,
+// which sign-off could take for a value missing its unit prefix
+void figure(std::ostream& out, const char* name, double value, double resolution = 0)
+{
+    if (resolution > 0)
+        value = std::round(value / resolution) * resolution + 0.0;
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    out << name << " = " << text << "\n";
+}
+
+std::string fixed(double value, int digits)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+std::vector<double> edges_of(const Table& table, const std::string& name, double threshold, Edge edge,
+                             std::size_t least)
+{
+    const auto found = crossings(table.time(), table.column(name), threshold, edge);
+    if (found.size() < least)
+        throw MeasureError(table.path + ": " + std::to_string(found.size()) + " crossings of " + name + " at " +
+                           format_number(threshold) + " V, " + std::to_string(least) + " needed");
+    return found;
+}
+
+// edges
+
+void edges_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args, {"col", "threshold"}, {"falling"});
+    need_files(options, "edges", false);
+    const Table table = read_table(options.files.front());
+    const Edge edge = options.flags.count("falling") ? Edge::falling : Edge::rising;
+
+    for (double time : edges_of(table, options.text("col"), options.number("threshold"), edge, 1)) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.12e", time);
+        out << text << "\n";
+    }
+}
+
+// frequency
+
+void frequency_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args, {"col", "threshold", "cycles"}, {});
+    need_files(options, "frequency", false);
+    const Table table = read_table(options.files.front());
+    const int cycles = options.count("cycles", 20, 1);
+
+    const auto rising = edges_of(table, options.text("col"), options.number("threshold"), Edge::rising, cycles + 1);
+    const double period = mean_period(rising, cycles);
+
+    out << "frequency over the last " << cycles << " periods of " << options.text("col") << "\n";
+    figure(out, "freq_hz", 1 / period);
+    figure(out, "period_s", period);
+}
+
+// bands
+
+void bands_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args, {}, {});
+    need_files(options, "bands", false);
+    const auto bands = collect_bands(read_table(options.files.front()));
+
+    double kvco_min = bands.front().slopes.front();
+    double kvco_max = kvco_min;
+    double amp_min = bands.front().amp_min;
+    double cvctrl_max = bands.front().cvctrl_max;
+    double tuning_min = bands.front().tuning_pct();
+    for (const auto& band : bands) {
+        out << "band " << band.code << ": fmin " << fixed(band.fmin / 1e9, 4) << " GHz, fmax "
+            << fixed(band.fmax / 1e9, 4) << " GHz, centre " << fixed(band.centre / 1e9, 4) << " GHz, tuning "
+            << fixed(band.tuning_pct(), 2) << " %, amp " << fixed(band.amp_min, 3) << " to " << fixed(band.amp_max, 3)
+            << " V, cvctrl " << fixed(band.cvctrl_min * 1e12, 3) << " to " << fixed(band.cvctrl_max * 1e12, 3)
+            << " pF, df/dVCTRL MHz/V";
+        for (double slope : band.slopes) {
+            out << " " << fixed(slope / 1e6, 1);
+            kvco_min = std::min(kvco_min, slope);
+            kvco_max = std::max(kvco_max, slope);
+        }
+        out << "\n";
+        amp_min = std::min(amp_min, band.amp_min);
+        cvctrl_max = std::max(cvctrl_max, band.cvctrl_max);
+        tuning_min = std::min(tuning_min, band.tuning_pct());
+    }
+
+    figure(out, "margin_4g00_pct", target_margin_pct(bands, 4.00e9), 1e-6);
+    figure(out, "margin_4g16_pct", target_margin_pct(bands, 4.16e9), 1e-6);
+    figure(out, "overlap_min_pct", overlap_min_pct(bands), 1e-6);
+    figure(out, "kvco_min_mhz_per_v", kvco_min / 1e6, 1e-4);
+    figure(out, "kvco_max_mhz_per_v", kvco_max / 1e6, 1e-4);
+    figure(out, "amp_min_v", amp_min, 1e-6);
+    figure(out, "cvctrl_max_pf", cvctrl_max * 1e12, 1e-6);
+    figure(out, "tuning_min_pct", tuning_min, 1e-6);
+}
+
+// divider
+
+void divider_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args, {"in", "out", "threshold", "out-threshold", "skip"}, {});
+    need_files(options, "divider", false);
+    const std::string input = options.text("in", "v(tp,tn)");
+    const std::string output = options.text("out", "v(div)");
+    const double input_threshold = options.number("threshold", 0);
+    const double output_threshold = options.number("out-threshold", 0.9);
+    const int skip = options.count("skip", 2, 0);
+
+    const std::string list = options.files.front();
+    std::ifstream in(list);
+    if (!in)
+        throw MeasureError(list + ": cannot open");
+    const auto folder = std::filesystem::path(list).parent_path();
+
+    std::vector<DividerPoint> points;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty() || fields.front().front() == '#')
+            continue;
+
+        const std::string where = list + " line " + std::to_string(number);
+        if (fields.size() != 3)
+            throw MeasureError(where + ": expected 'fin_hz ratio datafile'");
+        DividerPoint point;
+        point.fin = parse_number(fields[0], where);
+        const double ratio = parse_number(fields[1], where);
+        if (!(point.fin > 0) || ratio != static_cast<int>(ratio) || ratio < 1)
+            throw MeasureError(where + ": bad frequency or ratio");
+        point.ratio = static_cast<int>(ratio);
+
+        std::filesystem::path data(fields[2]);
+        if (data.is_relative())
+            data = folder / data;
+        const Table table = read_table(data.string());
+        const auto& time = table.time();
+        const auto input_edges = crossings(time, table.column(input), input_threshold, Edge::rising);
+        const auto div_edges = crossings(time, table.column(output), output_threshold, Edge::rising);
+        const auto counts = divider_counts(input_edges, div_edges, skip);
+        point.pass = divider_pass(counts, point.ratio);
+        points.push_back(point);
+
+        out << "divider fin " << fixed(point.fin / 1e9, 4) << " GHz ratio " << point.ratio << ": "
+            << (point.pass ? "pass" : "FAIL") << ", " << counts.size() << " periods, counts";
+        for (int count : counts)
+            out << " " << count;
+        out << "\n";
+    }
+    if (points.empty())
+        throw MeasureError(list + ": no divider runs listed");
+
+    const double fmax = divider_fmax(points);
+    if (fmax <= 0)
+        throw MeasureError(list + ": the divider fails at the lowest swept frequency");
+    figure(out, "fmax_ghz", fmax / 1e9, 1e-6);
+}
+
+// lock
+
+void lock_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options =
+        parse_options(args, {"ref", "div", "vctrl", "threshold", "fref", "cycles", "sequence"}, {});
+    need_files(options, "lock", true);
+    const double threshold = options.number("threshold");
+    const double fref = options.number("fref", 160e6);
+    const int cycles = options.count("cycles", 32, 1);
+    if (!(fref > 0))
+        throw MeasureError("option --fref must be positive");
+
+    std::vector<std::vector<LockCycle>> sequences;
+    std::vector<LockJudgement> judgements;
+    for (const auto& file : options.files) {
+        const Table table = read_table(file);
+        const auto& time = table.time();
+        const auto& vctrl = table.column(options.text("vctrl"));
+        const auto ref_edges = edges_of(table, options.text("ref"), threshold, Edge::rising, cycles + 1);
+        const auto div_edges = edges_of(table, options.text("div"), threshold, Edge::rising, 2);
+
+        try {
+            sequences.push_back(lock_sequence(ref_edges, div_edges, time, vctrl, fref));
+            judgements.push_back(judge_lock(sequences.back(), cycles));
+        } catch (const MeasureError& error) {
+            throw MeasureError(file + ": " + error.what());
+        }
+
+        const auto& judgement = judgements.back();
+        out << "lock " << file << ": " << (judgement.locked ? "locked" : "NOT LOCKED") << ", "
+            << sequences.back().size() << " cycles, offset span " << fixed(judgement.offset_span * 1e12, 2)
+            << " ps, offset max " << fixed(judgement.offset_max * 1e12, 2) << " ps, vctrl span "
+            << fixed(judgement.vctrl_span * 1e3, 3) << " mV\n";
+        out << "lock " << file << " offsets ps:";
+        for (auto cycle = sequences.back().end() - cycles; cycle != sequences.back().end(); ++cycle)
+            out << " " << fixed(cycle->offset * 1e12, 2);
+        out << "\n";
+    }
+    const LockJudgement worst = worst_lock(judgements);
+
+    if (options.has("sequence")) {
+        const std::string path = options.text("sequence");
+        std::ofstream sequence(path);
+        sequence << "file cycle time offset_ps vctrl\n";
+        for (std::size_t k = 0; k < sequences.size(); ++k)
+            for (const auto& cycle : sequences[k]) {
+                char text[128];
+                std::snprintf(text, sizeof text, "%zu %d %.12e %.6f %.9e\n", k, cycle.cycle, cycle.time,
+                              cycle.offset * 1e12, cycle.vctrl);
+                sequence << text;
+            }
+        sequence.close();
+        if (!sequence)
+            throw MeasureError(path + ": cannot write the lock sequence");
+    }
+
+    figure(out, "locked", worst.locked ? 1 : 0);
+    figure(out, "offset_span_ps", worst.offset_span * 1e12, 1e-3);
+    figure(out, "offset_max_ps", worst.offset_max * 1e12, 1e-3);
+    figure(out, "vctrl_span_mv", worst.vctrl_span * 1e3, 1e-4);
+}
+
+// power
+
+void power_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args, {"current", "vdd", "from", "to"}, {});
+    need_files(options, "power", true);
+    const double vdd = options.number("vdd");
+    const double from = options.number("from");
+    const double to = options.number("to");
+
+    // a source delivering power carries a negative current in ngspice
+    double largest = 0;
+    for (std::size_t k = 0; k < options.files.size(); ++k) {
+        const Table table = read_table(options.files[k]);
+        double power;
+        try {
+            power = -vdd * trapezoid_mean(table.time(), table.column(options.text("current")), from, to);
+        } catch (const MeasureError& error) {
+            throw MeasureError(options.files[k] + ": " + error.what());
+        }
+        out << "power " << options.files[k] << ": " << fixed(power * 1e3, 4) << " mW\n";
+        largest = k == 0 ? power : std::max(largest, power);
+    }
+    figure(out, "power_mw", largest * 1e3, 1e-6);
+}
+
+}
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.empty()) {
+        err << usage;
+        return 2;
+    }
+    if (args[0] == "help" || args[0] == "--help" || args[0] == "-h") {
+        out << usage;
+        return 0;
+    }
+
+    // nothing reaches the output unless the whole command succeeds
+    std::ostringstream buffer;
+    try {
+        const std::string& command = args[0];
+        if (command == "edges")
+            edges_command(args, buffer);
+        else if (command == "frequency")
+            frequency_command(args, buffer);
+        else if (command == "bands")
+            bands_command(args, buffer);
+        else if (command == "divider")
+            divider_command(args, buffer);
+        else if (command == "lock")
+            lock_command(args, buffer);
+        else if (command == "power")
+            power_command(args, buffer);
+        else
+            throw MeasureError("unknown command '" + command + "' (try help)");
+    } catch (const MeasureError& error) {
+        err << "golvane-measure: " << error.what() << "\n";
+        return 1;
+    } catch (const std::exception& error) {
+        err << "golvane-measure: " << error.what() << "\n";
+        return 1;
+    }
+
+    out << buffer.str();
+    out.flush();
+    return out ? 0 : 1;
+}

@@ -1,0 +1,220 @@
+#include "figures.hpp"
+
+#include "signal.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <set>
+#include <string>
+
+std::vector<Band> collect_bands(const Table& table)
+{
+    const auto& code = table.column("band");
+    const auto& vctrl = table.column("vctrl");
+    const auto& freq = table.column("freq");
+    const auto& amp = table.column("amp");
+    const auto& cvctrl = table.column("cvctrl");
+
+    std::map<int, std::vector<std::size_t>> rows;
+    for (std::size_t r = 0; r < table.rows(); ++r) {
+        if (code[r] != std::floor(code[r]) || code[r] < 0 || code[r] > 15)
+            throw MeasureError(table.path + ": band code " + format_number(code[r]) + " is not 0 to 15");
+        if (!(freq[r] > 0))
+            throw MeasureError(table.path + ": band " + format_number(code[r]) + " has no frequency at VCTRL " +
+                               format_number(vctrl[r]) + " V");
+        rows[static_cast<int>(code[r])].push_back(r);
+    }
+
+    std::vector<Band> bands;
+    for (auto& [number, members] : rows) {
+        std::sort(members.begin(), members.end(),
+                  [&](std::size_t a, std::size_t b) { return vctrl[a] < vctrl[b]; });
+        const std::string name = table.path + ": band " + std::to_string(number);
+        if (members.size() < 2)
+            throw MeasureError(name + " has a single VCTRL point");
+
+        Band band;
+        band.code = number;
+        for (std::size_t r : members) {
+            if (!band.vctrl.empty() && vctrl[r] == band.vctrl.back())
+                throw MeasureError(name + " repeats VCTRL " + format_number(vctrl[r]) + " V");
+            band.vctrl.push_back(vctrl[r]);
+            band.freq.push_back(freq[r]);
+        }
+
+        for (std::size_t k = 1; k < band.vctrl.size(); ++k)
+            band.slopes.push_back((band.freq[k] - band.freq[k - 1]) / (band.vctrl[k] - band.vctrl[k - 1]));
+
+        auto range = [&](const std::vector<double>& column, double& low, double& high) {
+            low = high = column[members.front()];
+            for (std::size_t r : members) {
+                low = std::min(low, column[r]);
+                high = std::max(high, column[r]);
+            }
+        };
+        range(freq, band.fmin, band.fmax);
+        range(amp, band.amp_min, band.amp_max);
+        range(cvctrl, band.cvctrl_min, band.cvctrl_max);
+        band.centre = 0.5 * (band.fmin + band.fmax);
+        bands.push_back(band);
+    }
+
+    if (bands.size() < 2)
+        throw MeasureError(table.path + ": fewer than 2 bands, no overlap to judge");
+    return bands;
+}
+
+double target_margin_pct(const std::vector<Band>& bands, double target)
+{
+    // outside every band, minus the distance to the nearest band edge
+    double inside = -std::numeric_limits<double>::infinity();
+    double outside = std::numeric_limits<double>::infinity();
+    for (const auto& band : bands) {
+        if (band.fmin <= target && target <= band.fmax)
+            inside = std::max(inside, std::min(target - band.fmin, band.fmax - target));
+        else
+            outside = std::min(outside, std::min(std::abs(target - band.fmin), std::abs(target - band.fmax)));
+    }
+    if (std::isfinite(inside))
+        return inside / target * 100;
+    return -outside / target * 100;
+}
+
+double overlap_min_pct(const std::vector<Band>& bands)
+{
+    std::vector<const Band*> order;
+    for (const auto& band : bands)
+        order.push_back(&band);
+    std::sort(order.begin(), order.end(), [](const Band* a, const Band* b) { return a->centre < b->centre; });
+
+    double smallest = std::numeric_limits<double>::infinity();
+    for (std::size_t k = 1; k < order.size(); ++k) {
+        const Band& lower = *order[k - 1];
+        const Band& upper = *order[k];
+        if (upper.centre == lower.centre)
+            throw MeasureError("bands " + std::to_string(lower.code) + " and " + std::to_string(upper.code) +
+                               " share a centre frequency");
+        smallest = std::min(smallest, (lower.fmax - upper.fmin) / (upper.centre - lower.centre) * 100);
+    }
+    return smallest;
+}
+
+std::vector<int> divider_counts(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
+                                int skip)
+{
+    // input edges after one divider edge, up to and including the next
+    std::vector<int> counts;
+    for (std::size_t k = std::max(skip, 0); k + 1 < div_edges.size(); ++k) {
+        auto first = std::upper_bound(input_edges.begin(), input_edges.end(), div_edges[k]);
+        auto last = std::upper_bound(input_edges.begin(), input_edges.end(), div_edges[k + 1]);
+        counts.push_back(static_cast<int>(last - first));
+    }
+    return counts;
+}
+
+bool divider_pass(const std::vector<int>& counts, int ratio)
+{
+    return counts.size() >= 3 &&
+           std::all_of(counts.begin(), counts.end(), [ratio](int count) { return count == ratio; });
+}
+
+double divider_fmax(const std::vector<DividerPoint>& points)
+{
+    std::set<int> ratios;
+    std::map<double, std::map<int, bool>> by_fin;
+    for (const auto& point : points) {
+        ratios.insert(point.ratio);
+        auto& results = by_fin[point.fin];
+        auto found = results.find(point.ratio);
+        if (found == results.end())
+            results[point.ratio] = point.pass;
+        else
+            found->second = found->second && point.pass;
+    }
+
+    // a fin lacking one of the listed ratios counts as a failure
+    double fmax = 0;
+    for (const auto& [fin, results] : by_fin) {
+        const bool pass = results.size() == ratios.size() &&
+                          std::all_of(results.begin(), results.end(), [](const auto& each) { return each.second; });
+        if (!pass)
+            break;
+        fmax = fin;
+    }
+    return fmax;
+}
+
+std::vector<LockCycle> lock_sequence(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                                     const std::vector<double>& time, const std::vector<double>& vctrl, double fref)
+{
+    if (div_edges.size() < 2)
+        throw MeasureError(std::to_string(div_edges.size()) + " divider edges");
+
+    const double half_period = 0.5 / fref;
+    std::vector<LockCycle> sequence;
+    for (std::size_t k = 0; k < ref_edges.size(); ++k) {
+        const double edge = ref_edges[k];
+        if (edge + half_period > time.back())
+            break;
+
+        // nearest divider edge
+        auto next = std::lower_bound(div_edges.begin(), div_edges.end(), edge);
+        double nearest;
+        if (next == div_edges.end())
+            nearest = div_edges.back();
+        else if (next == div_edges.begin())
+            nearest = *next;
+        else
+            nearest = *next - edge < edge - *(next - 1) ? *next : *(next - 1);
+
+        LockCycle cycle;
+        cycle.cycle = static_cast<int>(k);
+        cycle.time = edge;
+        cycle.offset = nearest - edge;
+        cycle.vctrl = sample(time, vctrl, edge + half_period);
+        sequence.push_back(cycle);
+    }
+    return sequence;
+}
+
+LockJudgement judge_lock(const std::vector<LockCycle>& sequence, int cycles)
+{
+    if (cycles < 1 || sequence.size() < static_cast<std::size_t>(cycles) + 1)
+        throw MeasureError(std::to_string(sequence.size()) + " reference cycles, the lock window of " +
+                           std::to_string(cycles) + " needs " + std::to_string(cycles + 1));
+
+    const auto first = sequence.end() - cycles;
+    double offset_low = first->offset;
+    double offset_high = first->offset;
+    double vctrl_low = first->vctrl;
+    double vctrl_high = first->vctrl;
+    LockJudgement judgement;
+    for (auto cycle = first; cycle != sequence.end(); ++cycle) {
+        offset_low = std::min(offset_low, cycle->offset);
+        offset_high = std::max(offset_high, cycle->offset);
+        vctrl_low = std::min(vctrl_low, cycle->vctrl);
+        vctrl_high = std::max(vctrl_high, cycle->vctrl);
+        judgement.offset_max = std::max(judgement.offset_max, std::abs(cycle->offset));
+    }
+    judgement.offset_span = offset_high - offset_low;
+    judgement.vctrl_span = vctrl_high - vctrl_low;
+    judgement.locked = judgement.offset_span < 20e-12 && judgement.offset_max <= 100e-12 && judgement.vctrl_span < 2e-3;
+    return judgement;
+}
+
+LockJudgement worst_lock(const std::vector<LockJudgement>& judgements)
+{
+    if (judgements.empty())
+        throw MeasureError("no lock results");
+
+    LockJudgement worst = judgements.front();
+    for (const auto& each : judgements) {
+        worst.offset_span = std::max(worst.offset_span, each.offset_span);
+        worst.offset_max = std::max(worst.offset_max, each.offset_max);
+        worst.vctrl_span = std::max(worst.vctrl_span, each.vctrl_span);
+        worst.locked = worst.locked && each.locked;
+    }
+    return worst;
+}

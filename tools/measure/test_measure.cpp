@@ -1,0 +1,605 @@
+#include "commands.hpp"
+#include "figures.hpp"
+#include "signal.hpp"
+#include "table.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const double tref = 6.25e-9;
+
+int passed = 0;
+int failed = 0;
+fs::path cases;
+fs::path scratch;
+
+void check(const std::string& name, bool ok, const std::string& detail = "")
+{
+    std::cout << (ok ? "pass " : "FAIL ") << name;
+    if (!ok && !detail.empty())
+        std::cout << ": " << detail;
+    std::cout << "\n";
+    ++(ok ? passed : failed);
+}
+
+bool near(double value, double expected, double tolerance)
+{
+    return std::abs(value - expected) <= tolerance;
+}
+
+// fixed-seed generator, so every run sees the same ripple
+struct Noise {
+    unsigned long long state;
+    explicit Noise(unsigned long long seed) : state(seed) {}
+    double next()
+    {
+        state = state * 6364136223846793005ULL + 1442695040888963407ULL;
+        return static_cast<double>(state >> 11) / 9007199254740992.0 * 2 - 1;
+    }
+};
+
+// cli runs
+
+struct Run {
+    int status = 0;
+    std::string out;
+    std::string err;
+    std::map<std::string, double> figures;
+    bool clean = true;
+};
+
+Run run(const std::vector<std::string>& args)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    Run result;
+    result.status = run_command(args, out, err);
+    result.out = out.str();
+    result.err = err.str();
+
+    // every line with an equals sign must be a figure
+    const std::regex figure_line(R"(^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$)");
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        if (std::regex_match(line, match, figure_line))
+            result.figures[match[1]] = std::strtod(match[2].str().c_str(), nullptr);
+        else if (line.find('=') != std::string::npos)
+            result.clean = false;
+    }
+    return result;
+}
+
+double figure(const Run& result, const std::string& name)
+{
+    auto found = result.figures.find(name);
+    return found == result.figures.end() ? std::nan("") : found->second;
+}
+
+std::string describe(const Run& result)
+{
+    std::string text = "status " + std::to_string(result.status);
+    for (const auto& [name, value] : result.figures)
+        text += ", " + name + " " + format_number(value);
+    if (!result.err.empty())
+        text += ", stderr " + result.err.substr(0, result.err.find('\n'));
+    return text;
+}
+
+bool succeeded(const Run& result)
+{
+    return result.status == 0 && result.err.empty() && result.clean;
+}
+
+// a loud failure exits non-zero with one line on stderr and nothing on stdout
+bool failed_loudly(const Run& result)
+{
+    return result.status != 0 && result.out.empty() && !result.err.empty() &&
+           std::count(result.err.begin(), result.err.end(), '\n') == 1;
+}
+
+void check_failure(const std::string& name, const std::vector<std::string>& args)
+{
+    const Run result = run(args);
+    check(name, failed_loudly(result), describe(result));
+}
+
+// generated tables
+
+std::vector<double> time_grid(double end, double step)
+{
+    // alternating short and long steps, as a variable-step simulator writes
+    std::vector<double> time;
+    double t = 0;
+    for (int k = 0; t <= end; ++k) {
+        time.push_back(t);
+        t += step * (k % 2 ? 1.3 : 0.7);
+    }
+    return time;
+}
+
+std::string write_table(const std::string& name, const std::vector<std::string>& columns,
+                        const std::vector<double>& time, const std::function<std::vector<double>(double)>& row)
+{
+    const fs::path path = scratch / name;
+    std::FILE* file = std::fopen(path.string().c_str(), "w");
+    for (const auto& column : columns)
+        std::fprintf(file, " %-15s", column.c_str());
+    std::fprintf(file, "\n");
+    for (double t : time) {
+        std::fprintf(file, " %.12e", t);
+        for (double value : row(t))
+            std::fprintf(file, " %.12e", value);
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+    return path.string();
+}
+
+// 0 to 1.8 V pulse with linear edges
+double pulse(double t, double start, double rise, double width)
+{
+    const double p = t - start;
+    if (p < 0)
+        return 0;
+    if (p < rise)
+        return 1.8 * p / rise;
+    if (p < width)
+        return 1.8;
+    if (p < width + rise)
+        return 1.8 * (1 - (p - width) / rise);
+    return 0;
+}
+
+double square(double t, double first, double period, double rise)
+{
+    if (t < first)
+        return 0;
+    const double k = std::floor((t - first) / period);
+    return pulse(t, first + k * period, rise, period / 2);
+}
+
+// reference at 160 MHz from 2 ns with 50 ps edges, divider edges offset per cycle
+std::string write_lock(const std::string& name, int cycles, const std::function<double(int)>& offset,
+                       const std::function<double(double)>& vctrl)
+{
+    const double first = 2e-9;
+    const double rise = 50e-12;
+    auto div = [&](double t) {
+        const int k = static_cast<int>(std::floor((t - first) / tref));
+        double level = 0;
+        for (int j = k - 1; j <= k + 1; ++j)
+            if (j >= 0 && j < cycles + 2)
+                level = std::max(level, pulse(t, first + j * tref + offset(j), rise, tref / 2));
+        return level;
+    };
+    return write_table(name, {"time", "v(ref)", "v(div)", "v(vctrl)"}, time_grid(first + cycles * tref, 10e-12),
+                       [&](double t) { return std::vector<double>{square(t, first, tref, rise), div(t), vctrl(t)}; });
+}
+
+// differential input sine and a divider output with one rising edge every period input cycles
+std::string write_divider(const std::string& name, double fin, int period, int div_cycles)
+{
+    const double tin = 1 / fin;
+    const double end = (div_cycles + 1.0) * period * tin;
+    return write_table(name, {"time", "v(tp,tn)", "v(div)"}, time_grid(end, tin / 50), [&](double t) {
+        const double level = div_cycles > 0 ? square(t, 0.4 * tin, period * tin, 20e-12) : 0;
+        return std::vector<double>{0.6 * std::sin(2 * pi * fin * t), level};
+    });
+}
+
+std::string write_text(const std::string& name, const std::string& text)
+{
+    const fs::path path = scratch / name;
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+std::string case_file(const std::string& name)
+{
+    return (cases / name).string();
+}
+
+// edges and frequency
+
+void test_edges()
+{
+    const auto file = write_table("square.txt", {"time", "v(clk)"}, time_grid(100e-9, 10e-12),
+                                  [](double t) { return std::vector<double>{square(t, 1e-9, tref, 50e-12)}; });
+
+    const Run rising = run({"edges", file, "--col", "v(clk)", "--threshold", "0.9"});
+    const Run falling = run({"edges", file, "--col", "V(CLK)", "--threshold", "0.9", "--falling"});
+    std::vector<double> rise_times;
+    std::vector<double> fall_times;
+    std::istringstream rise_lines(rising.out);
+    std::istringstream fall_lines(falling.out);
+    for (double t; rise_lines >> t;)
+        rise_times.push_back(t);
+    for (double t; fall_lines >> t;)
+        fall_times.push_back(t);
+
+    check("edges: 160 MHz square rises at 1.025 ns plus k periods",
+          succeeded(rising) && rising.figures.empty() && rise_times.size() == 16 &&
+              near(rise_times.front(), 1.025e-9, 1e-16) && near(rise_times[15], 1.025e-9 + 15 * tref, 1e-16),
+          describe(rising));
+    check("edges: falling edges half a period after rising",
+          succeeded(falling) && fall_times.size() == 16 && near(fall_times.front(), 1.025e-9 + tref / 2, 1e-16),
+          describe(falling));
+
+    const Run frequency = run({"frequency", file, "--col", "v(clk)", "--threshold", "0.9", "--cycles", "12"});
+    check("frequency: 160 MHz square over 12 periods",
+          succeeded(frequency) && near(figure(frequency, "freq_hz"), 160e6, 1) &&
+              near(figure(frequency, "period_s"), tref, 1e-17),
+          describe(frequency));
+
+    check_failure("frequency: 20 periods asked of a 16 edge record fails",
+                  {"frequency", file, "--col", "v(clk)", "--threshold", "0.9"});
+    check_failure("edges: threshold above the swing fails", {"edges", file, "--col", "v(clk)", "--threshold", "2"});
+
+    const double fosc = 4.0e9;
+    const auto sine = write_table("sine.txt", {"time", "v(tp,tn)"}, time_grid(40 / fosc, 1 / fosc / 50),
+                                  [&](double t) { return std::vector<double>{0.6 * std::sin(2 * pi * fosc * t)}; });
+    const Run oscillator = run({"frequency", sine, "--col", "v(tp,tn)", "--threshold", "0", "--cycles", "30"});
+    check("frequency: 4.00 GHz sine at 50 points a cycle",
+          succeeded(oscillator) && near(figure(oscillator, "freq_hz"), fosc, fosc * 1e-5), describe(oscillator));
+}
+
+// lock
+
+double steady(double t)
+{
+    static Noise noise(7);
+    return 0.85 + 0.1e-3 * noise.next() + 0 * t;
+}
+
+void test_lock()
+{
+    const auto common = std::vector<std::string>{"--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)",
+                                                 "--threshold", "0.9"};
+    auto lock = [&](std::vector<std::string> files) {
+        std::vector<std::string> args{"lock"};
+        args.insert(args.end(), files.begin(), files.end());
+        args.insert(args.end(), common.begin(), common.end());
+        return args;
+    };
+
+    // sign of the offset: divider edge minus reference edge
+    const std::vector<double> ref_edges{10e-9, 16.25e-9, 22.5e-9};
+    const std::vector<double> late{10.037e-9, 16.287e-9, 22.537e-9};
+    const std::vector<double> early{9.963e-9, 16.213e-9, 22.463e-9};
+    const std::vector<double> time{0, 40e-9};
+    const std::vector<double> level{0.85, 0.85};
+    const auto after = lock_sequence(ref_edges, late, time, level, 160e6);
+    const auto before = lock_sequence(ref_edges, early, time, level, 160e6);
+    check("lock: a late divider edge reads plus 37 ps, an early one minus 37 ps",
+          after.size() == 3 && before.size() == 3 && near(after[1].offset, 37e-12, 1e-15) &&
+              near(before[1].offset, -37e-12, 1e-15));
+
+    Noise ripple_noise(11);
+    auto ripple = [&](double t) {
+        return 0.85 + 3e-3 * std::sin(2 * pi * t / tref + 0.3) + 0.1e-3 * ripple_noise.next();
+    };
+    Noise drift_noise(13);
+    auto drift = [&](double t) {
+        return 0.85 + 3e-3 * std::sin(2 * pi * t / tref) + 3e-3 * t / (31 * tref) + 0.1e-3 * drift_noise.next();
+    };
+    Noise slow_noise(17);
+    auto slow = [&](double t) { return 0.85 + 1.5e-3 * t / (31 * tref) + 0.1e-3 * slow_noise.next(); };
+    auto constant = [](double value) { return [value](int) { return value; }; };
+    auto wander = [](int k) { return 37e-12 + 15e-12 * std::sin(2 * pi * k / 8); };
+
+    const auto known = write_lock("lock_37ps.txt", 40, constant(37e-12), steady);
+    const auto rippled = write_lock("lock_ripple.txt", 40, constant(37e-12), ripple);
+    const auto drifting = write_lock("lock_drift.txt", 40, constant(37e-12), drift);
+    const auto wandering = write_lock("lock_wander.txt", 40, wander, steady);
+    const auto distant = write_lock("lock_120ps.txt", 40, constant(120e-12), steady);
+    const auto slow_drift = write_lock("lock_slow.txt", 40, constant(-10e-12), slow);
+    const auto short_run = write_lock("lock_short.txt", 30, constant(37e-12), steady);
+
+    const auto sequence = (scratch / "sequence.txt").string();
+    auto args = lock({known});
+    args.insert(args.end(), {"--sequence", sequence});
+    const Run locked = run(args);
+    check("lock: 160 MHz with a steady 37 ps offset reads locked",
+          succeeded(locked) && figure(locked, "locked") == 1 && near(figure(locked, "offset_max_ps"), 37, 0.01) &&
+              near(figure(locked, "offset_span_ps"), 0, 0.01) && figure(locked, "vctrl_span_mv") < 0.3,
+          describe(locked));
+
+    bool sequence_ok = false;
+    try {
+        const Table table = read_table(sequence);
+        const auto& offsets = table.column("offset_ps");
+        sequence_ok = table.rows() == 40 &&
+                      std::all_of(offsets.begin(), offsets.end(), [](double x) { return near(x, 37, 0.01); }) &&
+                      near(table.column("time")[0], 2.025e-9, 1e-16) && near(table.column("vctrl")[5], 0.85, 3e-4);
+    } catch (const MeasureError& error) {
+        std::cout << "  " << error.what() << "\n";
+    }
+    check("lock: the sequence file holds 40 cycles of plus 37 ps", sequence_ok);
+
+    // VCTRL is sampled half a reference period after each reference edge
+    auto ripple_args = lock({rippled});
+    ripple_args.insert(ripple_args.end(), {"--sequence", sequence});
+    const Run ripple_run = run(ripple_args);
+    double sampled = std::nan("");
+    try {
+        sampled = read_table(sequence).column("vctrl").back();
+    } catch (const MeasureError& error) {
+        std::cout << "  " << error.what() << "\n";
+    }
+    const double expected = 0.85 + 3e-3 * std::sin(2 * pi * (2.025e-9 + tref / 2) / tref + 0.3);
+    check("lock: 6 mV ripple with no drift reads locked, sampled mid-cycle",
+          succeeded(ripple_run) && figure(ripple_run, "locked") == 1 && figure(ripple_run, "vctrl_span_mv") < 0.5 &&
+              near(sampled, expected, 0.2e-3),
+          describe(ripple_run) + ", sampled " + format_number(sampled));
+
+    const Run drift_run = run(lock({drifting}));
+    check("lock: 3 mV drift reads unlocked",
+          succeeded(drift_run) && figure(drift_run, "locked") == 0 && near(figure(drift_run, "vctrl_span_mv"), 3, 0.3),
+          describe(drift_run));
+
+    const Run wander_run = run(lock({wandering}));
+    check("lock: 30 ps offset wander reads unlocked",
+          succeeded(wander_run) && figure(wander_run, "locked") == 0 &&
+              near(figure(wander_run, "offset_span_ps"), 30, 0.01) &&
+              near(figure(wander_run, "offset_max_ps"), 52, 0.01),
+          describe(wander_run));
+
+    const Run distant_run = run(lock({distant}));
+    check("lock: a steady 120 ps offset reads unlocked",
+          succeeded(distant_run) && figure(distant_run, "locked") == 0 &&
+              near(figure(distant_run, "offset_max_ps"), 120, 0.01) && figure(distant_run, "offset_span_ps") < 0.01,
+          describe(distant_run));
+
+    // worst over files, both orders
+    for (const auto& files : {std::vector<std::string>{slow_drift, wandering}, {wandering, slow_drift}}) {
+        const Run pair = run(lock(files));
+        check("lock: worst of a 1.5 mV drift and a 30 ps wander, " + fs::path(files[0]).filename().string() + " first",
+              succeeded(pair) && figure(pair, "locked") == 0 && near(figure(pair, "offset_span_ps"), 30, 0.01) &&
+                  near(figure(pair, "offset_max_ps"), 52, 0.01) && near(figure(pair, "vctrl_span_mv"), 1.5, 0.3),
+              describe(pair));
+    }
+    for (const auto& files : {std::vector<std::string>{known, slow_drift}, {slow_drift, known}}) {
+        const Run pair = run(lock(files));
+        check("lock: two locked files stay locked, " + fs::path(files[0]).filename().string() + " first",
+              succeeded(pair) && figure(pair, "locked") == 1 && near(figure(pair, "offset_max_ps"), 37, 0.01),
+              describe(pair));
+    }
+
+    check_failure("lock: 30 reference cycles for a 32 cycle window fails", lock({short_run}));
+    check_failure("lock: a missing VCTRL trace fails", lock({case_file("bands_small.txt")}));
+    check_failure("lock: a missing file fails", lock({known, (scratch / "absent.txt").string()}));
+    check_failure("lock: a row with a missing field fails", lock({case_file("garbled_fields.txt")}));
+    check_failure("lock: a garbled number fails", lock({case_file("garbled_number.txt")}));
+    check_failure("lock: a header without rows fails", lock({case_file("header_only.txt")}));
+    check_failure("lock: a table written without wr_singlescale fails", lock({case_file("repeated_time.txt")}));
+    check_failure("lock: the threshold is required",
+                  {"lock", known, "--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)"});
+}
+
+// divider
+
+void test_divider()
+{
+    std::vector<double> input;
+    for (int k = 1; k <= 100; ++k)
+        input.push_back(k);
+    const auto counts = divider_counts(input, {0, 25, 50, 75, 100}, 0);
+    check("divider: an input edge on a divider edge counts in the period it ends",
+          counts == std::vector<int>{25, 25, 25, 25});
+    check("divider: skip drops the first periods", divider_counts(input, {0, 25, 50, 75, 100}, 2).size() == 2);
+    check("divider: two good periods are too few", !divider_pass({25, 25}, 25) && divider_pass({25, 25, 25}, 25));
+
+    // a pass at 4.8 GHz above the ratio 26 failure at 4.4 GHz must not count
+    std::string list;
+    for (double fin : {4.8e9, 3.0e9, 4.4e9, 4.0e9})
+        for (int ratio : {25, 26}) {
+            const int period = fin == 4.4e9 && ratio == 26 ? 25 : ratio;
+            const std::string name = "div_" + std::to_string(static_cast<int>(fin / 1e8)) + "_" +
+                                     std::to_string(ratio) + ".txt";
+            write_divider(name, fin, period, 8);
+            list += format_number(fin) + " " + std::to_string(ratio) + " " + name + "\n";
+        }
+    const auto sweep = write_text("divider.list", "# fin ratio data\n" + list);
+    const Run swept = run({"divider", sweep});
+    check("divider: ratio 25 and 26 sweep gives fmax 4.0 GHz",
+          succeeded(swept) && near(figure(swept, "fmax_ghz"), 4.0, 1e-9) &&
+              swept.out.find("fin 4.0000 GHz ratio 25: pass, 6 periods, counts 25 25 25 25 25 25") !=
+                  std::string::npos,
+          describe(swept));
+
+    write_divider("div_dead.txt", 4.8e9, 25, 0);
+    const auto dead =
+        write_text("divider_dead.list", "3e9 25 div_30_25.txt\n4e9 25 div_40_25.txt\n4.8e9 25 div_dead.txt\n");
+    const Run dead_run = run({"divider", dead});
+    check("divider: a stopped divider fails its point, not the run",
+          succeeded(dead_run) && near(figure(dead_run, "fmax_ghz"), 4.0, 1e-9), describe(dead_run));
+
+    const auto lacking =
+        write_text("divider_lacking.list", "3e9 25 div_30_25.txt\n3e9 26 div_30_26.txt\n4e9 25 div_40_25.txt\n");
+    const Run lacking_run = run({"divider", lacking});
+    check("divider: a frequency without every ratio ends the sweep",
+          succeeded(lacking_run) && near(figure(lacking_run, "fmax_ghz"), 3.0, 1e-9), describe(lacking_run));
+
+    check_failure("divider: failing at the lowest frequency fails",
+                  {"divider", write_text("divider_low.list", "4.4e9 26 div_44_26.txt\n4.8e9 26 div_48_26.txt\n")});
+    check_failure("divider: a missing data file fails",
+                  {"divider", write_text("divider_missing.list", "3e9 25 div_30_25.txt\n4e9 25 absent.txt\n")});
+    check_failure("divider: a missing column fails", {"divider", sweep, "--out", "v(div80)"});
+    check_failure("divider: a list line with two fields fails",
+                  {"divider", write_text("divider_short.list", "3e9 div_30_25.txt\n")});
+    check_failure("divider: a missing list fails", {"divider", (scratch / "absent.list").string()});
+}
+
+// power
+
+void test_power()
+{
+    auto power = [](std::vector<std::string> files, std::string from, std::string to) {
+        std::vector<std::string> args{"power"};
+        args.insert(args.end(), files.begin(), files.end());
+        args.insert(args.end(), {"--current", "i(vdd)", "--vdd", "1.8", "--from", from, "--to", to});
+        return args;
+    };
+
+    const auto constant = write_table("supply_10ma.txt", {"time", "i(vdd)"}, time_grid(100e-9, 0.1e-9),
+                                      [](double) { return std::vector<double>{-10e-3}; });
+    const Run flat = run(power({constant}, "10.05n", "90.3e-9"));
+    check("power: 10 mA from 1.8 V is 18 mW", succeeded(flat) && near(figure(flat, "power_mw"), 18, 1e-9),
+          describe(flat));
+
+    // a ramp on random steps, on which the trapezoid is exact
+    std::vector<double> time{0};
+    Noise steps(3);
+    while (time.back() < 100e-9)
+        time.push_back(time.back() + 0.1e-9 * (1.05 + steps.next()));
+    const auto ramp = write_table("supply_ramp.txt", {"time", "i(vdd)"}, time,
+                                  [](double t) { return std::vector<double>{-5e-3 - 10e-3 * (t - 20e-9) / 60e-9}; });
+    const Run ramped = run(power({ramp}, "20n", "80n"));
+    check("power: a 5 to 15 mA ramp on random steps is 18 mW",
+          succeeded(ramped) && near(figure(ramped, "power_mw"), 18, 1e-6), describe(ramped));
+
+    const Run suffixed = run(power({case_file("supply_300ns.txt")}, "100n", "300n"));
+    check("power: a 10 to 20 mA ramp ending at 300n, the last time point, is 27 mW",
+          succeeded(suffixed) && near(figure(suffixed, "power_mw"), 27, 1e-9), describe(suffixed));
+
+    const auto absorbing = write_table("supply_sink.txt", {"time", "i(vdd)"}, time_grid(100e-9, 0.1e-9),
+                                       [](double) { return std::vector<double>{10e-3}; });
+    const Run sink = run(power({absorbing}, "10n", "90n"));
+    check("power: a source absorbing 10 mA reads minus 18 mW",
+          succeeded(sink) && near(figure(sink, "power_mw"), -18, 1e-9), describe(sink));
+
+    const auto half = write_table("supply_5ma.txt", {"time", "i(vdd)"}, time_grid(100e-9, 0.1e-9),
+                                  [](double) { return std::vector<double>{-5e-3}; });
+    for (const auto& files : {std::vector<std::string>{constant, half}, {half, constant}}) {
+        const Run pair = run(power(files, "10n", "90n"));
+        check("power: the larger of 18 and 9 mW, " + fs::path(files[0]).filename().string() + " first",
+              succeeded(pair) && near(figure(pair, "power_mw"), 18, 1e-9) &&
+                  pair.out.find("9.0000 mW") != std::string::npos,
+              describe(pair));
+    }
+
+    check_failure("power: an empty window fails", power({constant}, "50n", "50n"));
+    check_failure("power: a window past the data fails", power({constant}, "50n", "150n"));
+    check_failure("power: a missing current column fails",
+                  {"power", constant, "--current", "i(vcc)", "--vdd", "1.8", "--from", "1n", "--to", "2n"});
+    check_failure("power: a nan in the table fails", power({case_file("not_a_number.txt")}, "0", "2n"));
+    check_failure("power: time going backwards fails", power({case_file("backwards_time.txt")}, "0", "3n"));
+    check_failure("power: a missing file fails", power({constant, (scratch / "absent.txt").string()}, "10n", "90n"));
+    check_failure("power: an unreadable option fails", power({constant}, "10x", "90n"));
+}
+
+// bands
+
+std::string band_rows(int code, double fmin, double fmax)
+{
+    // three points with a negative gain, as the varactors give
+    std::string rows;
+    const double mid = 0.5 * (fmin + fmax) - 0.1 * (fmax - fmin);
+    for (const auto& [vctrl, freq] : {std::pair<double, double>{0.4, fmax}, {0.85, mid}, {1.3, fmin}})
+        rows += std::to_string(code) + " " + format_number(vctrl) + " " + format_number(freq) + " 0.8 0.3e-12\n";
+    return rows;
+}
+
+void test_bands()
+{
+    const Run small = run({"bands", case_file("bands_small.txt")});
+    check("bands: margins, gap, gain and ranges of the three band table",
+          succeeded(small) && near(figure(small, "margin_4g00_pct"), 1.0, 1e-6) &&
+              near(figure(small, "margin_4g16_pct"), 0.04 / 4.16 * 100, 1e-6) &&
+              near(figure(small, "overlap_min_pct"), -0.04 / 0.13 * 100, 1e-6) &&
+              near(figure(small, "tuning_min_pct"), 0.06 / 4.27 * 100, 1e-6) &&
+              near(figure(small, "amp_min_v"), 0.78, 1e-9) && near(figure(small, "cvctrl_max_pf"), 0.55, 1e-9),
+          describe(small));
+    check("bands: oscillator gain is negative with its size",
+          near(figure(small, "kvco_min_mhz_per_v"), -0.08e3 / 0.45, 1e-3) &&
+              near(figure(small, "kvco_max_mhz_per_v"), -0.03e3 / 0.45, 1e-3),
+          describe(small));
+
+    const std::string header = "band vctrl freq amp cvctrl\n";
+    const std::string wide = band_rows(6, 3.92e9, 4.08e9);
+    const std::string narrow = band_rows(7, 3.96e9, 4.10e9);
+    for (const auto& [name, text] : {std::pair<std::string, std::string>{"wide first", wide + narrow},
+                                     {"narrow first", narrow + wide}}) {
+        const Run pair = run({"bands", write_text("bands_pair.txt", header + text)});
+        check("bands: the better of two bands holding 4.00 GHz, " + name,
+              succeeded(pair) && near(figure(pair, "margin_4g00_pct"), 2.0, 1e-6) &&
+                  near(figure(pair, "margin_4g16_pct"), -0.06 / 4.16 * 100, 1e-6),
+              describe(pair));
+    }
+
+    // centres 4.00, 4.10 and 4.20 GHz with overlaps of 20 % and 5 %
+    const std::string low = band_rows(2, 3.96e9, 4.04e9);
+    const std::string middle = band_rows(1, 4.02e9, 4.18e9);
+    const std::string high = band_rows(0, 4.175e9, 4.225e9);
+    for (const auto& [name, text] : {std::pair<std::string, std::string>{"rows by code", high + middle + low},
+                                     {"rows reversed", low + middle + high}}) {
+        const Run three = run({"bands", write_text("bands_three.txt", header + text)});
+        check("bands: smallest overlap of two pairs, " + name,
+              succeeded(three) && near(figure(three, "overlap_min_pct"), 5.0, 1e-6), describe(three));
+    }
+
+    check_failure("bands: a band with one VCTRL point fails", {"bands", case_file("bands_one_point.txt")});
+    check_failure("bands: a missing cvctrl column fails", {"bands", case_file("bands_no_cvctrl.txt")});
+    check_failure("bands: a band code of 16 fails",
+                  {"bands", write_text("bands_code.txt", header + band_rows(16, 3.9e9, 4.1e9) + low)});
+    check_failure("bands: a single band fails", {"bands", write_text("bands_single.txt", header + low)});
+    check_failure("bands: a missing file fails", {"bands", (scratch / "absent.txt").string()});
+}
+
+void test_cli()
+{
+    check_failure("cli: an unknown command fails", {"phase"});
+    check_failure("cli: an unknown option fails",
+                  {"edges", case_file("bands_small.txt"), "--col", "freq", "--threshold", "4e9", "--rising"});
+    const Run nothing = run({});
+    check("cli: no arguments fails with the usage", nothing.status != 0 && nothing.out.empty() && !nothing.err.empty());
+    const Run help = run({"help"});
+    check("cli: the usage has no figure-like line", succeeded(help) && help.figures.empty(), describe(help));
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::cerr << "usage: test_measure CASES_DIR\n";
+        return 2;
+    }
+    cases = argv[1];
+
+    char pattern[] = "/tmp/golvane-measure-XXXXXX";
+    if (!mkdtemp(pattern)) {
+        std::cerr << "test_measure: cannot make a scratch folder\n";
+        return 2;
+    }
+    scratch = pattern;
+
+    test_edges();
+    test_lock();
+    test_divider();
+    test_power();
+    test_bands();
+    test_cli();
+
+    fs::remove_all(scratch);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

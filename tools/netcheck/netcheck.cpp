@@ -1,0 +1,224 @@
+// Structural check of the product netlists: kit devices only, junction areas on every
+// transistor, the planned ports, no multiplier on the project's own subcircuits.
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+const std::map<std::string, std::string> planned_ports = {
+    {"bias", "VDD VSS EN IB_PUMP IB_OSC IB_AMP IB_BUF VPRESET"},
+    {"refbuf", "VDD VSS REF_IN REF REF80 PRESENT"},
+    {"pfd", "VDD VSS REF DIV UP UPB DN DNB LATE"},
+    {"pump", "VDD VSS UP UPB DN DNB HOLD PRESET VPRESET IB VCTRL DUMMY"},
+    {"pumpamp", "VDD VSS INP OUT IB"},
+    {"filter", "VCTRL VSS"},
+    {"coil", "P N CT"},
+    {"osc", "VDD VSS TP TN VCTRL B0 B1 B2 B3 EN IB"},
+    {"tankbuf", "VDD VSS TP TN CKP CKN EN"},
+    {"prescaler", "VDD VSS CK MC OUT"},
+    {"counters", "VDD VSS CK P0 P1 P2 P3 S0 S1 S2 S3 RESTART MC DIV DIV80"},
+    {"fcount", "VDD VSS CK WINDOW CLEAR COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7 "
+               "COUNT8 COUNT9 COUNT10 COUNT11"},
+    {"outgate", "VDD VSS CK OUT_EN CLEAR CLK_OUT"},
+};
+
+struct Line {
+    std::string file;
+    int number;
+    std::vector<std::string> words;
+};
+
+struct Subcircuit {
+    std::string name;
+    std::string file;
+    std::vector<std::string> ports;
+    std::vector<Line> body;
+};
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::string upper(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::toupper(c); });
+    return text;
+}
+
+std::vector<std::string> split(const std::string& text) {
+    std::istringstream stream(text);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;) words.push_back(word);
+    return words;
+}
+
+// logical lines: comments dropped, continuations joined, parameter expressions kept whole
+bool read_lines(const std::string& path, std::vector<Line>& lines, std::string& error) {
+    std::ifstream in(path);
+    if (!in) {
+        error = "cannot read " + path;
+        return false;
+    }
+    std::string raw;
+    int number = 0;
+    while (std::getline(in, raw)) {
+        ++number;
+        auto semicolon = raw.find(';');
+        if (semicolon != std::string::npos) raw.erase(semicolon);
+        auto first = raw.find_first_not_of(" \t\r");
+        if (first == std::string::npos || raw[first] == '*') continue;
+        std::string text = raw.substr(first);
+        if (text[0] == '+') {
+            if (lines.empty()) {
+                error = path + ":" + std::to_string(number) + ": continuation with no line to continue";
+                return false;
+            }
+            auto more = split(text.substr(1));
+            lines.back().words.insert(lines.back().words.end(), more.begin(), more.end());
+            continue;
+        }
+        lines.push_back({path, number, split(text)});
+    }
+    return true;
+}
+
+bool has_parameter(const std::vector<std::string>& words, const std::string& name) {
+    for (const auto& word : words) {
+        auto equal = word.find('=');
+        if (equal != std::string::npos && lower(word.substr(0, equal)) == name) return true;
+    }
+    return false;
+}
+
+// model of an instance: the last word that is not a parameter
+std::string model_of(const std::vector<std::string>& words) {
+    std::string model;
+    for (size_t i = 1; i < words.size(); ++i)
+        if (words[i].find('=') == std::string::npos) model = words[i];
+        else break;
+    return model;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    bool complete = false;
+    std::vector<std::string> files;
+    for (int i = 1; i < argc; ++i) {
+        std::string argument = argv[i];
+        if (argument == "--complete") complete = true;
+        else files.push_back(argument);
+    }
+    if (files.empty()) {
+        std::cerr << "usage: golvane-netcheck [--complete] FILE.sp ...\n";
+        return 2;
+    }
+
+    std::vector<Subcircuit> subcircuits;
+    std::vector<std::string> faults;
+    for (const auto& file : files) {
+        std::vector<Line> lines;
+        std::string error;
+        if (!read_lines(file, lines, error)) {
+            std::cerr << "netcheck: " << error << "\n";
+            return 2;
+        }
+        Subcircuit* open = nullptr;
+        for (const auto& line : lines) {
+            std::string head = lower(line.words[0]);
+            std::string where = line.file + ":" + std::to_string(line.number);
+            if (head == ".subckt") {
+                if (open || line.words.size() < 2) {
+                    faults.push_back(where + ": nested or empty .subckt");
+                    continue;
+                }
+                subcircuits.push_back({lower(line.words[1]), file, {}, {}});
+                open = &subcircuits.back();
+                for (size_t i = 2; i < line.words.size() && line.words[i].find('=') == std::string::npos; ++i)
+                    open->ports.push_back(upper(line.words[i]));
+            } else if (head == ".ends") {
+                if (!open) faults.push_back(where + ": .ends with no .subckt");
+                open = nullptr;
+            } else if (!open) {
+                faults.push_back(where + ": '" + line.words[0] + "' outside a subcircuit");
+            } else {
+                open->body.push_back(line);
+            }
+        }
+        if (open) faults.push_back(file + ": .subckt " + open->name + " has no .ends");
+    }
+
+    std::set<std::string> defined;
+    for (const auto& subcircuit : subcircuits) defined.insert(subcircuit.name);
+
+    std::set<std::string> instantiated_by_top;
+    for (const auto& subcircuit : subcircuits) {
+        const std::string& name = subcircuit.name;
+        std::string block = name.substr(0, name.find('_'));
+        bool top = name == "golvane";
+        bool known = top || planned_ports.count(name) || (planned_ports.count(block) && name != block);
+        if (!known) {
+            faults.push_back(subcircuit.file + ": subcircuit " + name + " is neither a block nor a block's helper");
+            continue;
+        }
+        auto planned = planned_ports.find(name);
+        if (planned != planned_ports.end()) {
+            std::string ports;
+            for (const auto& port : subcircuit.ports) ports += (ports.empty() ? "" : " ") + port;
+            if (ports != planned->second)
+                faults.push_back(subcircuit.file + ": " + name + " ports are '" + ports + "', planned '" +
+                                 planned->second + "'");
+        }
+        bool coil = name == "coil";
+        for (const auto& line : subcircuit.body) {
+            std::string where = line.file + ":" + std::to_string(line.number);
+            char kind = std::tolower(static_cast<unsigned char>(line.words[0][0]));
+            if (kind == '.') {
+                faults.push_back(where + ": control line " + line.words[0] + " inside " + name);
+                continue;
+            }
+            if (kind != 'x') {
+                bool wire_load = top && kind == 'c' && lower(line.words[0]).rfind("cw_", 0) == 0;
+                if (!coil && !wire_load)
+                    faults.push_back(where + ": ideal element " + line.words[0] + " in " + name);
+                continue;
+            }
+            std::string model = lower(model_of(line.words));
+            if (model.rfind("sky130_fd_pr__", 0) == 0) {
+                bool transistor = model.find("fet") != std::string::npos;
+                if (transistor)
+                    for (const char* area : {"ad", "as", "pd", "ps"})
+                        if (!has_parameter(line.words, area))
+                            faults.push_back(where + ": " + line.words[0] + " has no " + area);
+                continue;
+            }
+            if (!defined.count(model)) {
+                faults.push_back(where + ": " + line.words[0] + " uses unknown subcircuit " + model);
+                continue;
+            }
+            if (has_parameter(line.words, "m") || has_parameter(line.words, "mult"))
+                faults.push_back(where + ": multiplier on the project's own subcircuit " + model);
+            if (top) instantiated_by_top.insert(model);
+        }
+    }
+
+    if (complete) {
+        for (const auto& [block, ports] : planned_ports)
+            if (!defined.count(block)) faults.push_back("block " + block + " is missing");
+        if (!defined.count("golvane")) faults.push_back("top golvane is missing");
+        for (const auto& [block, ports] : planned_ports)
+            if (block != "coil" && defined.count("golvane") && !instantiated_by_top.count(block))
+                faults.push_back("golvane does not instantiate " + block);
+    }
+
+    for (const auto& fault : faults) std::cout << "fault: " << fault << "\n";
+    std::cout << subcircuits.size() << " subcircuits read, " << faults.size() << " faults\n";
+    return faults.empty() ? 0 : 1;
+}

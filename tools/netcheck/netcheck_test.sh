@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# The product netlists must pass, and every planted case must be refused.
+set -u
+check=$1
+cd "$(dirname "$0")/../.."
+passed=0
+failed=0
+
+if "$check" --complete spice/*.sp > build/netcheck.log 2>&1; then
+    echo "pass: product netlists"
+    passed=$((passed + 1))
+else
+    echo "FAIL: product netlists"
+    sed 's/^/  /' build/netcheck.log
+    failed=$((failed + 1))
+fi
+
+for case in tests/cases/netcheck/*.sp; do
+    if "$check" "$case" > /dev/null 2>&1; then
+        echo "FAIL: planted case accepted: $case"
+        failed=$((failed + 1))
+    else
+        echo "pass: planted case refused: $case"
+        passed=$((passed + 1))
+    fi
+done
+
+echo "$passed passed, $failed failed"
+[ $failed = 0 ]
