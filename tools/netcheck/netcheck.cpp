@@ -70,8 +70,10 @@ bool read_lines(const std::string& path, std::vector<Line>& lines, std::string& 
     int number = 0;
     while (std::getline(in, raw)) {
         ++number;
-        auto semicolon = raw.find(';');
-        if (semicolon != std::string::npos) raw.erase(semicolon);
+        for (const char* mark : {";", " $ ", "\t$ ", "//"}) {
+            auto inline_comment = raw.find(mark);
+            if (inline_comment != std::string::npos) raw.erase(inline_comment);
+        }
         auto first = raw.find_first_not_of(" \t\r");
         if (first == std::string::npos || raw[first] == '*') continue;
         std::string text = raw.substr(first);

@@ -1,0 +1,191 @@
+fcount: 2 GHz count over a 400 ns window, hold, clear, count rate sweep and power
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/fcount.sp
+.option method=trap
+.param freq=2e9 window=400n
+
+.subckt bench_driver VDD VSS A Y
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* prescaler-like clock through 100 ohm and an output inverter
+vck cksrc 0 pulse({vdd} 0 1n 30p 30p {0.5/freq-30p} {1/freq})
+rck cksrc ckin 100
+xckdrv vdd vss ckin ck bench_driver
+cw_ck ck 0 5f
+
+* window from the 80 MHz logic, opened and closed a quarter period into a high phase of
+* the clock, while the window latch is shut, so that the count is exact; clear is
+* released before and set again after
+vwin winsrc 0 pwl(0 0 {10n+0.25/freq} 0 {10n+0.25/freq+50p} {vdd} {10n+window+0.25/freq} {vdd} {10n+window+0.25/freq+50p} 0)
+rwin winsrc window 500
+cw_window window 0 10f
+vclr clrsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {window+40n} 0 {window+40.1n} {vdd})
+rclr clrsrc clear 500
+cw_clear clear 0 10f
+
+xdut vdd vss ck window clear c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 fcount
+* gray conversion and synchronisers in the logic
+cw_c0 c0 0 10f
+cw_c1 c1 0 10f
+cw_c2 c2 0 10f
+cw_c3 c3 0 10f
+cw_c4 c4 0 10f
+cw_c5 c5 0 10f
+cw_c6 c6 0 10f
+cw_c7 c7 0 10f
+cw_c8 c8 0 10f
+cw_c9 c9 0 10f
+cw_c10 c10 0 10f
+cw_c11 c11 0 10f
+
+.tran 2p {window+50n} 0 10p
+
+.control
+set num_threads=1
+setplot const
+let rates = vector(4)
+let rates[0] = 2e9
+let rates[1] = 2.5e9
+let rates[2] = 3e9
+let rates[3] = 4e9
+let counts = vector(4)
+let expected = vector(4)
+let held = vector(4)
+let cleared = vector(4)
+let power_mw = 0
+let idle_power_mw = 0
+let hold_ok = 0
+let k = 0
+
+* first the long window at 2 GHz, then short windows at higher rates
+repeat 4
+  let f = const.rates[const.k]
+  if const.k eq 0
+    let w = 400e-9
+  else
+    let w = 20e-9
+  end
+  alterparam freq = $&f
+  alterparam window = $&w
+  reset
+  run
+  let supply = v(vdd)[0]
+  let half = supply/2
+  let tread = 10e-9 + w + 25e-9
+  let tclear = w + 48e-9
+  let n = 0
+  let z = 0
+  let weight = 1
+  let j = 0
+  repeat 12
+    let read = 0
+    let zero = 0
+    if j eq 0
+      meas tran read find v(c0) at=tread
+      meas tran zero find v(c0) at=tclear
+    end
+    if j eq 1
+      meas tran read find v(c1) at=tread
+      meas tran zero find v(c1) at=tclear
+    end
+    if j eq 2
+      meas tran read find v(c2) at=tread
+      meas tran zero find v(c2) at=tclear
+    end
+    if j eq 3
+      meas tran read find v(c3) at=tread
+      meas tran zero find v(c3) at=tclear
+    end
+    if j eq 4
+      meas tran read find v(c4) at=tread
+      meas tran zero find v(c4) at=tclear
+    end
+    if j eq 5
+      meas tran read find v(c5) at=tread
+      meas tran zero find v(c5) at=tclear
+    end
+    if j eq 6
+      meas tran read find v(c6) at=tread
+      meas tran zero find v(c6) at=tclear
+    end
+    if j eq 7
+      meas tran read find v(c7) at=tread
+      meas tran zero find v(c7) at=tclear
+    end
+    if j eq 8
+      meas tran read find v(c8) at=tread
+      meas tran zero find v(c8) at=tclear
+    end
+    if j eq 9
+      meas tran read find v(c9) at=tread
+      meas tran zero find v(c9) at=tclear
+    end
+    if j eq 10
+      meas tran read find v(c10) at=tread
+      meas tran zero find v(c10) at=tclear
+    end
+    if j eq 11
+      meas tran read find v(c11) at=tread
+      meas tran zero find v(c11) at=tclear
+    end
+    if read gt half
+      let n = n + weight
+    end
+    if zero gt half
+      let z = z + weight
+    end
+    let weight = weight * 2
+    let j = j + 1
+  end
+  let const.counts[const.k] = n
+  let const.expected[const.k] = floor(w * f + 0.5)
+  let const.cleared[const.k] = z eq 0
+  if const.k eq 0
+    meas tran ion avg i(vdd) from=20n to=400n
+    meas tran ioff avg i(vdd) from=420n to=440n
+    meas tran hold_a find v(c0) at=412n
+    meas tran hold_b find v(c0) at=438n
+    meas tran hold_c find v(c9) at=412n
+    meas tran hold_d find v(c9) at=438n
+    let const.power_mw = -ion * supply * 1e3
+    let const.idle_power_mw = -ioff * supply * 1e3
+    let const.hold_ok = abs(hold_a - hold_b) lt 0.1 * supply and abs(hold_c - hold_d) lt 0.1 * supply
+  end
+  let const.k = const.k + 1
+end
+setplot const
+
+let j = 0
+let fmax_count_ghz = 0
+let more = 1
+repeat 4
+  let r = rates[j] / 1e9
+  let c = counts[j]
+  let e = expected[j]
+  echo "rate $&r GHz: counted $&c, expected $&e"
+  if abs(c - e) le 1 and more eq 1
+    let fmax_count_ghz = r
+  else
+    let more = 0
+  end
+  let j = j + 1
+end
+let count = counts[0]
+let count_expected = expected[0]
+let count_error = counts[0] - expected[0]
+let clear_ok = cleared[0] and cleared[1] and cleared[2] and cleared[3]
+echo "count = $&count"
+echo "count_expected = $&count_expected"
+echo "count_error = $&count_error"
+echo "clear_ok = $&clear_ok"
+echo "hold_ok = $&hold_ok"
+echo "fmax_count_ghz = $&fmax_count_ghz"
+echo "power_mw = $&power_mw"
+echo "idle_power_mw = $&idle_power_mw"
+.endc
+.end

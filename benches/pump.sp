@@ -1,0 +1,175 @@
+charge pump: up and down currents, match, preset, hold and sign
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/bias.sp
+.include spice/pump.sp
+.include spice/pumpamp.sp
+.include spice/filter.sp
+.option method=trap
+
+.subckt bench_inv VDD VSS A Y
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inv
+
+* a logic input as the pfd or the sequencer drives it: true and complement from inverters
+.subckt bench_drive VDD VSS IN Q QB
+x1 VDD VSS IN QB bench_inv
+x2 VDD VSS QB Q bench_inv
+.ends bench_drive
+
+vdd vdd 0 {vdd}
+
+* copy a: vctrl held by a stiff source, for the dc currents, the ac load and the charge of single pulses
+xbias_a vdd 0 vdd ib_pump_a ib_osc_a ib_amp_a ib_buf_a vpreset_a bias
+xlo_a ib_osc_a ib_osc_a 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlb_a ib_buf_a ib_buf_a 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+vupi_a upi_a 0 dc 0 pwl(0 0 1.3u 0 1.3001u {vdd} 1.3006u {vdd} 1.3007u 0 1.5u 0 1.5001u {vdd} 1.5003u {vdd} 1.5004u 0)
+vdni_a dni_a 0 dc 0 pwl(0 0 1.4u 0 1.4001u {vdd} 1.4006u {vdd} 1.4007u 0 1.5u 0 1.5001u {vdd} 1.5003u {vdd} 1.5004u 0)
+xdu_a vdd 0 upi_a up_a upb_a bench_drive
+xdd_a vdd 0 dni_a dn_a dnb_a bench_drive
+xpump_a vdd_pump 0 up_a upb_a dn_a dnb_a 0 0 vpreset_a ib_pump_a vctrl_a dummy_a pump
+xamp_a vdd_amp 0 vctrl_a dummy_a ib_amp_a pumpamp
+vdd_pump vdd_pump 0 {vdd}
+vdd_amp vdd_amp 0 {vdd}
+vc_a vcs_a 0 dc 0.85 ac 1
+vm_a vcs_a vctrl_a 0
+cw_vctrl_a vctrl_a 0 20f
+cw_dummy_a dummy_a 0 5f
+cw_ib_pump_a ib_pump_a 0 20f
+cw_ib_amp_a ib_amp_a 0 20f
+
+* copy b: the filter on vctrl, for preset, hold and sign
+xbias_b vdd 0 vdd ib_pump_b ib_osc_b ib_amp_b ib_buf_b vpreset_b bias
+xlo_b ib_osc_b ib_osc_b 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlb_b ib_buf_b ib_buf_b 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+vupi_b upi_b 0 pwl(0 0 1.3u 0 1.3001u {vdd} 1.32u {vdd} 1.3201u 0 1.8u 0 1.8001u {vdd} 1.8006u {vdd} 1.8007u 0 2.2u 0 2.2001u {vdd} 2.2003u {vdd} 2.2004u 0)
+vdni_b dni_b 0 pwl(0 0 2.1u 0 2.1001u {vdd} 2.1006u {vdd} 2.1007u 0 2.2u 0 2.2001u {vdd} 2.2003u {vdd} 2.2004u 0)
+vhdi_b hdi_b 0 pwl(0 {vdd} 1.7u {vdd} 1.71u 0)
+vpri_b pri_b 0 pwl(0 0 0.1u 0 0.11u {vdd} 1.2u {vdd} 1.21u 0)
+xdu_b vdd 0 upi_b up_b upb_b bench_drive
+xdd_b vdd 0 dni_b dn_b dnb_b bench_drive
+xdh_b vdd 0 hdi_b hold_b holdb_b bench_drive
+xdp_b vdd 0 pri_b preset_b presetb_b bench_drive
+xpump_b vdd 0 up_b upb_b dn_b dnb_b hold_b preset_b vpreset_b ib_pump_b vctrl_b dummy_b pump
+xamp_b vdd 0 vctrl_b dummy_b ib_amp_b pumpamp
+xfilter_b vctrl_b 0 filter
+cw_vctrl_b vctrl_b 0 20f
+cw_dummy_b dummy_b 0 5f
+cw_vpreset_b vpreset_b 0 20f
+cw_ib_pump_b ib_pump_b 0 20f
+cw_ib_amp_b ib_amp_b 0 20f
+.ic v(vctrl_b)=0.1 v(xfilter_b.nc)=0.1
+
+.control
+set num_threads=1
+op
+let vsup = v(vdd)
+set vs = $&vsup
+
+* dc currents, up sinks from vctrl and dn sources into it
+set worst = 0
+foreach level 0.40 0.85 1.30
+  set unit = 0
+  set tag = v85
+  if $level < 0.5
+    set tag = v40
+  end
+  if $level > 1
+    set unit = 1
+    set tag = v30
+  end
+  alter vc_a dc = $level
+  alter vupi_a dc = 0
+  alter vdni_a dc = 0
+  op
+  let idle_ua = -i(vm_a)*1e6
+  let offset_mv = (v(dummy_a) - v(vctrl_a))*1e3
+  echo "idle_ua_$unit$tag = $&idle_ua"
+  if $level > 0.8
+    if $level < 0.9
+      let pump_power_mw = -i(vdd_pump)*v(vdd)*1e3
+      let amp_power_mw = -i(vdd_amp)*v(vdd)*1e3
+      echo "pump_power_mw = $&pump_power_mw"
+      echo "amp_power_mw = $&amp_power_mw"
+    end
+  end
+  echo "amp_offset_mv_$unit$tag = $&offset_mv"
+
+  * pumpamp bandwidth with the pump on dummy, and the capacitance on vctrl, both idle
+  ac dec 20 1meg 3g
+  let gain = mag(v(dummy_a))
+  meas ac amp_bw_hz_$unit$tag find frequency when gain=0.7071 fall=last
+  let bw_mhz = amp_bw_hz_$unit$tag/1e6
+  let peak = vecmax(gain)
+  echo "amp_bw_mhz_$unit$tag = $&bw_mhz"
+  echo "amp_peak_$unit$tag = $&peak"
+  ac lin 1 100meg 100meg
+  let c_pf = imag(i(vm_a))/(2*pi*100e6)*1e12
+  echo "c_vctrl_pf_$unit$tag = $&c_pf"
+
+  alter vupi_a dc = $vs
+  op
+  let up_ua = i(vm_a)*1e6
+  set up = $&up_ua
+  alter vupi_a dc = 0
+  alter vdni_a dc = $vs
+  op
+  let dn_ua = -i(vm_a)*1e6
+  alter vdni_a dc = 0
+  let mismatch = 200*($up - dn_ua)/($up + dn_ua)
+  let size = abs(mismatch)
+  if size > $worst
+    set worst = $&size
+  end
+  echo "up_ua_$unit$tag = $up"
+  echo "dn_ua_$unit$tag = $&dn_ua"
+  echo "mismatch_pct_$unit$tag = $&mismatch"
+end
+echo "mismatch_pct_max = $worst"
+
+* preset from 0.1 v, hold with a 20 ns up pulse, one up and one dn pulse of 0.5 ns, then both together for 0.2 ns as in lock
+alter vc_a dc = 0.85
+op
+let vpreset_ref = v(vpreset_a)
+set vref = $&vpreset_ref
+tran 10p 2.5u 0 0.2n
+meas tran vctrl_preset find v(vctrl_b) at=1.1u
+meas tran c1_preset find v(xfilter_b.nc) at=1.1u
+let preset_err_mv = (vctrl_preset - $vref)*1e3
+let preset_c1_err_mv = (c1_preset - $vref)*1e3
+echo "preset_err_mv = $&preset_err_mv"
+echo "preset_c1_err_mv = $&preset_c1_err_mv"
+meas tran vctrl_hold_start find v(vctrl_b) at=1.25u
+meas tran vctrl_hold_end find v(vctrl_b) at=1.65u
+let hold_drift_mv = (vctrl_hold_end - vctrl_hold_start)*1e3
+echo "hold_drift_mv = $&hold_drift_mv"
+meas tran vctrl_before_up find v(vctrl_b) at=1.78u
+meas tran vctrl_after_up find v(vctrl_b) at=2.05u
+meas tran vctrl_after_dn find v(vctrl_b) at=2.15u
+meas tran vctrl_after_both find v(vctrl_b) at=2.45u
+let up_step_mv = (vctrl_after_up - vctrl_before_up)*1e3
+let dn_step_mv = (vctrl_after_dn - vctrl_after_up)*1e3
+let both_step_mv = (vctrl_after_both - vctrl_after_dn)*1e3
+echo "both_step_mv = $&both_step_mv"
+echo "up_step_mv = $&up_step_mv"
+echo "dn_step_mv = $&dn_step_mv"
+* charge of a 0.5 ns up, a 0.5 ns dn and a 0.2 ns pair of both into 0.85 v (ideal 250, 250 and 0 fc)
+meas tran q_up integ i(vm_a) from=1.299u to=1.35u
+meas tran q_dn integ i(vm_a) from=1.399u to=1.45u
+meas tran q_both integ i(vm_a) from=1.499u to=1.55u
+let up_fc = q_up*1e15
+let dn_fc = -q_dn*1e15
+let both_fc = -q_both*1e15
+echo "up_fc = $&up_fc"
+echo "dn_fc = $&dn_fc"
+echo "both_fc = $&both_fc"
+
+set sign_ok = 0
+if up_step_mv < -2
+  if dn_step_mv > 2
+    set sign_ok = 1
+  end
+end
+echo "sign_ok = $sign_ok"
+.endc
+.end

@@ -1,0 +1,76 @@
+.subckt bias VDD VSS EN IB_PUMP IB_OSC IB_AMP IB_BUF VPRESET
+
+* enable
+xie enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load
+xien enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load
+
+* beta multiplier, 10 ua a branch
+xm1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit nmos, moderate inversion
+xm2 vp vn ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units
+xrs ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=28.3 $ sets 10 ua
+xm3 vp vp VDD VDD sky130_fd_pr__pfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 10 ua pmos unit, long for flicker noise
+xm4 vn vp VDD VDD sky130_fd_pr__pfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 10 ua pmos unit
+xcp vp VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, holds the mirror gates to the supply
+
+* start-up
+* The weak pull-up turns the injector on until the core carries current, then a copy of the core current pulls it down.
+xsu1 su enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 ua
+xsu2 su vn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm1, 10 ua against the 1 ua pull-up
+xsu3 vp su VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ injector, fast enough to charge the mirror gates
+xsu4 su enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while disabled
+
+* shutdown
+xdp vp EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror gates to vdd
+xdn vn enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core gate to ground
+xdi vi EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump mirror gates to vdd
+
+* beta multiplier outputs
+xoo IB_OSC vp VDD VDD sky130_fd_pr__pfet_01v8 w=270 l=2 nf=10 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 100 ua, ten units
+xoa IB_AMP vp VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=2 nf=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 20 ua, two units
+xob IB_BUF vp VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=2 nf=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 20 ua, two units
+
+* divider for vpreset and the pump reference
+* Taps at 10/21 and 5/21 of the supply, 5.2 kohm seen from vpreset.
+* The switch is at the bottom so that the taps rise to vdd when disabled, which keeps the amplifier pair off.
+xdt dbot EN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 ohm, 2 mv on the taps
+xrd1 VDD d1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd2 d1 d2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd3 d2 d3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd4 d3 d4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd5 d4 d5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd6 d5 d6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd7 d6 d7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd8 d7 d8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd9 d8 d9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd10 d9 d10 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd11 d10 VPRESET VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd12 VPRESET d12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd13 d12 d13 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd14 d13 d14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd15 d14 d15 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd16 d15 vref VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd17 vref d17 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd18 d17 d18 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd19 d18 d19 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd20 d19 d20 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+xrd21 d20 dbot VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
+
+* pump current, vref over seven r1 units
+* Seven units rather than six scale icp to 427 ua, which keeps icp times the measured -190 mhz/v oscillator gain at the planned loop gain.
+* The current is a supply fraction over the filter's own resistor, so icp r1 follows neither temperature nor the sheet.
+xat ta vp VDD VDD sky130_fd_pr__pfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 10 ua tail
+xa1 ad vset ta VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, input at 0.43 v
+xa2 vi vref ta VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, input at 0.43 v
+xa3 ad ad VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua mirror load
+xa4 vi ad VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua mirror load
+xci vi VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, dominant pole of the current loop
+xpi vset vi VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=2 nf=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 21 ua into the seven units
+xrb1 vset b1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xrb4 b3 b4 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xrb5 b4 b5 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xrb6 b5 b6 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xrb7 b6 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xop IB_PUMP vi VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=2 nf=4 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 43 ua, twice the resistor current
+.ends bias

@@ -1,0 +1,211 @@
+* pulse-swallow counter after "Prescalers" (lecture notes, Frequency Synthesizers), sections
+* "Programmable dividers" and "Pulse Swallowing Technique". The p counter counts down from p to 1 and
+* reloads, its end of count decoded one state early (p = 2) into a flip-flop, so the reload select is a
+* clean flip-flop output.
+* The swallow count s is compared with the p counter instead of running a second counter: mc is set at
+* the edge that finds p = s and cleared one state after the reload, so the prescaler divides by 3 in the
+* states s-1 .. 1 and p, exactly s output cycles, and m = 2p + s. s = 0 never sets mc.
+* Every flip-flop is a tspc one whose first stage carries its next-state logic, as in "Design of
+* Efficient Multi-Modulus Counter Using Low Power 2/3 Counter", section 2.3. p must be 4 or more and p > s.
+
+.subckt counters_latch VDD VSS X CK Q
+Xp1 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge in half a 2.2 GHz period
+Xn1 Y X m1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+Xn2 m1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+Xp2 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 25 fF of logic on a counter bit
+Xn3 Q Y m2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn4 m2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+.ends
+
+.subckt counters_inv VDD VSS A Y
+Xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic fanout of two or three
+Xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic fanout of two or three
+.ends
+
+.subckt counters_buf VDD VSS A Y
+Xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of eight gates
+Xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout of eight gates
+.ends
+
+* y = not(a1 a2 + b1 b2)
+.subckt counters_aoi22 VDD VSS A1 A2 B1 B2 Y
+Xp1 m1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp2 m1 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp3 Y B1 m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp4 Y B2 m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn1 Y A1 m2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn2 m2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn3 Y B1 m3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn4 m3 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+.ends
+
+.subckt counters_nor2 VDD VSS A B Y
+Xp1 m1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp2 Y B m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+Xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+.ends
+
+.subckt counters_nor3 VDD VSS A B C Y
+Xp1 m1 A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp2 m2 B m1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp3 Y C m2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+Xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+Xn3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+.ends
+
+.subckt counters_nand4 VDD VSS A B C D Y
+Xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xp4 Y D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xn1 Y A m1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series
+Xn2 m1 B m2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series
+Xn3 m2 C m3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series
+Xn4 m3 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series
+.ends
+
+* y = q when s is high, qb when s is low, so y is high where q matches s
+.subckt counters_match VDD VSS S Q QB Y
+Xp1 SB S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static program bit
+Xn1 SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static program bit
+Xn2 Y S Q VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
+Xp2 Y SB Q VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
+Xn3 Y SB QB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
+Xp3 Y S QB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
+.ends
+
+* counter bit, q' = l ? k : t with kb and tb given inverted
+.subckt counters_bit VDD VSS CK L LB KB TB Q
+Xp1 m1 L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xp2 m1 KB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xp3 m2 LB m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xp4 m2 TB m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xp5 X CK m2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xn1 X L m3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn2 m3 KB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn3 X LB m4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn4 m4 TB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xs2 VDD VSS X CK Q counters_latch
+.ends
+
+* 4-bit down counter, loads k when l is high
+.subckt counters_down VDD VSS CK L LB K0 K1 K2 K3 B0 B1 B2 B3 B0B B1B B2B B3B
+
+* program inverted
+Xk0 VDD VSS K0 K0B counters_inv
+Xk1 VDD VSS K1 K1B counters_inv
+Xk2 VDD VSS K2 K2B counters_inv
+Xk3 VDD VSS K3 K3B counters_inv
+
+* state inverted
+Xi0 VDD VSS B0 B0B counters_inv
+Xi1 VDD VSS B1 B1B counters_inv
+Xi2 VDD VSS B2 B2B counters_inv
+Xi3 VDD VSS B3 B3B counters_inv
+
+* borrow into bits 2 and 3
+Xz2 VDD VSS B0 B1 Z2 counters_nor2
+Xz2b VDD VSS Z2 Z2B counters_inv
+Xz3 VDD VSS B0 B1 B2 Z3 counters_nor3
+Xz3b VDD VSS Z3 Z3B counters_inv
+
+* next count inverted
+Xt1 VDD VSS B1 B0 B1B B0B T1B counters_aoi22
+Xt2 VDD VSS B2 Z2B B2B Z2 T2B counters_aoi22
+Xt3 VDD VSS B3 Z3B B3B Z3 T3B counters_aoi22
+
+Xb0 VDD VSS CK L LB K0B B0 B0 counters_bit
+Xb1 VDD VSS CK L LB K1B T1B B1 counters_bit
+Xb2 VDD VSS CK L LB K2B T2B B2 counters_bit
+Xb3 VDD VSS CK L LB K3B T3B B3 counters_bit
+.ends
+
+* static toggle, so div80 keeps its state while restart holds div low
+.subckt counters_toggle VDD VSS C CB D Q
+Xn1 M CB D VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master input, 160 MHz
+Xp1 M C D VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master input, 160 MHz
+Xp2 MB M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master
+Xn2 MB M VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master
+Xp3 MF MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+Xn3 MF MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+Xn4 M C MF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper switch
+Xp4 M CB MF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper switch
+Xn5 S C MB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave input
+Xp5 S CB MB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave input
+Xp6 Q S VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave
+Xn6 Q S VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave
+Xp7 SF Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+Xn7 SF Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+Xn8 S CB SF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper switch
+Xp8 S C SF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper switch
+.ends
+
+.subckt counters VDD VSS CK P0 P1 P2 P3 S0 S1 S2 S3 RESTART MC DIV DIV80
+
+* p counter
+Xpc VDD VSS CK LD LB P0 P1 P2 P3 Q0 Q1 Q2 Q3 Q0B Q1B Q2B Q3B counters_down
+
+* reload flag, l' = (p = 2) or restart; restart is sampled by this flip-flop alone
+Xrb VDD VSS RESTART RB counters_inv
+Xe VDD VSS Q0B Q1 Q2B Q3B EB counters_nand4
+Xp1 lm1 EB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp2 lm1 RB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp3 LX CK lm1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn1 LX EB lm2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn2 lm2 RB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xl VDD VSS LX CK LQ counters_latch
+Xlb VDD VSS LQ LB counters_buf
+Xld VDD VSS LB LD counters_buf
+
+* reload flag one state late
+Xp4 km1 LB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xp5 KX CK km1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn3 KX LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+Xk VDD VSS KX CK L2 counters_latch
+
+* p = s compare
+Xc0 VDD VSS S0 Q0 Q0B W0 counters_match
+Xc1 VDD VSS S1 Q1 Q1B W1 counters_match
+Xc2 VDD VSS S2 Q2 Q2B W2 counters_match
+Xc3 VDD VSS S3 Q3 Q3B W3 counters_match
+Xw VDD VSS W0 W1 W2 W3 WB counters_nand4
+
+* swallow control, mc' = (p = s) or (mc and not l2)
+Xmcb VDD VSS MC MCB counters_inv
+Xp6 mm1 WB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp7 mm2 MCB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp8 mm1 L2 mm2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp9 MX CK mm1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xn4 MX WB mm3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+Xn5 mm3 MCB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+Xn6 mm3 L2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+
+* mc flip-flop drives the prescaler gate directly to keep its delay short
+Xp10 MY CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge
+Xn7 MY MX mm4 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, 150 ps clock to mc at ss
+Xn8 mm4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, 150 ps clock to mc at ss
+Xp11 MC MY VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 fF with the prescaler gate
+Xn9 MC MY mm5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+Xn10 mm5 CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+
+* div is high for the three states after p = 3
+Xp12 dm1 CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xp13 dm2 Q3 dm1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xp14 DX Q2 dm2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xn11 DX Q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+Xn12 DX Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+Xdl VDD VSS DX CK DQ counters_latch
+Xdb VDD VSS DQ DIVB counters_inv
+Xp15 DIV DIVB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pfd input and wire, about 20 fF
+Xn13 DIV DIVB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pfd input and wire, about 20 fF
+
+* div halved, clocked through its own inverters so its pass gates do not move the div edge;
+* the div80 buffer feeds back the toggle input
+Xtb VDD VSS DQ TCB counters_inv
+Xtc VDD VSS TCB TC counters_inv
+Xt VDD VSS TC TCB DIV80 TQ counters_toggle
+Xp16 DIV80 TQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic input and wire
+Xn14 DIV80 TQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic input and wire
+.ends

@@ -1,0 +1,83 @@
+* sizes of the gate primitives are set on each instance
+.subckt outgate_inv VDD VSS A Y wn=0.42 wp=0.84 l=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+.subckt outgate_nand VDD VSS A B Y wn=0.84 wp=0.84
+XNA Y A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* tspc flip-flop on the rising edge of CK with inverted data (Q = not DB)
+* Q floats while CK rests low, which is when CLR pulls it low
+.subckt outgate_dff VDD VSS DB CK CLR Q
+XP1 a DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x settles in half a period
+XP2 x CK a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x settles in half a period
+XN1 x DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the 2.5 um gate of XN2 at ss
+XP3 y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge in half a period
+XN2 y x b VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ y falls before the output stack conducts long
+XN3 b CK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ y falls before the output stack conducts long
+XP4 Q y VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ next stage and 5 fF in 40 ps
+XN4 Q CK c VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kept below XN2 to limit the output dip
+XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kept below XN2 to limit the output dip
+XNclr Q CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only holds a floating node
+.ends
+
+* the same flip-flop with Q pulled high by CLRB
+.subckt outgate_dffh VDD VSS DB CK CLRB Q
+XP1 a DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XP2 x CK a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XN1 x DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XP3 y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XN2 y x b VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
+XN3 b CK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
+XP4 Q y VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as outgate_dff
+XN4 Q CK c VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as outgate_dff
+XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as outgate_dff
+XPclr Q CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a floating node
+.ends
+
+* latch open while CKL is high and CKLB low, L2 = not D, L2 forced high by CLRB
+* the keeper is always on, so the one-stage overlap of the two clock phases costs no fight
+.subckt outgate_latch VDD VSS D CKL CKLB CLRB L2
+XN D CKL l1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
+XP D CKLB l1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
+Xfwd VDD VSS l1 CLRB L2 outgate_nand wn=3 wp=3 $ drives the 14 um enable inverter
+Xkeep VDD VSS L2 l1 outgate_inv wn=0.42 wp=0.42 l=1 $ a tenth of the input path
+.ends
+
+.subckt outgate VDD VSS CK OUT_EN CLEAR CLK_OUT
+* local clocks
+Xckb VDD VSS CK ckb outgate_inv wn=1.5 wp=4.2 $ 8 fF on the tank buffer
+Xckd VDD VSS ckb ckd outgate_inv wn=3 wp=8.4 $ flip-flops, latch and ckx
+Xckx VDD VSS ckd ckx outgate_inv wn=2.5 wp=7 $ latch and cky
+Xcky VDD VSS ckx cky outgate_inv wn=3 wp=8.4 $ 15 um of gate input, equal rise and fall
+Xclrb VDD VSS CLEAR clrb outgate_inv
+
+* enable retiming
+* the first flip-flop samples the asynchronous 80 MHz enable and may go metastable for a
+* while; CLEAR also blocks its data so that both flip-flops settle at 0 once CK runs.
+* both run on ckd so that a new enable reaches the latch while it is still closed
+Xblock VDD VSS OUT_EN clrb sync1b outgate_nand
+Xsync1 VDD VSS sync1b ckd CLEAR sync1 outgate_dff
+Xsync2 VDD VSS sync1 ckd clrb sync2b outgate_dffh
+* static drive into the latch, whose open input would share charge with a floating node
+Xbuf2 VDD VSS sync2b sync2 outgate_inv wn=1.5 wp=3
+
+* clock gate
+* the latch opens as ckd falls, two stages before the gate's clock cky, and needs three
+* to pass, so the enable only moves while cky is low and every output pulse is whole
+Xgate VDD VSS sync2 ckx ckd clrb hold outgate_latch
+Xen VDD VSS hold enable outgate_inv wn=4 wp=10 $ enable settles well before cky rises at ss
+Xand VDD VSS enable cky gated outgate_nand wn=5 wp=10 $ equal rise and fall into the first buffer
+
+* output buffer into 200 fF
+* ss at 125 C sets these sizes: smaller stages leave CLK_OUT short of the rails and
+* the pulses at 26 to 44 % of a period
+Xb1 VDD VSS gated b1 outgate_inv wn=6 wp=21 $ fanout 2, pmos widened for equal rise and fall
+Xb2 VDD VSS b1 b2 outgate_inv wn=12 wp=30 $ fanout 2
+Xb3 VDD VSS b2 CLK_OUT outgate_inv wn=22 wp=62 $ 40 ps edges into 230 fF at ss
+.ends
