@@ -20,19 +20,19 @@ grep -q "parameters_fet_${SIGNOFF_PROCESS:-none}" "$SIGNOFF_HEADER" \
 command -v ngspice >/dev/null || fail "ngspice is not on the path"
 [ -s "$presets" ] || fail "no presets at $presets"
 
-stop_ns=${LOOP_STOP_NS:-1000}
+stop_ns=${LOOP_STOP_NS:-900}
 cycles=32
 step_ps=${LOOP_STEP_PS:-7.5}
 fref=160e6
 
-# preset per corner and ratio: band code, VCTRL, divider release, pump release
+# preset per corner and ratio: band code, VCTRL, divider release, pump release, first REF edge
 preset() {
-    awk -v corner="$1" -v ratio="$2" '$1 == corner && $2 == ratio { print $3, $4, $5, $6; found = 1 }
+    awk -v corner="$1" -v ratio="$2" '$1 == corner && $2 == ratio { print $3, $4, $5, $6, $7; found = 1 }
         END { if (!found) exit 1 }' "$presets"
 }
 
 deck() {
-    local ratio=$1 band=$2 vctrl=$3 release_ns=$4 hold_ns=$5 data=$6
+    local ratio=$1 band=$2 vctrl=$3 release_ns=$4 hold_ns=$5 ref_ns=$6 data=$7
     local s0=$(( ratio == 25 ? 1 : 0 )) s1=$(( ratio == 26 ? 1 : 0 ))
     local kick_high kick_low
     kick_high=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v + 0.1 }')
@@ -49,7 +49,7 @@ golvane closed loop, ratio $ratio, corner $SIGNOFF_CORNER
 vsupply vdd 0 {vdd}
 
 * reference through its source impedance and a pad
-vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
+vref ref_source 0 pulse(0 {vdd} ${ref_ns}n 100p 100p 3.025n 6.25n)
 rref ref_source ref_pad 50
 cref ref_pad 0 1p
 
@@ -113,10 +113,10 @@ cd "$SIGNOFF_DIR"
 start=$(date +%s)
 pids=()
 for ratio in 25 26; do
-    read -r band vctrl release_ns hold_ns < <(preset "$SIGNOFF_CORNER" $ratio) \
+    read -r band vctrl release_ns hold_ns ref_ns < <(preset "$SIGNOFF_CORNER" $ratio) \
         || fail "no preset for corner $SIGNOFF_CORNER ratio $ratio in $presets"
     rm -f loop_$ratio.txt
-    deck $ratio "$band" "$vctrl" "$release_ns" "$hold_ns" loop_$ratio.txt > loop_$ratio.sp
+    deck $ratio "$band" "$vctrl" "$release_ns" "$hold_ns" "$ref_ns" loop_$ratio.txt > loop_$ratio.sp
     ( TIMEFORMAT=%U; { time ngspice -b loop_$ratio.sp > loop_$ratio.log 2>&1; } 2> cpu_$ratio.txt ) &
     pids+=($!)
 done

@@ -40,61 +40,11 @@ set num_threads=1
 run
 let supply = v(vdd)[0]
 let half = supply/2
-let period = 240.385e-12
+
+* pulse widths and extra edges: golvane-measure pulses reads this table
 set wr_singlescale
 set wr_vecnames
 wrdata outgate.txt v(ck) v(clk_out) v(out_en) v(clear)
-
-* output rising and falling edges counted on the waveform
-let n = length(time)
-let above = v(clk_out) gt half
-let rises = mean(above[1,n-1] gt above[0,n-2]) * (n-1)
-let falls = mean(above[1,n-1] lt above[0,n-2]) * (n-1)
-echo "output edges: $&rises rising, $&falls falling"
-let rising_edges = rises
-
-* a runt crosses one of the outer thresholds without the middle one
-let low_mark = v(clk_out) gt 0.2*supply
-let high_mark = v(clk_out) gt 0.8*supply
-let rises_low = mean(low_mark[1,n-1] gt low_mark[0,n-2]) * (n-1)
-let rises_high = mean(high_mark[1,n-1] gt high_mark[0,n-2]) * (n-1)
-let runts = abs(rises_low - rises) + abs(rises_high - rises)
-
-* widths of every pulse, starting low
-let min_high = 1
-let min_low = 1
-let extra_edges = 0
-let k = 1
-repeat 200
-  if k le rises
-    meas tran tr when v(clk_out)=half rise=$&k
-    meas tran tf when v(clk_out)=half fall=$&k
-    let high = (tf - tr) / period
-    if high lt min_high
-      let min_high = high
-    end
-    if high lt 0.45 or high gt 0.55
-      let extra_edges = extra_edges + 1
-    end
-    if k lt rises
-      let knext = k + 1
-      meas tran trn when v(clk_out)=half rise=$&knext
-      let low = (trn - tf) / period
-      if low lt min_low
-        let min_low = low
-      end
-      let cycles = (trn - tr) / period
-      let whole = floor(cycles + 0.5)
-      if abs(cycles - whole) gt 0.1
-        let extra_edges = extra_edges + 1
-      end
-    end
-  end
-  let k = k + 1
-end
-let min_pulse_pct = 100 * min(min_high, min_low)
-let extra_edges = extra_edges + runts
-let duty_pct = 100 * min_high
 
 meas tran ion avg i(vdd) from=12n to=15n
 meas tran ioff avg i(vdd) from=17n to=20n
@@ -103,16 +53,8 @@ let power_mw = -ion * supply * 1e3
 let idle_power_mw = -ioff * supply * 1e3
 let first_edge_ns = t_first * 1e9
 
-* a run whose output never started gives no figures
-if rises ge 60
-  echo "rising_edges = $&rising_edges"
-  echo "min_pulse_pct = $&min_pulse_pct"
-  echo "extra_edges = $&extra_edges"
-  echo "power_mw = $&power_mw"
-  echo "idle_power_mw = $&idle_power_mw"
-  echo "first_edge_ns = $&first_edge_ns"
-else
-  echo "outgate: only $&rises output edges, no figures"
-end
+echo "power_mw = $&power_mw"
+echo "idle_power_mw = $&idle_power_mw"
+echo "first_edge_ns = $&first_edge_ns"
 .endc
 .end

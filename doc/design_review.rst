@@ -87,3 +87,30 @@ the matching row stands in ``signoff/pending``.
        within 100 ps over 32 cycles.
      - Tests of the lock measurement in ``make test`` (built): 6 mV ripple with no drift reads locked, a
        3 mV drift reads unlocked, a missing trace fails.
+
+Changes after the review
+------------------------
+
+Two changes to the reviewed plan were made during the first cut. Neither has had the independent review
+that an architecture change needs, and that review stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The swallow count is compared with the P counter's state instead of counting down in a separate
+       4-bit S counter. MC is set when the P counter reaches S and cleared one state after the reload, so
+       the prescaler divides by 3 for exactly S of its cycles and M = 2P + S still holds for P of 4 or more
+       and P > S.
+     - The two-counter version took 319 transistors, about 5 ms of CPU a time step in the closed loop.
+     - Divider bench counts 25 and 26 from 3.2 to 4.8 GHz at tt and to 4.4 GHz at ss 125 C.
+   * - Icp is 427 uA instead of 500 uA (seven R1 units in the pump reference instead of six), and the drawn
+       C2 is 0.14 pF.
+     - The oscillator bench measures -183 and -196 MHz/V at the tt lock points, not -160 MHz/V, and
+       1.0 pF of varactor, pump and buffer capacitance on VCTRL. Icp times the oscillator gain is kept at
+       the planned value.
+     - ``verif/loop_linear.sp`` with Icp 427 uA and -190 MHz/V gives 3.4 to 5.7 MHz and 59 degrees or more
+       over the plan's spread. Model rows: pending.

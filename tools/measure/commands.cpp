@@ -26,6 +26,9 @@ const char* usage =
     "  lock FILE ... --ref NAME --div NAME --vctrl NAME --threshold V [--fref HZ] [--cycles N] [--sequence OUT]\n"
     "                                                            (fref 160e6, N 32)\n"
     "  power FILE ... --current NAME --vdd V --from T --to T\n"
+    "  spur FILE --col NAME --fref HZ --kvco HZ_PER_V [--cycles N] (N 32)\n"
+    "  pulses FILE --clock NAME --out NAME --enable NAME [--clear NAME] [--threshold V] [--settle N]\n"
+    "                                                            (threshold mid-swing of the enable, N 8)\n"
     "Tables are ngspice wrdata output with wr_singlescale and wr_vecnames. A divider LIST holds lines\n"
     "'fin_hz ratio datafile', with data files relative to the list's folder.\n";
 
@@ -376,6 +379,113 @@ void power_command(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "power_mw", largest * 1e3, 1e-6);
 }
 
+// spur
+
+void spur_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args, {"col", "fref", "kvco", "cycles"}, {});
+    need_files(options, "spur", false);
+    const double fref = options.number("fref");
+    const double kvco = options.number("kvco");
+    const int cycles = options.count("cycles", 32, 1);
+    if (!(fref > 0))
+        throw MeasureError("option --fref must be positive");
+    if (!(std::abs(kvco) > 0))
+        throw MeasureError("option --kvco must not be zero");
+
+    const Table table = read_table(options.files.front());
+    const auto& time = table.time();
+    const std::string name = options.text("col");
+    const auto& vctrl = table.column(name);
+    const double to = time.back();
+    const double from = to - cycles / fref;
+    if (from < time.front())
+        throw MeasureError(table.path + ": " + std::to_string(cycles) + " reference periods need " +
+                           format_number(cycles / fref) + " s of data, the table holds " +
+                           format_number(to - time.front()) + " s");
+
+    Tone ripple;
+    try {
+        ripple = tone(time, vctrl, fref, from, to);
+    } catch (const MeasureError& error) {
+        throw MeasureError(table.path + ": " + error.what());
+    }
+    // ngspice resolves about a microvolt, so a flatter trace tells nothing about the spur
+    if (!(ripple.high - ripple.low >= 1e-6) || !(ripple.amplitude > 0))
+        throw MeasureError(table.path + ": " + name + " moves less than 1 uV over the window");
+
+    // narrowband frequency modulation: each sideband is kvco A1 / (2 fref) of the carrier
+    const double sideband = std::abs(kvco) * ripple.amplitude / (2 * fref);
+    out << "spur " << name << " over the last " << cycles << " reference periods: " << fixed(ripple.amplitude * 1e3, 4)
+        << " mV at " << fixed(fref / 1e6, 3) << " MHz, " << fixed(ripple.low, 5) << " to " << fixed(ripple.high, 5)
+        << " V\n";
+    figure(out, "spur_dbc", 20 * std::log10(sideband), 1e-3);
+    figure(out, "ripple_mv", (ripple.high - ripple.low) * 1e3, 1e-4);
+}
+
+
+// pulses
+
+void pulses_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args, {"clock", "out", "enable", "clear", "threshold", "settle"}, {});
+    need_files(options, "pulses", false);
+    const Table table = read_table(options.files.front());
+    const auto& time = table.time();
+    const std::string clock_name = options.text("clock");
+    const std::string output_name = options.text("out");
+    const std::string enable_name = options.text("enable");
+    const auto& clock = table.column(clock_name);
+    const auto& output = table.column(output_name);
+    const auto& enable = table.column(enable_name);
+    const auto* clear = options.has("clear") ? &table.column(options.text("clear")) : nullptr;
+    const int settle = options.count("settle", 8, 1);
+
+    // the enable is a logic level from the supply, so its mid-swing is half the supply
+    double threshold;
+    if (options.has("threshold")) {
+        threshold = options.number("threshold");
+    } else {
+        const auto [low, high] = std::minmax_element(enable.begin(), enable.end());
+        if (*high - *low < 0.5)
+            throw MeasureError(table.path + ": " + enable_name + " swings " + format_number(*high - *low) +
+                               " V, too little to set the threshold (give --threshold)");
+        threshold = 0.5 * (*low + *high);
+    }
+
+    auto open = high_spans(time, enable, threshold);
+    if (clear)
+        open = subtract_spans(open, high_spans(time, *clear, threshold));
+
+    PulseReport report;
+    try {
+        report = judge_pulses(crossings(time, clock, threshold, Edge::rising), transitions(time, output, threshold),
+                              open, settle);
+    } catch (const MeasureError& error) {
+        throw MeasureError(table.path + ": " + error.what());
+    }
+
+    out << "clock " << clock_name << ": " << report.clock_periods << " periods, median "
+        << fixed(report.period * 1e12, 3) << " ps, threshold " << fixed(threshold, 4) << " V\n";
+    for (const auto& run : report.runs)
+        out << "gate open " << fixed(run.open.from * 1e9, 3) << " to " << fixed(run.open.to * 1e9, 3) << " ns: "
+            << output_name << " runs " << fixed(run.first * 1e9, 3) << " to " << fixed(run.last * 1e9, 3) << " ns, "
+            << run.edges << " edges, " << run.unmatched << " off the clock\n";
+    out << "gate closed: " << report.closed_edges << " output edges\n";
+    out << "shortest high pulse " << fixed(report.shortest_high.width * 1e12, 2) << " ps at "
+        << fixed(report.shortest_high.start * 1e9, 3) << " ns, shortest low pulse "
+        << fixed(report.shortest_low.width * 1e12, 2) << " ps at " << fixed(report.shortest_low.start * 1e9, 3)
+        << " ns\n";
+
+    const double high_pct = report.shortest_high.width / report.period * 100;
+    const double low_pct = report.shortest_low.width / report.period * 100;
+    figure(out, "min_pulse_pct", std::min(high_pct, low_pct), 1e-4);
+    figure(out, "min_high_pct", high_pct, 1e-4);
+    figure(out, "min_low_pct", low_pct, 1e-4);
+    figure(out, "extra_edges", report.extra_edges());
+    figure(out, "output_edges", report.output_edges);
+}
+
 }
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -405,6 +515,10 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             lock_command(args, buffer);
         else if (command == "power")
             power_command(args, buffer);
+        else if (command == "spur")
+            spur_command(args, buffer);
+        else if (command == "pulses")
+            pulses_command(args, buffer);
         else
             throw MeasureError("unknown command '" + command + "' (try help)");
     } catch (const MeasureError& error) {

@@ -218,3 +218,134 @@ LockJudgement worst_lock(const std::vector<LockJudgement>& judgements)
     }
     return worst;
 }
+
+double median_period(const std::vector<double>& rising)
+{
+    if (rising.size() < 2)
+        throw MeasureError(std::to_string(rising.size()) + " rising edges make no period");
+
+    std::vector<double> periods;
+    for (std::size_t k = 1; k < rising.size(); ++k)
+        periods.push_back(rising[k] - rising[k - 1]);
+    std::sort(periods.begin(), periods.end());
+    const std::size_t middle = periods.size() / 2;
+    return periods.size() % 2 ? periods[middle] : 0.5 * (periods[middle - 1] + periods[middle]);
+}
+
+namespace {
+
+// fraction of a period since the latest clock rising edge
+double clock_phase(const std::vector<double>& clock_rises, double period, double at)
+{
+    auto next = std::upper_bound(clock_rises.begin(), clock_rises.end(), at);
+    const double reference = next == clock_rises.begin() ? clock_rises.front() : *(next - 1);
+    const double fraction = (at - reference) / period;
+    return fraction - std::floor(fraction);
+}
+
+}
+
+// The output is meant to run from its first rising edge within settle clock periods of the gate opening
+// to its last falling edge within settle periods of the gate closing, or before the next opening if that
+// comes sooner. Inside a run, the edges of one direction keep one phase to the clock, and each must land
+// exactly one clock period after the previous one; a repeated or skipped period counts once per period.
+// Outside the runs the gate is meant to be closed, and every output edge there is extra.
+PulseReport judge_pulses(const std::vector<double>& clock_rises, const std::vector<Transition>& output,
+                         const std::vector<Span>& open, int settle)
+{
+    if (clock_rises.size() < 11)
+        throw MeasureError(std::to_string(clock_rises.size()) + " clock rising edges, 10 periods need 11");
+    if (output.empty())
+        throw MeasureError("the output has no edge");
+    if (output.size() < 3)
+        throw MeasureError(std::to_string(output.size()) + " output edges make no whole high and low pulse");
+    if (open.empty())
+        throw MeasureError("the gate is never opened");
+
+    PulseReport report;
+    report.period = median_period(clock_rises);
+    report.clock_periods = static_cast<int>(clock_rises.size()) - 1;
+    report.output_edges = static_cast<int>(output.size());
+
+    // whole pulses
+    const double never = std::numeric_limits<double>::infinity();
+    report.shortest_high.width = never;
+    report.shortest_low.width = never;
+    for (std::size_t k = 1; k < output.size(); ++k) {
+        const Pulse pulse{output[k - 1].time, output[k].time - output[k - 1].time};
+        Pulse& shortest = output[k - 1].rising ? report.shortest_high : report.shortest_low;
+        if (pulse.width < shortest.width)
+            shortest = pulse;
+    }
+
+    // runs
+    const double allowance = settle * report.period;
+    std::vector<std::pair<std::size_t, std::size_t>> bounds;
+    std::vector<bool> in_run(output.size(), false);
+    std::size_t next = 0;
+    for (std::size_t w = 0; w < open.size(); ++w) {
+        const double reopen = w + 1 < open.size() ? open[w + 1].from : never;
+        const double start_limit = std::min(open[w].from + allowance, reopen);
+        const double end_limit = std::min(open[w].to + allowance, reopen);
+
+        std::size_t first = next;
+        while (first < output.size() && (output[first].time < open[w].from || !output[first].rising))
+            ++first;
+        if (first == output.size() || output[first].time > start_limit)
+            throw MeasureError("the output does not start within " + std::to_string(settle) +
+                               " clock periods of the gate opening at " + format_number(open[w].from) + " s");
+
+        std::size_t last = first;
+        for (std::size_t k = first + 1; k < output.size() && output[k].time <= end_limit; ++k)
+            if (!output[k].rising)
+                last = k;
+
+        OutputRun run;
+        run.open = open[w];
+        run.first = output[first].time;
+        run.last = output[last].time;
+        run.edges = static_cast<int>(last - first + 1);
+        report.runs.push_back(run);
+        bounds.emplace_back(first, last);
+        std::fill(in_run.begin() + first, in_run.begin() + last + 1, true);
+        next = last + 1;
+    }
+
+    // phase of each direction, a circular mean over the runs
+    const double turn = 2 * 3.14159265358979323846;
+    double phase[2] = {0, 0};
+    for (int direction = 0; direction < 2; ++direction) {
+        double x = 0;
+        double y = 0;
+        for (std::size_t k = 0; k < output.size(); ++k)
+            if (in_run[k] && output[k].rising == (direction == 1)) {
+                const double angle = turn * clock_phase(clock_rises, report.period, output[k].time);
+                x += std::cos(angle);
+                y += std::sin(angle);
+            }
+        const double mean = std::atan2(y, x) / turn;
+        phase[direction] = mean - std::floor(mean);
+    }
+
+    // clock period of an edge, counted so that its direction's phase falls mid-period
+    auto period_index = [&](const Transition& edge) {
+        const double shifted = edge.time - (phase[edge.rising ? 1 : 0] - 0.5) * report.period;
+        return static_cast<long>(std::upper_bound(clock_rises.begin(), clock_rises.end(), shifted) -
+                                 clock_rises.begin()) - 1;
+    };
+    for (std::size_t r = 0; r < bounds.size(); ++r) {
+        long previous[2] = {0, 0};
+        bool seen[2] = {false, false};
+        for (std::size_t k = bounds[r].first; k <= bounds[r].second; ++k) {
+            const int direction = output[k].rising ? 1 : 0;
+            const long index = period_index(output[k]);
+            if (seen[direction])
+                report.runs[r].unmatched += static_cast<int>(std::labs(index - previous[direction] - 1));
+            previous[direction] = index;
+            seen[direction] = true;
+        }
+        report.unmatched += report.runs[r].unmatched;
+    }
+    report.closed_edges = static_cast<int>(std::count(in_run.begin(), in_run.end(), false));
+    return report;
+}

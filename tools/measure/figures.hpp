@@ -1,5 +1,6 @@
 #pragma once
 
+#include "signal.hpp"
 #include "table.hpp"
 
 #include <vector>
@@ -54,3 +55,33 @@ std::vector<LockCycle> lock_sequence(const std::vector<double>& ref_edges, const
                                      const std::vector<double>& time, const std::vector<double>& vctrl, double fref);
 LockJudgement judge_lock(const std::vector<LockCycle>& sequence, int cycles);
 LockJudgement worst_lock(const std::vector<LockJudgement>& judgements);
+
+struct OutputRun {
+    Span open;
+    double first = 0;
+    double last = 0;
+    int edges = 0;
+    int unmatched = 0;
+};
+
+struct Pulse {
+    double start = 0;
+    double width = 0;
+};
+
+struct PulseReport {
+    double period = 0;
+    int clock_periods = 0;
+    int output_edges = 0;
+    Pulse shortest_high;
+    Pulse shortest_low;
+    std::vector<OutputRun> runs;
+    int closed_edges = 0;
+    int unmatched = 0;
+
+    int extra_edges() const { return closed_edges + unmatched; }
+};
+
+double median_period(const std::vector<double>& rising);
+PulseReport judge_pulses(const std::vector<double>& clock_rises, const std::vector<Transition>& output,
+                         const std::vector<Span>& open, int settle);

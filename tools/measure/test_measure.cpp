@@ -564,6 +564,281 @@ void test_bands()
     check_failure("bands: a missing file fails", {"bands", (scratch / "absent.txt").string()});
 }
 
+// spur
+
+// VCTRL at 0.85 V with tones at fref and 2 fref after a settling part of larger ripple
+std::string write_vctrl(const std::string& name, double periods, double offset, double fundamental, double second,
+                        double phase, double early)
+{
+    const double settle = 16 * tref;
+    return write_table(name, {"time", "v(vctrl)"}, time_grid(settle + periods * tref, 10e-12), [=](double t) {
+        const double first = t < settle ? early : fundamental;
+        return std::vector<double>{offset + first * std::sin(2 * pi * t / tref + phase) +
+                                   second * std::sin(4 * pi * t / tref + 0.7)};
+    });
+}
+
+void test_spur()
+{
+    auto spur = [](const std::string& file, std::vector<std::string> more) {
+        std::vector<std::string> args{"spur", file, "--col", "v(vctrl)", "--fref", "160e6", "--kvco", "-210e6"};
+        args.insert(args.end(), more.begin(), more.end());
+        return args;
+    };
+
+    // 1 mV at fref with 210 MHz/V: 210e6 * 1e-3 / 320e6 is -63.66 dBc
+    const double known = 20 * std::log10(210e6 * 1e-3 / (2 * 160e6));
+    const auto sine = write_vctrl("spur_1mv.txt", 40, 0.85, 1e-3, 0, 0.3, 1e-3);
+    const Run base = run(spur(sine, {}));
+    check("spur: 1 mV at 160 MHz with minus 210 MHz/V is minus 63.66 dBc",
+          succeeded(base) && near(figure(base, "spur_dbc"), known, 0.02) &&
+              near(figure(base, "ripple_mv"), 2, 0.01),
+          describe(base));
+
+    const Run positive = run({"spur", sine, "--col", "v(vctrl)", "--fref", "160meg", "--kvco", "210e6"});
+    check("spur: the sign of the gain does not matter",
+          succeeded(positive) && near(figure(positive, "spur_dbc"), known, 0.02), describe(positive));
+
+    const auto shifted = write_vctrl("spur_offset.txt", 40, 0.25, 1e-3, 0, 1.9, 1e-3);
+    const Run offset = run(spur(shifted, {}));
+    check("spur: a DC offset and the tone's phase do not count",
+          succeeded(offset) && near(figure(offset, "spur_dbc"), known, 0.02), describe(offset));
+
+    const auto second = write_vctrl("spur_second.txt", 40, 0.85, 0, 5e-3, 0, 0);
+    const Run harmonic = run(spur(second, {}));
+    check("spur: 5 mV at 320 MHz alone reads below minus 100 dBc",
+          succeeded(harmonic) && figure(harmonic, "spur_dbc") < -100 && near(figure(harmonic, "ripple_mv"), 10, 0.01),
+          describe(harmonic));
+
+    const auto mixed = write_vctrl("spur_mixed.txt", 40, 0.85, 1e-3, 3e-3, 0.3, 1e-3);
+    const Run both = run(spur(mixed, {}));
+    check("spur: 3 mV at 320 MHz beside 1 mV at 160 MHz leaves minus 63.66 dBc",
+          succeeded(both) && near(figure(both, "spur_dbc"), known, 0.02), describe(both));
+
+    // 4 mV while settling, 1 mV over the last 32 periods
+    const auto settling = write_vctrl("spur_settling.txt", 32, 0.85, 1e-3, 0, 0.3, 4e-3);
+    const Run last = run(spur(settling, {}));
+    check("spur: only the last 32 periods count",
+          succeeded(last) && near(figure(last, "spur_dbc"), known, 0.02), describe(last));
+    const Run longer = run(spur(settling, {"--cycles", "44"}));
+    check("spur: a 44 period window takes in the settling ripple",
+          succeeded(longer) && figure(longer, "spur_dbc") > known + 3, describe(longer));
+
+    const auto coarse =
+        write_table("spur_coarse.txt", {"time", "v(vctrl)"}, time_grid(40 * tref, tref / 8),
+                    [](double t) { return std::vector<double>{0.85 + 1e-3 * std::sin(2 * pi * t / tref)}; });
+
+    check_failure("spur: 32 periods asked of a 20 period record fails",
+                  spur(write_vctrl("spur_short.txt", 4, 0.85, 1e-3, 0, 0, 1e-3), {}));
+    check_failure("spur: steps of an eighth of a period fail", spur(coarse, {}));
+    check_failure("spur: a missing VCTRL column fails", spur(case_file("bands_small.txt"), {}));
+    check_failure("spur: a garbled number fails", spur(case_file("garbled_number.txt"), {}));
+    check_failure("spur: a row with a missing field fails", spur(case_file("garbled_fields.txt"), {}));
+    check_failure("spur: a missing file fails", spur((scratch / "absent.txt").string(), {}));
+    check_failure("spur: a VCTRL flat to the simulator's resolution fails",
+                  spur(write_vctrl("spur_flat.txt", 40, 0.85, 0, 0, 0, 0), {}));
+    check_failure("spur: the gain is required",
+                  {"spur", sine, "--col", "v(vctrl)", "--fref", "160e6"});
+    check_failure("spur: a zero gain fails", {"spur", sine, "--col", "v(vctrl)", "--fref", "160e6", "--kvco", "0"});
+}
+
+// pulses
+
+const double tgate = 1 / 4.16e9;
+
+// level through alternating rising and falling edges, each a linear ramp centred on its time
+double edge_train(double t, const std::vector<double>& edges, double rise, bool start_high = false)
+{
+    const auto after = std::upper_bound(edges.begin(), edges.end(), t + rise / 2);
+    if (after == edges.begin())
+        return start_high ? 1.8 : 0;
+    const std::size_t k = after - edges.begin() - 1;
+    const bool high = (k % 2 == 0) != start_high;
+    const double settled = high ? 1.8 : 0;
+    if (t >= edges[k] + rise / 2)
+        return settled;
+    const double fraction = (t - edges[k] + rise / 2) / rise;
+    return high ? 1.8 * fraction : 1.8 * (1 - fraction);
+}
+
+struct GatedClock {
+    std::vector<double> enable{5.013e-9, 12.371e-9, 17.2e-9, 24.5e-9};
+    std::vector<double> clear{2e-9};
+    std::vector<double> output;
+    int clock_periods = 110;
+
+    double clock_edge(int k) const { return 0.5e-9 + k * tgate + 10e-12; }
+
+    // rising and falling output edges 150 ps after the clock, from the third clock edge after each opening
+    // to the second after each closing
+    GatedClock()
+    {
+        for (std::size_t w = 0; w + 1 < enable.size(); w += 2) {
+            const int first = static_cast<int>(std::ceil((enable[w] - clock_edge(0)) / tgate)) + 2;
+            const int last = static_cast<int>(std::floor((enable[w + 1] - clock_edge(0)) / tgate)) + 2;
+            for (int k = first; k <= last; ++k) {
+                output.push_back(clock_edge(k) + 150e-12);
+                output.push_back(clock_edge(k) + 150e-12 + tgate / 2);
+            }
+        }
+    }
+
+    // index of the first rising output edge at or after t
+    std::size_t pulse_after(double t) const
+    {
+        std::size_t k = 0;
+        while (output[k] < t)
+            k += 2;
+        return k;
+    }
+
+    void insert(double from, double to)
+    {
+        output.push_back(from);
+        output.push_back(to);
+        std::sort(output.begin(), output.end());
+    }
+
+    std::string write(const std::string& name) const
+    {
+        const double stop = clock_edge(clock_periods) - 10e-12 + tgate / 4;
+        return write_table(name, {"time", "v(ck)", "v(clk_out)", "v(out_en)", "v(clear)"}, time_grid(28e-9, 4e-12),
+                           [&](double t) {
+                               const double clock = t < stop ? square(t, 0.5e-9, tgate, 20e-12) : 0;
+                               return std::vector<double>{clock, edge_train(t, output, 20e-12),
+                                                          edge_train(t, enable, 100e-12),
+                                                          edge_train(t, clear, 100e-12, true)};
+                           });
+    }
+};
+
+void test_pulses()
+{
+    auto pulses = [](const std::string& file, std::vector<std::string> more) {
+        std::vector<std::string> args{"pulses", file, "--clock", "v(ck)", "--out", "v(clk_out)",
+                                      "--enable", "v(out_en)"};
+        args.insert(args.end(), more.begin(), more.end());
+        return args;
+    };
+    auto pulse_figures = [](const Run& result, double shortest, double high, double low, double extra) {
+        return succeeded(result) && near(figure(result, "min_pulse_pct"), shortest, 0.02) &&
+               near(figure(result, "min_high_pct"), high, 0.02) && near(figure(result, "min_low_pct"), low, 0.02) &&
+               figure(result, "extra_edges") == extra;
+    };
+
+    const GatedClock clean;
+    const auto clean_file = clean.write("gate_clean.txt");
+    const Run clean_run = run(pulses(clean_file, {"--clear", "v(clear)"}));
+    check("pulses: a clean 4.16 GHz gate gives 50 % pulses and no extra edge",
+          pulse_figures(clean_run, 50, 50, 50, 0) &&
+              figure(clean_run, "output_edges") == static_cast<double>(clean.output.size()),
+          describe(clean_run));
+
+    // the first high pulse of the second opening starts 48 ps late
+    GatedClock runt;
+    runt.output[runt.pulse_after(17.2e-9)] += 0.2 * tgate;
+    const Run runt_run = run(pulses(runt.write("gate_runt.txt"), {}));
+    check("pulses: a 30 % first high pulse reads 30 % high, 50 % low",
+          pulse_figures(runt_run, 30, 30, 50, 0), describe(runt_run));
+
+    // a 25 % low pulse and a 35 % high pulse inside the runs, in both orders
+    for (bool low_first : {true, false}) {
+        GatedClock both;
+        const std::size_t first = both.pulse_after(5.013e-9) + 10;
+        const std::size_t second = both.pulse_after(17.2e-9) + 10;
+        both.output[(low_first ? first : second) + 1] += 0.25 * tgate;
+        both.output[low_first ? second : first] += 0.15 * tgate;
+        const Run pair = run(pulses(both.write("gate_both.txt"), {}));
+        check(std::string("pulses: the worst of a 25 % low and a 35 % high pulse, ") +
+                  (low_first ? "low first" : "high first"),
+              pulse_figures(pair, 25, 35, 25, 0), describe(pair));
+    }
+
+    GatedClock glitch;
+    glitch.insert(14.8e-9, 14.86e-9);
+    const Run glitch_run = run(pulses(glitch.write("gate_glitch.txt"), {}));
+    check("pulses: a 60 ps glitch while closed is two extra edges and a 25 % pulse",
+          pulse_figures(glitch_run, 60e-12 / tgate * 100, 60e-12 / tgate * 100, 50, 2) &&
+              figure(glitch_run, "output_edges") == static_cast<double>(clean.output.size() + 2),
+          describe(glitch_run));
+
+    GatedClock split;
+    const double split_at = split.output[split.pulse_after(17.2e-9) + 20];
+    split.insert(split_at + 40e-12, split_at + 70e-12);
+    const Run split_run = run(pulses(split.write("gate_split.txt"), {}));
+    check("pulses: a high pulse split while open is two extra edges",
+          succeeded(split_run) && figure(split_run, "extra_edges") == 2 &&
+              near(figure(split_run, "min_low_pct"), 30e-12 / tgate * 100, 0.02),
+          describe(split_run));
+
+    GatedClock swallowed;
+    const std::size_t gone = swallowed.pulse_after(5.013e-9) + 12;
+    swallowed.output.erase(swallowed.output.begin() + gone, swallowed.output.begin() + gone + 2);
+    const Run swallowed_run = run(pulses(swallowed.write("gate_swallowed.txt"), {}));
+    check("pulses: a swallowed pulse while open is two unmatched edges",
+          succeeded(swallowed_run) && figure(swallowed_run, "extra_edges") == 2, describe(swallowed_run));
+
+    // the first opening runs 12 periods past its closing, 4 beyond the allowance of 8
+    GatedClock late;
+    const double closing = late.enable[1];
+    const std::size_t stop = late.pulse_after(closing + 2 * tgate + 150e-12);
+    std::vector<double> longer(late.output.begin(), late.output.begin() + stop);
+    for (double edge = late.output[stop - 2] + tgate; edge < closing + 12 * tgate; edge += tgate) {
+        longer.push_back(edge);
+        longer.push_back(edge + tgate / 2);
+    }
+    int beyond = 0;
+    for (double edge : longer)
+        beyond += edge > closing + 8 * tgate;
+    longer.insert(longer.end(), late.output.begin() + stop, late.output.end());
+    late.output = longer;
+    const auto late_file = late.write("gate_late.txt");
+    const Run late_run = run(pulses(late_file, {}));
+    const Run allowed_run = run(pulses(late_file, {"--settle", "14"}));
+    check("pulses: edges later than 8 periods after the closing are extra",
+          beyond == 8 && succeeded(late_run) && figure(late_run, "extra_edges") == beyond, describe(late_run));
+    check("pulses: a 14 period allowance takes them in", pulse_figures(allowed_run, 50, 50, 50, 0),
+          describe(allowed_run));
+
+    // the enable rises while clear still holds the gate
+    GatedClock cleared;
+    cleared.enable.front() = 1e-9;
+    cleared.clear.front() = 5.013e-9;
+    const auto cleared_file = cleared.write("gate_cleared.txt");
+    const Run cleared_run = run(pulses(cleared_file, {"--clear", "v(clear)"}));
+    check("pulses: the gate opens when clear falls after the enable", pulse_figures(cleared_run, 50, 50, 50, 0),
+          describe(cleared_run));
+    check_failure("pulses: without clear the output starts too late", pulses(cleared_file, {}));
+
+    GatedClock brief;
+    brief.clock_periods = 9;
+    check_failure("pulses: a clock of 9 periods fails", pulses(brief.write("gate_brief.txt"), {}));
+    GatedClock idle;
+    idle.output.clear();
+    check_failure("pulses: an output without edges fails", pulses(idle.write("gate_idle.txt"), {}));
+    GatedClock stuck;
+    stuck.enable.clear();
+    check_failure("pulses: an enable that never moves fails", pulses(stuck.write("gate_stuck.txt"), {}));
+
+    std::ifstream source(clean_file);
+    std::stringstream text;
+    text << source.rdbuf();
+    std::string lines = text.str();
+    std::string number = lines;
+    const auto row = lines.find('\n', lines.size() / 2) + 1;
+    number.replace(lines.find(' ', row + 2) - 3, 1, "o");
+    std::string fields = lines;
+    fields.erase(lines.find(' ', row + 2), lines.find(' ', lines.find(' ', row + 2) + 2) - lines.find(' ', row + 2));
+
+    check_failure("pulses: a garbled number fails", pulses(write_text("gate_number.txt", number), {}));
+    check_failure("pulses: a row with a missing field fails", pulses(write_text("gate_fields.txt", fields), {}));
+    check_failure("pulses: a missing output column fails",
+                  {"pulses", clean_file, "--clock", "v(ck)", "--out", "v(out)", "--enable", "v(out_en)"});
+    check_failure("pulses: a missing clear column fails", pulses(clean_file, {"--clear", "v(reset)"}));
+    check_failure("pulses: the enable is required", {"pulses", clean_file, "--clock", "v(ck)", "--out", "v(clk_out)"});
+    check_failure("pulses: a missing file fails", pulses((scratch / "absent.txt").string(), {}));
+}
+
 void test_cli()
 {
     check_failure("cli: an unknown command fails", {"phase"});
@@ -597,6 +872,8 @@ int main(int argc, char** argv)
     test_divider();
     test_power();
     test_bands();
+    test_spur();
+    test_pulses();
     test_cli();
 
     fs::remove_all(scratch);
