@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
 # The product netlists must pass, and every planted case must be refused.
 set -u
-check=$1
+check=$(readlink -f "$1")
 cd "$(dirname "$0")/../.."
+mkdir -p build
+[ -x "$check" ] || { echo "FAIL: no checker at $1"; echo "0 passed, 1 failed"; exit 1; }
 passed=0
 failed=0
 
@@ -16,8 +18,11 @@ else
 fi
 
 for case in tests/cases/netcheck/*.sp; do
-    if "$check" "$case" > /dev/null 2>&1; then
+    if "$check" "$case" > build/netcheck_case.log 2>&1; then
         echo "FAIL: planted case accepted: $case"
+        failed=$((failed + 1))
+    elif ! grep -q '^fault: ' build/netcheck_case.log; then
+        echo "FAIL: planted case refused without a fault: $case"
         failed=$((failed + 1))
     else
         echo "pass: planted case refused: $case"
