@@ -54,7 +54,6 @@ rref ref_source ref_pad 50
 cref ref_pad 0 1p
 
 * logic ports held at preset levels
-.param ratio_s0=$s0 ratio_s1=$s1
 vhigh logic_high 0 {vdd}
 vlow logic_low 0 0
 * the counters start at $release_ns ns, and the pump at $hold_ns ns, after the first divider edge

@@ -27,7 +27,7 @@ command -v ngspice >/dev/null || fail "ngspice is not on the path"
 [ -s "$gains" ] || fail "no oscillator gains at $gains"
 
 points="0.40 0.85 1.30"
-jobs=${SPUR_JOBS:-3}
+jobs=${SPUR_JOBS:-1}
 stop_ns=3000
 record_ns=300
 fref=160e6
