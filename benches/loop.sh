@@ -53,7 +53,7 @@ vref ref_source 0 pulse(0 {vdd} ${ref_ns}n 100p 100p 3.025n 6.25n)
 rref ref_source ref_pad 50
 cref ref_pad 0 1p
 
-* logic ports held at preset levels
+* no control logic acts in this run: its ports are held at preset levels
 vhigh logic_high 0 {vdd}
 vlow logic_low 0 0
 * the counters start at $release_ns ns, and the pump at $hold_ns ns, after the first divider edge

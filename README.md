@@ -26,23 +26,35 @@ reference-loss detection, registers) is not built yet, so the benches drive the 
 
 ## Results
 
-Every figure below comes from the transistor schematics (no extracted layout exists yet) and names the run
-that made it. Runs are `signoff sim signoff/golvane.toml BENCH --corner C`, which is what `make bench` and
-`make loop` call.
+Every figure below comes from the transistor schematics (no extracted layout exists yet). All of them come
+from one run of `signoff run signoff/golvane.toml` on this design, as `.ci/run` makes it, and each names its
+bench. A single bench at a single corner is `make bench BLOCK=b CORNER=c`. The oscillator rows run at both
+ends of the temperature range at every corner.
 
-| row | figure | limit | tt | ss 125 C | ff -40 C | run |
+| corner | 4.00 GHz margin (band_4g00, 1 % min) | 4.16 GHz margin (band_4g16, 1 % min) | smallest overlap (band_overlap, 30 % of a step min) |
+|---|---|---|---|
+| tt -40 C | 1.235 % | 1.140 % | 362 % |
+| tt 125 C | 1.267 % | 1.348 % | 409 % |
+| ss -40 C | 1.379 % | 1.292 % | 288 % |
+| ss 125 C | 1.358 % | 1.347 % | 354 % |
+| ff -40 C | 1.120 % | 1.272 % | 388 % |
+| ff 125 C | 1.199 % | 1.212 % | 401 % |
+
+| row | figure | limit | tt | ss 125 C | ff -40 C | bench |
 |---|---|---|---|---|---|---|
-| band_4g00 | 4.00 GHz margin to the band edge | 1 % min | 1.469 % | 1.358 % | 1.120 % | osc bench |
-| band_4g16 | 4.16 GHz margin to the band edge | 1 % min | 1.487 % | 1.347 % | 1.272 % | osc bench |
-| band_overlap | smallest overlap of adjacent bands | 30 % of a step min | 422 % | 354 % | 388 % | osc bench |
-| divider_fmax | highest input counted 25 and 26 | 4.4 GHz min | 4.8 (top of sweep) | 4.4 | 4.8 (top of sweep) | divider bench |
-| spur | reference spur, no pump trim | -40 dBc max | -67.3 dBc | -62.1 dBc | -71.9 dBc | pump bench |
-| lock_tt, lock_corners | closed loop on transistors locks, both ratios | 1 | 1 | 1 | see below | loop bench |
-| power | supply power of the locked loop, output running | 30 mW max | 24.4 mW | 20.6 mW | | loop bench |
-| gate_pulse | shortest output pulse | 45 % min | 47.6 % | no output | 46.0 % | gate bench |
-| gate_edges | extra output edges | 0 max | 0 | no output | 0 | gate bench |
+| divider_fmax | highest input counted 25 and 26 | 4.4 GHz min | 4.8 GHz (top of sweep) | 4.4 GHz | 4.8 GHz (top of sweep) | divider |
+| spur | reference spur, no pump trim | -40 dBc max | -67.6 dBc (-65.4 worst of 8 mismatch samples) | -62.4 dBc | -72.1 dBc | pump |
+| lock_tt, lock_corners | closed loop on transistors locks, both ratios | 1 | 1 | 0 (ratio 26 still settling) | 0 (see below) | loop |
+| power | supply power of the locked loop, output running | 30 mW max (tt) | 24.4 mW | 20.6 mW | 26.7 mW | loop |
+| gate_pulse | shortest output pulse | 45 % min | 47.6 % | no output | 46.0 % | gate |
+| gate_edges | extra output edges | 0 max | 0 | no output | 0 | gate |
 
-The oscillator rows also hold at ss -40 C (1.379 %, 1.292 %, 288 %) and ff 125 C (1.199 %, 1.212 %, 401 %).
+At tt both ratios lock. Over the last 32 reference cycles the DIV-to-REF offset moves by 0.98 ps and stays
+within 53.5 ps, and VCTRL moves by 0.91 mV. At ss ratio 25 locks, but ratio 26 is still settling at 0.9 us
+(VCTRL moves by 3.4 mV against 2 mV). At ff the operating point of the whole deck does not converge, the
+VCTRL preset is lost and the loop starts from 0.29 V, so it has not settled by 0.9 us. Both stand in
+`signoff/pending`.
+
 The loop's bandwidth, phase margin, jitter, cold start and relock rows need the loop model, which is not
 built yet. An ideal linear loop (`verif/loop_linear.sp`, with Icp 427 uA and the measured -190 MHz/V) gives
 3.4 to 5.7 MHz and 59 degrees or more over the plan's spread, but that deck is a check of the values, not
@@ -58,7 +70,14 @@ the logic's ports at preset levels.
 Each run starts from the band code and VCTRL in `benches/loop_presets.txt` with HOLD and RESTART asserted.
 The counters are released so that the first DIV edge reaches the detector about 0.5 ns after a REF edge,
 and HOLD is released after that edge. The band codes come from the osc bench, and the VCTRL presets are the
-voltages at which the tt and ss loops settled. The run lasts 0.9 us.
+voltages at which earlier tt and ss runs of this bench settled. The run lasts 0.9 us. In the sign-off run
+the first phase errors at tt were 500 ps (ratio 25) and 539 ps (ratio 26).
+
+The tt run took 21.3 CPU minutes for the longer of its two single-thread processes (26.2 minutes of wall
+time, with the other benches filling the 8 cores), within the 30 minutes that a corner may take.
+`doc/plots/lock.png` shows that run: the edge offset and VCTRL once a reference cycle. `doc/plots/tuning.png`
+shows the oscillator's 16 bands at tt 27 C from an osc bench run on the same netlists. Both are drawn by
+`doc/plots/plot.sh`.
 
 Lock is judged over the last 32 reference cycles: the DIV-to-REF edge offset changes by less than 20 ps and
 stays within 100 ps, and VCTRL, sampled once a cycle half a reference period after the REF edge, moves by
