@@ -130,7 +130,8 @@ transistor, the planned ports and no multiplier on the project's own subcircuits
 
 ## Open items
 
-Everything not met or not built is listed in `signoff/pending`, which CI prints. In short: the loop model
-and its rows, the control logic and its flow, the drawn prescaler, the planted faults, the datasheet, the
-gate bench at ss, the oscillator gain (-183 to -196 MHz/V against -160 MHz/V within 15 %), and the
-review of the two changes to the plan that `doc/design_review.rst` lists.
+Everything not met or not built is listed in `signoff/pending`, which CI prints, and the last line of
+`signoff run` reads SIGNOFF OPEN until the list is empty. In short: lock at ss and ff, the loop model and its
+rows, the control logic and its flow, the drawn prescaler, the planted faults, the datasheet, the gate bench
+at ss, the PFD reset delay at ff, the oscillator gain (-183 to -196 MHz/V against -160 MHz/V within 15 %),
+the output gate's power, and the review of the two changes to the plan that `doc/design_review.rst` lists.
