@@ -1,26 +1,37 @@
 CORNER ?= tt
 BLOCK ?= osc
 CONFIG := signoff/golvane.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_low_passives ff_high_passives
 
-# block to bench
+# block to bench; a bench name stands for itself
 bench_of_bias := bias
 bench_of_refbuf := refbuf
 bench_of_pfd := pfd
-bench_of_pump := pump
-bench_of_pumpamp := pump
-bench_of_filter := pump
+bench_of_pump := pumpdc
+bench_of_pumpamp := pumpdc
+bench_of_filter := pumpdc
+bench_of_pumpdc := pumpdc
+bench_of_spur := pump
 bench_of_coil := osc
 bench_of_osc := osc
 bench_of_tankbuf := osc
-bench_of_prescaler := divider
+bench_of_vmon := vmon
 bench_of_counters := divider
 bench_of_divider := divider
 bench_of_fcount := fcount
-bench_of_outgate := gate
+bench_of_outgate := outgate
 bench_of_gate := gate
 bench_of_loop := loop
 
-.PHONY: all tools test bench loop signoff plots clean
+# the prescaler alone is judged in its own configuration
+bench_of_prescaler := prescaler
+config_of_prescaler := signoff/prescaler.toml
+
+# shortest bench of each block at the crossings
+crossing_benches := $(addprefix crossings/golvane.toml:,bias refbuf pfd pumpdc vmon osc divider fcount outgate gate) \
+	crossings/prescaler.toml:prescaler
+
+.PHONY: all tools test bench loop signoff crossings plots clean
 
 all: tools
 
@@ -35,13 +46,22 @@ test: tools
 
 bench: tools
 	@test -n "$(bench_of_$(BLOCK))" || { echo "no bench for block $(BLOCK)"; exit 1; }
-	signoff sim $(CONFIG) $(bench_of_$(BLOCK)) --corner $(CORNER)
+	signoff sim $(or $(config_of_$(BLOCK)),$(CONFIG)) $(bench_of_$(BLOCK)) --corner $(CORNER) \
+		--out build/signoff/bench-$(BLOCK)-$(CORNER)
 
+# the whole transistor loop at the corner, both ratios; sign-off runs the two-run form at ss and ff
 loop: tools
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_FORM=whole signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 signoff: tools
-	signoff run $(CONFIG)
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+# run once outside CI; the table is written from the runs' own output
+crossings: tools
+	tools/crossings.sh "$(CROSSING_CORNERS)" doc/crossings.md $(crossing_benches)
 
 plots:
 	doc/plots/plot.sh

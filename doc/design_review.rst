@@ -88,29 +88,151 @@ the matching row stands in ``signoff/pending``.
      - Tests of the lock measurement in ``make test`` (built): 6 mV ripple with no drift reads locked, a
        3 mV drift reads unlocked, a missing trace fails.
 
-Changes after the review
-------------------------
+Second round
+------------
 
-Two changes to the reviewed plan were made during the first cut. Neither has had the independent review
-that an architecture change needs, and that review stands in ``signoff/pending``.
+The plan was read again by a reader who had only the requirements and the plan, and the first transistor
+loop was read as a whole: netlists, benches, measurement code and the figures of one sign-off run. The
+findings that held are below. DR-12 to DR-16 are also the five cases of the second reading of the plan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 45 35
+   :widths: 6 30 12 28 24
 
-   * - Change
-     - Reason
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
      - Covered by
-   * - The swallow count is compared with the P counter's state instead of counting down in a separate
-       4-bit S counter. MC is set when the P counter reaches S and cleared one state after the reload, so
-       the prescaler divides by 3 for exactly S of its cycles and M = 2P + S still holds for P of 4 or more
-       and P > S.
-     - The two-counter version took 319 transistors, about 5 ms of CPU a time step in the closed loop.
-     - Divider bench counts 25 and 26 from 3.2 to 4.8 GHz at tt and to 4.4 GHz at ss 125 C.
-   * - Icp is 427 uA instead of 500 uA (seven R1 units in the pump reference instead of six), and the drawn
-       C2 is 0.14 pF.
-     - The oscillator bench measures -183 and -196 MHz/V at the tt lock points, not -160 MHz/V, and
-       1.0 pF of varactor, pump and buffer capacitance on VCTRL. Icp times the oscillator gain is kept at
-       the planned value.
-     - ``verif/loop_linear.sp`` with Icp 427 uA and -190 MHz/V gives 3.4 to 5.7 MHz and 59 degrees or more
-       over the plan's spread. Model rows: pending.
+   * - DR-12
+     - A divider edge 2 to 3 ns early is reset by REF within 0.25 ns, so a LATE that looks only 1 ns after
+       REF stays low, and a band that misses the target by 0.2 % is declared locked.
+     - blocks lock declaration
+     - LATE also samples UP and DN 1 ns after the DIV edge.
+     - @DR12@
+   * - DR-13
+     - PRESENT at REF/2 runs at the rate of DIV80, so in lock every DIV80 sample reads the same value and
+       the loss detector fires after every lock.
+     - blocks cold start and relock
+     - PRESENT is REF/4, toggling on every second falling REF edge.
+     - @DR13@
+   * - DR-14
+     - The jitter estimate left out the edge noise of refbuf, PFD, prescaler, counters, tank buffer and
+       output gate. A -101 dBc/Hz in-band floor from slow edges at ss gives about 1.6 ps.
+     - blocks the jitter rows
+     - Every edge-timed block's jitter is its switching-point noise over its simulated slope, added per
+       edge, and the model prints every contribution.
+     - Not built yet: the model and its jitter estimate stand in ``signoff/pending``.
+   * - DR-15
+     - The disable sequence was clocked by REF80, so with the reference lost the oscillator, buffers,
+       dividers and bias kept drawing about 24 mW.
+     - degrades
+     - The disable sequence runs in the pclk domain and completes without a reference.
+     - Not built yet: the control logic and its bench stand in ``signoff/pending``.
+   * - DR-16
+     - No configuration judged the drawn prescaler, so DRC, LVS and the extracted 4.4 GHz requirement had no
+       row.
+     - blocks the layout requirement
+     - ``signoff/prescaler.toml`` of kind analog with its prescaler bench at every corner and both
+       temperature ends. The loop benches take the extracted netlist once it is drawn.
+     - @DR16@
+   * - DR-17
+     - One CI run took about 350 CPU minutes, past the 120-minute limit on a 2-core machine.
+     - blocks every landing on a 2-core machine
+     - The whole transistor loop at tt only, the two-run form at ss and ff, shorter spur runs, CI under
+       160 CPU minutes.
+     - @DR17@
+   * - DR-18
+     - At ss 125 C the output gate's clock inverters cut a 48 % CK to 40.7 % and its NAND could not pull
+       down, so CLK_OUT never switched while the loop bench still printed a power figure.
+     - blocks gate rows at ss
+     - Shorter clock path to a wider gating NAND. Power is printed only while CLK_OUT runs at M times the
+       reference.
+     - @DR18@
+   * - DR-19
+     - The tank buffer's first stage lost its gain at ss -40 C, so CKP reached 1.0 V and the divider
+       stopped above 3.8 GHz.
+     - blocks the divider row at ss cold
+     - Larger coupling capacitor, wider first stage, plain inverter outputs with the enable clamp inside.
+     - @DR19@
+   * - DR-20
+     - With Icp at 427 uA the bandwidth reached 3.02 MHz at tt -40 C.
+     - degrades, can block bandwidth_low
+     - Icp back to 500 uA (six R1 units).
+     - @DR20@
+   * - DR-21
+     - The fixed tank MOS capacitors saw 2.20 to 2.42 V gate to channel, and the off bank switches' drains
+       rode near 2.2 V, against 1.95 V.
+     - reliability
+     - @DR21FIX@
+     - @DR21@
+   * - DR-22
+     - The oscillator bench fed an ideal 100 uA, while the bias block gives 69 to 104 uA over temperature at
+       ss, so the bench's bands were not the loop's.
+     - degrades band and gain figures
+     - The bias block feeds the oscillator in its bench, and IB_OSC is flat over temperature.
+     - @DR22@
+   * - DR-23
+     - The swallow count compared live with the P counter had 4.5 % of margin at 4.4 GHz at ss.
+     - degrades, likely blocks divider_fmax once extracted
+     - A separate 4-bit TSPC S counter preset at end-of-count, with MC from its zero state through a
+       flip-flop.
+     - @DR23@
+   * - DR-24
+     - With S compared live, a ratio change between the two compares of a cycle counted 24.
+     - degrades
+     - S is loaded only at end-of-count.
+     - @DR24@
+   * - DR-25
+     - Pending rows with a wildcard hid the corners that pass, so a regression at tt would leave CI green.
+     - degrades the gate
+     - A project row for each corner of a pending row that passes.
+     - @DR25@
+   * - DR-26
+     - The lock rule read a trace with VCTRL at 0.02 V and the offset drifting 0.6 ps a cycle as locked.
+     - degrades
+     - VCTRL inside 0.45 to 1.25 V, first and last offsets within 5 ps, CLK_OUT at M times the reference.
+     - @DR26@
+   * - DR-27
+     - The gate bench switched OUT_EN at three fixed times, at three uncontrolled clock phases.
+     - degrades
+     - OUT_EN swept over one measured period in about 10 ps steps in both directions, then a reference
+       loss.
+     - @DR27@
+   * - DR-28
+     - The spur bench used its own corner's oscillator gain, not the largest one.
+     - degrades, about 1 dB
+     - The largest gain magnitude over every corner and temperature, with the run that measured it.
+     - @DR28@
+   * - DR-29
+     - The ss loop run ended while ratio 26 was still settling, and at ff the whole deck's operating point
+       failed and lost the VCTRL preset.
+     - blocks lock_corners
+     - The run starts through the product's PRESET path to VPRESET and lasts until settled.
+     - @DR29@
+   * - DR-30
+     - Stacked as if independent, the gain spread, Icp R1 and the two ratios span 2.03 to 1 in a 2 to 1
+       bandwidth window.
+     - degrades, can block bandwidth and margin rows
+     - Icp R1 proportional to VDD. The model judges each corner with its own measured parameters, and a
+       2-bit pump current is added where a corner comes within 5 % of a limit.
+     - Not built yet: the model rows stand in ``signoff/pending``.
+   * - DR-31
+     - A loop slipping at 0.1 % keeps its phase error under 0.8 ns for over 64 cycles, so lock is declared
+       on a band that misses the target even with the two-sided LATE.
+     - blocks safe lock declaration
+     - vmon, a VCTRL window monitor at about 0.45 and 1.25 V. Lock needs VCTRL inside the window.
+     - @DR31@
+   * - DR-32
+     - With the tank buffer allowed 46 % duty, the output gate's path had 2.4 ps of duty error to spend.
+     - degrades the gate rows
+     - Tank buffer duty 48 to 52 % at every corner and temperature end. CK and CLK_OUT duty printed apart.
+     - @DR32@
+
+Changes after the first review
+------------------------------
+
+Two changes to the reviewed plan were made during the first cut: the swallow count was compared with the P
+counter's state instead of counted in a separate S counter, and Icp was cut to 427 uA with seven R1 units
+in the pump reference. The second round reviewed both and reversed them (DR-20, DR-23), so the circuits
+follow the plan again.
