@@ -37,6 +37,12 @@ meas tran ib_osc_end avg i(vmo) from=2.8u to=3u
 meas tran t_osc when i(vmo)=0.9*ib_osc_end rise=1
 let start_us = (max(t_pump, t_osc) - 100n)*1e6
 echo "start_us = $&start_us"
+meas tran ib_pump_peak max i(vmp) from=100n to=3u
+meas tran ib_osc_peak max i(vmo) from=100n to=3u
+let pump_overshoot_pct = (ib_pump_peak/ib_pump_end - 1)*100
+let osc_overshoot_pct = (ib_osc_peak/ib_osc_end - 1)*100
+echo "pump_overshoot_pct = $&pump_overshoot_pct"
+echo "osc_overshoot_pct = $&osc_overshoot_pct"
 
 op
 let ib_pump_ua = i(vmp)*1e6

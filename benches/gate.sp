@@ -1,17 +1,19 @@
-gate: oscillator from rest, tank buffer and output gate into 200 fF, enable and disable at several clock phases
+gate: oscillator and bias from rest, tank buffer and output gate into 200 fF, enable and disable swept over a clock period
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/bias.sp
 .include spice/coil.sp
 .include spice/osc.sp
 .include spice/tankbuf.sp
 .include spice/outgate.sp
 
+* supplies, split to read the buffer and gate power apart
 vdd vdd 0 {vdd}
+vdd_buf vdd_buf 0 {vdd}
+vdd_gate vdd_gate 0 {vdd}
 vss vss 0 0
 
-* 100 uA into ib through a pmos mirror, as the bias block delivers it
-iref pref 0 100u
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpib ib pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* measured clock period in ns, set in the control block before the sweep
+vper per 0 dc 0.24
 
 * band 3 near 4.16 GHz, vctrl at the preset through the filter's resistance
 vb0 b0 0 {vdd}
@@ -22,21 +24,44 @@ vvc vcsrc 0 0.85
 rvc vcsrc vctrl 5.75k
 cvc vctrl 0 1.16p
 
-* sequence from the logic through 500 ohm: oscillator on at 1 ns, clear released at 150 ns
-* once the tank has reached its amplitude at ss,
-* output enabled and disabled at unrelated clock phases, then clear set and the
-* oscillator stopped 10 ns after the last disable
-* the edges are smooth steps of 25 ps: pwl breakpoints while the tank runs stall trap
-* integration (time step too small at the first enable edge)
+* bias block; its other outputs feed diodes sized as in the pump and the pump buffer
+xbias vdd vss en_bias ib_pump ib ib_amp ib_buf vpreset bias
+xlp ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cw_ib ib 0 100f
+cw_ib_pump ib_pump 0 20f
+cw_ib_amp ib_amp 0 20f
+cw_ib_buf ib_buf 0 20f
+cw_vpreset vpreset 0 20f
+
+* logic outputs through 500 ohm with 25 ps edges
+* smooth steps rather than pwl corners, which stall trap integration while the tank runs
 .func step(t0) {0.5*(1+tanh((time-t0)/25p))}
-ben ensrc 0 v = {vdd}*(step(1.05n) - step(195.05n))
-ren ensrc en 500
+
+* out_en sweep: opening k at 160 ns + k*(18 + 1/24) periods, closing 9 periods later, so
+* that 24 openings and 24 closings each step through one period in 1/24 of it
+.func at(k) {160n + k*(18 + 1/24)*v(per)*1n}
+.func open(k) {step(at(k)) - step(at(k) + 9*v(per)*1n)}
+* reference loss: a last opening, dropped after 30 periods while the oscillator runs on;
+* clear is set 16 periods later and the oscillator and bias stop 8 periods after that
+.func loss(n) {at(24) + (30 + n)*v(per)*1n}
+
+* bias on at 0.5 ns, oscillator and buffers at 5 ns, clear released at 150 ns
+ben_bias bsrc 0 v = {vdd}*(step(0.5n) - step(loss(24)))
+rbias bsrc en_bias 500
+cw_en_bias en_bias 0 10f
+ben esrc 0 v = {vdd}*(step(5n) - step(loss(24)))
+ren esrc en 500
 cw_en en 0 10f
-bclr clrsrc 0 v = {vdd}*(1 - step(150.05n) + step(195.05n))
-rclr clrsrc clear 500
+bclr csrc 0 v = {vdd}*(1 - step(150n) + step(loss(16)))
+rclr csrc clear 500
 cw_clear clear 0 10f
-bout outsrc 0 v = {vdd}*(step(153.06n) - step(160.62n) + step(164.18n) - step(171.24n) + step(175.3n) - step(184.85n))
-rout outsrc out_en 500
+bout osrc 0 v = {vdd}*(open(0) + open(1) + open(2) + open(3) + open(4) + open(5) + open(6) + open(7)
++ + open(8) + open(9) + open(10) + open(11) + open(12) + open(13) + open(14) + open(15)
++ + open(16) + open(17) + open(18) + open(19) + open(20) + open(21) + open(22) + open(23)
++ + step(at(24)) - step(loss(0)))
+rout osrc out_en 500
 cw_out_en out_en 0 10f
 
 * the tail current settles 12 ns (tt) to over 30 ns (ss) after enable; a 0.1 ns, 1 mA
@@ -45,43 +70,96 @@ istart tp 0 pulse(0 1m 25n 50p 50p 0.1n 1)
 
 xcoil tp tn vdd coil
 xosc vdd vss tp tn vctrl b0 b1 b2 b3 en ib osc
-xbuf vdd vss tp tn ckp ckn en tankbuf
-xgate vdd vss ckn out_en clear clk_out outgate
+xbuf vdd_buf vss tp tn ckp ckn en tankbuf
+xgate vdd_gate vss ckn out_en clear clk_out outgate
 
 cw_tp tp 0 20f
 cw_tn tn 0 20f
 * prescaler clock input and wire
-cw_ckp ckp 0 15f
-cw_ckn ckn 0 10f
+cw_ckp ckp 0 20f
+cw_ckn ckn 0 15f
 cload clk_out 0 200f
 
 * every state element of the gate starts at 1 and must be cleared
 .ic v(xgate.sync1)={vdd} v(xgate.sync2b)=0 v(xgate.xgate.l1)={vdd} v(xgate.hold)=0
 .option method=trap
+.save v(vdd) v(ckp) v(ckn) v(clk_out) v(out_en) v(clear) v(tp) v(tn) i(vdd_buf) i(vdd_gate)
 
-.tran 2p 205n 0 4p
+.tran 4p 300n 0 4p
 
 .control
 set num_threads=1
-run
-let supply = v(vdd)[0]
-let half = supply/2
-
-* pulse widths and extra edges: golvane-measure pulses reads this table
 set wr_singlescale
 set wr_vecnames
-wrdata gate.txt v(ckn) v(clk_out) v(out_en) v(clear)
 
-* clock period measured on ckn
-meas tran tck1 when v(ckn)=half rise=40 from=150n
-meas tran tck2 when v(ckn)=half rise=60 from=150n
-let period = (tck2 - tck1) / 20
+* start-up, then the period from 80 periods of ckn ahead of the sweep
+stop when time > 150n
+run
+let half = v(vdd)[0]/2
+let tck1 = 0
+let tck2 = 0
+meas tran tck1 when v(ckn)=half rise=1 from=130n
+meas tran tck2 when v(ckn)=half rise=81 from=130n
+let period = (tck2 - tck1) / 80
+if (tck1 le 0) or (tck2 le tck1) or (tck2 gt 150n)
+  echo "error: ckn has no 80 whole periods between 130 and 150 ns"
+  quit 1
+end
+let per_ns = period*1e9
+let t_end = 160n + 24*(18 + 1/24)*period + 54*period
+if t_end gt 299n
+  echo "error: a period of $&per_ns ns leaves no time for the oscillator to stop"
+  quit 1
+end
+alter vper dc = per_ns
+delete all
+resume
+
+let supply = v(vdd)[0]
 let freq_ghz = 1e-9 / period
-
-meas tran ion avg i(vdd) from=156n to=160n
-let power_mw = -ion * supply * 1e3
-
 echo "freq_ghz = $&freq_ghz"
-echo "total_power_mw = $&power_mw"
+
+* both buffer outputs over 40 periods ahead of the sweep
+let ckp_swing = 0
+let ckn_swing = 0
+meas tran ckp_hi max v(ckp) from=150n to=160n
+meas tran ckp_lo min v(ckp) from=150n to=160n
+meas tran ckn_hi max v(ckn) from=150n to=160n
+meas tran ckn_lo min v(ckn) from=150n to=160n
+let ckp_swing = (ckp_hi - ckp_lo)/supply*100
+let ckn_swing = (ckn_hi - ckn_lo)/supply*100
+echo "ck_swing_min_pct = $&ckp_swing"
+echo "ckn_swing_pct = $&ckn_swing"
+let ckp_r = 0
+let ckp_f = 0
+let ckp_e = 0
+meas tran ckp_r when v(ckp)=half rise=1 from=150n
+meas tran ckp_f when v(ckp)=half fall=40 from=$&ckp_r
+meas tran ckp_e when v(ckp)=half rise=41 from=150n
+let ckp_duty_pct = ((ckp_f - ckp_r) - 39*(ckp_e - ckp_r)/40)/((ckp_e - ckp_r)/40)*100
+if (ckp_r le 150n) or (ckp_f le ckp_r) or (ckp_e le ckp_f)
+  echo "error: ckp duty not measured"
+  quit 1
+end
+echo "ckp_duty_pct = $&ckp_duty_pct"
+
+* power over the last 5 periods of the fifth opening and 5 periods after its closing settles
+let t_open = 160n + 4*(18 + 1/24)*period + 4*period
+let t_shut = t_open + 5*period
+meas tran ibuf avg i(vdd_buf) from=$&t_open to=$&t_shut
+meas tran igate_on avg i(vdd_gate) from=$&t_open to=$&t_shut
+let t_idle = t_shut + 5*period
+let t_idle_end = t_idle + 5*period
+meas tran igate_off avg i(vdd_gate) from=$&t_idle to=$&t_idle_end
+let buf_power_mw = -ibuf*supply*1e3
+let gate_power_mw = -igate_on*supply*1e3
+let gate_idle_mw = -igate_off*supply*1e3
+echo "buf_power_mw = $&buf_power_mw"
+echo "gate_power_mw = $&gate_power_mw"
+echo "gate_idle_mw = $&gate_idle_mw"
+
+* pulse widths, clock duty, enable coverage and extra edges: golvane-measure pulses reads this table
+wrdata gate.txt v(ckn) v(clk_out) v(out_en) v(clear)
+rusage totcputime
 .endc
 .end

@@ -1,13 +1,16 @@
 #!/usr/bin/env bash
-# Closed loop on transistors, both ratios, one ngspice process and one thread each.
-# No control logic acts in this run: the bench drives the logic's ports from preset codes.
+# Closed loop on transistors. The whole form runs the top deck, both ratios, from the product's PRESET
+# path. The two-run form fits the oscillator and divider at the corner, settles a loop of transistor
+# refbuf, detector, pump and filter around their fit, and then runs ten reference cycles of the whole
+# deck from where that settled. No control logic acts in either: the bench drives the logic's ports.
 set -euo pipefail
 
 fail() { echo "loop: $*" >&2; exit 1; }
 
 root=$(pwd)
 measure=$root/build/bin/golvane-measure
-presets=$root/benches/loop_presets.txt
+presets=${LOOP_PRESETS:-$root/benches/loop_presets.txt}
+top=$root/spice/golvane.sp
 
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD; do
     [ -n "${!name:-}" ] || fail "$name is not set; run this bench through signoff"
@@ -20,120 +23,641 @@ grep -q "parameters_fet_${SIGNOFF_PROCESS:-none}" "$SIGNOFF_HEADER" \
 command -v ngspice >/dev/null || fail "ngspice is not on the path"
 [ -s "$presets" ] || fail "no presets at $presets"
 
-stop_ns=${LOOP_STOP_NS:-900}
-cycles=32
-step_ps=${LOOP_STEP_PS:-7.5}
 fref=160e6
+window=32
+vdd=$SIGNOFF_VDD
+threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+step_ps=7.5
+jobs=${LOOP_JOBS:-2}
 
-# preset per corner and ratio: band code, VCTRL, divider release, pump release, first REF edge
+# The whole form at tt, the two-run form elsewhere, unless LOOP_FORM names one.
+form=${LOOP_FORM:-}
+if [ -z "$form" ]; then
+    [ "$SIGNOFF_CORNER" = tt ] && form=whole || form=two-run
+fi
+case $form in
+    whole | two-run) ;;
+    *) fail "LOOP_FORM is '$form', not whole or two-run" ;;
+esac
+
+# preset band and VCTRL, with the run that gave them
 preset() {
-    awk -v corner="$1" -v ratio="$2" '$1 == corner && $2 == ratio { print $3, $4, $5, $6, $7; found = 1 }
-        END { if (!found) exit 1 }' "$presets"
+    awk -v corner="$1" -v ratio="$2" '!/^#/ && $1 == corner && $2 == ratio {
+            if (NF < 5 || $3 !~ /^[0-9]+$/ || $3 > 15 || $4 !~ /^[0-9]*\.?[0-9]+$/) { bad = 1; exit }
+            run = $5; for (k = 6; k <= NF; k++) run = run " " $k
+            print $3, $4, run; found = 1 }
+        END { if (bad) exit 2; if (!found) exit 1 }' "$presets"
 }
 
-deck() {
-    local ratio=$1 band=$2 vctrl=$3 release_ns=$4 hold_ns=$5 ref_ns=$6 data=$7
-    local s0=$(( ratio == 25 ? 1 : 0 )) s1=$(( ratio == 26 ? 1 : 0 ))
-    local kick_high kick_low
-    kick_high=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v + 0.1 }')
-    kick_low=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v - 0.1 }')
-    local b0=$(( band & 1 )) b1=$(( band >> 1 & 1 )) b2=$(( band >> 2 & 1 )) b3=$(( band >> 3 & 1 ))
+# Divider release, pump release and the first REF edge, in ns, so that the first DIV edge lands about
+# 0.5 ns after a REF edge and the detector pairs the right edges.
+timing() {
+    awk -v corner="$1" -v ratio="$2" '$1 == corner && $2 == ratio { print $3, $4, $5; found = 1 }
+        END { if (!found) exit 1 }' <<'TABLE'
+tt 25 21.30 28.0 0.857
+tt 26 21.65 28.0 0.817
+ss 25 21.30 28.0 1.0
+ss 26 21.83 28.0 1.0
+ff 25 21.30 28.0 1.0
+ff 26 21.83 28.0 1.0
+TABLE
+}
+timing_corner=$SIGNOFF_CORNER
+case $timing_corner in ss_*) timing_corner=ss ;; ff_*) timing_corner=ff ;; esac
+
+bits() {
+    local value=$1 width=$2 k
+    for ((k = 0; k < width; k++)); do echo $(( value >> k & 1 )); done
+}
+level() { [ "$1" = 1 ] && echo logic_high || echo logic_low; }
+
+declare -A band vctrl_preset preset_run release_ns hold_ns ref_ns
+for ratio in 25 26; do
+    set +e
+    line=$(preset "$SIGNOFF_CORNER" $ratio)
+    code=$?
+    set -e
+    [ $code != 2 ] || fail "the preset for corner $SIGNOFF_CORNER ratio $ratio in $presets is garbled or names" \
+        "no run (corner ratio band vctrl_v run)"
+    [ $code = 0 ] || fail "no preset for corner $SIGNOFF_CORNER ratio $ratio in $presets"
+    read -r band[$ratio] vctrl_preset[$ratio] preset_run[$ratio] <<<"$line"
+    read -r release_ns[$ratio] hold_ns[$ratio] ref_ns[$ratio] < <(timing "$timing_corner" $ratio) \
+        || fail "no divider release timing for corner $SIGNOFF_CORNER ratio $ratio"
+    echo "ratio $ratio: band ${band[$ratio]}, VCTRL ${vctrl_preset[$ratio]} V, preset from ${preset_run[$ratio]}"
+done
+
+# reference cycles to settle, by corner: whole form, two-run settling run
+settle_cycles() {
+    local corner=$1 which=$2
+    awk -v corner="$corner" -v which="$which" '$1 == corner { print (which == "whole" ? $2 : $3); found = 1 }
+        END { if (!found) exit 1 }' <<'TABLE'
+tt 144 160
+ss 176 200
+ff 176 160
+ss_cold 176 200
+ff_hot_low 176 160
+ss_low_passives 176 200
+ff_high_passives 176 160
+TABLE
+}
+cycles=${LOOP_CYCLES:-}
+if [ -z "$cycles" ]; then
+    cycles=$(settle_cycles "$SIGNOFF_CORNER" "$form") || fail "no run length for corner $SIGNOFF_CORNER"
+fi
+[[ $cycles =~ ^[0-9]+$ ]] && [ "$cycles" -ge 1 ] || fail "LOOP_CYCLES is '$cycles', not a count"
+check_cycles=${LOOP_CHECK_CYCLES:-10}
+
+# top ports in order, from the top's own subcircuit line
+ports=$(awk 'tolower($1) == ".subckt" && tolower($2) == "golvane" { on = 1; for (k = 3; k <= NF; k++) print $k; next }
+    on && /^\+/ { for (k = 2; k <= NF; k++) print $k; next } on { exit }' "$top")
+[ -n "$ports" ] || fail "no golvane subcircuit in $top"
+
+# logic levels of the top's inputs; outputs get a wire load
+top_instance() {
+    local ratio=$1 p=12 s=$(( ratio - 24 ))
+    local -a b pbit sbit
+    mapfile -t b < <(bits "${band[$ratio]}" 4)
+    mapfile -t pbit < <(bits $p 4)
+    mapfile -t sbit < <(bits $s 4)
+    local nets="" port net
+    for port in $ports; do
+        net=$(tr 'A-Z' 'a-z' <<<"$port")
+        case $net in
+            vdd) ;;
+            vss) net=0 ;;
+            ref_in) net=ref_pad ;;
+            clk_out | lp | ln | hold | preset | restart) ;;
+            bias_en | osc_en | out_en | count_clear) echo "r_$net logic_high $net 1k" ;;
+            window | gate_clear) echo "r_$net logic_low $net 1k" ;;
+            b[0-3]) echo "r_$net $(level "${b[${net#b}]}") $net 1k" ;;
+            p[0-3]) echo "r_$net $(level "${pbit[${net#p}]}") $net 1k" ;;
+            s[0-3]) echo "r_$net $(level "${sbit[${net#s}]}") $net 1k" ;;
+            count[0-9] | count1[01] | ref80 | present | div80 | late | vlow | vhigh) echo "cw_$net $net 0 5f" ;;
+            *) fail "the top has a port $port that the loop bench does not drive or load" ;;
+        esac
+        nets="$nets $net"
+    done
+    echo "x1 $nets golvane" | fold -s -w 110 | sed '2,$s/^/+ /'
+}
+
+# Whole deck. In the preset start PRESET and HOLD hold VCTRL at VPRESET through the pump's own switch
+# until the pump is released. In the lock start VCTRL and the filter begin at a given voltage.
+# Both starts are from rest (uic) with the supply up, so that no operating point is needed: the whole
+# deck's fails at ff -40 C, and ngspice's fallback drops every .ic and can leave the bias on a false point.
+# The bias gets boot_ns to start before the divider's release. In the preset start PRESET and HOLD hold
+# VCTRL at VPRESET through the pump's own switch until the pump is released, with C1 started at the
+# plan's 0.85 V. In the lock start VCTRL and the filter begin at a given voltage with PRESET low.
+boot_ns=50
+whole_deck() {
+    local ratio=$1 start=$2 vstart=$3 stop_ns=$4 data=$5
+    local kick_high kick_low preset_drive initial
+    local release hold
+    release=$(awk -v t="${release_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
+    hold=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
+    kick_high=$(awk -v v="$vdd" 'BEGIN { print v + 0.1 }')
+    kick_low=$(awk -v v="$vdd" 'BEGIN { print v - 0.1 }')
+    if [ "$start" = preset ]; then
+        preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
+        vstart=0.85
+    else
+        preset_drive="0"
+    fi
+    initial="v(x1.vctrl)=$vstart v(x1.xfilter.nr)=$vstart v(x1.xfilter.nc)=$vstart v(x1.dummy)=$vstart"
     cat <<EOF
-golvane closed loop, ratio $ratio, corner $SIGNOFF_CORNER
+golvane closed loop, ratio $ratio, corner $SIGNOFF_CORNER, $start start
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $root/spice/golvane.sp
+.include $top
 * KLU keeps the run within its CPU budget. Device bypass is left off: it settled the bias on a false operating point.
 .option method=trap klu
 
 vsupply vdd 0 {vdd}
 
 * reference through its source impedance and a pad
-vref ref_source 0 pulse(0 {vdd} ${ref_ns}n 100p 100p 3.025n 6.25n)
+vref ref_source 0 pulse(0 {vdd} ${ref_ns[$ratio]}n 100p 100p 3.025n 6.25n)
 rref ref_source ref_pad 50
 cref ref_pad 0 1p
 
-* no control logic acts in this run: its ports are held at preset levels
+* logic levels through the logic's output resistance
 vhigh logic_high 0 {vdd}
 vlow logic_low 0 0
-* the counters start at $release_ns ns, and the pump at $hold_ns ns, after the first divider edge
-vrestart restart_drive 0 pwl(0 {vdd} ${release_ns}n {vdd} '${release_ns}n+100p' 0)
-vhold hold_drive 0 pwl(0 {vdd} ${hold_ns}n {vdd} '${hold_ns}n+100p' 0)
+vrestart restart_drive 0 pwl(0 {vdd} ${release}n {vdd} '${release}n+100p' 0)
+vhold hold_drive 0 pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)
+vpreset preset_drive 0 $preset_drive
 rrestart restart_drive restart 1k
 rhold hold_drive hold 1k
-rbias_en logic_high bias_en 1k
-rosc_en logic_high osc_en 1k
-rpreset logic_low preset 1k
-rb0 $( [ $b0 = 1 ] && echo logic_high || echo logic_low ) b0 1k
-rb1 $( [ $b1 = 1 ] && echo logic_high || echo logic_low ) b1 1k
-rb2 $( [ $b2 = 1 ] && echo logic_high || echo logic_low ) b2 1k
-rb3 $( [ $b3 = 1 ] && echo logic_high || echo logic_low ) b3 1k
-* P = 12
-rp0 logic_low p0 1k
-rp1 logic_low p1 1k
-rp2 logic_high p2 1k
-rp3 logic_high p3 1k
-* S = 1 for 25, 2 for 26
-rs0 $( [ $s0 = 1 ] && echo logic_high || echo logic_low ) s0 1k
-rs1 $( [ $s1 = 1 ] && echo logic_high || echo logic_low ) s1 1k
-rs2 logic_low s2 1k
-rs3 logic_low s3 1k
-rwindow logic_low window 1k
-rcount_clear logic_high count_clear 1k
-rout_en logic_high out_en 1k
-rgate_clear logic_low gate_clear 1k
+rpreset preset_drive preset 1k
 
-x1 vdd 0 ref_pad clk_out lp ln bias_en osc_en hold preset b0 b1 b2 b3
-+ p0 p1 p2 p3 s0 s1 s2 s3 restart
-+ window count_clear c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
-+ out_en gate_clear ref80 present div80 late golvane
+$(top_instance "$ratio")
 xcoil lp ln vdd coil
 cload clk_out 0 200f
 
 * tank kicked apart so the symmetric oscillator starts
-.ic v(lp)=$kick_high v(ln)=$kick_low v(x1.vctrl)=$vctrl v(x1.xfilter.nr)=$vctrl v(x1.xfilter.nc)=$vctrl
+.ic v(lp)=$kick_high v(ln)=$kick_low $initial
 
-.save v(x1.ref) v(x1.div) v(x1.vctrl) i(vsupply)
-.tran 5p ${stop_ns}n 0 ${step_ps}p
+.save v(x1.ref) v(x1.div) v(x1.vctrl) v(x1.vpreset) v(clk_out) v(lp) v(ln) i(vsupply)
+.tran 5p ${stop_ns}n 0 ${step_ps}p uic
 
 .control
 set num_threads=1
 run
+rusage time
+let last = time[length(time) - 1]
+if last lt ${stop_ns}e-9 - 1e-12
+  echo "transient stopped at \$&last s"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
-wrdata $data v(x1.ref) v(x1.div) v(x1.vctrl) i(vsupply)
+wrdata $data v(x1.ref) v(x1.div) v(x1.vctrl) v(clk_out) v(lp,ln) i(vsupply) v(x1.vpreset)
 quit
 .endc
 .end
 EOF
 }
 
+# Fit deck: bias, oscillator, coil and tank buffers in the run's band, loaded by the prescaler, counters,
+# detector, band counter and output gate, with VCTRL stepped through the fit points.
+fit_points="0.40 0.625 0.85 1.075 1.30"
+fit_first_ns=20
+fit_level_ns=8
+fit_measure_ns=5
+fit_deck() {
+    local ratio=$1 data=$2 p=12 s=$(( ratio - 24 ))
+    local -a b pbit sbit
+    mapfile -t b < <(bits "${band[$ratio]}" 4)
+    mapfile -t pbit < <(bits $p 4)
+    mapfile -t sbit < <(bits $s 4)
+    local pwl="" t=0 point stop last
+    for point in $fit_points; do
+        if [ -z "$pwl" ]; then
+            pwl="0 $point"; t=$fit_first_ns
+        else
+            pwl="$pwl ${t}n $(awk -v a="$last" 'BEGIN { print a }') $(awk -v t="$t" 'BEGIN { print t + 0.5 }')n $point"
+            t=$(awk -v t="$t" -v d="$fit_level_ns" 'BEGIN { print t + d }')
+        fi
+        last=$point
+    done
+    stop=$t
+    cat <<EOF
+golvane oscillator and divider fit, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+* The operating point of this deck needs ngspice's transient fallback, which drops any .ic, so the tank
+* is kicked by a short current pulse instead. The 10 Gohm node shunts help that fallback converge.
+.option method=trap klu rshunt=1e10
+
+vsupply vdd 0 {vdd}
+ikick lp 0 pulse(0 2m 0.5n 50p 50p 200p 1)
+vtune vctrl_drive 0 pwl($pwl)
+rtune vctrl_drive vctrl 10
+
+xbias vdd 0 vdd ib_pump ib_osc ib_amp ib_buf vpreset bias
+xosc vdd 0 lp ln vctrl b0 b1 b2 b3 vdd ib_osc osc
+xcoil lp ln vdd coil
+xtankbuf vdd 0 lp ln ckp ckn vdd tankbuf
+xprescaler vdd 0 ckp mc prescaled prescaler
+xcounters vdd 0 prescaled p0 p1 p2 p3 s0 s1 s2 s3 0 mc div div80 counters
+xfcount vdd 0 prescaled 0 vdd c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 fcount
+xoutgate vdd 0 ckn vdd 0 clk_out outgate
+cload clk_out 0 200f
+xpfd vdd 0 0 div up upb dn dnb late pfd
+* spare bias outputs sunk as the pump and its buffer would
+xlp ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+vhigh logic_high 0 {vdd}
+rb0 $(level "${b[0]}") b0 1k
+rb1 $(level "${b[1]}") b1 1k
+rb2 $(level "${b[2]}") b2 1k
+rb3 $(level "${b[3]}") b3 1k
+rp0 $(level "${pbit[0]}") p0 1k
+rp1 $(level "${pbit[1]}") p1 1k
+rp2 $(level "${pbit[2]}") p2 1k
+rp3 $(level "${pbit[3]}") p3 1k
+rs0 $(level "${sbit[0]}") s0 1k
+rs1 $(level "${sbit[1]}") s1 1k
+rs2 $(level "${sbit[2]}") s2 1k
+rs3 $(level "${sbit[3]}") s3 1k
+vlow logic_low 0 0
+
+* wire loads as in the top
+cw_div div 0 15f
+cw_lp lp 0 10f
+cw_ln ln 0 10f
+cw_ckp ckp 0 5f
+cw_ckn ckn 0 15f
+cw_mc mc 0 3f
+cw_prescaled prescaled 0 10f
+cw_vctrl vctrl 0 20f
+cw_ib_osc ib_osc 0 20f
+
+.save v(lp) v(ln) v(ckp) v(prescaled) v(div) v(vctrl)
+.tran 5p ${stop}n 0 ${step_ps}p
+
+.control
+set num_threads=1
+run
+rusage time
+let last = time[length(time) - 1]
+if last lt ${stop}e-9 - 1e-12
+  echo "transient stopped at \$&last s"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata $data v(lp,ln) v(ckp) v(prescaled) v(div) v(vctrl)
+quit
+.endc
+.end
+EOF
+}
+
+# Settling deck: transistor refbuf, detector, bias, pump, buffer, filter and the band's varactors, around
+# a phase integrator for the oscillator and divider. The integrator holds the divided phase in cycles,
+# less that of an exact reference; its rate is the fitted frequency over M less the reference.
+settle_deck() {
+    local ratio=$1 vstart=$2 stop_ns=$3 data=$4 table=$5 delay=$6
+    local -a b
+    mapfile -t b < <(bits "${band[$ratio]}" 4)
+    local preset_drive=0 hold
+    hold=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
+    if [ "$vstart" = preset ]; then
+        preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
+        vstart=0.85
+    fi
+    local initial="v(vctrl)=$vstart v(xfilter.nr)=$vstart v(xfilter.nc)=$vstart v(dummy)=$vstart"
+    cat <<EOF
+golvane settling run, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.option method=trap reltol=1e-4
+
+.param fref=$fref ratio=$ratio tdelay=${delay}n
+* phase origin at the buffered reference edge, with the divider 0.5 ns late at the start
+.param tdiv=1.095n
+
+.subckt bench_inv VDD VSS A Y
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inv
+
+vdd vdd 0 {vdd}
+
+vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
+rref ref_source ref_in 50
+cref ref_in 0 1p
+
+* started from rest as the whole deck is, the bias given the same time to start
+vhold hold_drive 0 pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)
+vpreset preset_drive 0 $preset_drive
+rhold hold_drive hold 1k
+rpreset preset_drive preset 1k
+
+xrefbuf vdd 0 ref_in ref ref80 present refbuf
+xpfd vdd 0 ref div up upb dn dnb late pfd
+xbias vdd 0 vdd ib_pump ib_osc ib_amp ib_buf vpreset bias
+xpump vdd 0 up upb dn dnb hold preset vpreset ib_pump vctrl dummy pump
+xamp vdd 0 vctrl dummy ib_amp pumpamp
+xfilter vctrl 0 filter
+* varactor load in the run's band, tail off
+xosc vdd 0 tp tn vctrl b0 b1 b2 b3 0 ib_osc osc
+xcoil tp tn vdd coil
+xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vhigh logic_high 0 {vdd}
+vlow logic_low 0 0
+rb0 $(level "${b[0]}") b0 1k
+rb1 $(level "${b[1]}") b1 1k
+rb2 $(level "${b[2]}") b2 1k
+rb3 $(level "${b[3]}") b3 1k
+
+cw_ref ref 0 15f
+cw_ref80 ref80 0 10f
+cw_present present 0 10f
+cw_div div 0 15f
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_late late 0 10f
+cw_vctrl vctrl 0 20f
+cw_dummy dummy 0 5f
+cw_vpreset vpreset 0 10f
+cw_ib_pump ib_pump 0 10f
+cw_ib_amp ib_amp 0 10f
+cw_ib_osc ib_osc 0 20f
+cw_tp tp 0 10f
+cw_tn tn 0 10f
+
+* fitted oscillator frequency against VCTRL, which stays inside the fit from 0.40 to 1.30 V
+cphase phase 0 1n
+rphase phase 0 1e12
+bphase 0 phase i = 1n*(pwl(v(vctrl), $table)/{ratio} - {fref})
+* the fitted divider delay as a matched line on the phase, so that it acts as loop latency
+bphase_drive phase_drive 0 v = 2*v(phase)
+rphase_source phase_drive phase_line 50
+tdivider phase_line 0 phase_late 0 z0=50 td={tdelay}
+rphase_load phase_late 0 50
+bdiv div_sense 0 v = {vdd}*0.5*(1 + tanh(sin(2*pi*({fref}*(time - {tdiv}) + v(phase_late)))/0.05))
+xdiv1 vdd 0 div_sense div_bar bench_inv
+xdiv2 vdd 0 div_bar div bench_inv
+
+.ic v(phase)=-0.08 $initial
+
+.save v(ref) v(div) v(vctrl) v(phase) v(vpreset)
+.tran 10p ${stop_ns}n 0 20p uic
+
+.control
+set num_threads=1
+run
+rusage time
+let last = time[length(time) - 1]
+if last lt ${stop_ns}e-9 - 1e-12
+  echo "transient stopped at \$&last s"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata $data v(ref) v(div) v(vctrl) v(phase) v(vpreset)
+quit
+.endc
+.end
+EOF
+}
+
+# runs the named decks, at most $jobs at once, and fails on any that fails
+simulate() {
+    local name pids=() names=()
+    for name in "$@"; do
+        rm -f "$name.status"
+        while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
+        ( TIMEFORMAT=%U; { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu"
+          echo $? > "$name.status" ) &
+    done
+    wait
+    for name in "$@"; do
+        [ "$(cat "$name.status" 2>/dev/null)" = 0 ] || fail "an ngspice run failed; see $name.log"
+        grep -q "^Total analysis time" "$name.log" || fail "$name.log has no analysis time; the run did not finish"
+    done
+}
+
+cpu_total=0
+account() {
+    local name seconds
+    for name in "$@"; do
+        seconds=$(cat "$name.cpu")
+        cpu_total=$(awk -v a="$cpu_total" -v b="$seconds" 'BEGIN { print a + b }')
+    done
+}
+
 cd "$SIGNOFF_DIR"
 start=$(date +%s)
-pids=()
-for ratio in 25 26; do
-    read -r band vctrl release_ns hold_ns ref_ns < <(preset "$SIGNOFF_CORNER" $ratio) \
-        || fail "no preset for corner $SIGNOFF_CORNER ratio $ratio in $presets"
-    rm -f loop_$ratio.txt
-    deck $ratio "$band" "$vctrl" "$release_ns" "$hold_ns" "$ref_ns" loop_$ratio.txt > loop_$ratio.sp
-    ( TIMEFORMAT=%U; { time ngspice -b loop_$ratio.sp > loop_$ratio.log 2>&1; } 2> cpu_$ratio.txt ) &
-    pids+=($!)
-done
-status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-[ $status = 0 ] || fail "an ngspice run failed; see loop_25.log and loop_26.log"
-for ratio in 25 26; do
-    [ -s loop_$ratio.txt ] || fail "ratio $ratio wrote no data; see loop_$ratio.log"
-done
-elapsed=$(( $(date +%s) - start ))
-cpu_seconds=$(cat cpu_25.txt cpu_26.txt | awk '$1 + 0 > worst { worst = $1 + 0 } END { print worst + 0 }')
+echo "form $form, corner $SIGNOFF_CORNER"
 
-"$measure" lock loop_25.txt loop_26.txt --ref 'v(x1.ref)' --div 'v(x1.div)' --vctrl 'v(x1.vctrl)' \
-    --threshold "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" --fref $fref --cycles $cycles \
-    --sequence sequence.txt
-window_ns=$(awk -v stop="$stop_ns" -v n=$cycles -v f=$fref 'BEGIN { print stop - n / f * 1e9 }')
-"$measure" power loop_25.txt loop_26.txt --current 'i(vsupply)' --vdd "$SIGNOFF_VDD" \
-    --from "${window_ns}e-9" --to "${stop_ns}e-9"
+run_whole() {
+    local ratio stop_ns
+    stop_ns=$(awk -v n="$cycles" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns 'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
+    for ratio in 25 26; do
+        rm -f loop_$ratio.txt
+        whole_deck $ratio preset 0 "$stop_ns" loop_$ratio.txt > loop_$ratio.sp
+    done
+    simulate loop_25 loop_26
+    account loop_25 loop_26
+    for ratio in 25 26; do
+        [ -s loop_$ratio.txt ] || fail "ratio $ratio wrote no data; see loop_$ratio.log"
+    done
+
+    "$measure" lock loop_25.txt loop_26.txt --ref 'v(x1.ref)' --div 'v(x1.div)' --vctrl 'v(x1.vctrl)' \
+        --clock 'v(clk_out)' --ratio 25,26 --threshold "$threshold" --fref $fref --cycles $window \
+        --sequence sequence.txt
+    local from_ns
+    from_ns=$(awk -v stop="$stop_ns" -v n=$window -v f=$fref 'BEGIN { printf "%.4f", stop - n / f * 1e9 }')
+    "$measure" power loop_25.txt loop_26.txt --current 'i(vsupply)' --vdd "$vdd" --clock 'v(clk_out)' \
+        --ratio 25,26 --threshold "$threshold" --from "${from_ns}e-9" --to "${stop_ns}e-9"
+}
+
+# mean frequency of the tank over each fit level, and the delay from a tank edge to DIV through the tank
+# buffer, prescaler and counters, each stage taken from its latest input edge
+fit_figures() {
+    local ratio=$1 data=$2
+    "$measure" edges "$data" --col 'v(lp,ln)' --threshold 0 > fit_$ratio.tank
+    "$measure" edges "$data" --col 'v(ckp)' --threshold "$threshold" > fit_$ratio.ckp
+    "$measure" edges "$data" --col 'v(prescaled)' --threshold "$threshold" > fit_$ratio.prescaled
+    "$measure" edges "$data" --col 'v(div)' --threshold "$threshold" > fit_$ratio.div
+    local t=$fit_first_ns point k=0 rows=""
+    for point in $fit_points; do
+        local to from
+        [ $k = 0 ] && to=$fit_first_ns || to=$(awk -v t="$t" -v d="$fit_level_ns" 'BEGIN { print t + d }')
+        [ $k = 0 ] || t=$to
+        from=$(awk -v t="$to" -v m="$fit_measure_ns" 'BEGIN { print t - m }')
+        local freq
+        freq=$(awk -v from="${from}e-9" -v to="${to}e-9" '$1 >= from && $1 < to { if (!n) first = $1; last = $1; n++ }
+            END { if (n < 11) exit 1; printf "%.6e", (n - 1) / (last - first) }' fit_$ratio.tank) \
+            || fail "ratio $ratio: the tank does not oscillate at VCTRL $point V; see fit_$ratio.log"
+        rows="$rows$point $freq"$'\n'
+        k=$((k + 1))
+    done
+    printf '%s' "$rows" > fit_$ratio.table
+    local last_from
+    last_from=$(awk -v t="$fit_first_ns" -v m="$fit_measure_ns" 'BEGIN { print (t - m) * 1e-9 }')
+    awk -v from="$last_from" -v fosc="$(tail -1 fit_$ratio.table | cut -d' ' -f2)" '
+        function latest(list, n, at,   k, best) { best = -1; for (k = 1; k <= n; k++) if (list[k] < at) best = list[k]; return best }
+        FILENAME ~ /tank$/ { tank[++nt] = $1 } FILENAME ~ /ckp$/ { ckp[++nc] = $1 }
+        FILENAME ~ /prescaled$/ { pre[++np] = $1 } FILENAME ~ /div$/ { if ($1 >= from) div[++nd] = $1 }
+        END {
+            for (k = 1; k <= nd; k++) {
+                p = latest(pre, np, div[k]); c = latest(ckp, nc, p); s = latest(tank, nt, c)
+                if (p < 0 || c < 0 || s < 0) exit 1
+                total += div[k] - s; n++
+            }
+            if (n < 1) exit 1
+            printf "%.4f\n", total / n * 1e9
+        }' fit_$ratio.tank fit_$ratio.ckp fit_$ratio.prescaled fit_$ratio.div > fit_$ratio.delay \
+        || fail "ratio $ratio: no divider edge to time in the fit run; see fit_$ratio.log"
+}
+
+run_two() {
+    local ratio settle_ns check_ns
+    settle_ns=$(awk -v n="$cycles" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns 'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
+
+    # fits
+    for ratio in 25 26; do
+        rm -f fit_$ratio.txt
+        fit_deck $ratio fit_$ratio.txt > fit_$ratio.sp
+    done
+    simulate fit_25 fit_26
+    account fit_25 fit_26
+    for ratio in 25 26; do
+        [ -s fit_$ratio.txt ] || fail "the fit run of ratio $ratio wrote no data; see fit_$ratio.log"
+        fit_figures $ratio fit_$ratio.txt
+        echo "fit ratio $ratio band ${band[$ratio]}: divider delay $(cat fit_$ratio.delay) ns;" \
+            "frequency against VCTRL:" $(awk '{ printf "%s V %.4f GHz, ", $1, $2 / 1e9 }' fit_$ratio.table)
+        awk -v m=$ratio -v f=$fref 'NR == 1 { high = $2 } { low = $2 } END { exit !(high > m * f && low < m * f) }' \
+            fit_$ratio.table || fail "ratio $ratio: band ${band[$ratio]} does not reach $ratio x 160 MHz over the fit"
+    done
+    echo "fit_delay_ps_25 = $(awk '{ printf "%.1f", $1 * 1000 }' fit_25.delay)"
+    echo "fit_delay_ps_26 = $(awk '{ printf "%.1f", $1 * 1000 }' fit_26.delay)"
+    for ratio in 25 26; do
+        echo "fit_kvco_mean_mhz_per_v_$ratio = $(awk 'NR == 1 { v1 = $1; f1 = $2 } { v2 = $1; f2 = $2 }
+            END { printf "%.1f", (f2 - f1) / (v2 - v1) / 1e6 }' fit_$ratio.table)"
+    done
+
+    # settling around the fit, from preset codes with a phase error; the slow corner from VCTRL 1.3 V
+    local vstart=preset
+    case $SIGNOFF_CORNER in ss*) vstart=1.3 ;; esac
+    for ratio in 25 26; do
+        local table delay
+        table=$(awk '{ printf "%s%s, %s", (NR > 1 ? ", " : ""), $1, $2 }' fit_$ratio.table)
+        delay=$(cat fit_$ratio.delay)
+        rm -f settle_$ratio.txt
+        settle_deck $ratio $vstart "$settle_ns" settle_$ratio.txt "$table" "$delay" > settle_$ratio.sp
+    done
+    simulate settle_25 settle_26
+    account settle_25 settle_26
+    local settle
+    settle=$("$measure" lock settle_25.txt settle_26.txt --ref 'v(ref)' --div 'v(div)' --vctrl 'v(vctrl)' \
+        --threshold "$threshold" --fref $fref --cycles $window --sequence settle_sequence.txt) \
+        || fail "the lock measurement of the settling run failed"
+    sed -n '/ = /!p' <<<"$settle"
+    sed -n 's/^\([a-z_]*\) = /settle_\1 = /p' <<<"$settle"
+    settled=$(sed -n 's/^settled = //p' <<<"$settle")
+    [ -n "$settled" ] || fail "the settling run printed no verdict"
+
+    # ten reference cycles of the whole deck from the settled VCTRL, divider 0.5 ns late
+    check_ns=$(awk -v n="$check_cycles" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns 'BEGIN { printf "%.4f", b + h + (n + 1) / f * 1e9 }')
+    for ratio in 25 26; do
+        local vlock
+        vlock=$(awk -v k=$(( ratio - 25 )) '$1 == k { v = $5 } END { if (v == "") exit 1; printf "%.5f", v }' \
+            settle_sequence.txt) || fail "no settled VCTRL for ratio $ratio"
+        echo "ratio $ratio: transistor run from VCTRL $vlock V (settling run)"
+        vlocks[$ratio]=$vlock
+        rm -f check_$ratio.txt
+        whole_deck $ratio lock "$vlock" "$check_ns" check_$ratio.txt > check_$ratio.sp
+    done
+    simulate check_25 check_26
+    account check_25 check_26
+    for ratio in 25 26; do
+        check_hold[$ratio]=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
+    done
+    for ratio in 25 26; do
+        [ -s check_$ratio.txt ] || fail "the transistor run of ratio $ratio wrote no data; see check_$ratio.log"
+        transistor_check $ratio check_$ratio.txt
+    done
+    echo "transistor_count_ok = $count_all"
+    echo "transistor_clock_ok = $clock_all"
+    echo "transistor_sign_ok = $sign_all"
+    locked=$(( settled == 1 && count_all == 1 && clock_all == 1 && sign_all == 1 ? 1 : 0 ))
+    echo "locked = $locked"
+}
+
+count_all=1
+clock_all=1
+sign_all=1
+declare -A vlocks check_hold
+# DIV period in tank periods, CLK_OUT edges against M times the reference, and the sign of the pump's
+# correction of the divider's late start
+transistor_check() {
+    local ratio=$1 data=$2 hold=${check_hold[$1]}
+    "$measure" edges "$data" --col 'v(lp,ln)' --threshold 0 > check_$ratio.tank
+    "$measure" edges "$data" --col 'v(x1.div)' --threshold "$threshold" > check_$ratio.div
+    "$measure" edges "$data" --col 'v(x1.ref)' --threshold "$threshold" > check_$ratio.ref
+    "$measure" edges "$data" --col 'v(clk_out)' --threshold "$threshold" > check_$ratio.clk
+    # the run must start where the settling run ended
+    local v0
+    v0=$(awk 'NR == 2 { print $4 }' "$data")
+    awk -v a="$v0" -v b="${vlocks[$ratio]}" 'BEGIN { exit !(a - b < 0.005 && b - a < 0.005) }' \
+        || { echo "ratio $ratio: the transistor run starts at VCTRL $v0 V, not ${vlocks[$ratio]} V"; count_all=0; return 0; }
+    local counts
+    counts=$(awk -v from="${hold}e-9" '
+        FILENAME ~ /tank$/ { tank[++nt] = $1 } FILENAME ~ /div$/ { if ($1 >= from) div[++nd] = $1 }
+        END { if (nd < 3) exit 1
+              for (k = 2; k <= nd; k++) { n = 0; for (j = 1; j <= nt; j++) if (tank[j] >= div[k-1] && tank[j] < div[k]) n++
+                                          printf "%s%d", (k > 2 ? " " : ""), n }
+              print "" }' check_$ratio.tank check_$ratio.div) \
+        || { echo "ratio $ratio: fewer than three DIV edges after the pump release"; count_all=0; return 1; }
+    local count_ok
+    count_ok=$(awk -v m=$ratio '{ ok = NF >= 2; for (k = 1; k <= NF; k++) if ($k != m) ok = 0; print ok }' <<<"$counts")
+    # The deliberate offset moves DIV against REF by some oscillator periods over the run, so CLK_OUT is
+    # counted over whole DIV periods, and DIV must give one edge for each REF edge.
+    local clock
+    clock=$(awk -v from="${hold}e-9" '
+        FILENAME ~ /div$/ { if ($1 >= from) div[++nd] = $1 } FILENAME ~ /clk$/ { clk[++nc] = $1 }
+        FILENAME ~ /ref$/ { if ($1 >= from) ref[++nr] = $1 }
+        END { if (nd < 3) exit 1; n = 0; for (j = 1; j <= nc; j++) if (clk[j] >= div[1] && clk[j] < div[nd]) n++
+              r = 0; for (j = 1; j <= nr; j++) if (ref[j] >= div[1] - 3.125e-9 && ref[j] < div[nd] - 3.125e-9) r++
+              print n, nd - 1, r }' check_$ratio.div check_$ratio.clk check_$ratio.ref) \
+        || { echo "ratio $ratio: fewer than three DIV edges"; clock_all=0; return 1; }
+    local clock_ok
+    clock_ok=$(awk -v m=$ratio '{ print ($1 == m * $2 && $2 == $3) ? 1 : 0 }' <<<"$clock")
+    local sign
+    sign=$("$measure" lock "$data" --ref 'v(x1.ref)' --div 'v(x1.div)' --vctrl 'v(x1.vctrl)' --threshold "$threshold" \
+        --fref $fref --cycles 2 --sequence check_$ratio.sequence > /dev/null && awk -v from="${hold}e-9" '
+        NR > 1 && $3 < from { v1 = $5; before = 1 }
+        NR > 1 && $3 >= from && $4 < 3000 && $4 > -3000 { if (!n) o1 = $4; o2 = $4; v2 = $5; n++ }
+        END { if (n < 3 || !before) exit 1; ok = (o1 > 0 && v2 < v1) || (o1 < 0 && v2 > v1)
+              printf "%d %.2f %.2f %.4f %.4f\n", ok, o1, o2, v1, v2 }' check_$ratio.sequence) \
+        || { echo "ratio $ratio: no offset sequence to judge the correction"; sign_all=0; return 1; }
+    read -r sign_ok o1 o2 v1 v2 <<<"$sign"
+    read -r clock_edges div_periods ref_periods <<<"$clock"
+    echo "transistor ratio $ratio: DIV periods in tank periods $counts; CLK_OUT $clock_edges edges in" \
+        "$div_periods DIV periods and $ref_periods REF periods; offset $o1 to $o2 ps with VCTRL $v1 to $v2 V"
+    echo "transistor_count_$ratio = $(awk '{ print $1 }' <<<"$counts")"
+    echo "transistor_clock_ratio_$ratio = $(awk -v a="$clock_edges" -v b="$div_periods" 'BEGIN { printf "%.4f", a / b }')"
+    echo "transistor_vctrl_step_mv_$ratio = $(awk -v a="$v1" -v b="$v2" 'BEGIN { printf "%.2f", (b - a) * 1000 }')"
+    [ "$count_ok" = 1 ] || count_all=0
+    [ "$clock_ok" = 1 ] || clock_all=0
+    [ "$sign_ok" = 1 ] || sign_all=0
+    return 0
+}
+
+if [ "$form" = whole ]; then
+    run_whole
+else
+    run_two
+fi
+
+elapsed=$(( $(date +%s) - start ))
 echo "wall_minutes = $(awk -v s=$elapsed 'BEGIN { printf "%.1f", s / 60 }')"
-# the longer of the two single-thread runs
-echo "cpu_minutes = $(awk -v s="$cpu_seconds" 'BEGIN { printf "%.1f", s / 60 }')"
+# every ngspice run of the bench, added
+echo "cpu_minutes = $(awk -v s="$cpu_total" 'BEGIN { printf "%.1f", s / 60 }')"

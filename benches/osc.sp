@@ -1,5 +1,6 @@
 Golvane oscillator bands
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/bias.sp
 .include spice/coil.sp
 .include spice/osc.sp
 .include spice/tankbuf.sp
@@ -11,6 +12,8 @@ vdd vdd 0 {vdd}
 vdd_osc vdd_osc 0 {vdd}
 vdd_buf vdd_buf 0 {vdd}
 ven en 0 {vdd}
+ven_osc en_osc 0 {vdd}
+vref0 vref0 0 0
 
 * band code on b3..b0
 vb0 b0 0 {vdd*(code-2*floor(code/2))}
@@ -21,14 +24,20 @@ vb3 b3 0 {vdd*floor(code/8)}
 * control voltage with a 30 mV ramp at 11.2 ns for the capacitance
 vctrl vctrl 0 pwl(0 {vc} 11.2n {vc} 11.7n {vc+0.03})
 
-* 100 uA into ib through a pmos mirror, as the bias block delivers it
-iref pref 0 100u
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xpib ib pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* bias block; its other outputs feed diodes sized as in the pump and the pump buffer
+xbias vdd 0 en ib_pump ib ib_amp ib_buf vpreset bias
+xlp ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cw_ib ib 0 100f
+cw_ib_pump ib_pump 0 20f
+cw_ib_amp ib_amp 0 20f
+cw_ib_buf ib_buf 0 20f
+cw_vpreset vpreset 0 20f
 
 * oscillator, coil and tank buffers
 xcoil tp tn vdd_osc coil
-xosc vdd_osc 0 tp tn vctrl b0 b1 b2 b3 en ib osc
+xosc vdd_osc 0 tp tn vctrl b0 b1 b2 b3 en_osc ib osc
 xbuf vdd_buf 0 tp tn ckp ckn en tankbuf
 
 * wire loads; 15 fF on each buffer output stands for the prescaler and outgate clock inputs until they exist
@@ -39,14 +48,149 @@ cw_ckn ckn 0 5f
 cload_ckp ckp 0 15f
 cload_ckn ckn 0 15f
 
+* differential test current for the start-up margin, open in the transient
+iac tp tn dc 0 ac 1
+
 * kick the tank; the coil carries about 16 mA at the start
 .ic v(tp)={vdd+0.05} v(tn)={vdd-0.05}
 .option method=trap noinit
 .save v(tp) v(tn) v(ckp) v(ckn) v(vdd) i(vctrl) i(vdd_osc) i(vdd_buf)
+.save v(b0) v(b1) v(b2) v(b3) v(en_osc) v(ib) v(vctrl) v(vdd_osc)
+.save v(vref0) v(xosc.b0n) v(xosc.b0p) v(xosc.b1n) v(xosc.b1p) v(xosc.b2n) v(xosc.b2p) v(xosc.b3n)
+.save v(xosc.b3p) v(xosc.enb) v(xosc.gtail) v(xosc.tail) v(xosc.vbias2) v(xosc.vbias3) v(xosc.vfix) v(xosc.vg1n)
+.save v(xosc.vg1p) v(xosc.vg2n) v(xosc.vg2p) v(xosc.vg3n) v(xosc.vg3p) v(xosc.vmid)
 
 .control
 set num_threads=1
-echo "band vctrl freq amp cvctrl" > bands.txt
+* device terminal pairs for the stress figure: mos devices of the oscillator, then its mim capacitors and resistors
+set mos_pairs = ( xpairp tp tn
++ xpairp tp xosc.tail
++ xpairp tp xosc.vfix
++ xpairn tn xosc.tail
++ xpairn tn xosc.vfix
++ xpairp xosc.tail xosc.vfix
++ xdiode ib vref0
++ xtail xosc.tail xosc.gtail
++ xtail xosc.tail vref0
++ xtail xosc.gtail vref0
++ xpass ib en_osc
++ xpass ib xosc.gtail
++ xpass en_osc xosc.gtail
++ xpass en_osc vref0
++ xoff xosc.gtail xosc.enb
++ xoff xosc.enb vref0
++ xenp xosc.enb en_osc
++ xenp xosc.enb vdd_osc
++ xenp en_osc vdd_osc
++ xvar1p vctrl xosc.vg1p
++ xvar1n vctrl xosc.vg1n
++ xvar2p vctrl xosc.vg2p
++ xvar2n vctrl xosc.vg2n
++ xvar3p vctrl xosc.vg3p
++ xvar3n vctrl xosc.vg3n
++ xsw0 xosc.b0p b0
++ xsw0 xosc.b0p xosc.b0n
++ xsw0 xosc.b0p vref0
++ xsw0 b0 xosc.b0n
++ xsw0 b0 vref0
++ xsw0 xosc.b0n vref0
++ xdn0p xosc.b0p xosc.vbias2
++ xdn0p b0 xosc.vbias2
++ xdn0n xosc.b0n xosc.vbias2
++ xup0p xosc.b0p xosc.vmid
++ xup0p xosc.b0p vdd_osc
++ xup0p b0 xosc.vmid
++ xup0p b0 vdd_osc
++ xup0p xosc.vmid vdd_osc
++ xup0n xosc.b0n xosc.vmid
++ xup0n xosc.b0n vdd_osc
++ xsw1 xosc.b1p b1
++ xsw1 xosc.b1p xosc.b1n
++ xsw1 xosc.b1p vref0
++ xsw1 b1 xosc.b1n
++ xsw1 b1 vref0
++ xsw1 xosc.b1n vref0
++ xdn1p xosc.b1p xosc.vbias2
++ xdn1p b1 xosc.vbias2
++ xdn1n xosc.b1n xosc.vbias2
++ xup1p xosc.b1p xosc.vmid
++ xup1p xosc.b1p vdd_osc
++ xup1p b1 xosc.vmid
++ xup1p b1 vdd_osc
++ xup1p xosc.vmid vdd_osc
++ xup1n xosc.b1n xosc.vmid
++ xup1n xosc.b1n vdd_osc
++ xsw2 xosc.b2p b2
++ xsw2 xosc.b2p xosc.b2n
++ xsw2 xosc.b2p vref0
++ xsw2 b2 xosc.b2n
++ xsw2 b2 vref0
++ xsw2 xosc.b2n vref0
++ xdn2p xosc.b2p xosc.vbias2
++ xdn2p b2 xosc.vbias2
++ xdn2n xosc.b2n xosc.vbias2
++ xup2p xosc.b2p xosc.vmid
++ xup2p xosc.b2p vdd_osc
++ xup2p b2 xosc.vmid
++ xup2p b2 vdd_osc
++ xup2p xosc.vmid vdd_osc
++ xup2n xosc.b2n xosc.vmid
++ xup2n xosc.b2n vdd_osc
++ xsw3 xosc.b3p b3
++ xsw3 xosc.b3p xosc.b3n
++ xsw3 xosc.b3p vref0
++ xsw3 b3 xosc.b3n
++ xsw3 b3 vref0
++ xsw3 xosc.b3n vref0
++ xdn3p xosc.b3p xosc.vbias2
++ xdn3p b3 xosc.vbias2
++ xdn3n xosc.b3n xosc.vbias2
++ xup3p xosc.b3p xosc.vmid
++ xup3p xosc.b3p vdd_osc
++ xup3p b3 xosc.vmid
++ xup3p b3 vdd_osc
++ xup3p xosc.vmid vdd_osc
++ xup3n xosc.b3n xosc.vmid
++ xup3n xosc.b3n vdd_osc )
+set passive_pairs = ( xcc1p tp xosc.vg1p
++ xrb1p xosc.vg1p vref0
++ xcc1n tn xosc.vg1n
++ xrb1n xosc.vg1n vref0
++ xcc2p tp xosc.vg2p
++ xrb2p xosc.vg2p vref0
++ xrb2p xosc.vg2p xosc.vbias2
++ xcc2n tn xosc.vg2n
++ xrb2n xosc.vg2n vref0
++ xrb2n xosc.vg2n xosc.vbias2
++ xcc3p tp xosc.vg3p
++ xrb3p xosc.vg3p vref0
++ xrb3p xosc.vg3p xosc.vbias3
++ xcc3n tn xosc.vg3n
++ xrb3n xosc.vg3n vref0
++ xrb3n xosc.vg3n xosc.vbias3
++ xcb0p tp xosc.b0p
++ xcb0n tn xosc.b0n
++ xcb1p tp xosc.b1p
++ xcb1n tn xosc.b1n
++ xcb2p tp xosc.b2p
++ xcb2n tn xosc.b2n
++ xcb3p tp xosc.b3p
++ xcb3n tn xosc.b3n
++ xrtop vdd_osc xosc.vmid
++ xrtop vdd_osc vref0
++ xrfix xosc.vbias3 xosc.vfix
++ xcfix xosc.vfix vref0
++ xcgate xosc.gtail vref0 )
+
+echo "band vctrl freq amp cvctrl tail dutyp dutyn" > bands.txt
+set stress_ok = 1
+set stress_max = 0
+set stress_where = none
+set passive_max = 0
+set passive_where = none
+set startup_all = 1
+set startup_min = 1e9
+set startup_where = none
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $band
@@ -81,13 +225,14 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran q_ramp integ i(vctrl) from=$&t_ramp0 to=$&t_ramp1 > /dev/null
     let cvctrl = -(q_ramp - q_base*(t_ramp1 - t_ramp0)/(t_last - t_first))/0.03
 
-    * core and buffer power over the same periods
+    * core and buffer power over the same periods; the core current is the tail current
     let i_osc = 0
     let i_buf = 0
     meas tran i_osc avg i(vdd_osc) from=$&t_first to=$&t_last > /dev/null
     meas tran i_buf avg i(vdd_buf) from=$&t_first to=$&t_last > /dev/null
     let p_osc = -1000*i_osc*v(vdd)[0]
     let p_buf = -1000*i_buf*v(vdd)[0]
+    let tail = -i_osc
 
     * duty cycle of both buffer outputs over one period
     let ckp_rise = 0
@@ -108,15 +253,122 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     * a measure that did not run leaves its zero, and the row then holds a word that the reader rejects
     let ok = (t_first gt 0) and (t_last gt t_first) and (vd_max gt 0) and (vd_min lt 0) and (t_ramp0 gt 11n) and (t_ramp1 gt 11.7n)
     let ok = ok and (i_osc lt 0) and (i_buf lt 0) and (ckp_fall gt ckp_rise) and (ckp_next gt ckp_fall) and (ckn_fall gt ckn_rise) and (ckn_next gt ckn_fall)
+
+    * peak voltage across every terminal pair over the whole transient, start-up included
+    let k = 1
+    while k le $#mos_pairs
+      set device = $mos_pairs[$&k]
+      let k = k + 1
+      set node_a = $mos_pairs[$&k]
+      let k = k + 1
+      set node_b = $mos_pairs[$&k]
+      let k = k + 1
+      let stress = -1
+      let stress = vecmax(abs(v($node_a) - v($node_b)))
+      let worst = $stress_max
+      if stress lt 0
+        set stress_ok = 0
+      end
+      if stress gt worst
+        set stress_max = "$&stress"
+        set stress_where = "$device between $node_a and $node_b at band $band vctrl $vcv"
+      end
+    end
+    let k = 1
+    while k le $#passive_pairs
+      set device = $passive_pairs[$&k]
+      let k = k + 1
+      set node_a = $passive_pairs[$&k]
+      let k = k + 1
+      set node_b = $passive_pairs[$&k]
+      let k = k + 1
+      let stress = -1
+      let stress = vecmax(abs(v($node_a) - v($node_b)))
+      let worst = $passive_max
+      if stress lt 0
+        set stress_ok = 0
+      end
+      if stress gt worst
+        set passive_max = "$&stress"
+        set passive_where = "$device between $node_a and $node_b at band $band vctrl $vcv"
+      end
+    end
+
+    set row = "$band $vcv $&freq $&amp $&cvctrl $&tail $&duty_p $&duty_n"
+    set note = "band $band vctrl $vcv: core $&p_osc mW, buffers $&p_buf mW, tail $&tail A, duty ckp $&duty_p % ckn $&duty_n %"
     if ok
-      echo "$band $vcv $&freq $&amp $&cvctrl" >> bands.txt
-      echo "band $band vctrl $vcv: core $&p_osc mW, buffers $&p_buf mW, duty ckp $&duty_p % ckn $&duty_n %"
+      set point_ok = 1
     else
-      echo "$band $vcv failed failed failed" >> bands.txt
+      set point_ok = 0
+    end
+    destroy all
+
+    * start-up margin at the balanced operating point: the pair's negative conductance over the tank loss,
+    * each read where the tank admittance is real; the loss is read with the tail off. The loss is highest
+    * at the ends of the varactor range, so only those are read.
+    set startup_ok = 1
+    if ($vcv eq 0.4) or ($vcv eq 1.3)
+      op
+      ac lin 111 3.0g 5.2g
+      let y_on = 1/(v(tn) - v(tp))
+      let yi_on = imag(y_on)
+      let yr_on = real(y_on)
+      let f_on = 0
+      let g_on = 1
+      meas ac f_on when yi_on=0 rise=1 > /dev/null
+      meas ac g_on find yr_on at=$&f_on > /dev/null
+      set g_on_s = "$&g_on"
+      set f_on_s = "$&f_on"
+      destroy all
+      alter ven_osc dc = 0
+      op
+      ac lin 111 3.0g 5.2g
+      let y_off = 1/(v(tn) - v(tp))
+      let yi_off = imag(y_off)
+      let yr_off = real(y_off)
+      let f_off = 0
+      let g_off = 0
+      meas ac f_off when yi_off=0 rise=1 > /dev/null
+      meas ac g_off find yr_off at=$&f_off > /dev/null
+      let g_on = $g_on_s
+      let startup = (g_off - g_on)/g_off
+      if (f_off gt 0) and (g_off gt 0) and ($f_on_s gt 0) and ($g_on_s lt 1)
+        let worst = $startup_min
+        if startup lt worst
+          set startup_min = "$&startup"
+          set startup_where = "band $band vctrl $vcv"
+        end
+        set note = "$note, start-up margin $&startup"
+      else
+        set startup_ok = 0
+        set startup_all = 0
+      end
+      destroy all
+    end
+
+    if $point_ok and $startup_ok
+      echo "$row" >> bands.txt
+      echo "$note"
+    else
+      echo "$band $vcv failed failed failed failed failed failed" >> bands.txt
       echo "band $band vctrl $vcv: a measure failed"
     end
     destroy all
   end
+end
+
+if $stress_ok
+  echo "stress: $stress_max V on $stress_where"
+  echo "stress_max_v = $stress_max"
+  echo "passive stress: $passive_max V on $passive_where (mim and poly resistors, not judged against the mos rating)"
+else
+  echo "stress: a terminal pair could not be read"
+end
+if $startup_all
+  echo "start-up margin: $startup_min at $startup_where"
+  echo "startup_margin_min = $startup_min"
+else
+  echo "start-up margin: an operating point or admittance could not be read"
 end
 .endc
 .end

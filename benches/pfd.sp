@@ -1,4 +1,4 @@
-pfd: reset delay, pulse widths against phase offset, dead zone, late flag
+pfd: reset delay, pulse widths against phase offset, dead zone, late flag after REF and after DIV edges
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/pfd.sp
 .option method=trap
@@ -36,7 +36,7 @@ cw_late late 0 10f
 .control
 set num_threads=1
 setplot const
-let offsets = vector(14)
+let offsets = vector(15)
 let offsets[0] = 0
 let offsets[1] = 1e-10
 let offsets[2] = -1e-10
@@ -51,6 +51,7 @@ let offsets[10] = 7e-10
 let offsets[11] = 8e-10
 let offsets[12] = 9e-10
 let offsets[13] = 1e-9
+let offsets[14] = -3e-10
 let count = length(offsets)
 let up_width = vector(count)
 let dn_width = vector(count)
@@ -58,7 +59,7 @@ let late_level = vector(count)
 let skew_up = vector(count)
 let skew_dn = vector(count)
 let k = 0
-repeat 14
+repeat 15
   let o = const.offsets[const.k]
   alterparam offset = $&o
   reset
@@ -82,7 +83,7 @@ end
 setplot const
 
 let j = 0
-repeat 14
+repeat 15
   let o = offsets[j]
   let wu = up_width[j]
   let wd = dn_width[j]
@@ -105,6 +106,12 @@ let dead_zone_ok = net_ps_plus5 gt 0 and net_ps_minus5 lt 0 and abs(net_ps_plus5
 let late_small = vecmax(late_level[0,4]) gt 0.5
 let late_large = late_level[5] gt 0.5
 let late_minus2n = late_level[6] gt 0.5
+
+* DR-12: LATE set with DIV 2 ns late (UP held) and 2 ns early (DN held), clear at 0.3 ns either way
+let late_set_div_late_2ns = late_level[5] gt 0.5
+let late_set_div_early_2ns = late_level[6] gt 0.5
+let late_clear_div_late_0p3ns = late_level[7] lt 0.5
+let late_clear_div_early_0p3ns = late_level[14] lt 0.5
 let crossing_skew_ps = vecmax(abs(skew_up))
 let crossing_skew_dn_ps = vecmax(abs(skew_dn))
 
@@ -134,6 +141,10 @@ echo "dead_zone_ok = $&dead_zone_ok"
 echo "late_small = $&late_small"
 echo "late_large = $&late_large"
 echo "late_minus2n = $&late_minus2n"
+echo "late_set_div_late_2ns = $&late_set_div_late_2ns"
+echo "late_set_div_early_2ns = $&late_set_div_early_2ns"
+echo "late_clear_div_late_0p3ns = $&late_clear_div_late_0p3ns"
+echo "late_clear_div_early_0p3ns = $&late_clear_div_early_0p3ns"
 echo "late_threshold_ps = $&late_threshold_ps"
 echo "crossing_skew_ps = $&crossing_skew_ps"
 echo "crossing_skew_dn_ps = $&crossing_skew_dn_ps"

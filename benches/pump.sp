@@ -60,6 +60,40 @@ cw_ib_pump_b ib_pump_b 0 20f
 cw_ib_amp_b ib_amp_b 0 20f
 .ic v(vctrl_b)=0.1 v(xfilter_b.nc)=0.1
 
+* copies c and d: preset through the filter from 0 v and from the supply, hold set, no pulses
+xbias_c vdd 0 vdd ib_pump_c ib_osc_c ib_amp_c ib_buf_c vpreset_c bias
+xlo_c ib_osc_c ib_osc_c 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlb_c ib_buf_c ib_buf_c 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdp_c vdd 0 pri_c preset_c presetb_c bench_drive
+xpump_c vdd 0 0 vdd 0 vdd vdd preset_c vpreset_c ib_pump_c vctrl_c dummy_c pump
+xamp_c vdd 0 vctrl_c dummy_c ib_amp_c pumpamp
+xfilter_c vctrl_c 0 filter
+cw_vctrl_c vctrl_c 0 20f
+cw_dummy_c dummy_c 0 5f
+cw_vpreset_c vpreset_c 0 20f
+cw_ib_pump_c ib_pump_c 0 20f
+cw_ib_amp_c ib_amp_c 0 20f
+
+xbias_d vdd 0 vdd ib_pump_d ib_osc_d ib_amp_d ib_buf_d vpreset_d bias
+xlo_d ib_osc_d ib_osc_d 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlb_d ib_buf_d ib_buf_d 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdp_d vdd 0 pri_c preset_d presetb_d bench_drive
+xpump_d vdd 0 0 vdd 0 vdd vdd preset_d vpreset_d ib_pump_d vctrl_d dummy_d pump
+xamp_d vdd 0 vctrl_d dummy_d ib_amp_d pumpamp
+xfilter_d vctrl_d 0 filter
+cw_vctrl_d vctrl_d 0 20f
+cw_dummy_d dummy_d 0 5f
+cw_vpreset_d vpreset_d 0 20f
+cw_ib_pump_d ib_pump_d 0 20f
+cw_ib_amp_d ib_amp_d 0 20f
+
+vpri_c pri_c 0 pwl(0 0 0.1u 0 0.11u {vdd})
+.ic v(vctrl_c)=0 v(xfilter_c.nc)=0 v(vctrl_d)={vdd} v(xfilter_d.nc)={vdd}
+
+* filter copy for r1
+vr1 fr 0 dc 0 ac 1
+xfilter_r fr 0 filter
+
 .control
 set num_threads=1
 op
@@ -124,15 +158,28 @@ foreach level 0.40 0.85 1.30
   echo "up_ua_$unit$tag = $up"
   echo "dn_ua_$unit$tag = $&dn_ua"
   echo "mismatch_pct_$unit$tag = $&mismatch"
+  if $level > 0.8
+    if $level < 0.9
+      let icp_ua = ($up + dn_ua)/2
+      set icp = $&icp_ua
+    end
+  end
 end
 echo "mismatch_pct_max = $worst"
+
+* icp at 0.85 v and icp r1 against the filter's own resistor
+ac lin 1 100meg 100meg
+let r1_ohm = 1/real(-i(vr1))
+let icp_r1_v = $icp*1e-6*r1_ohm
+echo "icp_ua = $icp"
+echo "icp_r1_v = $&icp_r1_v"
 
 * preset from 0.1 v, hold with a 20 ns up pulse, one up and one dn pulse of 0.5 ns, then both together for 0.2 ns as in lock
 alter vc_a dc = 0.85
 op
 let vpreset_ref = v(vpreset_a)
 set vref = $&vpreset_ref
-tran 10p 2.5u 0 0.2n
+tran 10p 3u 0 0.2n
 meas tran vctrl_preset find v(vctrl_b) at=1.1u
 meas tran c1_preset find v(xfilter_b.nc) at=1.1u
 let preset_err_mv = (vctrl_preset - $vref)*1e3
@@ -171,5 +218,24 @@ if up_step_mv < -2
   end
 end
 echo "sign_ok = $sign_ok"
+
+* preset settling from 0 v and from the supply to within 5 mv of the unloaded vpreset
+let band_low = $vref - 5e-3
+let band_high = $vref + 5e-3
+set low = $&band_low
+set high = $&band_high
+meas tran t_preset_low when v(vctrl_c)=$low rise=1
+meas tran t_preset_high when v(vctrl_d)=$high fall=1
+meas tran vctrl_low_end find v(vctrl_c) at=3u
+meas tran vctrl_high_end find v(vctrl_d) at=3u
+let preset_low_us = (t_preset_low - 0.1u)*1e6
+let preset_high_us = (t_preset_high - 0.1u)*1e6
+let preset_low_end_mv = (vctrl_low_end - $vref)*1e3
+let preset_high_end_mv = (vctrl_high_end - $vref)*1e3
+echo "vpreset_v = $vref"
+echo "preset_low_us = $&preset_low_us"
+echo "preset_high_us = $&preset_high_us"
+echo "preset_low_end_mv = $&preset_low_end_mv"
+echo "preset_high_end_mv = $&preset_high_end_mv"
 .endc
 .end

@@ -8,7 +8,7 @@ fail() { echo "spur: $*" >&2; exit 1; }
 
 root=$(pwd)
 measure=$root/build/bin/golvane-measure
-gains=$root/benches/spur_kvco.txt
+gains=${SPUR_GAINS:-$root/benches/spur_kvco.txt}
 
 # signoff supplies the models and the corner, so a plain run is refused
 missing=""
@@ -28,16 +28,38 @@ command -v ngspice >/dev/null || fail "ngspice is not on the path"
 
 points="0.40 0.85 1.30"
 jobs=${SPUR_JOBS:-1}
-stop_ns=3000
+# Each point starts in lock at its own VCTRL, and only the pump's small static offset is left to
+# settle, so 50 reference cycles of settling are enough before the 32 judged.
+stop_ns=${SPUR_STOP_NS:-500}
 record_ns=300
 fref=160e6
 ratio=25
 cycles=32
 
-kvco_mhz=$(awk -v corner="$SIGNOFF_CORNER" '$1 == corner && NF == 2 { print $2; found = 1 }
-    END { if (!found) exit 1 }' "$gains") || fail "no oscillator gain for corner $SIGNOFF_CORNER in $gains"
+# The largest gain magnitude of the table, over every corner and temperature, with the run that measured
+# it: the rest of its row, or else the comment line that names the row's corner.
+read -r kvco_mhz kvco_row kvco_run < <(awk '
+    /^#/ { name = $2; $1 = ""; $2 = ""; sub(/^ +/, ""); note[name] = $0; next }
+    NF >= 2 && $2 ~ /^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/ {
+        magnitude = $2 < 0 ? -$2 : $2
+        if (!found || magnitude > best) {
+            best = magnitude; value = $2; row = $1; run = ""
+            for (k = 3; k <= NF; k++) run = run (k > 3 ? " " : "") $k
+            found = 1
+        }
+        rows++
+        next
+    }
+    NF > 0 && $1 != "corner" { bad = 1 }
+    END {
+        if (bad || !found) exit 1
+        if (run == "") run = note[row]
+        if (run == "") exit 2
+        print value, row, run
+    }' "$gains") || fail "no readable oscillator gain, or none naming its run, in $gains"
 awk -v k="$kvco_mhz" 'BEGIN { exit !(k < 0) }' || fail "the oscillator gain $kvco_mhz MHz/V must be negative"
 kvco=$(awk -v k="$kvco_mhz" 'BEGIN { printf "%.6e", k * 1e6 }')
+echo "oscillator gain $kvco_mhz MHz/V, the largest in $(basename "$gains") ($kvco_row, from $kvco_run)"
 
 deck() {
     local vlock=$1 data=$2
@@ -152,6 +174,7 @@ done
 # The static offset is not judged here, because it is the pump's mismatch that the spur reflects.
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 worst=""
+cpu_total=0
 for point in $points; do
     name=spur_$(tag "$point")
     lock=$("$measure" lock "$name.txt" --ref 'v(ref)' --div 'v(div)' --vctrl 'v(vctrl)' --threshold "$threshold" \
@@ -159,9 +182,12 @@ for point in $points; do
     offset=$(sed -n 's/^offset_max_ps = //p' <<<"$lock")
     offset_span=$(sed -n 's/^offset_span_ps = //p' <<<"$lock")
     vctrl_span=$(sed -n 's/^vctrl_span_mv = //p' <<<"$lock")
-    [ -n "$offset" ] && [ -n "$offset_span" ] && [ -n "$vctrl_span" ] || fail "no lock figures at $point V"
-    awk -v a="$offset_span" -v b="$vctrl_span" 'BEGIN { exit !(a < 20 && b < 2) }' \
-        || fail "not settled at $point V: offset span $offset_span ps, sampled VCTRL span $vctrl_span mV"
+    drift=$(sed -n 's/^offset_drift_ps = //p' <<<"$lock")
+    [ -n "$offset" ] && [ -n "$offset_span" ] && [ -n "$vctrl_span" ] && [ -n "$drift" ] \
+        || fail "no lock figures at $point V"
+    awk -v a="$offset_span" -v b="$vctrl_span" -v d="$drift" 'BEGIN { exit !(a < 20 && b < 2 && d < 5 && d > -5) }' \
+        || fail "not settled at $point V: offset span $offset_span ps, drift $drift ps," \
+            "sampled VCTRL span $vctrl_span mV"
 
     spur=$("$measure" spur "$name.txt" --col 'v(vctrl)' --fref $fref --kvco "$kvco" --cycles $cycles) \
         || fail "the spur measurement failed at $point V"
@@ -170,10 +196,14 @@ for point in $points; do
     [ -n "$dbc" ] && [ -n "$ripple" ] || fail "no spur figure at $point V"
 
     cpu=$(sed -n 's/^Total analysis time (seconds) = *//p' "$name.log" | tail -1)
+    [ -n "$cpu" ] || fail "no analysis time in $name.log"
+    cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { print a + b }')
     echo "point $point V: spur $dbc dBc, ripple $ripple mV peak to peak, edge offset up to $offset ps," \
         "cpu ${cpu%%.*} s"
     echo "spur_dbc_$(tag "$point") = $dbc"
     worst=$(awk -v a="$worst" -v b="$dbc" 'BEGIN { print (a == "" || b + 0 > a + 0) ? b : a }')
 done
-echo "oscillator gain $kvco_mhz MHz/V, ratio $ratio"
+echo "oscillator gain $kvco_mhz MHz/V ($kvco_row, from $kvco_run), ratio $ratio"
+echo "kvco_mhz_per_v = $kvco_mhz"
+echo "cpu_minutes = $(awk -v s="$cpu_total" 'BEGIN { printf "%.2f", s / 60 }')"
 echo "spur_dbc = $worst"

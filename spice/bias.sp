@@ -25,9 +25,36 @@ xdn vn enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xdi vi EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump mirror gates to vdd
 
 * beta multiplier outputs
-xoo IB_OSC vp VDD VDD sky130_fd_pr__pfet_01v8 w=270 l=2 nf=10 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 100 ua, ten units
+xoo IB_OSC vp VDD VDD sky130_fd_pr__pfet_01v8 w=94.5 l=2 nf=7 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 35 ua of ptat current, seven half units
 xoa IB_AMP vp VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=2 nf=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 20 ua, two units
 xob IB_BUF vp VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=2 nf=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 20 ua, two units
+
+* ctat current, half an nmos gate-source voltage over 56 kohm
+* The beta multiplier's current rises with temperature and this one falls, so their sum into IB_OSC stays flat.
+* The amplifier sees half the diode voltage because a pmos pair cannot take 0.74 v at ss -40 c and 1.71 v.
+xcf cg vp VDD VDD sky130_fd_pr__pfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 5 ua ptat feed
+xcg cg cg VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, about -1.5 mv/k
+xch1 cg ch VSS sky130_fd_pr__res_xhigh_po w=0.69 l=50 $ 150 kohm, 2 ua of the diode's 5 ua
+xch2 ch VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=50 $ 150 kohm
+xct ct vp VDD VDD sky130_fd_pr__pfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 5 ua tail
+xc1 cd cs ct VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, input at 0.3 v
+xc2 cv ch ct VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, input at 0.3 v
+xc3 cd cd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 ua mirror load
+xc4 cv cd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 ua mirror load
+xcc cv VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, dominant pole of the loop
+xdc cv EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate to vdd when disabled
+xcp cs cv VDD VDD sky130_fd_pr__pfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 5 ua into the resistor
+xcr1 cs c1 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm, the sheet of the beta multiplier's resistor
+xcr2 c1 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr3 c2 c3 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr4 c3 c4 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr5 c4 c5 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr6 c5 c6 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr7 c6 c7 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr8 c7 c8 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr9 c8 c9 VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xcr10 c9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm
+xoc IB_OSC cv VDD VDD sky130_fd_pr__pfet_01v8 w=351 l=2 nf=13 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 65 ua of ctat current, thirteen units
 
 * divider for vpreset and the pump reference
 * Taps at 10/21 and 5/21 of the supply, 5.2 kohm seen from vpreset.
@@ -55,8 +82,7 @@ xrd19 d18 d19 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
 xrd20 d19 d20 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
 xrd21 d20 dbot VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kohm unit
 
-* pump current, vref over seven r1 units
-* Seven units rather than six scale icp to 427 ua, which keeps icp times the measured -190 mhz/v oscillator gain at the planned loop gain.
+* pump current, vref over six r1 units
 * The current is a supply fraction over the filter's own resistor, so icp r1 follows neither temperature nor the sheet.
 xat ta vp VDD VDD sky130_fd_pr__pfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 10 ua tail
 xa1 ad vset ta VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, input at 0.43 v
@@ -64,13 +90,12 @@ xa2 vi vref ta VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 
 xa3 ad ad VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua mirror load
 xa4 vi ad VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua mirror load
 xci vi VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, dominant pole of the current loop
-xpi vset vi VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=2 nf=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 21 ua into the seven units
+xpi vset vi VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=2 nf=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 25 ua into the six units
 xrb1 vset b1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
 xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
 xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
 xrb4 b3 b4 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
 xrb5 b4 b5 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
-xrb6 b5 b6 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
-xrb7 b6 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
-xop IB_PUMP vi VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=2 nf=4 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 43 ua, twice the resistor current
+xrb6 b5 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, 2.875 kohm
+xop IB_PUMP vi VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=2 nf=4 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 50 ua, twice the resistor current
 .ends bias

@@ -1,12 +1,12 @@
-* pulse-swallow counter after "Prescalers" (lecture notes, Frequency Synthesizers), sections
+* pulse-swallow counters after "Prescalers" (lecture notes, Frequency Synthesizers), sections
 * "Programmable dividers" and "Pulse Swallowing Technique". The p counter counts down from p to 1 and
 * reloads, its end of count decoded one state early (p = 2) into a flip-flop, so the reload select is a
-* clean flip-flop output.
-* The swallow count s is compared with the p counter instead of running a second counter: mc is set at
-* the edge that finds p = s and cleared one state after the reload, so the prescaler divides by 3 in the
-* states s-1 .. 1 and p, exactly s output cycles, and m = 2p + s. s = 0 never sets mc.
+* clean flip-flop output. The s counter is preset together with the p counter from that same select,
+* counts down to zero and holds there. mc is its nonzero state registered once more, so the prescaler
+* divides by 3 in the s states after the reload and m = 2p + s. p and s are sampled only at the reload,
+* so a program change takes effect at the next end of count. p must be 4 or more and p > s.
 * Every flip-flop is a tspc one whose first stage carries its next-state logic, as in "Design of
-* Efficient Multi-Modulus Counter Using Low Power 2/3 Counter", section 2.3. p must be 4 or more and p > s.
+* Efficient Multi-Modulus Counter Using Low Power 2/3 Counter", section 2.3.
 
 .subckt counters_latch VDD VSS X CK Q
 Xp1 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge in half a 2.2 GHz period
@@ -66,17 +66,61 @@ Xn3 m2 C m3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 Xn4 m3 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series
 .ends
 
-* y = q when s is high, qb when s is low, so y is high where q matches s
-.subckt counters_match VDD VSS S Q QB Y
-Xp1 SB S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static program bit
-Xn1 SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static program bit
-Xn2 Y S Q VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
-Xp2 Y SB Q VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
-Xn3 Y SB QB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
-Xp3 Y S QB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate into one nand input
+.subckt counters_nand2 VDD VSS A B Y
+Xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xn1 Y A m1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn2 m1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 .ends
 
-* counter bit, q' = l ? k : t with kb and tb given inverted
+.subckt counters_nand3 VDD VSS A B C Y
+Xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device
+Xn1 Y A m1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn2 m1 B m2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn3 m2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+.ends
+
+* y = not(a + b1 b2 b3)
+.subckt counters_aoi31 VDD VSS A B1 B2 B3 Y
+Xp1 m1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp2 Y B1 m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp3 Y B2 m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp4 Y B3 m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
+Xn2 Y B1 m2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn3 m2 B2 m3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn4 m3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+.ends
+
+* y = not((a1 + a2)(b1 + c1 c2))
+.subckt counters_oai221 VDD VSS A1 A2 B1 C1 C2 Y
+Xp1 m1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp2 Y A2 m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp3 m2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp4 Y C1 m2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp5 Y C2 m2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn1 Y A1 m3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn2 Y A2 m3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn3 m3 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn4 m3 C1 m4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+Xn5 m4 C2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+.ends
+
+* y = not((a1 + a2)(b1 + b2))
+.subckt counters_oai22 VDD VSS A1 A2 B1 B2 Y
+Xp1 m1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp2 Y A2 m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp3 m2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp4 Y B2 m2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn1 Y A1 m3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn2 Y A2 m3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn3 m3 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn4 m3 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+.ends
+
+* counter bit, q' = l ? k : t with kb and tb given inverted; given k and t, it stores their inverse
 .subckt counters_bit VDD VSS CK L LB KB TB Q
 Xp1 m1 L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 Xp2 m1 KB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
@@ -122,6 +166,30 @@ Xb2 VDD VSS CK L LB K2B T2B B2 counters_bit
 Xb3 VDD VSS CK L LB K3B T3B B3 counters_bit
 .ends
 
+* 4-bit down counter that holds at zero, loads k when l is high. It stores the count inverted
+* (d = not c), so k loads without inverters and the next-state gates are the duals of a true-count
+* design; z3 and d3 give its zero state.
+.subckt counters_swallow VDD VSS CK L LB K0 K1 K2 K3 Z3 D3
+
+* ones below bits 2 and 3
+Xi0 VDD VSS D0 C0 counters_inv
+Xz2 VDD VSS D0 D1 Z2B counters_nand2
+Xz2b VDD VSS Z2B Z2 counters_inv
+Xz3 VDD VSS D0 D1 D2 Z3B counters_nand3
+Xz3b VDD VSS Z3B Z3 counters_inv
+
+* next count, zero held
+Xt0 VDD VSS C0 D1 D2 D3 T0 counters_aoi31
+Xt1 VDD VSS D1 D0 Z2B D2 D3 T1 counters_oai221
+Xt2 VDD VSS D2 Z2 Z3B D3 T2 counters_oai22
+Xt3 VDD VSS D3 Z3 T3 counters_nor2
+
+Xb0 VDD VSS CK L LB K0 T0 D0 counters_bit
+Xb1 VDD VSS CK L LB K1 T1 D1 counters_bit
+Xb2 VDD VSS CK L LB K2 T2 D2 counters_bit
+Xb3 VDD VSS CK L LB K3 T3 D3 counters_bit
+.ends
+
 * static toggle, so div80 keeps its state while restart holds div low
 .subckt counters_toggle VDD VSS C CB D Q
 Xn1 M CB D VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master input, 160 MHz
@@ -159,28 +227,15 @@ Xl VDD VSS LX CK LQ counters_latch
 Xlb VDD VSS LQ LB counters_buf
 Xld VDD VSS LB LD counters_buf
 
-* reload flag one state late
-Xp4 km1 LB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
-Xp5 KX CK km1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
-Xn3 KX LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device
-Xk VDD VSS KX CK L2 counters_latch
+* s counter, preset with the p counter
+Xsc VDD VSS CK LD LB S0 S1 S2 S3 Z3S D3S counters_swallow
 
-* p = s compare
-Xc0 VDD VSS S0 Q0 Q0B W0 counters_match
-Xc1 VDD VSS S1 Q1 Q1B W1 counters_match
-Xc2 VDD VSS S2 Q2 Q2B W2 counters_match
-Xc3 VDD VSS S3 Q3 Q3B W3 counters_match
-Xw VDD VSS W0 W1 W2 W3 WB counters_nand4
-
-* swallow control, mc' = (p = s) or (mc and not l2)
-Xmcb VDD VSS MC MCB counters_inv
-Xp6 mm1 WB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
-Xp7 mm2 MCB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
-Xp8 mm1 L2 mm2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
-Xp9 MX CK mm1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
-Xn4 MX WB mm3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
-Xn5 mm3 MCB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
-Xn6 mm3 L2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+* mc' = (s counter not zero); mc is high in the s states after the reload
+Xp6 mm1 Z3S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp7 mm1 D3S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp8 MX CK mm1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn4 MX Z3S mm3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+Xn5 mm3 D3S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 
 * mc flip-flop drives the prescaler gate directly to keep its delay short
 Xp10 MY CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge
@@ -201,11 +256,12 @@ Xdb VDD VSS DQ DIVB counters_inv
 Xp15 DIV DIVB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pfd input and wire, about 20 fF
 Xn13 DIV DIVB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pfd input and wire, about 20 fF
 
-* div halved, clocked through its own inverters so its pass gates do not move the div edge;
-* the div80 buffer feeds back the toggle input
+* div halved on its falling edge, one prescaler cycle after the reload, so that program bits changed
+* after a div80 edge stay clear of the next reload; clocked through its own inverters so its pass
+* gates do not move the div edge, and the div80 buffer feeds back the toggle input
 Xtb VDD VSS DQ TCB counters_inv
 Xtc VDD VSS TCB TC counters_inv
-Xt VDD VSS TC TCB DIV80 TQ counters_toggle
+Xt VDD VSS TCB TC DIV80 TQ counters_toggle
 Xp16 DIV80 TQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic input and wire
 Xn14 DIV80 TQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic input and wire
 .ends

@@ -5,7 +5,7 @@
 + P0 P1 P2 P3 S0 S1 S2 S3 RESTART
 + WINDOW COUNT_CLEAR COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5
 + COUNT6 COUNT7 COUNT8 COUNT9 COUNT10 COUNT11
-+ OUT_EN GATE_CLEAR REF80 PRESENT DIV80 LATE
++ OUT_EN GATE_CLEAR REF80 PRESENT DIV80 LATE VLOW VHIGH
 
 * bias
 xbias VDD VSS BIAS_EN ib_pump ib_osc ib_amp ib_buf vpreset bias
@@ -36,6 +36,9 @@ xfcount VDD VSS prescaled WINDOW COUNT_CLEAR COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 
 * output gate
 xoutgate VDD VSS ckn OUT_EN GATE_CLEAR CLK_OUT outgate
 
+* VCTRL window monitor, enabled with the oscillator
+xvmon VDD VSS OSC_EN vctrl VLOW VHIGH vmon
+
 * estimated wire loads
 * short runs inside a block column are 5 fF, runs across the floorplan 10 to 30 fF
 cw_ref ref VSS 15f
@@ -46,6 +49,7 @@ cw_dn dn VSS 5f
 cw_dnb dnb VSS 5f
 cw_dummy dummy VSS 5f
 cw_vctrl vctrl VSS 20f
+cw_vctrl_vmon vctrl VSS 5f
 cw_vpreset vpreset VSS 10f
 cw_ib_pump ib_pump VSS 10f
 cw_ib_osc ib_osc VSS 20f
@@ -61,4 +65,6 @@ cw_ref80 REF80 VSS 10f
 cw_present PRESENT VSS 10f
 cw_div80 DIV80 VSS 10f
 cw_late LATE VSS 10f
+cw_vlow VLOW VSS 10f
+cw_vhigh VHIGH VSS 10f
 .ends golvane

@@ -11,6 +11,14 @@ XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+* gating NAND, clock on the top nmos; the enable's pmos only holds the output high while gated off
+.subckt outgate_gate VDD VSS CK EN Y wn=8 wpc=12.5 wpe=1
+XNA Y CK mid VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB mid EN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wpc} l=0.15 ad={wpc*0.29} as={wpc*0.29} pd={2*(wpc+0.29)} ps={2*(wpc+0.29)}
+XPB Y EN VDD VDD sky130_fd_pr__pfet_01v8 w={wpe} l=0.15 ad={wpe*0.29} as={wpe*0.29} pd={2*(wpe+0.29)} ps={2*(wpe+0.29)}
+.ends
+
 * tspc flip-flop on the rising edge of CK with inverted data (Q = not DB)
 * Q floats while CK rests low, which is when CLR pulls it low
 .subckt outgate_dff VDD VSS DB CK CLR Q
@@ -45,22 +53,22 @@ XPclr Q CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .subckt outgate_latch VDD VSS D CKL CKLB CLRB L2
 XN D CKL l1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
 XP D CKLB l1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
-Xfwd VDD VSS l1 CLRB L2 outgate_nand wn=3 wp=3 $ drives the 14 um enable inverter
+Xfwd VDD VSS l1 CLRB L2 outgate_nand wn=6 wp=4 $ drives the 14 um enable inverter, stack widened for the enable edge
 Xkeep VDD VSS L2 l1 outgate_inv wn=0.42 wp=0.42 l=1 $ a tenth of the input path
 .ends
 
 .subckt outgate VDD VSS CK OUT_EN CLEAR CLK_OUT
 * local clocks
-Xckb VDD VSS CK ckb outgate_inv wn=1.5 wp=4.2 $ 8 fF on the tank buffer
-Xckd VDD VSS ckb ckd outgate_inv wn=3 wp=8.4 $ flip-flops, latch and ckx
-Xckx VDD VSS ckd ckx outgate_inv wn=2.5 wp=7 $ latch and cky
-Xcky VDD VSS ckx cky outgate_inv wn=3 wp=8.4 $ 15 um of gate input, equal rise and fall
+* two stages to the NAND keep CLK_OUT low while CK rests low
+Xckb VDD VSS CK ckb outgate_inv wn=2 wp=5 $ 12 fF on the tank buffer
+Xckg VDD VSS ckb ckg outgate_inv wn=2.5 wp=6.5 $ the NAND's clock input alone
+Xckd VDD VSS ckb ckd outgate_inv wn=2 wp=5 $ flip-flops
 Xclrb VDD VSS CLEAR clrb outgate_inv
 
 * enable retiming
 * the first flip-flop samples the asynchronous 80 MHz enable and may go metastable for a
 * while; CLEAR also blocks its data so that both flip-flops settle at 0 once CK runs.
-* both run on ckd so that a new enable reaches the latch while it is still closed
+* both run on ckd so that a new enable reaches the latch after it has closed
 Xblock VDD VSS OUT_EN clrb sync1b outgate_nand
 Xsync1 VDD VSS sync1b ckd CLEAR sync1 outgate_dff
 Xsync2 VDD VSS sync1 ckd clrb sync2b outgate_dffh
@@ -68,16 +76,17 @@ Xsync2 VDD VSS sync1 ckd clrb sync2b outgate_dffh
 Xbuf2 VDD VSS sync2b sync2 outgate_inv wn=1.5 wp=3
 
 * clock gate
-* the latch opens as ckd falls, two stages before the gate's clock cky, and needs three
-* to pass, so the enable only moves while cky is low and every output pulse is whole
-Xgate VDD VSS sync2 ckx ckd clrb hold outgate_latch
-Xen VDD VSS hold enable outgate_inv wn=4 wp=10 $ enable settles well before cky rises at ss
-Xand VDD VSS enable cky gated outgate_nand wn=5 wp=10 $ equal rise and fall into the first buffer
+* the latch is open while CK is low. Its pmos opens on CK itself, two stages before ckg
+* falls, and it closes before ckg rises, so the enable only moves while ckg is low and every
+* output pulse is whole.
+Xgate VDD VSS sync2 ckb CK clrb hold outgate_latch
+Xen VDD VSS hold enable outgate_inv wn=4 wp=10 $ enable settles before ckg rises at ss 125 C
+Xand VDD VSS ckg enable gated outgate_gate wn=8 wpc=12.5 wpe=1 $ wide stack so gated falls fully at ss 125 C
 
 * output buffer into 200 fF
-* ss at 125 C sets these sizes: smaller stages leave CLK_OUT short of the rails and
-* the pulses at 26 to 44 % of a period
-Xb1 VDD VSS gated b1 outgate_inv wn=6 wp=21 $ fanout 2, pmos widened for equal rise and fall
-Xb2 VDD VSS b1 b2 outgate_inv wn=12 wp=30 $ fanout 2
-Xb3 VDD VSS b2 CLK_OUT outgate_inv wn=22 wp=62 $ 40 ps edges into 230 fF at ss
+* the pmos widths of the NAND and the three stages are set together so that CLK_OUT keeps
+* the duty cycle of CK within a point at tt, ss 125 C and ff -40 C
+Xb1 VDD VSS gated b1 outgate_inv wn=6 wp=18.8 $ fanout 2
+Xb2 VDD VSS b1 b2 outgate_inv wn=12 wp=39.6 $ fanout 2
+Xb3 VDD VSS b2 CLK_OUT outgate_inv wn=22 wp=49.6 $ 40 ps edges into 230 fF at ss
 .ends

@@ -29,7 +29,7 @@ XKaf VDD VSS armedb armed pfd_inv wn=0.42 wp=0.42 l=2 $ keeper; at l=0.5 it held
 * output node, fired by CK rising while armed
 XNck qb CK fire VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock to output about 30 ps
 XNar fire armed VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock to output about 30 ps
-XPcl qb RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ overrides the stack until armed falls
+XPcl qb RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ overrides the stack until armed falls; narrow, so the fight with the stack sets the delay and narrows its spread
 XKq VDD VSS qb Q pfd_inv wn=1.5 wp=3 $ reset nand, driver, late gate and keeper
 XKqf VDD VSS Q qb pfd_inv wn=0.42 wp=0.42 l=0.5 $ keeper
 .ends
@@ -70,25 +70,31 @@ Xdn VDD VSS DIV rst rstb qdn pfd_edge
 
 * reset path
 * the reset delay is the loop through this nand, the inverter and the clear of both
-* flip-flops (175 ps at tt), short enough to add no dead zone and long enough for the
-* pump switches to turn fully on
-Xboth VDD VSS qup qdn rstb pfd_nand wn=1.5 wp=1.5 $ drives both 3 um clear pmos and the inverter
+* flip-flops (190 ps at tt, 158 to 242 ps over the corners and both temperature ends), short
+* enough to add no dead zone and long enough for the pump switches to turn fully on
+Xboth VDD VSS qup qdn rstb pfd_nand wn=4 wp=4 $ drives both clear pmos and the inverter; wide, so the clear pmos sets the delay
 Xrst VDD VSS rstb rst pfd_inv wn=0.84 wp=1.68 $ both 1.5 um armed clears
 
 Xupdrv VDD VSS qup UP UPB pfd_drive
 Xdndrv VDD VSS qdn DN DNB pfd_drive
 
-* late flag, UP or DN sampled 1 ns after REF
+* late flag (DR-12): set when UP or DN is still high about 1 ns after a REF edge or 1 ns after
+* a DIV edge, so DIV far late (UP held) and DIV far early (DN held) both raise it; each edge has
+* its own delay line and sampling flip-flop, and the two lines load REF and DIV alike
 Xl1 VDD VSS REF l1 pfd_inv l=0.75 $ four long inverters make the 1 ns
 Xl2 VDD VSS l1 l2 pfd_inv l=0.75
 Xl3 VDD VSS l2 l3 pfd_inv l=0.75
 Xl4 VDD VSS l3 refd pfd_inv l=0.75
+Xd1 VDD VSS DIV d1 pfd_inv l=0.75 $ as the REF line
+Xd2 VDD VSS d1 d2 pfd_inv l=0.75
+Xd3 VDD VSS d2 d3 pfd_inv l=0.75
+Xd4 VDD VSS d3 divd pfd_inv l=0.75
 Xqupb VDD VSS qup qupb pfd_inv
 Xqdnb VDD VSS qdn qdnb pfd_inv
 Xany VDD VSS qupb qdnb any pfd_nand
-Xlate VDD VSS refd any LATE pfd_dff
-
-* DIV carries a copy of the delay line's input load, so both edges arrive matched
-Xmatch1 VDD VSS DIV match1 pfd_inv l=0.75
-Xmatch2 VDD VSS match1 match2 pfd_inv l=0.75
+Xlr VDD VSS refd any lr pfd_dff
+Xld VDD VSS divd any ld pfd_dff
+Xlrb VDD VSS lr lrb pfd_inv
+Xldb VDD VSS ld ldb pfd_inv
+Xlate VDD VSS lrb ldb LATE pfd_nand $ LATE = lr or ld, 10 fF of logic input and wire
 .ends

@@ -20,11 +20,11 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .subckt pump VDD VSS UP UPB DN DNB HOLD PRESET VPRESET IB VCTRL DUMMY
 
 * current mirrors
-xnd IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 43 ua diode, one tenth of the sink
-xnr pg IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 43 ua into the source diode
+xnd IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 ua diode, one tenth of the sink
+xnr pg IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 ua into the source diode
 xpd pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=158.9 l=4 nf=8 ad=5.7601 as=5.7601 pd=40.305 ps=40.305 $ one tenth of the source, 0.7 % narrow to centre the match over vctrl
-xns cn IB VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=8 nf=160 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 427 ua sink, 0.13 v vdsat, long for output resistance
-xps cp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1600 l=4 nf=80 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 427 ua source, 0.19 v vdsat at 1.3 v out and 1.71 v
+xns cn IB VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=8 nf=160 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 500 ua sink, 0.14 v vdsat, long for output resistance
+xps cp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1600 l=4 nf=80 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 500 ua source, 0.2 v vdsat at 1.3 v out and 1.71 v
 
 * steering switches
 xsu VCTRL upg cn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 mv drop at 0.4 v

@@ -1,36 +1,48 @@
-.subckt tankbuf_chain VDD VSS IN OUT ENB
+.subckt tankbuf_chain VDD VSS IN OUT EN VTRIP1 VTRIP2
 
-* ac coupling and self-biased first stage
-xcin IN in1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 53 fF, about three times the first stage's input
-xrfb in1 out1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-* 47 kohm feedback holds the input at the trip point
-xn1 out1 in1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* gain for 0.2 V per side; the bias current sets most of the buffer power
-xp1 out1 in1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* first gain stage, ac coupled and biased at its replica's trip point
+* a resistor from its own output would hold the output's mean, not the trip point, at the
+* input, and a saturated output would then set the duty cycle to the trip point over vdd
+xcin IN in1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 290 fF, about six times the first stage's input
+xrb1 in1 VTRIP1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xn1 out1 in1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad={4.6*0.29} as={4.6*0.29} pd={2*(4.6+0.29)} ps={2*(4.6+0.29)}
+* low threshold devices: at ss -40 C the standard pair self-biases near threshold and has no gain at 4.6 GHz
+xp1 out1 in1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.35 nf=1 ad={7.3*0.29} as={7.3*0.29} pd={2*(7.3+0.29)} ps={2*(7.3+0.29)}
 
-* squaring stages
-xn2 out2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-* 1.8 um p trims the duty cycle to 50 %
-xp2 out2 out1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad={1.8*0.29} as={1.8*0.29} pd={2*(1.8+0.29)} ps={2*(1.8+0.29)}
-xn3 out3 out2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
-xp3 out3 out2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+* second gain stage, biased at the replica's trip point
+xc2 out1 in2 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+* 95 fF against about 25 fF of input
+xrb2 in2 VTRIP2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xn2 out2 in2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 nf=1 ad={2.8*0.29} as={2.8*0.29} pd={2*(2.8+0.29)} ps={2*(2.8+0.29)}
+xp2 out2 in2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=0.35 nf=1 ad={6.8*0.29} as={6.8*0.29} pd={2*(6.8+0.29)} ps={2*(6.8+0.29)}
 
-* output nor, held low by enb
-xnor_n OUT out3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* drives about 20 fF of clock input and wire
-xnor_hold OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
-xnor_pen mid4 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad={1*4*0.29} as={1*4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* two series p at 8 um give edges matched to the n
-xnor_p OUT out3 mid4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad={1*4*0.29} as={1*4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* squaring inverter
+xn3 out3 out2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* n strong for a trip point near the lvt stage's output level
+xp3 out3 out2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=1 ad={3.2*0.29} as={3.2*0.29} pd={2*(3.2+0.29)} ps={2*(3.2+0.29)}
+
+* enable clamp: out4 parks high while disabled, so the output rests low
+xn4a out4 out3 mid4 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xn4b mid4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xp4a out4 out3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad={2.6*0.29} as={2.6*0.29} pd={2*(2.6+0.29)} ps={2*(2.6+0.29)}
+xp4b out4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+
+* output inverter into about 20 fF of clock input and wire
+xn5 OUT out4 VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad={3.1*0.29} as={3.1*0.29} pd={2*(3.1+0.29)} ps={2*(3.1+0.29)}
+xp5 OUT out4 VDD VDD sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 nf=1 ad={4.7*0.29} as={4.7*0.29} pd={2*(4.7+0.29)} ps={2*(4.7+0.29)}
 .ends tankbuf_chain
 
 .subckt tankbuf VDD VSS TP TN CKP CKN EN
 
-* enable inverter
-xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+* trip point replicas of the gain stages at a fifth or less of their widths, shared by both sides
+xrn1 vtrip1 vtrip1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xrp1 vtrip1 vtrip1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.79 l=0.35 nf=1 ad={0.79*0.29} as={0.79*0.29} pd={2*(0.79+0.29)} ps={2*(0.79+0.29)}
+xcr1 vtrip1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrn vtrip vtrip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xrp vtrip vtrip VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.21 l=0.35 nf=1 ad={1.21*0.29} as={1.21*0.29} pd={2*(1.21+0.29)} ps={2*(1.21+0.29)}
+xcr vtrip VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-xchainp VDD VSS TP CKP enb tankbuf_chain
-xchainn VDD VSS TN CKN enb tankbuf_chain
+xchainp VDD VSS TP CKP EN vtrip1 vtrip tankbuf_chain
+xchainn VDD VSS TN CKN EN vtrip1 vtrip tankbuf_chain
 .ends tankbuf

@@ -42,7 +42,42 @@ expect_failure "corner with no preset" "no preset for corner" \
     SIGNOFF_CORNER=nokit SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8
 expect_failure "simulation that cannot run" "ngspice run failed" \
     SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_STOP_NS=2
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=1
+expect_failure "two-run form that cannot run" "ngspice run failed" \
+    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=1 LOOP_FORM=two-run
+expect_failure "unknown form" "not whole or two-run" \
+    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_FORM=short
+expect_failure "run length that is not a count" "not a count" \
+    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=900n
+
+# presets: a missing ratio, a row naming no run, a garbled VCTRL
+grep -v '^tt 26 ' benches/loop_presets.txt > "$work/presets_no26.txt"
+sed 's/^\(tt 25 [0-9]* [0-9.]*\) .*/\1/' benches/loop_presets.txt > "$work/presets_norun.txt"
+sed 's/^\(tt 25 [0-9]*\) [0-9.]*/\1 0,9x/' benches/loop_presets.txt > "$work/presets_garbled.txt"
+expect_failure "preset missing for one ratio" "no preset for corner tt ratio 26" \
+    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/presets_no26.txt"
+expect_failure "preset naming no run" "names no run" \
+    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/presets_norun.txt"
+expect_failure "garbled preset" "garbled" \
+    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/presets_garbled.txt"
+expect_failure "missing presets file" "no presets at" \
+    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/absent.txt"
+
+# the presets in the project name their run on every row
+if awk '!/^#/ && NF > 0 && NF < 5 { bad = 1 } END { exit bad }' benches/loop_presets.txt; then
+    echo "pass: every preset row names its run"
+    passed=$((passed + 1))
+else
+    echo "FAIL: a preset row in benches/loop_presets.txt names no run"
+    failed=$((failed + 1))
+fi
 
 echo "$passed passed, $failed failed"
 [ $failed = 0 ]

@@ -8,7 +8,10 @@ bands=${1:-build/signoff/golvane.sim.osc/spec/osc/tt/bands.txt}
 sequence=${2:-build/signoff/golvane.sim.loop/spec/loop/tt/sequence.txt}
 command -v gnuplot >/dev/null || { echo "plot: gnuplot is not installed"; exit 1; }
 
-if [ -s "$bands" ]; then
+# a dash skips that plot
+if [ "$bands" = - ]; then
+    :
+elif [ -s "$bands" ]; then
     gnuplot <<GNUPLOT
 set terminal pngcairo size 800,560 font ",10"
 set output "doc/plots/tuning.png"
@@ -26,11 +29,13 @@ else
     echo "plot: no band table at $bands"; exit 1
 fi
 
-if [ -s "$sequence" ]; then
+if [ "$sequence" = - ]; then
+    :
+elif [ -s "$sequence" ]; then
     gnuplot <<GNUPLOT
 set terminal pngcairo size 800,640 font ",10"
 set output "doc/plots/lock.png"
-set multiplot layout 2,1 title "Closed loop on transistors, schematic, tt 27 C (loop bench)"
+set multiplot layout 2,1 title "Closed loop on transistors from the PRESET path, schematic, tt 27 C (loop bench)"
 set grid
 set xlabel "time (us)"
 set ylabel "DIV - REF edge offset (ps)"

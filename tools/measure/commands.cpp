@@ -20,17 +20,19 @@ const char* usage =
     "usage: golvane-measure COMMAND ...\n"
     "  edges FILE --col NAME --threshold V [--falling]\n"
     "  frequency FILE --col NAME --threshold V [--cycles N]      (N 20)\n"
-    "  bands FILE                                                (columns band vctrl freq amp cvctrl)\n"
+    "  bands FILE                               (columns band vctrl freq amp cvctrl tail dutyp dutyn)\n"
     "  divider LIST [--in NAME] [--out NAME] [--threshold V] [--out-threshold V] [--skip K]\n"
     "                                                            (v(tp,tn) v(div) 0 0.9 2)\n"
-    "  lock FILE ... --ref NAME --div NAME --vctrl NAME --threshold V [--fref HZ] [--cycles N] [--sequence OUT]\n"
-    "                                                            (fref 160e6, N 32)\n"
-    "  power FILE ... --current NAME --vdd V --from T --to T\n"
+    "  lock FILE ... --ref NAME --div NAME --vctrl NAME --threshold V [--clock NAME --ratio M[,M...]]\n"
+    "       [--fref HZ] [--cycles N] [--sequence OUT]               (fref 160e6, N 32)\n"
+    "  power FILE ... --current NAME --vdd V --from T --to T --clock NAME --ratio M[,M...]\n"
+    "       [--threshold V] [--fref HZ]                             (threshold vdd/2, fref 160e6)\n"
     "  spur FILE --col NAME --fref HZ --kvco HZ_PER_V [--cycles N] (N 32)\n"
     "  pulses FILE --clock NAME --out NAME --enable NAME [--clear NAME] [--threshold V] [--settle N]\n"
     "                                                            (threshold mid-swing of the enable, N 8)\n"
     "Tables are ngspice wrdata output with wr_singlescale and wr_vecnames. A divider LIST holds lines\n"
-    "'fin_hz ratio datafile', with data files relative to the list's folder.\n";
+    "'fin_hz ratio datafile', with data files relative to the list's folder, and ratio change runs as\n"
+    "'change fin_hz first_ratio datafile time ratio ...'.\n";
 
 // SPICE scale suffixes are accepted on the command line, never in tables. The suffix becomes an exponent
 // before conversion, so that 300n reads exactly as the 3.00000000e-07 that wrdata writes.
@@ -194,14 +196,19 @@ void bands_command(const std::vector<std::string>& args, std::ostream& out)
     double kvco_min = bands.front().slopes.front();
     double kvco_max = kvco_min;
     double amp_min = bands.front().amp_min;
+    double amp_max = bands.front().amp_max;
     double cvctrl_max = bands.front().cvctrl_max;
     double tuning_min = bands.front().tuning_pct();
+    double tail_min = bands.front().tail_min;
+    double tail_max = bands.front().tail_max;
     for (const auto& band : bands) {
         out << "band " << band.code << ": fmin " << fixed(band.fmin / 1e9, 4) << " GHz, fmax "
             << fixed(band.fmax / 1e9, 4) << " GHz, centre " << fixed(band.centre / 1e9, 4) << " GHz, tuning "
             << fixed(band.tuning_pct(), 2) << " %, amp " << fixed(band.amp_min, 3) << " to " << fixed(band.amp_max, 3)
-            << " V, cvctrl " << fixed(band.cvctrl_min * 1e12, 3) << " to " << fixed(band.cvctrl_max * 1e12, 3)
-            << " pF, df/dVCTRL MHz/V";
+            << " V, tail " << fixed(band.tail_min * 1e3, 3) << " to " << fixed(band.tail_max * 1e3, 3)
+            << " mA, duty " << fixed(band.duty_min, 2) << " to "
+            << fixed(band.duty_max, 2) << " %, cvctrl " << fixed(band.cvctrl_min * 1e12, 3) << " to "
+            << fixed(band.cvctrl_max * 1e12, 3) << " pF, df/dVCTRL MHz/V";
         for (double slope : band.slopes) {
             out << " " << fixed(slope / 1e6, 1);
             kvco_min = std::min(kvco_min, slope);
@@ -209,8 +216,42 @@ void bands_command(const std::vector<std::string>& args, std::ostream& out)
         }
         out << "\n";
         amp_min = std::min(amp_min, band.amp_min);
+        amp_max = std::max(amp_max, band.amp_max);
         cvctrl_max = std::max(cvctrl_max, band.cvctrl_max);
         tuning_min = std::min(tuning_min, band.tuning_pct());
+        tail_min = std::min(tail_min, band.tail_min);
+        tail_max = std::max(tail_max, band.tail_max);
+    }
+
+    // duty over the bands that the loop can use for either target
+    double duty_min = 100;
+    double duty_max = 0;
+    for (double target : {4.00e9, 4.16e9}) {
+        for (const Band* band : bands_near(bands, target)) {
+            duty_min = std::min(duty_min, band->duty_min);
+            duty_max = std::max(duty_max, band->duty_max);
+        }
+    }
+
+    // presets: the band holding each target nearest VCTRL 0.85 V
+    struct Target {
+        double hz;
+        const char* code;
+        const char* vctrl;
+        const char* gain;
+    };
+    const Target targets[] = {{4.00e9, "preset_4g00_code", "lock_4g00_vctrl_v", "kvco_4g00_mhz_per_v"},
+                              {4.16e9, "preset_4g16_code", "lock_4g16_vctrl_v", "kvco_4g16_mhz_per_v"}};
+    std::vector<std::pair<const Target*, Preset>> presets;
+    for (const auto& target : targets) {
+        Preset preset;
+        if (find_preset(bands, target.hz, 0.85, preset)) {
+            out << fixed(target.hz / 1e9, 2) << " GHz: band " << preset.code << " at VCTRL "
+                << fixed(preset.vctrl, 3) << " V, gain " << fixed(preset.gain / 1e6, 1) << " MHz/V\n";
+            presets.emplace_back(&target, preset);
+        } else {
+            out << fixed(target.hz / 1e9, 2) << " GHz: no band reaches it\n";
+        }
     }
 
     figure(out, "margin_4g00_pct", target_margin_pct(bands, 4.00e9), 1e-6);
@@ -219,11 +260,80 @@ void bands_command(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "kvco_min_mhz_per_v", kvco_min / 1e6, 1e-4);
     figure(out, "kvco_max_mhz_per_v", kvco_max / 1e6, 1e-4);
     figure(out, "amp_min_v", amp_min, 1e-6);
+    figure(out, "amp_max_v", amp_max, 1e-6);
     figure(out, "cvctrl_max_pf", cvctrl_max * 1e12, 1e-6);
     figure(out, "tuning_min_pct", tuning_min, 1e-6);
+    figure(out, "tail_min_ma", tail_min * 1e3, 1e-6);
+    figure(out, "tail_max_ma", tail_max * 1e3, 1e-6);
+    figure(out, "ck_duty_min_pct", duty_min, 1e-6);
+    figure(out, "ck_duty_max_pct", duty_max, 1e-6);
+    for (const auto& [target, preset] : presets) {
+        figure(out, target->code, preset.code);
+        figure(out, target->vctrl, preset.vctrl, 1e-6);
+        figure(out, target->gain, preset.gain / 1e6, 1e-4);
+    }
 }
 
 // divider
+
+// a change line is 'change fin_hz first_ratio datafile time ratio ...', one time and ratio for each step
+void ratio_change(const std::vector<std::string>& fields, const std::string& where,
+                  const std::filesystem::path& folder, const std::string& input, const std::string& output,
+                  double input_threshold, double output_threshold, int skip, bool& ok, bool& judged,
+                  std::ostream& out)
+{
+    if (fields.size() < 6 || fields.size() % 2 != 0)
+        throw MeasureError(where + ": expected 'change fin_hz first_ratio datafile time ratio ...'");
+    const double fin = parse_number(fields[1], where);
+    const double first = parse_number(fields[2], where);
+    if (!(fin > 0) || first != static_cast<int>(first) || first < 1)
+        throw MeasureError(where + ": bad frequency or ratio");
+    std::vector<RatioStep> steps;
+    for (std::size_t k = 4; k < fields.size(); k += 2) {
+        RatioStep step;
+        step.time = parse_number(fields[k], where);
+        const double ratio = parse_number(fields[k + 1], where);
+        if (ratio != static_cast<int>(ratio) || ratio < 1)
+            throw MeasureError(where + ": bad ratio");
+        step.ratio = static_cast<int>(ratio);
+        steps.push_back(step);
+    }
+
+    std::filesystem::path data(fields[3]);
+    if (data.is_relative())
+        data = folder / data;
+    const Table table = read_table(data.string());
+    const auto& time = table.time();
+    const auto input_edges = crossings(time, table.column(input), input_threshold, Edge::rising);
+    const auto div_edges = crossings(time, table.column(output), output_threshold, Edge::rising);
+    // a divider that does not count leaves the run unjudged, and the figure unprinted
+    std::vector<ChangePeriod> periods;
+    try {
+        periods = judge_ratio_change(input_edges, div_edges, skip, static_cast<int>(first), steps);
+    } catch (const MeasureError& error) {
+        out << "ratio change at " << fixed(fin / 1e9, 4) << " GHz: not judged, " << error.what() << "\n";
+        judged = false;
+        return;
+    }
+
+    // each step with the counts from its own period up to the next step
+    for (std::size_t s = 0; s < steps.size(); ++s) {
+        auto held = std::find_if(periods.begin(), periods.end(),
+                                 [s](const ChangePeriod& period) { return period.step == static_cast<int>(s); });
+        const double phase = (steps[s].time - held->start) / (held->end - held->start);
+        bool pass = true;
+        std::string counts;
+        for (auto period = held; period != periods.end() && (period == held || period->step < 0); ++period) {
+            pass = pass && period->pass;
+            counts += " " + std::to_string(period->count);
+        }
+        out << "ratio change at " << fixed(fin / 1e9, 4) << " GHz, " << held->before << " to " << steps[s].ratio
+            << " at " << fixed(steps[s].time * 1e9, 3) << " ns, phase " << fixed(phase, 2)
+            << " of its divider period: " << (pass ? "pass" : "FAIL") << ", counts" << counts << "\n";
+    }
+    for (const auto& period : periods)
+        ok = ok && period.pass;
+}
 
 void divider_command(const std::vector<std::string>& args, std::ostream& out)
 {
@@ -242,6 +352,9 @@ void divider_command(const std::vector<std::string>& args, std::ostream& out)
     const auto folder = std::filesystem::path(list).parent_path();
 
     std::vector<DividerPoint> points;
+    int changes = 0;
+    bool changes_ok = true;
+    bool changes_judged = true;
     std::string line;
     std::size_t number = 0;
     while (std::getline(in, line)) {
@@ -255,6 +368,12 @@ void divider_command(const std::vector<std::string>& args, std::ostream& out)
             continue;
 
         const std::string where = list + " line " + std::to_string(number);
+        if (fields.front() == "change") {
+            ratio_change(fields, where, folder, input, output, input_threshold, output_threshold, skip,
+                         changes_ok, changes_judged, out);
+            ++changes;
+            continue;
+        }
         if (fields.size() != 3)
             throw MeasureError(where + ": expected 'fin_hz ratio datafile'");
         DividerPoint point;
@@ -288,42 +407,79 @@ void divider_command(const std::vector<std::string>& args, std::ostream& out)
     if (fmax <= 0)
         throw MeasureError(list + ": the divider fails at the lowest swept frequency");
     figure(out, "fmax_ghz", fmax / 1e9, 1e-6);
+    if (changes > 0 && changes_judged)
+        figure(out, "ratio_change_ok", changes_ok ? 1 : 0);
 }
 
 // lock
 
+// one ratio for every file, or one for each in order
+std::vector<int> ratios_for(const Options& options, std::size_t files)
+{
+    std::vector<int> ratios;
+    std::stringstream list(options.text("ratio"));
+    for (std::string item; std::getline(list, item, ',');) {
+        const double value = option_value(item, "option --ratio");
+        if (value < 1 || value > 1000 || value != static_cast<int>(value))
+            throw MeasureError("option --ratio needs whole numbers, not '" + item + "'");
+        ratios.push_back(static_cast<int>(value));
+    }
+    if (ratios.size() == 1)
+        ratios.resize(files, ratios.front());
+    if (ratios.size() != files)
+        throw MeasureError("option --ratio gives " + std::to_string(ratios.size()) + " ratios for " +
+                           std::to_string(files) + " files");
+    return ratios;
+}
+
+// Without a clock the rule is judged but for the clock's count, and the figure is settled, never locked.
 void lock_command(const std::vector<std::string>& args, std::ostream& out)
 {
-    const auto options =
-        parse_options(args, {"ref", "div", "vctrl", "threshold", "fref", "cycles", "sequence"}, {});
+    const auto options = parse_options(
+        args, {"ref", "div", "vctrl", "clock", "ratio", "threshold", "fref", "cycles", "sequence"}, {});
     need_files(options, "lock", true);
     const double threshold = options.number("threshold");
     const double fref = options.number("fref", 160e6);
     const int cycles = options.count("cycles", 32, 1);
     if (!(fref > 0))
         throw MeasureError("option --fref must be positive");
+    const bool clocked = options.has("clock");
+    if (clocked != options.has("ratio"))
+        throw MeasureError("options --clock and --ratio go together");
+    const auto ratios = clocked ? ratios_for(options, options.files.size()) : std::vector<int>{};
 
     std::vector<std::vector<LockCycle>> sequences;
     std::vector<LockJudgement> judgements;
-    for (const auto& file : options.files) {
+    for (std::size_t k = 0; k < options.files.size(); ++k) {
+        const auto& file = options.files[k];
         const Table table = read_table(file);
         const auto& time = table.time();
         const auto& vctrl = table.column(options.text("vctrl"));
         const auto ref_edges = edges_of(table, options.text("ref"), threshold, Edge::rising, cycles + 1);
         const auto div_edges = edges_of(table, options.text("div"), threshold, Edge::rising, 2);
+        const auto clock_edges =
+            clocked ? edges_of(table, options.text("clock"), threshold, Edge::rising, 2) : std::vector<double>{};
 
         try {
             sequences.push_back(lock_sequence(ref_edges, div_edges, time, vctrl, fref));
             judgements.push_back(judge_lock(sequences.back(), cycles));
+            if (clocked)
+                judge_clock(judgements.back(), clock_edges, ratios[k]);
         } catch (const MeasureError& error) {
             throw MeasureError(file + ": " + error.what());
         }
 
         const auto& judgement = judgements.back();
-        out << "lock " << file << ": " << (judgement.locked ? "locked" : "NOT LOCKED") << ", "
-            << sequences.back().size() << " cycles, offset span " << fixed(judgement.offset_span * 1e12, 2)
-            << " ps, offset max " << fixed(judgement.offset_max * 1e12, 2) << " ps, vctrl span "
-            << fixed(judgement.vctrl_span * 1e3, 3) << " mV\n";
+        const bool good = clocked ? judgement.locked : judgement.settled;
+        out << "lock " << file << ": " << (good ? (clocked ? "locked" : "settled") : (clocked ? "NOT LOCKED" : "NOT SETTLED"))
+            << ", " << sequences.back().size() << " cycles, offset span " << fixed(judgement.offset_span * 1e12, 2)
+            << " ps, offset max " << fixed(judgement.offset_max * 1e12, 2) << " ps, drift "
+            << fixed(judgement.offset_drift * 1e12, 2) << " ps, vctrl span " << fixed(judgement.vctrl_span * 1e3, 3)
+            << " mV, vctrl " << fixed(judgement.vctrl_min, 4) << " to " << fixed(judgement.vctrl_max, 4) << " V";
+        if (clocked)
+            out << ", clock " << judgement.clock_edges << " edges in " << judgement.window_periods
+                << " reference periods, " << judgement.clock_expected << " at ratio " << ratios[k];
+        out << "\n";
         out << "lock " << file << " offsets ps:";
         for (auto cycle = sequences.back().end() - cycles; cycle != sequences.back().end(); ++cycle)
             out << " " << fixed(cycle->offset * 1e12, 2);
@@ -347,33 +503,60 @@ void lock_command(const std::vector<std::string>& args, std::ostream& out)
             throw MeasureError(path + ": cannot write the lock sequence");
     }
 
-    figure(out, "locked", worst.locked ? 1 : 0);
+    if (clocked) {
+        figure(out, "locked", worst.locked ? 1 : 0);
+        figure(out, "clock_ok", worst.clock_ok ? 1 : 0);
+    } else {
+        figure(out, "settled", worst.settled ? 1 : 0);
+    }
     figure(out, "offset_span_ps", worst.offset_span * 1e12, 1e-3);
     figure(out, "offset_max_ps", worst.offset_max * 1e12, 1e-3);
+    figure(out, "offset_drift_ps", worst.offset_drift * 1e12, 1e-3);
     figure(out, "vctrl_span_mv", worst.vctrl_span * 1e3, 1e-4);
+    figure(out, "vctrl_min_v", worst.vctrl_min, 1e-6);
+    figure(out, "vctrl_max_v", worst.vctrl_max, 1e-6);
 }
 
 // power
 
+// The window must hold a whole number of reference periods, and the output clock must give exactly M
+// edges in each, so power is never printed for a loop whose output has stopped or slipped.
 void power_command(const std::vector<std::string>& args, std::ostream& out)
 {
-    const auto options = parse_options(args, {"current", "vdd", "from", "to"}, {});
+    const auto options = parse_options(args, {"current", "vdd", "from", "to", "clock", "ratio", "threshold", "fref"}, {});
     need_files(options, "power", true);
     const double vdd = options.number("vdd");
     const double from = options.number("from");
     const double to = options.number("to");
+    const double fref = options.number("fref", 160e6);
+    const double threshold = options.number("threshold", vdd / 2);
+    const auto ratios = ratios_for(options, options.files.size());
+    if (!(fref > 0))
+        throw MeasureError("option --fref must be positive");
+    const double periods = (to - from) * fref;
+    if (!(periods >= 1) || std::abs(periods - std::round(periods)) > 1e-3)
+        throw MeasureError("the window of " + format_number(to - from) + " s is not a whole number of reference periods");
 
     // a source delivering power carries a negative current in ngspice
     double largest = 0;
     for (std::size_t k = 0; k < options.files.size(); ++k) {
         const Table table = read_table(options.files[k]);
         double power;
+        int edges;
+        const int expected = ratios[k] * static_cast<int>(std::round(periods));
         try {
+            const auto clock = crossings(table.time(), table.column(options.text("clock")), threshold, Edge::rising);
+            edges = count_edges(clock, from, to);
             power = -vdd * trapezoid_mean(table.time(), table.column(options.text("current")), from, to);
         } catch (const MeasureError& error) {
             throw MeasureError(options.files[k] + ": " + error.what());
         }
-        out << "power " << options.files[k] << ": " << fixed(power * 1e3, 4) << " mW\n";
+        if (edges != expected)
+            throw MeasureError(options.files[k] + ": " + options.text("clock") + " gives " + std::to_string(edges) +
+                               " edges over the window, " + std::to_string(expected) + " at ratio " +
+                               std::to_string(ratios[k]));
+        out << "power " << options.files[k] << ": " << fixed(power * 1e3, 4) << " mW, " << edges << " clock edges in "
+            << static_cast<int>(std::round(periods)) << " reference periods\n";
         largest = k == 0 ? power : std::max(largest, power);
     }
     figure(out, "power_mw", largest * 1e3, 1e-6);
@@ -454,13 +637,28 @@ void pulses_command(const std::vector<std::string>& args, std::ostream& out)
     }
 
     auto open = high_spans(time, enable, threshold);
-    if (clear)
-        open = subtract_spans(open, high_spans(time, *clear, threshold));
+    const auto cleared = clear ? high_spans(time, *clear, threshold) : std::vector<Span>{};
+    open = subtract_spans(open, cleared);
 
+    // enable edges that the gate sees, away from clear
+    std::vector<double> enables, disables;
+    for (const auto& edge : transitions(time, enable, threshold)) {
+        const bool held = std::any_of(cleared.begin(), cleared.end(),
+                                      [&](const Span& span) { return edge.time >= span.from && edge.time <= span.to; });
+        if (!held)
+            (edge.rising ? enables : disables).push_back(edge.time);
+    }
+
+    const auto clock_rises = crossings(time, clock, threshold, Edge::rising);
     PulseReport report;
+    DutyRange duty;
+    double enable_gap = 0, disable_gap = 0;
     try {
-        report = judge_pulses(crossings(time, clock, threshold, Edge::rising), transitions(time, output, threshold),
-                              open, settle);
+        report = judge_pulses(clock_rises, transitions(time, output, threshold), open, settle);
+        duty = clock_duty(clock_rises, crossings(time, clock, threshold, Edge::falling), open.front().from,
+                          open.back().to);
+        enable_gap = phase_gap(clock_rises, report.period, enables);
+        disable_gap = phase_gap(clock_rises, report.period, disables);
     } catch (const MeasureError& error) {
         throw MeasureError(table.path + ": " + error.what());
     }
@@ -484,6 +682,14 @@ void pulses_command(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "min_low_pct", low_pct, 1e-4);
     figure(out, "extra_edges", report.extra_edges());
     figure(out, "output_edges", report.output_edges);
+
+    out << clock_name << " duty over " << duty.periods << " periods from the first opening to the last closing\n";
+    figure(out, "ck_duty_min_pct", duty.low * 100, 1e-4);
+    figure(out, "ck_duty_max_pct", duty.high * 100, 1e-4);
+    figure(out, "enables", static_cast<double>(enables.size()));
+    figure(out, "disables", static_cast<double>(disables.size()));
+    figure(out, "enable_gap_pct", enable_gap * 100, 1e-4);
+    figure(out, "disable_gap_pct", disable_gap * 100, 1e-4);
 }
 
 }

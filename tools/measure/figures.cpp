@@ -16,6 +16,9 @@ std::vector<Band> collect_bands(const Table& table)
     const auto& freq = table.column("freq");
     const auto& amp = table.column("amp");
     const auto& cvctrl = table.column("cvctrl");
+    const auto& tail = table.column("tail");
+    const auto& dutyp = table.column("dutyp");
+    const auto& dutyn = table.column("dutyn");
 
     std::map<int, std::vector<std::size_t>> rows;
     for (std::size_t r = 0; r < table.rows(); ++r) {
@@ -57,6 +60,17 @@ std::vector<Band> collect_bands(const Table& table)
         range(freq, band.fmin, band.fmax);
         range(amp, band.amp_min, band.amp_max);
         range(cvctrl, band.cvctrl_min, band.cvctrl_max);
+        range(tail, band.tail_min, band.tail_max);
+        double low = 0;
+        double high = 0;
+        range(dutyp, band.duty_min, band.duty_max);
+        range(dutyn, low, high);
+        band.duty_min = std::min(band.duty_min, low);
+        band.duty_max = std::max(band.duty_max, high);
+        if (!(band.duty_min > 0) || !(band.duty_max < 100))
+            throw MeasureError(name + " has a duty cycle outside 0 to 100 %");
+        if (!(band.tail_min > 0))
+            throw MeasureError(name + " has no tail current");
         band.centre = 0.5 * (band.fmin + band.fmax);
         bands.push_back(band);
     }
@@ -99,6 +113,50 @@ double overlap_min_pct(const std::vector<Band>& bands)
         smallest = std::min(smallest, (lower.fmax - upper.fmin) / (upper.centre - lower.centre) * 100);
     }
     return smallest;
+}
+
+std::vector<const Band*> bands_near(const std::vector<Band>& bands, double target)
+{
+    // the bands holding the target, or the nearest one when none does
+    std::vector<const Band*> near;
+    const Band* nearest = nullptr;
+    double distance = std::numeric_limits<double>::infinity();
+    for (const auto& band : bands) {
+        if (band.fmin <= target && target <= band.fmax)
+            near.push_back(&band);
+        const double gap = std::min(std::abs(target - band.fmin), std::abs(target - band.fmax));
+        if (gap < distance) {
+            distance = gap;
+            nearest = &band;
+        }
+    }
+    if (near.empty() && nearest)
+        near.push_back(nearest);
+    return near;
+}
+
+bool find_preset(const std::vector<Band>& bands, double target, double centre_vctrl, Preset& preset)
+{
+    // every crossing of the target on the sampled curves, the one nearest the centre wins
+    bool found = false;
+    double best = std::numeric_limits<double>::infinity();
+    for (const auto& band : bands) {
+        for (std::size_t k = 0; k < band.slopes.size(); ++k) {
+            const double f0 = band.freq[k];
+            const double f1 = band.freq[k + 1];
+            if (target < std::min(f0, f1) || target > std::max(f0, f1) || f0 == f1)
+                continue;
+            const double vctrl = band.vctrl[k] + (target - f0) / band.slopes[k];
+            if (std::abs(vctrl - centre_vctrl) < best) {
+                best = std::abs(vctrl - centre_vctrl);
+                preset.code = band.code;
+                preset.vctrl = vctrl;
+                preset.gain = band.slopes[k];
+                found = true;
+            }
+        }
+    }
+    return found;
 }
 
 std::vector<int> divider_counts(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
@@ -146,6 +204,53 @@ double divider_fmax(const std::vector<DividerPoint>& points)
     return fmax;
 }
 
+std::vector<ChangePeriod> judge_ratio_change(const std::vector<double>& input_edges,
+                                             const std::vector<double>& div_edges, int skip, int first_ratio,
+                                             const std::vector<RatioStep>& steps)
+{
+    if (steps.empty())
+        throw MeasureError("a ratio change run without a step");
+    for (std::size_t k = 1; k < steps.size(); ++k)
+        if (!(steps[k].time > steps[k - 1].time))
+            throw MeasureError("ratio steps out of time order");
+
+    // a period holding a step may count the old or the new ratio; every later one counts the new
+    const auto counts = divider_counts(input_edges, div_edges, skip);
+    std::vector<ChangePeriod> periods;
+    for (std::size_t k = 0; k < counts.size(); ++k) {
+        ChangePeriod period;
+        period.start = div_edges[std::max(skip, 0) + k];
+        period.end = div_edges[std::max(skip, 0) + k + 1];
+        period.count = counts[k];
+        int ratio = first_ratio;
+        for (std::size_t s = 0; s < steps.size(); ++s) {
+            if (steps[s].time <= period.start) {
+                ratio = steps[s].ratio;
+            } else if (steps[s].time <= period.end) {
+                if (period.step >= 0)
+                    throw MeasureError("two ratio steps in one divider period");
+                period.step = static_cast<int>(s);
+            }
+        }
+        period.before = ratio;
+        period.expected = period.step >= 0 ? steps[period.step].ratio : ratio;
+        period.pass = period.count == period.expected || (period.step >= 0 && period.count == period.before);
+        periods.push_back(period);
+    }
+
+    // a whole period at the first ratio, and for each step its own period and a whole one after it
+    if (periods.empty() || !(periods.front().end < steps.front().time))
+        throw MeasureError("no whole divider period before the first ratio step");
+    for (std::size_t s = 0; s < steps.size(); ++s) {
+        auto held = std::find_if(periods.begin(), periods.end(),
+                                 [s](const ChangePeriod& period) { return period.step == static_cast<int>(s); });
+        if (held == periods.end() || held + 1 == periods.end() || (held + 1)->step >= 0)
+            throw MeasureError("the ratio step at " + std::to_string(steps[s].time * 1e9) +
+                               " ns has no whole divider period after it");
+    }
+    return periods;
+}
+
 std::vector<LockCycle> lock_sequence(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                                      const std::vector<double>& time, const std::vector<double>& vctrl, double fref)
 {
@@ -186,22 +291,55 @@ LockJudgement judge_lock(const std::vector<LockCycle>& sequence, int cycles)
                            std::to_string(cycles) + " needs " + std::to_string(cycles + 1));
 
     const auto first = sequence.end() - cycles;
+    const auto last = sequence.end() - 1;
     double offset_low = first->offset;
     double offset_high = first->offset;
-    double vctrl_low = first->vctrl;
-    double vctrl_high = first->vctrl;
     LockJudgement judgement;
+    judgement.vctrl_min = first->vctrl;
+    judgement.vctrl_max = first->vctrl;
     for (auto cycle = first; cycle != sequence.end(); ++cycle) {
         offset_low = std::min(offset_low, cycle->offset);
         offset_high = std::max(offset_high, cycle->offset);
-        vctrl_low = std::min(vctrl_low, cycle->vctrl);
-        vctrl_high = std::max(vctrl_high, cycle->vctrl);
+        judgement.vctrl_min = std::min(judgement.vctrl_min, cycle->vctrl);
+        judgement.vctrl_max = std::max(judgement.vctrl_max, cycle->vctrl);
         judgement.offset_max = std::max(judgement.offset_max, std::abs(cycle->offset));
     }
     judgement.offset_span = offset_high - offset_low;
-    judgement.vctrl_span = vctrl_high - vctrl_low;
-    judgement.locked = judgement.offset_span < 20e-12 && judgement.offset_max <= 100e-12 && judgement.vctrl_span < 2e-3;
+    judgement.offset_drift = last->offset - first->offset;
+    judgement.vctrl_span = judgement.vctrl_max - judgement.vctrl_min;
+    judgement.window_from = first->time;
+    judgement.window_to = last->time;
+    judgement.window_periods = last->cycle - first->cycle;
+    judgement.settled = judgement.offset_span < lock_offset_span_max && judgement.offset_max <= lock_offset_max &&
+                        std::abs(judgement.offset_drift) < lock_offset_drift_max &&
+                        judgement.vctrl_span < lock_vctrl_span_max && judgement.vctrl_min >= lock_vctrl_low &&
+                        judgement.vctrl_max <= lock_vctrl_high;
+    judgement.locked = false;
     return judgement;
+}
+
+// rising edges in [from, to)
+int count_edges(const std::vector<double>& edges, double from, double to)
+{
+    if (!(to > from))
+        throw MeasureError("an empty window counts no edges");
+    const auto low = std::lower_bound(edges.begin(), edges.end(), from);
+    const auto high = std::lower_bound(edges.begin(), edges.end(), to);
+    return static_cast<int>(high - low);
+}
+
+// The window runs from the first to the last reference edge of the lock window, a whole number of
+// reference periods, so a clock at exactly M times the reference gives exactly M edges a period.
+void judge_clock(LockJudgement& judgement, const std::vector<double>& clock_edges, int ratio)
+{
+    if (ratio < 1)
+        throw MeasureError("the ratio must be positive");
+    if (clock_edges.empty() || clock_edges.front() > judgement.window_from || clock_edges.back() < judgement.window_to)
+        throw MeasureError("the clock does not run over the whole lock window");
+    judgement.clock_edges = count_edges(clock_edges, judgement.window_from, judgement.window_to);
+    judgement.clock_expected = ratio * judgement.window_periods;
+    judgement.clock_ok = judgement.clock_edges == judgement.clock_expected;
+    judgement.locked = judgement.settled && judgement.clock_ok;
 }
 
 LockJudgement worst_lock(const std::vector<LockJudgement>& judgements)
@@ -213,7 +351,13 @@ LockJudgement worst_lock(const std::vector<LockJudgement>& judgements)
     for (const auto& each : judgements) {
         worst.offset_span = std::max(worst.offset_span, each.offset_span);
         worst.offset_max = std::max(worst.offset_max, each.offset_max);
+        if (std::abs(each.offset_drift) > std::abs(worst.offset_drift))
+            worst.offset_drift = each.offset_drift;
         worst.vctrl_span = std::max(worst.vctrl_span, each.vctrl_span);
+        worst.vctrl_min = std::min(worst.vctrl_min, each.vctrl_min);
+        worst.vctrl_max = std::max(worst.vctrl_max, each.vctrl_max);
+        worst.settled = worst.settled && each.settled;
+        worst.clock_ok = worst.clock_ok && each.clock_ok;
         worst.locked = worst.locked && each.locked;
     }
     return worst;
@@ -348,4 +492,40 @@ PulseReport judge_pulses(const std::vector<double>& clock_rises, const std::vect
     }
     report.closed_edges = static_cast<int>(std::count(in_run.begin(), in_run.end(), false));
     return report;
+}
+
+DutyRange clock_duty(const std::vector<double>& rises, const std::vector<double>& falls, double from, double to)
+{
+    DutyRange range;
+    range.low = std::numeric_limits<double>::infinity();
+    range.high = -range.low;
+    for (std::size_t k = 0; k + 1 < rises.size(); ++k) {
+        if (rises[k] < from || rises[k + 1] > to)
+            continue;
+        const auto fall = std::upper_bound(falls.begin(), falls.end(), rises[k]);
+        if (fall == falls.end() || *fall >= rises[k + 1])
+            throw MeasureError("the clock period from " + format_number(rises[k]) + " s has no falling edge");
+        const double duty = (*fall - rises[k]) / (rises[k + 1] - rises[k]);
+        range.low = std::min(range.low, duty);
+        range.high = std::max(range.high, duty);
+        ++range.periods;
+    }
+    if (range.periods == 0)
+        throw MeasureError("no whole clock period between " + format_number(from) + " and " + format_number(to) + " s");
+    return range;
+}
+
+double phase_gap(const std::vector<double>& clock_rises, double period, const std::vector<double>& edges)
+{
+    std::vector<double> phases;
+    for (double edge : edges)
+        if (edge >= clock_rises.front() && edge <= clock_rises.back())
+            phases.push_back(clock_phase(clock_rises, period, edge));
+    if (phases.empty())
+        throw MeasureError("no enable edge while the clock runs");
+    std::sort(phases.begin(), phases.end());
+    double gap = phases.front() + 1 - phases.back();
+    for (std::size_t k = 1; k < phases.size(); ++k)
+        gap = std::max(gap, phases[k] - phases[k - 1]);
+    return gap;
 }

@@ -17,13 +17,26 @@ struct Band {
     double amp_max = 0;
     double cvctrl_min = 0;
     double cvctrl_max = 0;
+    double tail_min = 0;
+    double tail_max = 0;
+    double duty_min = 0;
+    double duty_max = 0;
 
     double tuning_pct() const { return (fmax - fmin) / centre * 100; }
+};
+
+// the band and VCTRL at which the loop locks to a target, and the gain there
+struct Preset {
+    int code = 0;
+    double vctrl = 0;
+    double gain = 0;
 };
 
 std::vector<Band> collect_bands(const Table& table);
 double target_margin_pct(const std::vector<Band>& bands, double target);
 double overlap_min_pct(const std::vector<Band>& bands);
+std::vector<const Band*> bands_near(const std::vector<Band>& bands, double target);
+bool find_preset(const std::vector<Band>& bands, double target, double centre_vctrl, Preset& preset);
 
 std::vector<int> divider_counts(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
                                 int skip);
@@ -37,6 +50,25 @@ struct DividerPoint {
 
 double divider_fmax(const std::vector<DividerPoint>& points);
 
+struct RatioStep {
+    double time = 0;
+    int ratio = 0;
+};
+
+struct ChangePeriod {
+    double start = 0;
+    double end = 0;
+    int count = 0;
+    int step = -1;    // the step inside this period, which may count either ratio
+    int expected = 0;
+    int before = 0;
+    bool pass = false;
+};
+
+std::vector<ChangePeriod> judge_ratio_change(const std::vector<double>& input_edges,
+                                             const std::vector<double>& div_edges, int skip, int first_ratio,
+                                             const std::vector<RatioStep>& steps);
+
 struct LockCycle {
     int cycle = 0;
     double time = 0;
@@ -47,13 +79,33 @@ struct LockCycle {
 struct LockJudgement {
     double offset_span = 0;
     double offset_max = 0;
+    double offset_drift = 0;
     double vctrl_span = 0;
+    double vctrl_min = 0;
+    double vctrl_max = 0;
+    double window_from = 0;
+    double window_to = 0;
+    int window_periods = 0;
+    int clock_edges = -1;
+    int clock_expected = 0;
+    bool settled = false;
+    bool clock_ok = false;
     bool locked = false;
 };
+
+// the lock rule
+const double lock_offset_span_max = 20e-12;
+const double lock_offset_max = 100e-12;
+const double lock_offset_drift_max = 5e-12;
+const double lock_vctrl_span_max = 2e-3;
+const double lock_vctrl_low = 0.45;
+const double lock_vctrl_high = 1.25;
 
 std::vector<LockCycle> lock_sequence(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                                      const std::vector<double>& time, const std::vector<double>& vctrl, double fref);
 LockJudgement judge_lock(const std::vector<LockCycle>& sequence, int cycles);
+int count_edges(const std::vector<double>& edges, double from, double to);
+void judge_clock(LockJudgement& judgement, const std::vector<double>& clock_edges, int ratio);
 LockJudgement worst_lock(const std::vector<LockJudgement>& judgements);
 
 struct OutputRun {
@@ -85,3 +137,15 @@ struct PulseReport {
 double median_period(const std::vector<double>& rising);
 PulseReport judge_pulses(const std::vector<double>& clock_rises, const std::vector<Transition>& output,
                          const std::vector<Span>& open, int settle);
+
+struct DutyRange {
+    double low = 0;
+    double high = 0;
+    int periods = 0;
+};
+
+// high time over period of every whole clock period that starts inside [from, to]
+DutyRange clock_duty(const std::vector<double>& rises, const std::vector<double>& falls, double from, double to);
+
+// largest gap between the clock phases of a set of edges, as a fraction of a period
+double phase_gap(const std::vector<double>& clock_rises, double period, const std::vector<double>& edges);

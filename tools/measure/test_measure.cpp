@@ -176,9 +176,10 @@ double square(double t, double first, double period, double rise)
     return pulse(t, first + k * period, rise, period / 2);
 }
 
-// reference at 160 MHz from 2 ns with 50 ps edges, divider edges offset per cycle
+// reference at 160 MHz from 2 ns with 50 ps edges, divider edges offset per cycle, output clock at
+// clock_ratio times the reference with its edges clear of the reference's
 std::string write_lock(const std::string& name, int cycles, const std::function<double(int)>& offset,
-                       const std::function<double(double)>& vctrl)
+                       const std::function<double(double)>& vctrl, double clock_ratio = 25)
 {
     const double first = 2e-9;
     const double rise = 50e-12;
@@ -190,8 +191,12 @@ std::string write_lock(const std::string& name, int cycles, const std::function<
                 level = std::max(level, pulse(t, first + j * tref + offset(j), rise, tref / 2));
         return level;
     };
-    return write_table(name, {"time", "v(ref)", "v(div)", "v(vctrl)"}, time_grid(first + cycles * tref, 10e-12),
-                       [&](double t) { return std::vector<double>{square(t, first, tref, rise), div(t), vctrl(t)}; });
+    const double clock_period = tref / clock_ratio;
+    return write_table(name, {"time", "v(ref)", "v(div)", "v(vctrl)", "v(clk)"},
+                       time_grid(first + cycles * tref, 10e-12), [&](double t) {
+                           return std::vector<double>{square(t, first, tref, rise), div(t), vctrl(t),
+                                                      square(t, 0.61e-9, clock_period, 20e-12)};
+                       });
 }
 
 // differential input sine and a divider output with one rising edge every period input cycles
@@ -273,10 +278,11 @@ void test_lock()
 {
     const auto common = std::vector<std::string>{"--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)",
                                                  "--threshold", "0.9"};
-    auto lock = [&](std::vector<std::string> files) {
+    auto lock = [&](std::vector<std::string> files, std::string ratio = "25") {
         std::vector<std::string> args{"lock"};
         args.insert(args.end(), files.begin(), files.end());
         args.insert(args.end(), common.begin(), common.end());
+        args.insert(args.end(), {"--clock", "v(clk)", "--ratio", ratio});
         return args;
     };
 
@@ -383,6 +389,80 @@ void test_lock()
               describe(pair));
     }
 
+    // the review's case: VCTRL at a rail and a slow slip, every span inside its limit
+    auto rail = [](double t) { return 0.02 + 0 * t; };
+    const auto slipping = write_lock("lock_slip.txt", 40, [](int k) { return 10e-12 + 0.6e-12 * k; }, rail);
+    const Run slip_run = run(lock({slipping}));
+    check("lock: VCTRL at 0.02 V with the offset drifting 0.6 ps a cycle reads unlocked",
+          succeeded(slip_run) && figure(slip_run, "locked") == 0 && figure(slip_run, "offset_span_ps") < 20 &&
+              near(figure(slip_run, "offset_drift_ps"), 18.6, 0.05) && near(figure(slip_run, "vctrl_min_v"), 0.02, 1e-4),
+          describe(slip_run));
+
+    // each new condition alone
+    auto held = [](double value) { return [value](double t) { return value + 0 * t; }; };
+    struct Case {
+        std::string label;
+        double vctrl;
+        double drift;
+        double clock_ratio;
+        bool locked;
+    };
+    const std::vector<Case> cases_alone{
+        {"VCTRL steady at 0.46 V reads locked", 0.46, 0, 25, true},
+        {"VCTRL steady at 0.44 V reads unlocked", 0.44, 0, 25, false},
+        {"VCTRL steady at 1.24 V reads locked", 1.24, 0, 25, true},
+        {"VCTRL steady at 1.26 V reads unlocked", 1.26, 0, 25, false},
+        {"a drift of 0.1 ps a cycle (3.1 ps over the window) reads locked", 0.85, 0.1e-12, 25, true},
+        {"a drift of 0.2 ps a cycle (6.2 ps over the window) reads unlocked", 0.85, 0.2e-12, 25, false},
+        {"a drift of minus 0.2 ps a cycle reads unlocked", 0.85, -0.2e-12, 25, false},
+        {"the output clock at 24 times the reference reads unlocked", 0.85, 0, 24, false},
+        {"the output clock at 26 times the reference reads unlocked", 0.85, 0, 26, false},
+        {"the output clock at 12.5 times the reference reads unlocked", 0.85, 0, 12.5, false},
+    };
+    int case_number = 0;
+    for (const auto& each : cases_alone) {
+        const double drift = each.drift;
+        const auto file = write_lock("lock_alone_" + std::to_string(case_number++) + ".txt", 40,
+                                     [drift](int k) { return 37e-12 + drift * k; }, held(each.vctrl),
+                                     each.clock_ratio);
+        const Run alone = run(lock({file}));
+        check("lock: " + each.label,
+              succeeded(alone) && figure(alone, "locked") == (each.locked ? 1 : 0) &&
+                  figure(alone, "clock_ok") == (each.clock_ratio == 25 ? 1 : 0) &&
+                  near(figure(alone, "offset_drift_ps"), drift * 31e12, 0.05),
+              describe(alone));
+    }
+
+    // the ratio of each file, both orders
+    const auto at26 = write_lock("lock_26.txt", 40, constant(37e-12), steady, 26);
+    const Run both = run(lock({known, at26}, "25,26"));
+    const Run swapped = run(lock({at26, known}, "26,25"));
+    const Run crossed = run(lock({known, at26}, "26,25"));
+    check("lock: ratios 25 and 26 named in file order read locked, both orders",
+          succeeded(both) && figure(both, "locked") == 1 && succeeded(swapped) && figure(swapped, "locked") == 1,
+          describe(both) + "; " + describe(swapped));
+    check("lock: ratios named in the wrong order read unlocked",
+          succeeded(crossed) && figure(crossed, "locked") == 0 && figure(crossed, "clock_ok") == 0, describe(crossed));
+
+    // without a clock the figure is settled, never locked
+    const Run unclocked = run({"lock", known, "--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)",
+                               "--threshold", "0.9"});
+    check("lock: without a clock it prints settled and no locked figure",
+          succeeded(unclocked) && figure(unclocked, "settled") == 1 && std::isnan(figure(unclocked, "locked")),
+          describe(unclocked));
+    const Run unclocked_slip = run({"lock", slipping, "--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)",
+                                    "--threshold", "0.9"});
+    check("lock: without a clock the review's case reads unsettled",
+          succeeded(unclocked_slip) && figure(unclocked_slip, "settled") == 0, describe(unclocked_slip));
+
+    check_failure("lock: a missing clock column fails", {"lock", known, "--ref", "v(ref)", "--div", "v(div)", "--vctrl",
+                                                        "v(vctrl)", "--threshold", "0.9", "--clock", "v(clk_out)",
+                                                        "--ratio", "25"});
+    check_failure("lock: a clock without a ratio fails", {"lock", known, "--ref", "v(ref)", "--div", "v(div)",
+                                                         "--vctrl", "v(vctrl)", "--threshold", "0.9", "--clock",
+                                                         "v(clk)"});
+    check_failure("lock: three ratios for two files fail", lock({known, at26}, "25,26,25"));
+    check_failure("lock: a garbled ratio fails", lock({known}, "25x"));
     check_failure("lock: 30 reference cycles for a 32 cycle window fails", lock({short_run}));
     check_failure("lock: a missing VCTRL trace fails", lock({case_file("bands_small.txt")}));
     check_failure("lock: a missing file fails", lock({known, (scratch / "absent.txt").string()}));
@@ -395,6 +475,115 @@ void test_lock()
 }
 
 // divider
+
+// divider output whose periods count the given numbers of input cycles, each edge 0.4 of a cycle late
+std::string write_counts(const std::string& name, double fin, const std::vector<int>& counts)
+{
+    const double tin = 1 / fin;
+    std::vector<double> edges{0.4 * tin};
+    for (int count : counts)
+        edges.push_back(edges.back() + count * tin);
+    return write_table(name, {"time", "v(tp,tn)", "v(div)"}, time_grid(edges.back() + 4 * tin, tin / 50),
+                       [&](double t) {
+                           double level = 0;
+                           for (double edge : edges)
+                               level = std::max(level, pulse(t, edge, 20e-12, 3 * tin));
+                           return std::vector<double>{0.6 * std::sin(2 * pi * fin * t), level};
+                       });
+}
+
+// the time at a phase of one period of a count sequence
+double period_time(double fin, const std::vector<int>& counts, int period, double phase)
+{
+    double cycles = 0.4;
+    for (int k = 0; k < period; ++k)
+        cycles += counts[k];
+    return (cycles + phase * counts[period]) / fin;
+}
+
+void test_ratio_change(const std::string& sweep_list)
+{
+    const double fin = 4.4e9;
+    std::ifstream sweep_in(sweep_list);
+    const std::string sweep_text((std::istreambuf_iterator<char>(sweep_in)), std::istreambuf_iterator<char>());
+
+    // steps to 26 early in period 3 (taken at once) and back to 25 in mid period 5 (taken one period late)
+    const std::vector<int> good{25, 25, 25, 26, 26, 26, 25, 25};
+    auto change_line = [&](const std::string& data, const std::vector<int>& counts, int first, int second,
+                           int first_ratio = 25, int to_first = 26, int to_second = 25) {
+        return "change " + format_number(fin) + " " + std::to_string(first_ratio) + " " + data + " " +
+               format_number(period_time(fin, counts, first, 0.05)) + " " + std::to_string(to_first) + " " +
+               format_number(period_time(fin, counts, second, 0.5)) + " " + std::to_string(to_second) + "\n";
+    };
+    auto judged = [&](const std::string& name, const std::vector<int>& counts, int first, int second,
+                      int first_ratio = 25, int to_first = 26, int to_second = 25) {
+        const std::string data = name + ".txt";
+        write_counts(data, fin, counts);
+        return run({"divider", write_text(name + ".list", sweep_text + change_line(data, counts, first, second,
+                                                                                   first_ratio, to_first, to_second))});
+    };
+
+    const Run taken = judged("change_good", good, 3, 5);
+    check("divider: steps taken in their own period or the next read ratio_change_ok 1",
+          succeeded(taken) && figure(taken, "ratio_change_ok") == 1 && near(figure(taken, "fmax_ghz"), 4.0, 1e-9) &&
+              taken.out.find("25 to 26 at") != std::string::npos &&
+              taken.out.find("phase 0.05 of its divider period: pass, counts 26 26") != std::string::npos &&
+              taken.out.find("26 to 25 at") != std::string::npos &&
+              taken.out.find("phase 0.50 of its divider period: pass, counts 26 25 25") != std::string::npos,
+          describe(taken) + " " + taken.out);
+
+    const Run late = judged("change_late", {25, 25, 25, 25, 25, 26, 26, 25}, 3, 6);
+    check("divider: a step taken two periods late reads ratio_change_ok 0",
+          succeeded(late) && figure(late, "ratio_change_ok") == 0 &&
+              late.out.find("25 to 26 at") != std::string::npos && late.out.find("FAIL, counts 25 25") != std::string::npos,
+          describe(late));
+
+    const Run short_count = judged("change_24", {25, 25, 25, 24, 26, 26, 25, 25}, 3, 5);
+    check("divider: a period of 24 at a step reads ratio_change_ok 0",
+          succeeded(short_count) && figure(short_count, "ratio_change_ok") == 0, describe(short_count));
+
+    const Run late_second = judged("change_late_second", {25, 25, 25, 26, 26, 26, 26, 25}, 3, 5);
+    check("divider: a late second step alone reads ratio_change_ok 0",
+          succeeded(late_second) && figure(late_second, "ratio_change_ok") == 0 &&
+              late_second.out.find("phase 0.05 of its divider period: pass") != std::string::npos,
+          describe(late_second));
+
+    const Run swapped = judged("change_swapped", good, 3, 5, 26, 25, 26);
+    check("divider: the ratios listed the wrong way round read ratio_change_ok 0",
+          succeeded(swapped) && figure(swapped, "ratio_change_ok") == 0, describe(swapped));
+
+    const Run plain = run({"divider", sweep_list});
+    check("divider: a sweep without a change line prints no ratio_change_ok",
+          succeeded(plain) && std::isnan(figure(plain, "ratio_change_ok")), describe(plain));
+
+    // a run that cannot be judged keeps the sweep's figure and prints none of its own
+    write_counts("change_end.txt", fin, {25, 25, 25, 26, 26});
+    const Run unended = run({"divider", write_text("change_end.list",
+                                                   sweep_text + "change 4.4e9 25 change_end.txt " +
+                                                       format_number(period_time(fin, {25, 25, 25, 26, 26}, 4, 0.5)) +
+                                                       " 26\n")});
+    check("divider: a step without a whole period after it prints no ratio_change_ok",
+          succeeded(unended) && std::isnan(figure(unended, "ratio_change_ok")) &&
+              near(figure(unended, "fmax_ghz"), 4.0, 1e-9) && unended.out.find("not judged") != std::string::npos,
+          describe(unended));
+    const Run early = run({"divider", write_text("change_early.list",
+                                                 sweep_text + "change 4.4e9 25 change_good.txt 1e-9 26\n")});
+    check("divider: a step before any judged period prints no ratio_change_ok",
+          succeeded(early) && std::isnan(figure(early, "ratio_change_ok")), describe(early));
+    write_counts("change_dead.txt", fin, {});
+    const Run dead = run({"divider", write_text("change_dead.list",
+                                                sweep_text + "change 4.4e9 25 change_dead.txt 2e-8 26\n" +
+                                                    change_line("change_good.txt", good, 3, 5))});
+    check("divider: a stopped divider in one change run prints no ratio_change_ok beside a good one",
+          succeeded(dead) && std::isnan(figure(dead, "ratio_change_ok")) && near(figure(dead, "fmax_ghz"), 4.0, 1e-9),
+          describe(dead));
+    check_failure("divider: a change line without a ratio after its time fails",
+                  {"divider", write_text("change_odd.list", sweep_text + "change 4.4e9 25 change_good.txt 2e-8\n")});
+    check_failure("divider: a change line with a garbled time fails",
+                  {"divider", write_text("change_garbled.list", sweep_text + "change 4.4e9 25 change_good.txt 2x-8 26\n")});
+    check_failure("divider: a change run with a missing data file fails",
+                  {"divider", write_text("change_missing.list", sweep_text + "change 4.4e9 25 absent.txt 2e-8 26\n")});
+}
 
 void test_divider()
 {
@@ -446,64 +635,96 @@ void test_divider()
     check_failure("divider: a list line with two fields fails",
                   {"divider", write_text("divider_short.list", "3e9 div_30_25.txt\n")});
     check_failure("divider: a missing list fails", {"divider", (scratch / "absent.list").string()});
+
+    test_ratio_change(sweep);
 }
 
 // power
 
+// supply current and an output clock at clock_ratio times the reference, on an alternating grid
+std::string write_supply(const std::string& name, double end, const std::function<double(double)>& current,
+                         double clock_ratio = 25)
+{
+    const double period = tref / clock_ratio;
+    return write_table(name, {"time", "i(vdd)", "v(clk_out)"}, time_grid(end, 10e-12), [&](double t) {
+        return std::vector<double>{current(t), clock_ratio > 0 ? square(t, 0.13e-9, period, 20e-12) : 0};
+    });
+}
+
 void test_power()
 {
-    auto power = [](std::vector<std::string> files, std::string from, std::string to) {
+    auto power = [](std::vector<std::string> files, std::string from, std::string to, std::string ratio = "25") {
         std::vector<std::string> args{"power"};
         args.insert(args.end(), files.begin(), files.end());
-        args.insert(args.end(), {"--current", "i(vdd)", "--vdd", "1.8", "--from", from, "--to", to});
+        args.insert(args.end(), {"--current", "i(vdd)", "--vdd", "1.8", "--from", from, "--to", to, "--clock",
+                                 "v(clk_out)", "--ratio", ratio});
         return args;
     };
 
-    const auto constant = write_table("supply_10ma.txt", {"time", "i(vdd)"}, time_grid(100e-9, 0.1e-9),
-                                      [](double) { return std::vector<double>{-10e-3}; });
-    const Run flat = run(power({constant}, "10.05n", "90.3e-9"));
-    check("power: 10 mA from 1.8 V is 18 mW", succeeded(flat) && near(figure(flat, "power_mw"), 18, 1e-9),
+    // windows of 12 and 10 reference periods
+    const auto constant = write_supply("supply_10ma.txt", 100e-9, [](double) { return -10e-3; });
+    const Run flat = run(power({constant}, "10.05n", "85.05e-9"));
+    check("power: 10 mA from 1.8 V is 18 mW with 300 clock edges in 12 periods",
+          succeeded(flat) && near(figure(flat, "power_mw"), 18, 1e-9) &&
+              flat.out.find("300 clock edges in 12 reference periods") != std::string::npos,
           describe(flat));
 
     // a ramp on random steps, on which the trapezoid is exact
     std::vector<double> time{0};
     Noise steps(3);
     while (time.back() < 100e-9)
-        time.push_back(time.back() + 0.1e-9 * (1.05 + steps.next()));
-    const auto ramp = write_table("supply_ramp.txt", {"time", "i(vdd)"}, time,
-                                  [](double t) { return std::vector<double>{-5e-3 - 10e-3 * (t - 20e-9) / 60e-9}; });
-    const Run ramped = run(power({ramp}, "20n", "80n"));
+        time.push_back(time.back() + 10e-12 * (1.05 + steps.next()));
+    const auto ramp = write_table("supply_ramp.txt", {"time", "i(vdd)", "v(clk_out)"}, time, [](double t) {
+        return std::vector<double>{-5e-3 - 10e-3 * (t - 20e-9) / 62.5e-9, square(t, 0.13e-9, tref / 25, 20e-12)};
+    });
+    const Run ramped = run(power({ramp}, "20n", "82.5n"));
     check("power: a 5 to 15 mA ramp on random steps is 18 mW",
           succeeded(ramped) && near(figure(ramped, "power_mw"), 18, 1e-6), describe(ramped));
 
-    const Run suffixed = run(power({case_file("supply_300ns.txt")}, "100n", "300n"));
-    check("power: a 10 to 20 mA ramp ending at 300n, the last time point, is 27 mW",
-          succeeded(suffixed) && near(figure(suffixed, "power_mw"), 27, 1e-9), describe(suffixed));
+    const auto long_ramp = write_supply("supply_300ns.txt", 301e-9,
+                                        [](double t) { return t < 100e-9 ? -10e-3 : -10e-3 - 10e-3 * (t - 100e-9) / 200e-9; });
+    const Run suffixed = run(power({long_ramp}, "100n", "300n"));
+    check("power: a 10 to 20 mA ramp from 100n to 300n, 32 periods, is 27 mW",
+          succeeded(suffixed) && near(figure(suffixed, "power_mw"), 27, 1e-3), describe(suffixed));
 
-    const auto absorbing = write_table("supply_sink.txt", {"time", "i(vdd)"}, time_grid(100e-9, 0.1e-9),
-                                       [](double) { return std::vector<double>{10e-3}; });
-    const Run sink = run(power({absorbing}, "10n", "90n"));
+    const auto absorbing = write_supply("supply_sink.txt", 100e-9, [](double) { return 10e-3; });
+    const Run sink = run(power({absorbing}, "10n", "85n"));
     check("power: a source absorbing 10 mA reads minus 18 mW",
           succeeded(sink) && near(figure(sink, "power_mw"), -18, 1e-9), describe(sink));
 
-    const auto half = write_table("supply_5ma.txt", {"time", "i(vdd)"}, time_grid(100e-9, 0.1e-9),
-                                  [](double) { return std::vector<double>{-5e-3}; });
-    for (const auto& files : {std::vector<std::string>{constant, half}, {half, constant}}) {
-        const Run pair = run(power(files, "10n", "90n"));
+    const auto half = write_supply("supply_5ma.txt", 100e-9, [](double) { return -5e-3; }, 26);
+    for (const auto& [files, ratios] :
+         {std::pair<std::vector<std::string>, std::string>{{constant, half}, "25,26"}, {{half, constant}, "26,25"}}) {
+        const Run pair = run(power(files, "10n", "85n", ratios));
         check("power: the larger of 18 and 9 mW, " + fs::path(files[0]).filename().string() + " first",
               succeeded(pair) && near(figure(pair, "power_mw"), 18, 1e-9) &&
                   pair.out.find("9.0000 mW") != std::string::npos,
               describe(pair));
     }
 
+    // the output must run at M times the reference over the window
+    const auto slow_clock = write_supply("supply_24.txt", 100e-9, [](double) { return -10e-3; }, 24);
+    const auto stopped = write_supply("supply_stopped.txt", 100e-9, [](double) { return -10e-3; }, 0);
+    check_failure("power: the output clock at 24 times the reference fails", power({slow_clock}, "10n", "85n"));
+    check_failure("power: ratio 25 asked of a clock at 26 fails", power({half}, "10n", "85n"));
+    check_failure("power: a stopped output clock fails", power({stopped}, "10n", "85n"));
+    check_failure("power: the worst file's clock decides, in either order", power({constant, slow_clock}, "10n", "85n"));
+    check_failure("power: the worst file's clock decides, other order", power({slow_clock, constant}, "10n", "85n"));
+    check_failure("power: a window of 12.5 reference periods fails", power({constant}, "10n", "88.125n"));
+    check_failure("power: a table without the clock fails", power({case_file("supply_300ns.txt")}, "100n", "300n"));
+    check_failure("power: the clock is required",
+                  {"power", constant, "--current", "i(vdd)", "--vdd", "1.8", "--from", "10n", "--to", "85n",
+                   "--ratio", "25"});
+
     check_failure("power: an empty window fails", power({constant}, "50n", "50n"));
-    check_failure("power: a window past the data fails", power({constant}, "50n", "150n"));
+    check_failure("power: a window past the data fails", power({constant}, "50n", "112.5n"));
     check_failure("power: a missing current column fails",
-                  {"power", constant, "--current", "i(vcc)", "--vdd", "1.8", "--from", "1n", "--to", "2n"});
-    check_failure("power: a nan in the table fails", power({case_file("not_a_number.txt")}, "0", "2n"));
-    check_failure("power: time going backwards fails", power({case_file("backwards_time.txt")}, "0", "3n"));
-    check_failure("power: a missing file fails", power({constant, (scratch / "absent.txt").string()}, "10n", "90n"));
-    check_failure("power: an unreadable option fails", power({constant}, "10x", "90n"));
+                  {"power", constant, "--current", "i(vcc)", "--vdd", "1.8", "--from", "10n", "--to", "85n",
+                   "--clock", "v(clk_out)", "--ratio", "25"});
+    check_failure("power: a nan in the table fails", power({case_file("not_a_number.txt")}, "0", "6.25n"));
+    check_failure("power: time going backwards fails", power({case_file("backwards_time.txt")}, "0", "6.25n"));
+    check_failure("power: a missing file fails", power({constant, (scratch / "absent.txt").string()}, "10n", "85n"));
+    check_failure("power: an unreadable option fails", power({constant}, "10x", "85n"));
 }
 
 // bands
@@ -514,7 +735,8 @@ std::string band_rows(int code, double fmin, double fmax)
     std::string rows;
     const double mid = 0.5 * (fmin + fmax) - 0.1 * (fmax - fmin);
     for (const auto& [vctrl, freq] : {std::pair<double, double>{0.4, fmax}, {0.85, mid}, {1.3, fmin}})
-        rows += std::to_string(code) + " " + format_number(vctrl) + " " + format_number(freq) + " 0.8 0.3e-12\n";
+        rows += std::to_string(code) + " " + format_number(vctrl) + " " + format_number(freq) +
+                " 0.8 0.3e-12 5e-3 50 50\n";
     return rows;
 }
 
@@ -532,8 +754,30 @@ void test_bands()
           near(figure(small, "kvco_min_mhz_per_v"), -0.08e3 / 0.45, 1e-3) &&
               near(figure(small, "kvco_max_mhz_per_v"), -0.03e3 / 0.45, 1e-3),
           describe(small));
+    check("bands: tail and amplitude ranges over every band",
+          near(figure(small, "tail_min_ma"), 4.80, 1e-9) && near(figure(small, "tail_max_ma"), 5.02, 1e-9) &&
+              near(figure(small, "amp_max_v"), 0.88, 1e-9),
+          describe(small));
+    check("bands: duty of both outputs over the two bands holding a target, band 3 left out",
+          near(figure(small, "ck_duty_min_pct"), 48.7, 1e-9) && near(figure(small, "ck_duty_max_pct"), 51.4, 1e-9),
+          describe(small));
+    check("bands: presets interpolated on the segment that crosses each target",
+          figure(small, "preset_4g00_code") == 5 && near(figure(small, "lock_4g00_vctrl_v"), 0.85 + 0.04 / (0.08 / 0.45), 1e-6) &&
+              near(figure(small, "kvco_4g00_mhz_per_v"), -0.08e3 / 0.45, 1e-3) && figure(small, "preset_4g16_code") == 4 &&
+              near(figure(small, "lock_4g16_vctrl_v"), 0.4 + 0.04 / (0.05 / 0.45), 1e-6) &&
+              near(figure(small, "kvco_4g16_mhz_per_v"), -0.05e3 / 0.45, 1e-3),
+          describe(small));
 
-    const std::string header = "band vctrl freq amp cvctrl\n";
+    const std::string header = "band vctrl freq amp cvctrl tail dutyp dutyn\n";
+
+    // a band whose frequency rises from 0.4 to 0.85 V gives a positive least gain
+    const std::string rising = "8 0.4 3.9e9 0.8 0.3e-12 5e-3 50 50\n8 0.85 3.95e9 0.8 0.3e-12 5e-3 50 50\n"
+                               "8 1.3 3.85e9 0.8 0.3e-12 5e-3 50 50\n";
+    const Run turned = run({"bands", write_text("bands_rising.txt", header + rising + band_rows(9, 3.8e9, 3.9e9))});
+    check("bands: a rising segment gives a positive kvco_max_mhz_per_v and no preset",
+          succeeded(turned) && near(figure(turned, "kvco_max_mhz_per_v"), 0.05e3 / 0.45, 1e-3) &&
+              std::isnan(figure(turned, "preset_4g00_code")) && turned.out.find("4.00 GHz: no band reaches it") != std::string::npos,
+          describe(turned));
     const std::string wide = band_rows(6, 3.92e9, 4.08e9);
     const std::string narrow = band_rows(7, 3.96e9, 4.10e9);
     for (const auto& [name, text] : {std::pair<std::string, std::string>{"wide first", wide + narrow},
@@ -542,6 +786,11 @@ void test_bands()
         check("bands: the better of two bands holding 4.00 GHz, " + name,
               succeeded(pair) && near(figure(pair, "margin_4g00_pct"), 2.0, 1e-6) &&
                   near(figure(pair, "margin_4g16_pct"), -0.06 / 4.16 * 100, 1e-6),
+              describe(pair));
+        check("bands: the preset nearer VCTRL 0.85 V of two bands, " + name,
+              succeeded(pair) && figure(pair, "preset_4g00_code") == 6 &&
+                  near(figure(pair, "lock_4g00_vctrl_v"), 0.775, 1e-6) &&
+                  near(figure(pair, "kvco_4g00_mhz_per_v"), -0.096e3 / 0.45, 1e-3),
               describe(pair));
     }
 
@@ -558,6 +807,18 @@ void test_bands()
 
     check_failure("bands: a band with one VCTRL point fails", {"bands", case_file("bands_one_point.txt")});
     check_failure("bands: a missing cvctrl column fails", {"bands", case_file("bands_no_cvctrl.txt")});
+    check_failure("bands: a missing duty column fails",
+                  {"bands", write_text("bands_no_duty.txt",
+                                       "band vctrl freq amp cvctrl tail dutyp\n5 0.4 4.1e9 0.8 0.3e-12 5e-3 50\n"
+                                       "5 0.85 4.0e9 0.8 0.3e-12 5e-3 50\n4 0.4 4.2e9 0.8 0.3e-12 5e-3 50\n"
+                                       "4 0.85 4.1e9 0.8 0.3e-12 5e-3 50\n")});
+    check_failure("bands: a failed duty measure fails",
+                  {"bands", write_text("bands_failed_duty.txt",
+                                       header + "5 0.4 4.1e9 0.8 0.3e-12 5e-3 failed 50\n" + band_rows(4, 4.0e9, 4.2e9))});
+    check_failure("bands: a duty of 100 % fails",
+                  {"bands", write_text("bands_full_duty.txt", header + "5 0.4 4.1e9 0.8 0.3e-12 5e-3 50 100\n"
+                                                                       "5 0.85 4.0e9 0.8 0.3e-12 5e-3 50 50\n" +
+                                                                       band_rows(4, 4.0e9, 4.2e9))});
     check_failure("bands: a band code of 16 fails",
                   {"bands", write_text("bands_code.txt", header + band_rows(16, 3.9e9, 4.1e9) + low)});
     check_failure("bands: a single band fails", {"bands", write_text("bands_single.txt", header + low)});
@@ -666,13 +927,21 @@ struct GatedClock {
     std::vector<double> clear{2e-9};
     std::vector<double> output;
     int clock_periods = 110;
+    double duty = 0.5;
+    std::map<int, double> duty_of;
 
     double clock_edge(int k) const { return 0.5e-9 + k * tgate + 10e-12; }
 
+    // clock phase of a time, as the measurement counts it from the rising crossings
+    static double phase(double t) { const double p = (t - 0.51e-9) / tgate; return p - std::floor(p); }
+
     // rising and falling output edges 150 ps after the clock, from the third clock edge after each opening
     // to the second after each closing
-    GatedClock()
+    GatedClock() { build(); }
+
+    void build()
     {
+        output.clear();
         for (std::size_t w = 0; w + 1 < enable.size(); w += 2) {
             const int first = static_cast<int>(std::ceil((enable[w] - clock_edge(0)) / tgate)) + 2;
             const int last = static_cast<int>(std::floor((enable[w + 1] - clock_edge(0)) / tgate)) + 2;
@@ -704,7 +973,10 @@ struct GatedClock {
         const double stop = clock_edge(clock_periods) - 10e-12 + tgate / 4;
         return write_table(name, {"time", "v(ck)", "v(clk_out)", "v(out_en)", "v(clear)"}, time_grid(28e-9, 4e-12),
                            [&](double t) {
-                               const double clock = t < stop ? square(t, 0.5e-9, tgate, 20e-12) : 0;
+                               const int k = static_cast<int>(std::floor((t - 0.5e-9) / tgate));
+                               const double high = duty_of.count(k) ? duty_of.at(k) : duty;
+                               const double clock =
+                                   t < stop && t >= 0.5e-9 ? pulse(t, 0.5e-9 + k * tgate, 20e-12, high * tgate) : 0;
                                return std::vector<double>{clock, edge_train(t, output, 20e-12),
                                                           edge_train(t, enable, 100e-12),
                                                           edge_train(t, clear, 100e-12, true)};
@@ -733,6 +1005,55 @@ void test_pulses()
           pulse_figures(clean_run, 50, 50, 50, 0) &&
               figure(clean_run, "output_edges") == static_cast<double>(clean.output.size()),
           describe(clean_run));
+
+    const double enable_gap = std::max(std::abs(GatedClock::phase(5.013e-9) - GatedClock::phase(17.2e-9)),
+                                       1 - std::abs(GatedClock::phase(5.013e-9) - GatedClock::phase(17.2e-9)));
+    const double disable_gap = std::max(std::abs(GatedClock::phase(12.371e-9) - GatedClock::phase(24.5e-9)),
+                                        1 - std::abs(GatedClock::phase(12.371e-9) - GatedClock::phase(24.5e-9)));
+    check("pulses: two enables and two disables with their phase gaps, a 50 % clock",
+          succeeded(clean_run) && figure(clean_run, "enables") == 2 && figure(clean_run, "disables") == 2 &&
+              near(figure(clean_run, "enable_gap_pct"), enable_gap * 100, 0.05) &&
+              near(figure(clean_run, "disable_gap_pct"), disable_gap * 100, 0.05) &&
+              near(figure(clean_run, "ck_duty_min_pct"), 50, 0.05) && near(figure(clean_run, "ck_duty_max_pct"), 50, 0.05),
+          describe(clean_run));
+
+    // four openings a quarter period apart, closings 0.37 period after each
+    GatedClock sweep;
+    sweep.enable.clear();
+    for (int w = 0; w < 4; ++w) {
+        const double opening = sweep.clock_edge(8 + 20 * w) + (0.1 + 0.25 * w) * tgate;
+        sweep.enable.push_back(opening);
+        sweep.enable.push_back(opening + 10.37 * tgate);
+    }
+    sweep.build();
+    const Run sweep_run = run(pulses(sweep.write("gate_sweep.txt"), {}));
+    check("pulses: four enables and disables a quarter period apart leave 25 % gaps",
+          succeeded(sweep_run) && figure(sweep_run, "enables") == 4 && figure(sweep_run, "disables") == 4 &&
+              near(figure(sweep_run, "enable_gap_pct"), 25, 0.05) && near(figure(sweep_run, "disable_gap_pct"), 25, 0.05) &&
+              figure(sweep_run, "extra_edges") == 0,
+          describe(sweep_run));
+
+    // clock duty: 45 % throughout, then one 40 % and one 56 % period in both orders
+    GatedClock narrow;
+    narrow.duty = 0.45;
+    const Run narrow_run = run(pulses(narrow.write("gate_narrow.txt"), {}));
+    check("pulses: a 45 % clock reads 45 % at both ends of the duty range",
+          succeeded(narrow_run) && near(figure(narrow_run, "ck_duty_min_pct"), 45, 0.05) &&
+              near(figure(narrow_run, "ck_duty_max_pct"), 45, 0.05),
+          describe(narrow_run));
+    for (bool short_first : {true, false}) {
+        GatedClock uneven;
+        uneven.duty_of[short_first ? 30 : 60] = 0.40;
+        uneven.duty_of[short_first ? 60 : 30] = 0.56;
+        const Run uneven_run = run(pulses(uneven.write("gate_uneven.txt"), {}));
+        check(std::string("pulses: a 40 % and a 56 % clock period give the duty range, ") +
+                  (short_first ? "short first" : "long first"),
+              succeeded(uneven_run) && near(figure(uneven_run, "ck_duty_min_pct"), 40, 0.05) &&
+                  near(figure(uneven_run, "ck_duty_max_pct"), 56, 0.05),
+              describe(uneven_run));
+    }
+    check_failure("pulses: a missing clock column fails",
+                  {"pulses", clean.write("gate_clean.txt"), "--clock", "v(ckn)", "--out", "v(clk_out)", "--enable", "v(out_en)"});
 
     // the first high pulse of the second opening starts 48 ps late
     GatedClock runt;

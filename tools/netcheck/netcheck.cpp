@@ -27,6 +27,7 @@ const std::map<std::string, std::string> planned_ports = {
     {"fcount", "VDD VSS CK WINDOW CLEAR COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7 "
                "COUNT8 COUNT9 COUNT10 COUNT11"},
     {"outgate", "VDD VSS CK OUT_EN CLEAR CLK_OUT"},
+    {"vmon", "VDD VSS EN VCTRL VLOW VHIGH"},
 };
 
 struct Line {
