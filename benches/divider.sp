@@ -42,7 +42,7 @@ rs2 s2 0 1k
 rs3 s3 0 1k
 
 * s steps between 1 and 2 in the ratio change run, both bits at once with 100 ps edges, at phases
-* near 0.05, 0.3, 0.55, 0.9 and 0.7 of a divider period at tt. The reload, near 0.16, is left
+* near 0.05, 0.3, 0.55, 0.9 and 0.7 of a divider period at tt. The reload, near 0.2, is left
 * clear, because a step inside its sampling window can load a mix of old and new bits. The sweep
 * replaces these waveforms with a fixed s.
 .param tin = {1/4.4e9}

@@ -64,9 +64,11 @@ bout osrc 0 v = {vdd}*(open(0) + open(1) + open(2) + open(3) + open(4) + open(5)
 rout osrc out_en 500
 cw_out_en out_en 0 10f
 
-* the tail current settles 12 ns (tt) to over 30 ns (ss) after enable; a 0.1 ns, 1 mA
-* pulse into one side at 25 ns then stands for the noise that starts the tank
-istart tp 0 pulse(0 1m 25n 50p 50p 0.1n 1)
+* the tail gate settles 12 ns (tt) to over 100 ns (ss -40 C) after enable, so pulses of
+* 0.1 ns and 1 mA into one side at 80, 110 and 125 ns stand for the noise that starts the tank
+istart1 tp 0 pulse(0 1m 80n 50p 50p 0.1n 1)
+istart2 tp 0 pulse(0 1m 110n 50p 50p 0.1n 1)
+istart3 tp 0 pulse(0 1m 125n 50p 50p 0.1n 1)
 
 xcoil tp tn vdd coil
 xosc vdd vss tp tn vctrl b0 b1 b2 b3 en ib osc
@@ -81,7 +83,7 @@ cw_ckn ckn 0 15f
 cload clk_out 0 200f
 
 * every state element of the gate starts at 1 and must be cleared
-.ic v(xgate.sync1)={vdd} v(xgate.sync2b)=0 v(xgate.xgate.l1)={vdd} v(xgate.hold)=0
+.ic v(xgate.sync1)={vdd} v(xgate.sync2b)=0 v(xgate.xgate.l1)=0 v(xgate.enable)={vdd}
 .option method=trap
 .save v(vdd) v(ckp) v(ckn) v(clk_out) v(out_en) v(clear) v(tp) v(tn) i(vdd_buf) i(vdd_gate)
 
@@ -92,17 +94,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* start-up, then the period from 80 periods of ckn ahead of the sweep
+* start-up, then the period from 36 periods of ckn ahead of the sweep
 stop when time > 150n
 run
 let half = v(vdd)[0]/2
 let tck1 = 0
 let tck2 = 0
-meas tran tck1 when v(ckn)=half rise=1 from=130n
-meas tran tck2 when v(ckn)=half rise=81 from=130n
-let period = (tck2 - tck1) / 80
+meas tran tck1 when v(ckn)=half rise=1 from=140n > /dev/null
+meas tran tck2 when v(ckn)=half rise=37 from=140n > /dev/null
+let period = (tck2 - tck1) / 36
 if (tck1 le 0) or (tck2 le tck1) or (tck2 gt 150n)
-  echo "error: ckn has no 80 whole periods between 130 and 150 ns"
+  echo "error: ckn has no 36 whole periods between 140 and 150 ns"
   quit 1
 end
 let per_ns = period*1e9
@@ -122,20 +124,20 @@ echo "freq_ghz = $&freq_ghz"
 * both buffer outputs over 40 periods ahead of the sweep
 let ckp_swing = 0
 let ckn_swing = 0
-meas tran ckp_hi max v(ckp) from=150n to=160n
-meas tran ckp_lo min v(ckp) from=150n to=160n
-meas tran ckn_hi max v(ckn) from=150n to=160n
-meas tran ckn_lo min v(ckn) from=150n to=160n
+meas tran ckp_hi max v(ckp) from=150n to=160n > /dev/null
+meas tran ckp_lo min v(ckp) from=150n to=160n > /dev/null
+meas tran ckn_hi max v(ckn) from=150n to=160n > /dev/null
+meas tran ckn_lo min v(ckn) from=150n to=160n > /dev/null
 let ckp_swing = (ckp_hi - ckp_lo)/supply*100
 let ckn_swing = (ckn_hi - ckn_lo)/supply*100
-echo "ck_swing_min_pct = $&ckp_swing"
+echo "ckp_swing_pct = $&ckp_swing"
 echo "ckn_swing_pct = $&ckn_swing"
 let ckp_r = 0
 let ckp_f = 0
 let ckp_e = 0
-meas tran ckp_r when v(ckp)=half rise=1 from=150n
-meas tran ckp_f when v(ckp)=half fall=40 from=$&ckp_r
-meas tran ckp_e when v(ckp)=half rise=41 from=150n
+meas tran ckp_r when v(ckp)=half rise=1 from=150n > /dev/null
+meas tran ckp_f when v(ckp)=half fall=40 from=$&ckp_r > /dev/null
+meas tran ckp_e when v(ckp)=half rise=41 from=150n > /dev/null
 let ckp_duty_pct = ((ckp_f - ckp_r) - 39*(ckp_e - ckp_r)/40)/((ckp_e - ckp_r)/40)*100
 if (ckp_r le 150n) or (ckp_f le ckp_r) or (ckp_e le ckp_f)
   echo "error: ckp duty not measured"
@@ -143,14 +145,21 @@ if (ckp_r le 150n) or (ckp_f le ckp_r) or (ckp_e le ckp_f)
 end
 echo "ckp_duty_pct = $&ckp_duty_pct"
 
-* power over the last 5 periods of the fifth opening and 5 periods after its closing settles
+* power over the last 5 periods of the fifth opening, and idle from 4 to 8 periods after it closes
 let t_open = 160n + 4*(18 + 1/24)*period + 4*period
 let t_shut = t_open + 5*period
-meas tran ibuf avg i(vdd_buf) from=$&t_open to=$&t_shut
-meas tran igate_on avg i(vdd_gate) from=$&t_open to=$&t_shut
-let t_idle = t_shut + 5*period
-let t_idle_end = t_idle + 5*period
-meas tran igate_off avg i(vdd_gate) from=$&t_idle to=$&t_idle_end
+let ibuf = 1
+let igate_on = 1
+let igate_off = 1
+meas tran ibuf avg i(vdd_buf) from=$&t_open to=$&t_shut > /dev/null
+meas tran igate_on avg i(vdd_gate) from=$&t_open to=$&t_shut > /dev/null
+let t_idle = t_shut + 4*period
+let t_idle_end = t_idle + 4*period
+meas tran igate_off avg i(vdd_gate) from=$&t_idle to=$&t_idle_end > /dev/null
+if (ibuf ge 0) or (igate_on ge 0) or (igate_off ge 0)
+  echo "error: supply currents not measured"
+  quit 1
+end
 let buf_power_mw = -ibuf*supply*1e3
 let gate_power_mw = -igate_on*supply*1e3
 let gate_idle_mw = -igate_off*supply*1e3

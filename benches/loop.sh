@@ -5,6 +5,9 @@
 # deck from where that settled. No control logic acts in either: the bench drives the logic's ports.
 set -euo pipefail
 
+# one compound command, read whole before it runs, so that an edit of this file cannot reach a run
+{
+
 fail() { echo "loop: $*" >&2; exit 1; }
 
 root=$(pwd)
@@ -142,12 +145,10 @@ top_instance() {
 
 # Whole deck. In the preset start PRESET and HOLD hold VCTRL at VPRESET through the pump's own switch
 # until the pump is released. In the lock start VCTRL and the filter begin at a given voltage.
-# Both starts are from rest (uic) with the supply up, so that no operating point is needed: the whole
-# deck's fails at ff -40 C, and ngspice's fallback drops every .ic and can leave the bias on a false point.
-# The bias gets boot_ns to start before the divider's release. In the preset start PRESET and HOLD hold
-# VCTRL at VPRESET through the pump's own switch until the pump is released, with C1 started at the
-# plan's 0.85 V. In the lock start VCTRL and the filter begin at a given voltage with PRESET low.
-boot_ns=50
+# In the preset start PRESET and HOLD hold VCTRL at VPRESET through the pump's own switch, from the
+# operating point until the pump is released. In the lock start VCTRL and the filter begin at a given
+# voltage with PRESET low.
+boot_ns=0
 whole_deck() {
     local ratio=$1 start=$2 vstart=$3 stop_ns=$4 data=$5
     local kick_high kick_low preset_drive initial
@@ -158,11 +159,11 @@ whole_deck() {
     kick_low=$(awk -v v="$vdd" 'BEGIN { print v - 0.1 }')
     if [ "$start" = preset ]; then
         preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
-        vstart=0.85
+        initial=""
     else
         preset_drive="0"
+        initial="v(x1.vctrl)=$vstart v(x1.xfilter.nr)=$vstart v(x1.xfilter.nc)=$vstart v(x1.dummy)=$vstart"
     fi
-    initial="v(x1.vctrl)=$vstart v(x1.xfilter.nr)=$vstart v(x1.xfilter.nc)=$vstart v(x1.dummy)=$vstart"
     cat <<EOF
 golvane closed loop, ratio $ratio, corner $SIGNOFF_CORNER, $start start
 .include $SIGNOFF_HEADER
@@ -182,7 +183,8 @@ cref ref_pad 0 1p
 vhigh logic_high 0 {vdd}
 vlow logic_low 0 0
 vrestart restart_drive 0 pwl(0 {vdd} ${release}n {vdd} '${release}n+100p' 0)
-vhold hold_drive 0 pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)
+* HOLD rises just after the operating point, at which the gated pump would leave a node floating
+vhold hold_drive 0 pwl(0 0 200p {vdd} ${hold}n {vdd} '${hold}n+100p' 0)
 vpreset preset_drive 0 $preset_drive
 rrestart restart_drive restart 1k
 rhold hold_drive hold 1k
@@ -218,10 +220,10 @@ EOF
 
 # Fit deck: bias, oscillator, coil and tank buffers in the run's band, loaded by the prescaler, counters,
 # detector, band counter and output gate, with VCTRL stepped through the fit points.
-fit_points="0.40 0.625 0.85 1.075 1.30"
-fit_first_ns=20
-fit_level_ns=8
-fit_measure_ns=5
+fit_points="0.40 0.70 1.00 1.30"
+fit_first_ns=16
+fit_level_ns=6
+fit_measure_ns=4
 fit_deck() {
     local ratio=$1 data=$2 p=12 s=$(( ratio - 24 ))
     local -a b pbit sbit
@@ -323,16 +325,16 @@ settle_deck() {
     mapfile -t b < <(bits "${band[$ratio]}" 4)
     local preset_drive=0 hold
     hold=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
+    local initial="v(vctrl)=$vstart v(xfilter.nr)=$vstart v(xfilter.nc)=$vstart v(dummy)=$vstart"
     if [ "$vstart" = preset ]; then
         preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
-        vstart=0.85
+        initial=""
     fi
-    local initial="v(vctrl)=$vstart v(xfilter.nr)=$vstart v(xfilter.nc)=$vstart v(dummy)=$vstart"
     cat <<EOF
 golvane settling run, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.option method=trap reltol=1e-4
+.option method=trap
 
 .param fref=$fref ratio=$ratio tdelay=${delay}n
 * phase origin at the buffered reference edge, with the divider 0.5 ns late at the start
@@ -349,8 +351,8 @@ vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
 rref ref_source ref_in 50
 cref ref_in 0 1p
 
-* started from rest as the whole deck is, the bias given the same time to start
-vhold hold_drive 0 pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)
+* HOLD rises just after the operating point, at which the gated pump would leave a node floating
+vhold hold_drive 0 pwl(0 0 200p {vdd} ${hold}n {vdd} '${hold}n+100p' 0)
 vpreset preset_drive 0 $preset_drive
 rhold hold_drive hold 1k
 rpreset preset_drive preset 1k
@@ -394,16 +396,15 @@ cw_tn tn 0 10f
 cphase phase 0 1n
 rphase phase 0 1e12
 bphase 0 phase i = 1n*(pwl(v(vctrl), $table)/{ratio} - {fref})
-* the fitted divider delay as a matched line on the phase, so that it acts as loop latency
-bphase_drive phase_drive 0 v = 2*v(phase)
-rphase_source phase_drive phase_line 50
-tdivider phase_line 0 phase_late 0 z0=50 td={tdelay}
-rphase_load phase_late 0 50
+* the fitted divider delay as loop latency, a first-order lag of the same delay on the phase
+bphase_drive phase_drive 0 v = v(phase)
+rphase_lag phase_drive phase_late 1k
+cphase_lag phase_late 0 {tdelay/1k}
 bdiv div_sense 0 v = {vdd}*0.5*(1 + tanh(sin(2*pi*({fref}*(time - {tdiv}) + v(phase_late)))/0.05))
 xdiv1 vdd 0 div_sense div_bar bench_inv
 xdiv2 vdd 0 div_bar div bench_inv
 
-.ic v(phase)=-0.08 $initial
+.ic v(phase)=-0.08 v(phase_drive)=-0.08 v(phase_late)=-0.08 $initial
 
 .save v(ref) v(div) v(vctrl) v(phase) v(vpreset)
 .tran 10p ${stop_ns}n 0 20p uic
@@ -426,6 +427,36 @@ quit
 EOF
 }
 
+# The whole deck's operating point fails (ff -40 C, and tt with the second-round circuits), and ngspice's
+# transient fallback drops every .ic. So each run is two passes: the first finds the operating point, by
+# whichever method converges, and writes it out; the second starts from it with uic and the deck's own .ic
+# lines (the tank kick, a VCTRL start) in place of those nodes. The first deck's operating point serves
+# every deck of the set: they differ only in logic levels that settle within a nanosecond, and the
+# fallback took over ten CPU minutes on one ratio at ss.
+run_started() {
+    local name nodes first=$1
+    awk '/^\.ic /{ next } /^\.save/{ exit } { print }' "$first.sp" > "${first}_op.sp"
+    printf '.control\nset num_threads=1\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$first" >> "${first}_op.sp"
+    rm -f "$first.start"
+    simulate "${first}_op"
+    account "${first}_op"
+    [ -s "$first.start" ] || fail "no operating point from ${first}_op; see ${first}_op.log"
+    # the fallback can settle the bias on a false point, which VPRESET shows
+    awk 'tolower($2) ~ /^v\((x1\.)?vpreset\)$/ { found = 1; v = $4; exit } END { exit !(found && v > 0.6 && v < 1.1) }' \
+        "$first.start" || fail "the operating point of ${first}_op puts VPRESET outside 0.6 to 1.1 V; see $first.start"
+    for name in "$@"; do
+        nodes=$(grep '^\.ic ' "$name.sp" | grep -o 'v([^)]*)' || true)
+        if [ -n "$nodes" ]; then
+            grep -v -i -F -f <(printf '%s\n' $nodes) "$first.start" > "$name.start.ic" || true
+        else
+            cp "$first.start" "$name.start.ic"
+        fi
+        sed -i "0,/^\.ic /s//.include $name.start.ic\n.ic /" "$name.sp"
+    done
+    simulate "$@"
+    account "$@"
+}
+
 # runs the named decks, at most $jobs at once, and fails on any that fails
 simulate() {
     local name pids=() names=()
@@ -438,7 +469,8 @@ simulate() {
     wait
     for name in "$@"; do
         [ "$(cat "$name.status" 2>/dev/null)" = 0 ] || fail "an ngspice run failed; see $name.log"
-        grep -q "^Total analysis time" "$name.log" || fail "$name.log has no analysis time; the run did not finish"
+        [[ $name == *_op ]] || grep -q "^Total analysis time" "$name.log" \
+            || fail "$name.log has no analysis time; the run did not finish"
     done
 }
 
@@ -462,8 +494,7 @@ run_whole() {
         rm -f loop_$ratio.txt
         whole_deck $ratio preset 0 "$stop_ns" loop_$ratio.txt > loop_$ratio.sp
     done
-    simulate loop_25 loop_26
-    account loop_25 loop_26
+    run_started loop_25 loop_26
     for ratio in 25 26; do
         [ -s loop_$ratio.txt ] || fail "ratio $ratio wrote no data; see loop_$ratio.log"
     done
@@ -553,8 +584,7 @@ run_two() {
         rm -f settle_$ratio.txt
         settle_deck $ratio $vstart "$settle_ns" settle_$ratio.txt "$table" "$delay" > settle_$ratio.sp
     done
-    simulate settle_25 settle_26
-    account settle_25 settle_26
+    run_started settle_25 settle_26
     local settle
     settle=$("$measure" lock settle_25.txt settle_26.txt --ref 'v(ref)' --div 'v(div)' --vctrl 'v(vctrl)' \
         --threshold "$threshold" --fref $fref --cycles $window --sequence settle_sequence.txt) \
@@ -575,8 +605,7 @@ run_two() {
         rm -f check_$ratio.txt
         whole_deck $ratio lock "$vlock" "$check_ns" check_$ratio.txt > check_$ratio.sp
     done
-    simulate check_25 check_26
-    account check_25 check_26
+    run_started check_25 check_26
     for ratio in 25 26; do
         check_hold[$ratio]=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
     done
@@ -661,3 +690,5 @@ elapsed=$(( $(date +%s) - start ))
 echo "wall_minutes = $(awk -v s=$elapsed 'BEGIN { printf "%.1f", s / 60 }')"
 # every ngspice run of the bench, added
 echo "cpu_minutes = $(awk -v s="$cpu_total" 'BEGIN { printf "%.1f", s / 60 }')"
+exit
+}

@@ -13,6 +13,8 @@ vdd_osc vdd_osc 0 {vdd}
 vdd_buf vdd_buf 0 {vdd}
 ven en 0 {vdd}
 ven_osc en_osc 0 {vdd}
+
+* ground as a named node for the stress pairs, since ngspice reads a node called gnd as 0
 vref0 vref0 0 0
 
 * band code on b3..b0

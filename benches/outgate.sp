@@ -31,7 +31,7 @@ xdut vdd vss ck out_en clear clk_out outgate
 cload clk_out 0 200f
 
 * every state element starts at 1 and must be cleared
-.ic v(xdut.sync1)={vdd} v(xdut.sync2b)=0 v(xdut.xgate.l1)={vdd} v(xdut.hold)=0
+.ic v(xdut.sync1)={vdd} v(xdut.sync2b)=0 v(xdut.xgate.l1)=0 v(xdut.enable)={vdd}
 
 .tran 1p 50n 0 5p
 
@@ -46,9 +46,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata outgate.txt v(ck) v(clk_out) v(out_en) v(clear)
 
-meas tran ion avg i(vdd) from=12n to=15n
-meas tran ioff avg i(vdd) from=17n to=20n
-meas tran t_first when v(clk_out)=half rise=1
+meas tran ion avg i(vdd) from=12n to=15n > /dev/null
+meas tran ioff avg i(vdd) from=17n to=20n > /dev/null
+meas tran t_first when v(clk_out)=half rise=1 > /dev/null
 let power_mw = -ion * supply * 1e3
 let idle_power_mw = -ioff * supply * 1e3
 let first_edge_ns = t_first * 1e9

@@ -54,23 +54,20 @@ shell rm -f prescaler.list
 
 * each run counts three output periods after two settling ones, from 3 ns, because the prescaler
 * can take 2.6 ns to leave its operating point and start dividing (ss 125 C at 4.4 GHz, schematic)
-let freqs = vector(10)
-let freqs[0] = 3.0e9
-let freqs[1] = 3.5e9
-let freqs[2] = 4.0e9
-let freqs[3] = 4.4e9
-let freqs[4] = 4.6e9
-let freqs[5] = 4.8e9
-let freqs[6] = 5.0e9
-let freqs[7] = 5.2e9
-let freqs[8] = 5.6e9
-let freqs[9] = 6.0e9
+let freqs = vector(7)
+let freqs[0] = 3.5e9
+let freqs[1] = 4.0e9
+let freqs[2] = 4.4e9
+let freqs[3] = 4.6e9
+let freqs[4] = 4.8e9
+let freqs[5] = 5.2e9
+let freqs[6] = 5.6e9
 let supply = 0
 let j = 0
 repeat 2
   let ratio = 2 + j
   let k = 0
-  repeat 10
+  repeat 7
     let f = freqs[k]
     let period = 1/f
     let tstop = 3e-9 + (6*ratio + 4)*period

@@ -177,13 +177,20 @@ echo "icp_r1_v = $&icp_r1_v"
 * preset from 0.1 v, hold with a 20 ns up pulse, one up and one dn pulse of 0.5 ns, then both together for 0.2 ns as in lock
 alter vc_a dc = 0.85
 op
+* each copy's own unloaded vpreset, which differs between copies under mismatch
 let vpreset_ref = v(vpreset_a)
 set vref = $&vpreset_ref
+let vpreset_b_ref = v(vpreset_b)
+set vref_b = $&vpreset_b_ref
+let vpreset_c_ref = v(vpreset_c)
+set vref_c = $&vpreset_c_ref
+let vpreset_d_ref = v(vpreset_d)
+set vref_d = $&vpreset_d_ref
 tran 10p 3u 0 0.2n
 meas tran vctrl_preset find v(vctrl_b) at=1.1u
 meas tran c1_preset find v(xfilter_b.nc) at=1.1u
-let preset_err_mv = (vctrl_preset - $vref)*1e3
-let preset_c1_err_mv = (c1_preset - $vref)*1e3
+let preset_err_mv = (vctrl_preset - $vref_b)*1e3
+let preset_c1_err_mv = (c1_preset - $vref_b)*1e3
 echo "preset_err_mv = $&preset_err_mv"
 echo "preset_c1_err_mv = $&preset_c1_err_mv"
 meas tran vctrl_hold_start find v(vctrl_b) at=1.25u
@@ -220,8 +227,8 @@ end
 echo "sign_ok = $sign_ok"
 
 * preset settling from 0 v and from the supply to within 5 mv of the unloaded vpreset
-let band_low = $vref - 5e-3
-let band_high = $vref + 5e-3
+let band_low = $vref_c - 5e-3
+let band_high = $vref_d + 5e-3
 set low = $&band_low
 set high = $&band_high
 meas tran t_preset_low when v(vctrl_c)=$low rise=1
@@ -230,8 +237,8 @@ meas tran vctrl_low_end find v(vctrl_c) at=3u
 meas tran vctrl_high_end find v(vctrl_d) at=3u
 let preset_low_us = (t_preset_low - 0.1u)*1e6
 let preset_high_us = (t_preset_high - 0.1u)*1e6
-let preset_low_end_mv = (vctrl_low_end - $vref)*1e3
-let preset_high_end_mv = (vctrl_high_end - $vref)*1e3
+let preset_low_end_mv = (vctrl_low_end - $vref_c)*1e3
+let preset_high_end_mv = (vctrl_high_end - $vref_d)*1e3
 echo "vpreset_v = $vref"
 echo "preset_low_us = $&preset_low_us"
 echo "preset_high_us = $&preset_high_us"

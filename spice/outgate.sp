@@ -48,39 +48,47 @@ XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 p
 XPclr Q CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a floating node
 .ends
 
-* latch open while CKL is high and CKLB low, L2 = not D, L2 forced high by CLRB
-* the keeper is always on, so the one-stage overlap of the two clock phases costs no fight
-.subckt outgate_latch VDD VSS D CKL CKLB CLRB L2
+.subckt outgate_nor VDD VSS A B Y wn=1 wp=4
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA Y A mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* latch open while CKL is high and CKLB low, Q = not D, Q forced low by CLR
+* a single gate from the stored node to Q, so the enable moves three stages after the opening
+.subckt outgate_latchn VDD VSS D CKL CKLB CLR Q
 XN D CKL l1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
 XP D CKLB l1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
-Xfwd VDD VSS l1 CLRB L2 outgate_nand wn=6 wp=4 $ drives the 14 um enable inverter, stack widened for the enable edge
-Xkeep VDD VSS L2 l1 outgate_inv wn=0.42 wp=0.42 l=1 $ a tenth of the input path
+Xfwd VDD VSS l1 CLR Q outgate_nor wn=2 wp=14 $ drives the gating NAND's 9 um enable input; l1 on the pmos next to Q
+Xkeep VDD VSS Q l1 outgate_inv wn=0.42 wp=0.42 l=1 $ a tenth of the input path
 .ends
 
 .subckt outgate VDD VSS CK OUT_EN CLEAR CLK_OUT
 * local clocks
 * two stages to the NAND keep CLK_OUT low while CK rests low
 Xckb VDD VSS CK ckb outgate_inv wn=2 wp=5 $ 12 fF on the tank buffer
-Xckg VDD VSS ckb ckg outgate_inv wn=2.5 wp=6.5 $ the NAND's clock input alone
+Xckg VDD VSS ckb ckg outgate_inv wn=2.5 wp=6.5 $ the NAND alone
 Xckd VDD VSS ckb ckd outgate_inv wn=2 wp=5 $ flip-flops
 Xclrb VDD VSS CLEAR clrb outgate_inv
 
 * enable retiming
 * the first flip-flop samples the asynchronous 80 MHz enable and may go metastable for a
 * while; CLEAR also blocks its data so that both flip-flops settle at 0 once CK runs.
-* both run on ckd so that a new enable reaches the latch after it has closed
+* both run on ckd, which rises as the latch closes
 Xblock VDD VSS OUT_EN clrb sync1b outgate_nand
 Xsync1 VDD VSS sync1b ckd CLEAR sync1 outgate_dff
 Xsync2 VDD VSS sync1 ckd clrb sync2b outgate_dffh
 * static drive into the latch, whose open input would share charge with a floating node
 Xbuf2 VDD VSS sync2b sync2 outgate_inv wn=1.5 wp=3
+Xbuf3 VDD VSS sync2 sync2n outgate_inv wn=1.5 wp=3
 
 * clock gate
-* the latch is open while CK is low. Its pmos opens on CK itself, two stages before ckg
-* falls, and it closes before ckg rises, so the enable only moves while ckg is low and every
-* output pulse is whole.
-Xgate VDD VSS sync2 ckb CK clrb hold outgate_latch
-Xen VDD VSS hold enable outgate_inv wn=4 wp=10 $ enable settles before ckg rises at ss 125 C
+* the latch is open while CK is low, its nmos from one stage and its pmos from two stages
+* after each CK edge, and its output needs two more, so the enable moves after ckg falls.
+* The flip-flops' edge on ckd closes the pmos as their new data starts out, which the two
+* static buffers hold back.
+Xgate VDD VSS sync2n ckb ckd CLEAR enable outgate_latchn
 Xand VDD VSS ckg enable gated outgate_gate wn=8 wpc=12.5 wpe=1 $ wide stack so gated falls fully at ss 125 C
 
 * output buffer into 200 fF

@@ -81,14 +81,18 @@ Xdndrv VDD VSS qdn DN DNB pfd_drive
 * late flag (DR-12): set when UP or DN is still high about 1 ns after a REF edge or 1 ns after
 * a DIV edge, so DIV far late (UP held) and DIV far early (DN held) both raise it; each edge has
 * its own delay line and sampling flip-flop, and the two lines load REF and DIV alike
-Xl1 VDD VSS REF l1 pfd_inv l=0.75 $ four long inverters make the 1 ns
+Xl1 VDD VSS REF l1 pfd_inv l=0.75 $ six inverters: the sample falls 0.75 to 0.85 ns after the edge at ff -40 C, under 1.75 ns at ss 125 C
 Xl2 VDD VSS l1 l2 pfd_inv l=0.75
 Xl3 VDD VSS l2 l3 pfd_inv l=0.75
-Xl4 VDD VSS l3 refd pfd_inv l=0.75
+Xl4 VDD VSS l3 l4 pfd_inv l=0.75
+Xl5 VDD VSS l4 l5 pfd_inv l=0.45
+Xl6 VDD VSS l5 refd pfd_inv l=0.45
 Xd1 VDD VSS DIV d1 pfd_inv l=0.75 $ as the REF line
 Xd2 VDD VSS d1 d2 pfd_inv l=0.75
 Xd3 VDD VSS d2 d3 pfd_inv l=0.75
-Xd4 VDD VSS d3 divd pfd_inv l=0.75
+Xd4 VDD VSS d3 d4 pfd_inv l=0.75
+Xd5 VDD VSS d4 d5 pfd_inv l=0.45
+Xd6 VDD VSS d5 divd pfd_inv l=0.45
 Xqupb VDD VSS qup qupb pfd_inv
 Xqdnb VDD VSS qdn qdnb pfd_inv
 Xany VDD VSS qupb qdnb any pfd_nand

@@ -28,14 +28,15 @@ xn4b mid4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad={2.4*0.29} as=
 xp4a out4 out3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad={2.6*0.29} as={2.6*0.29} pd={2*(2.6+0.29)} ps={2*(2.6+0.29)}
 xp4b out4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
 
-* output inverter into about 20 fF of clock input and wire
+* output inverter into a clock input and 15 to 20 fF of wire
+* the pmos width centres the duty cycle over the corners with the outgate as load
 xn5 OUT out4 VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad={3.1*0.29} as={3.1*0.29} pd={2*(3.1+0.29)} ps={2*(3.1+0.29)}
-xp5 OUT out4 VDD VDD sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 nf=1 ad={4.7*0.29} as={4.7*0.29} pd={2*(4.7+0.29)} ps={2*(4.7+0.29)}
+xp5 OUT out4 VDD VDD sky130_fd_pr__pfet_01v8 w=5.7 l=0.15 nf=1 ad={5.7*0.29} as={5.7*0.29} pd={2*(5.7+0.29)} ps={2*(5.7+0.29)}
 .ends tankbuf_chain
 
 .subckt tankbuf VDD VSS TP TN CKP CKN EN
 
-* trip point replicas of the gain stages at a fifth or less of their widths, shared by both sides
+* trip point replicas of the two gain stages at their p to n ratios, shared by both sides
 xrn1 vtrip1 vtrip1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
 xrp1 vtrip1 vtrip1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.79 l=0.35 nf=1 ad={0.79*0.29} as={0.79*0.29} pd={2*(0.79+0.29)} ps={2*(0.79+0.29)}
 xcr1 vtrip1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -7,22 +7,32 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The first loop run settled the bias on a false operating point (enable inverter output at 0.67 V with its input at 1.8 V, oscillator tail nearly off). Cause: device bypass (`.option bypass=1`), added for speed, let gmin stepping finish on a point that is no solution. Fix: bypass is off and KLU alone is kept. The bias now starts in its running state.
 - The oscillator did not start in the loop deck when the tank was kicked by `.ic` while the bias was still on its false operating point. Fix: as above. The `.ic` kick works once the tail carries its current at the operating point.
 - After the divider release the detector paired each REF edge with the following DIV edge, read a 5.1 ns lag and drove VCTRL to 0.02 V. Cause: the first DIV edge came 1.15 ns before a REF edge, so the detector, whose UP had been waiting since the earlier REF edges, saw the wrong pair. Fix: the release is timed so that the first DIV edge lands about 0.5 ns after a REF edge, and HOLD is released only after that edge.
-- At ff -40 C the operating point of the whole deck does not converge (gmin and source stepping both fail, with or without the tank kick, KLU or a node shunt), and every block's own bench converges there. ngspice then starts from a point that drops the VCTRL preset, and the loop starts from 0.29 V. With the second-round circuits the same happens at tt (source stepping stops on a singular matrix at the pump's source node or at DUMMY while HOLD gates the pump), and ngspice's transient fallback then dropped every `.ic` and left the bias on a false point with VPRESET at 1.73 V (loop bench, tt, ratio 26). Holding HOLD low at the operating point let the fallback finish at ff, but it still drops an `.ic` of VCTRL (0.30 V for 0.80 V asked). Fix: every whole-deck run now starts from rest (`uic`) with the supply up, the tank kicked, C1 at the plan's 0.85 V, and PRESET and HOLD asserted, so the pump's own preset switch holds VCTRL at VPRESET while the bias and oscillator start (50 ns) and until the pump is released. The ten-cycle transistor run of the two-run form starts the same way, with PRESET low and the filter at the settling run's VCTRL.
+- At ff -40 C the operating point of the whole deck does not converge (gmin and source stepping both fail, with or without the tank kick, KLU or a node shunt), and every block's own bench converges there. ngspice then starts from a point that drops the VCTRL preset, and the loop starts from 0.29 V. With the second-round circuits the same happens at tt (source stepping stops on a singular matrix at the pump's source node or at DUMMY while HOLD gates the pump), and ngspice's transient fallback then dropped every `.ic` and left the bias on a false point with VPRESET at 1.73 V (loop bench, tt, ratio 26). Holding HOLD low at the operating point let the fallback finish at ff, but it still drops an `.ic` of VCTRL (0.30 V for 0.80 V asked). A start from rest (`uic`) was tried next and failed: the pump's mirror gate (about 30 pF) charges from the bias in about 0.4 us, so the pump was dead for the first 0.4 us of the settling run at ss and VCTRL stayed near 1.32 V while the divider slipped. Fix: every loop run is now two ngspice passes. The first finds the operating point by whichever method converges, with PRESET asserted and HOLD low, and writes every node voltage out (`wrnodev`). The second starts from those voltages with `uic`, and its own `.ic` lines (the tank kick, and in the transistor run of the two-run form the settling run's VCTRL) take the place of those nodes, so PRESET holds VCTRL at VPRESET through the pump's own switch until the pump is released.
 - At ss the 0.9 us run leaves ratio 26 still settling (VCTRL span 3.4 mV over the last 32 cycles), although a 1.0 us run locked both ratios. Cause: VCTRL overshoots to 0.92 V in the first 0.4 us and returns on the slow R1 C1 tail. Fix: each corner's run length is a count of reference cycles after the pump's release (tt 144, ss and ff 176 in the whole form), and sign-off runs the two-run form at ss and ff.
-- With VCTRL held by the preset switch, VPRESET moved between 0.86 and 1.03 V over the first 130 ns at ff -40 C (loop bench, whole form, schematic) while the oscillator started, so VCTRL starts the settling from wherever VPRESET stands at the release. Open for the bias block: its VPRESET output is not stiff against the filter and varactor load.
+- Started from rest, VPRESET moved between 0.86 and 1.03 V over the first 130 ns at ff -40 C (loop bench, whole form, schematic) while the oscillator started and the preset switch loaded it with the filter. The two-pass start begins with VPRESET and the filter at their operating point, which avoids that start, but VPRESET is not stiff against its load.
 - The first DIV edge after the counters' release came 1.04 ns (ratio 25) and 1.38 ns (ratio 26) after a REF edge at ff -40 C, against the 0.5 ns that the release times were set for, because the counters' latency changed with the separate S counter. The detector still pairs the right edges (any lag under half a period does), so the release times stand.
+- The two-run form at ss (loop bench, schematic, ss 125 C) did not lock. Its fit run put 4.00 GHz at VCTRL 0.57 V in band 9 and 4.16 GHz at 0.59 V in band 3, so the presets, chosen before the oscillator's second-round change, no longer centre the lock point. From VCTRL 1.3 V both ratios settled within the 200 cycles (offset span 3.5 ps, drift -3.5 ps, sampled VCTRL span 0.49 mV over the last 32), but with DIV 122 ps early against the 100 ps limit. A static offset that large points to a net current on VCTRL or pump mismatch at 0.57 V, where the pump was matched only at 0.4, 0.85 and 1.3 V. Open: the presets must be refreshed from the oscillator bench, and the offset at a low lock point checked in the pump bench.
+- In the transistor run of the two-run form, ngspice's transient fallback for the operating point ran over ten CPU minutes on ratio 26 at ss without finishing, while ratio 25 took one. Fix: the first deck's operating point now serves both ratios, which differ only in band and S levels.
 - The first sign-off run oversubscribed the machine (load 17 on 8 cores) because the spur bench ran its three points side by side inside one sign-off slot. Fix: one spur point at a time, and 90 minutes for the loop and spur benches.
 - 60 ns of the whole transistor deck took 4.7 minutes. Cause: about 880 transistors at 5 ps steps, about 12 ms a step. Fix: KLU, a 7.5 ps maximum step, presets at the transistor loop's own lock voltage, and a 1.0 us run (lock is reached by about 0.6 us).
 
 ## Oscillator and tank buffers
 
-- 3.5 % tuning with -160 MHz/V at the band centre could not be met. Cause: the pfet_01v8 varactor with its body at VCTRL has its C-V midpoint near 0.75 to 0.95 V, and gate biases cannot go below 0 V, so the curve is S-shaped and steepest near 0.9 V. Fix: sections of l 0.25, 0.15 and 0.15 um biased at 0, 0.32 and 0.63 V. Open: tuning is 2.65 to 3.4 % and the gain at the tt presets is -183 and -196 MHz/V.
+- 3.5 % tuning with -160 MHz/V at the band centre could not be met. Cause: the pfet_01v8 varactor with its body at VCTRL has its C-V midpoint near 0.75 to 0.95 V, and gate biases cannot go below 0 V, so the curve is S-shaped and steepest near 0.9 V. Fix: sections of l 0.25, 0.15 and 0.15 um biased at 0, 0.32 and 0.63 V. Open: with the bias block feeding the tail, tuning is 2.3 % (ff 125 C) to 4.2 % (ss -40 C) and the gain at the lock points nearest VCTRL 0.85 V is -104 MHz/V (ff 125 C) to -248 MHz/V (ss -40 C), against -125 to -200 MHz/V (osc bench, schematic).
 - Amplitude was 0.57 V at the lowest band. Cause: 3.9 mA of tail current and small bank switches. Fix: IB fed through a PMOS mirror in the bench, bank switches doubled.
+- With the bias block itself feeding IB, the tail was 3.8 mA at ss -40 C and the amplitude 0.59 V at the lowest band. Cause: the bias block's IB_OSC follows the beta multiplier's temperature slope. Fix: IB_OSC made of a PTAT and a CTAT part in the bias block. Open: the tail is 4.5 mA at ss 125 C and 6.2 mA at ff -40 C, so the swing is 0.67 to 1.22 V against 0.8 to 1.0 V (osc bench, schematic).
 - The bands moved by -5.6 % at ss and +6 % at ff -40 C, so 4.00 GHz at ff cold and 4.16 GHz at ss hot fell outside their margins. Cause: the fixed tank capacitance was MIM, which moves 11.5 % over the corners. Fix: fixed capacitance made of nfet inversion capacitors.
-- The fixed MOS capacitors saw VDD plus half the swing gate to channel (2.20 V at ss 125 C, 2.42 V at ff -40 C against 1.95 V), and the open bank switches' drains rode near 2.2 V. Fix: the capacitors' channel and body, and the pair's body, sit at the 0.63 V tap in a deep nwell p-well, open bits park at a 0.9 V tap, and the fixed capacitors grew to w 414 um to hold the bands. The first try left the closed switches' gate to drain at 1.94 V at ff -40 C, because their drains swing below ground. Fix: closed bits are pulled to the 0.32 V tap. The largest MOS terminal pair is now the supply itself (1.89 V at ff) and 1.79 V at ss (osc bench, schematic, every band). The coupling and bank MIM capacitors still see up to 2.1 V, which is within the MIM's own rating and not judged against the MOS one.
-- The gain turned positive (+12 MHz/V) below VCTRL 0.55 V at ss -40 C, and +23 MHz/V once the bias block fed the bench. Cause: at the high ss threshold every section is in depletion there, where a higher VCTRL lowers the capacitance. Fix: a pfet_01v8_lvt varactor (w 72, l 0.35 um) on the section 1 gates, which inverts first, with the section 1 pfet_01v8 cut to w 60 um to hold the middle of the range. A 120 um lvt section alone gave -322 MHz/V near 0.85 V. Now -60 MHz/V or steeper at ss -40 C (osc bench, schematic).
+- The fixed MOS capacitors saw VDD plus half the swing gate to channel (2.20 V at ss 125 C, 2.42 V at ff -40 C against 1.95 V), and the open bank switches' drains rode near 2.2 V. Fix: the capacitors' channel and body, and the pair's body, sit at the 0.63 V tap in a deep nwell p-well, open bits park at a 0.9 V tap, and the fixed capacitors grew to w 414 um to hold the bands. The first try left the closed switches' gate to drain at 1.94 V at ff -40 C, because their drains swing below ground. Fix: closed bits are pulled to the 0.32 V tap. The largest MOS terminal pair is now the supply itself (1.89 V at ff) and 1.79 V at ss (osc bench, schematic, every band). Open: the bank and coupling MIM capacitors see up to 2.17 V (bit 0 closed, ff -40 C). The bench prints them apart from the MOS figure, and they are not judged against the MOS rating.
+- The gain turned positive (+12 MHz/V) below VCTRL 0.55 V at ss -40 C, and +23 MHz/V once the bias block fed the bench. Cause: at the high ss threshold every section is in depletion there, where a higher VCTRL lowers the capacitance. Fix: a pfet_01v8_lvt varactor (w 72, l 0.35 um) on the section 1 gates, which inverts first, with the section 1 pfet_01v8 cut to w 60 um to hold the middle of the range. A 120 um lvt section alone gave -322 MHz/V near 0.85 V. The least negative gain is now -60 MHz/V at ss -40 C and -53 MHz/V at ff 125 C, the worst corner (osc bench, schematic, every band).
 - Pair gm was only 1.46 to 1.88 times the tank loss at ss 125 C. Cause: a 40 um pair in strong inversion. Fix: 80 um pair, 2.10 to 2.69 times the loss.
 - Tank buffer duty cycle was 54.6 % at tt, then 41 % at 0.2 V a side. Fix: a larger self-biased first stage, two squaring inverters and a NOR output stage. Open: 41 to 44 % at ss -40 C.
+- The tank buffer's first stage had no gain at ss -40 C (DR-19), so CKP reached 1.0 V. Cause: self-biased at its trip point, a standard pair sits near threshold there (about 2.5 uA per um of width at 0.74 V and 1.71 V), and its gm over its capacitance falls below 4.6 GHz. A wider standard stage only scales both. Fix: a 290 fF coupling capacitor, low-threshold first and second stages (nfet_01v8_lvt, pfet_01v8_lvt at 0.35 um) with the second ac-coupled, a squaring inverter, the enable clamp on the NAND that follows it, and a plain output inverter. With a sine through 150 ohm (a scratch deck of the tank buffer with the outgate on CKN, schematic), CKP and CKN swing rail to rail at 0.2 and 0.3 V a side from 3.8 to 4.6 GHz at tt and ff at both temperature ends and at ss -40 C with 0.3 V. Open: at 4.6 GHz CKP only reaches 0.11 V at ss -40 C with 0.2 V, and 0.62 V (0.2 V a side) and 0.15 V (0.3 V a side) at ss 125 C. The first version of this buffer, self-biased by a resistor on the first stage and with a 4.7 um output pmos, swung rail to rail in all of these cases, and each of the two changes made for the duty cycle (replica bias of the first stage, wider output pmos) loses it again: the gain at ss 125 C and 4.6 GHz has no margin. In the gate bench CKP swings 104 to 107 % of the supply and both buffers take 2.90 mW at tt (schematic).
+- The tank buffer's duty cycle misses 48 to 52 % (DR-32). Attempts, each on the schematic with the outgate as CKN's load:
+  1. Both gain stages biased by a resistor from their own output: a saturated output then holds its mean, not its trip point, at the input, so the duty cycle goes to the trip point over the supply. 40 to 62 % over the corners and 0.2 to 0.3 V a side.
+  2. Both gain stages biased from trip-point replicas: 44.8 to 56.6 %, still moving with amplitude and corner, the first stage's slew-limited output and the squaring inverter each taking 1 to 3 points.
+  3. Weak cross-coupled inverters between the two sides' squaring outputs: 43 to 49 % at 0.2 and 0.3 V a side, with the spread between ss -40 C and ss 125 C only slightly smaller. Not kept.
+  4. As 2, with the output pmos set to centre the corners: CKN 44.4 to 45.9 % at tt -40 C, 44.6 to 45.0 % at tt, 46.3 to 46.5 % at tt 125 C, 49.8 to 52.7 % at ss 125 C, 47.3 to 47.6 % at ff -40 C and 48.3 to 48.4 % at ff 125 C (gate bench, schematic).
+  Open: the spread of about 7 points between tt and ss 125 C remains. It comes from several stages at once, not from one slicing level.
 
 ## Divider
 
@@ -32,8 +42,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Ratio 25 counted 24 at 4.0 GHz at ss 125 C. Cause: MC reached the prescaler after its sampling edge. Fix: a stronger output taper and faster MC flip-flop stages (clock to MC 127 ps at ss 125 C).
 - At ss 125 C and 4.4 GHz the tank buffer's CKP reached only 1.49 V under 30 fF of clock load. Fix: a two-inverter clock buffer inside the prescaler (8 fF on CKP).
 - At ff -40 C and 3.8 GHz counts alternated 26 and 24. Cause: the DIV80 toggle loaded DIV differently in its two states. Fix: the toggle is clocked through its own inverters.
-- In the divider bench at ss -40 C, a step of S from 2 to 1 landing on the reload edge loaded S = 3 and counted 27. Cause: the four program bits are sampled by the reload edge, about two prescaler cycles after the DIV rising edge, and DIV80, whose edge times the logic's program writes, toggled on that same DIV edge, so a write could land inside the sampling window. Fix: DIV80 toggles on the DIV falling edge, one prescaler cycle after the reload, so a program write lands a whole divider period ahead of the next reload. The ratio change run steps S at five phases of the divider period and leaves the reload's window clear.
-- Open: at ss -40 C CKP swings 0 to 1.0 V at 4 GHz and the divider stops above 3.8 GHz.
+- In the divider bench at ss -40 C, a step of S from 2 to 1 landing on the reload edge loaded S = 3 and counted 27. Cause: the four program bits are sampled by the reload edge, three prescaler cycles after the DIV rising edge, and DIV80, whose edge times the logic's program writes, toggled on that same DIV edge, so a write could land inside the sampling window. Fix: DIV80 toggles on the DIV falling edge, one prescaler cycle after the reload, so a program write lands most of a divider period ahead of the next reload. The ratio change run steps S at five phases of the divider period and leaves the reload's window clear.
+- The prescaler bench read 4.0 GHz at ss 125 C although the prescaler divided correctly there. Cause: clocked from its operating point, the prescaler took 2.6 ns (11 input periods at 4.4 GHz) to start dividing, and the run ended first. Fix: each run is judged from 3 ns on. The bench also holds RESTART over the operating point, which otherwise failed to converge and left the prescaler stuck at ss -40 C.
+- Open: with the tank buffer resized for full swing at ss -40 C, the divider counts 25 and 26 to 4.5 GHz there (schematic, divider bench), against the planned 4.6 GHz, and to 4.7 GHz at ss 125 C. At 4.6 GHz and ss -40 C some divide-by-3 cycles of the prescaler stretch to 4 input periods where MC changes, while the prescaler alone divides by 3 with MC held high at 4.6 GHz. MC changes near the falling edge of the prescaler clock, while the first flip-flop's input stage can only discharge; that cause is not yet confirmed by a run.
+- Open: with the tank buffer whose first stage has a 290 fF coupling capacitor and a res_high_po bias resistor of l = 50, the prescaler starts dividing only 9 to 26 ns after the start at ss -40 C (4.1 to 4.8 GHz, divider bench at the ss_cold crossing), so no sweep point reaches three judged divider periods and fmax_ghz is not measured there. Once started, it counts 25 and 26 correctly at 4.4 GHz. The benches allow 2 to 3 ns for the tank buffer to settle.
 
 ## Pump, buffer, bias and filter
 
@@ -50,6 +62,7 @@ Each entry is a failure met while building the first cut, with its cause and the
   2. As 1, with the bottom mirror also at four times the area (48/2): 1.13 mV sigma, but the mirror pole falls and the closed-loop peaking reaches 7.7 at ff and the bandwidth 46 MHz at ss 1.3 V (pump bench).
   3. As 1, with the folded-cascode current sources at four times the area (162/4): 1.63 mV sigma at 0.4 V and 1.19 mV at 0.85 V, with peaking of 13 at ff 0.85 V.
   Open: the first-cut buffer is kept. The offset needs the bottom mirror's area, which needs a new compensation that keeps 50 MHz at ss.
+- The pump bench's preset test hung in gmin stepping at tt -40 C when it had a transient of its own, whose operating point had to meet the initial conditions of four copies at once. Fix: the preset copies run in the bench's first transient, which now lasts 3 us so that the slowest preset (2.41 us from 1.71 V at ss -40 C) ends inside it.
 
 ## Detector, reference path, counter and output gate
 
@@ -64,16 +77,21 @@ Each entry is a failure met while building the first cut, with its cause and the
 - vmon's VHIGH threshold was 48 mV low at ss -40 C. Cause: the high comparator's pfet_01v8 loads (about 1 V threshold) left its NMOS pair in triode at 1.25 V and 1.71 V. Fix: pfet_01v8_lvt loads. Both thresholds are now within 10 mV at every corner and temperature end.
 - The first gated output pulse was a runt. Cause: the enable latch opened one stage before the gate's clock fell. Fix: latch and gate clocks ordered.
 - Static transmission-gate flip-flops in the output gate failed at 4.16 GHz. Fix: TSPC flip-flops with clear, and a static inverter between flip-flop and latch to avoid charge sharing.
-- Output pulses were 26 to 44 % at ss. Cause: buffer stages underdriven at ss 125 C. Fix: a larger taper. Open: 8.9 mW at tt against 5.5 mW.
+- Output pulses were 26 to 44 % at ss. Cause: buffer stages underdriven at ss 125 C. Fix: a larger taper.
 - fcount counted 0. Cause: the window latch's pass gate lost to its keeper. Fix: 1 um pass devices.
-- Open: in the gate bench at ss, the tank buffer's CKN is nearly a sine with 46 % high time, and the eight inverting stages from CK to CLK_OUT trim the short phase until it vanishes. The clock path must get shorter, or the tank buffer must deliver sharper edges at ss.
+- In the gate bench at ss 125 C the tank buffer's CKN was nearly a sine with 46 % high time, and the four clock inverters and the gating NAND's weak stack left no output pulse (DR-18). Fix: two inverters from CK to the gating NAND, the fewest that keep CLK_OUT low while CK rests low; an 8 um NAND stack with the clock on its top device; and the pmos widths of the NAND and the three buffer stages set together, so that CLK_OUT keeps CK's duty cycle within a point at tt, ss 125 C and ff -40 C with a sharp CK (outgate bench, schematic).
+- With one inverter from CK to the NAND, CLK_OUT sat high while CK rested low with the latch at 1, and the first pulses were runts. Fix: two inverters, as above.
+- The first pulse after an enable was short (33 % at tt, outgate bench). Cause: the latch, its NAND and the enable inverter took 181 ps from the latch opening to the enable at tt, against 163 ps to the next rising edge of the gate's clock. Attempts: the latch pmos on CK (tt 46.5 %, ss 38.3 %); a wider latch NAND and a 1 um enable pmos in the gating NAND (ss 42.7 %); a latch whose stored node drives the enable through one NOR with CLEAR, opened by ckb and ckd (tt 47.0 %, ss 43.7 %, ff 48.7 %, outgate bench, schematic). Open: the latch's window is too narrow at the temperature ends. In the outgate bench the first pulse after an enable is 35.8 % at ss -40 C, and at ff 125 C the last pulse before a disable is cut to 17.6 %, because the latch's nmos passes the new data one stage after CK falls and the NOR follows before ckg has fallen (outgate bench at both temperature ends, schematic). The gate bench, with the tank buffer's slower CKN, shows 44.9 % at ff 125 C.
+- Open: in the gate bench the output's shortest pulse is 38.3 % at tt, 40.0 % at tt -40 C, 38.9 % at tt 125 C, 39.9 % at ss 125 C, 46.4 % at ff -40 C and 44.9 % at ff 125 C (schematic); at ss -40 C the tank does not start (below). At tt CLK_OUT runs at 39.5 % high with CKN at 44.6 %: the real CKN's slower edges cost the gate another 4 to 5 points that the outgate bench, with its sharp clock, does not show.
+- In the gate bench at ss -40 C the tank did not start from a kick 20 to 75 ns after the oscillator's enable. Cause: the tail gate charges its 0.8 pF through the enable pass device from the bias block's IB_OSC, and reaches only 0.78 V at 80 ns and 0.80 V at 120 ns (IB at 0.91 V), so the tail carries little current for over 100 ns. Fix in the bench: kicks at 80, 110 and 125 ns and the period measured from 140 ns. Open for the oscillator and bias: the sequencer releases CLEAR 100 ns after the oscillator's enable, before the tail has settled at ss -40 C.
+- Open: the output gate takes 7.9 mW at tt in the gate bench and 8.5 mW in the outgate bench (schematic), against its 7 mW. About 2.7 mW of it is the 200 fF load.
 
 ## Benches and measurement
 
 - The lock rule read a trace with VCTRL at 0.02 V and the offset drifting 0.6 ps a cycle as locked (DR-26). Fix: the lock measurement also requires the sampled VCTRL inside 0.45 to 1.25 V, the window's first and last offsets within 5 ps, and, given the output clock and the ratio, exactly M CLK_OUT edges per reference period over the window. Without a clock it prints `settled`, never `locked`.
 - The loop bench printed a power figure while CLK_OUT was not switching (DR-18). Fix: the power measurement counts CLK_OUT edges over its window, which must be a whole number of reference periods, and fails unless there are exactly M a period.
 - The spur bench used its own corner's oscillator gain (DR-28). Fix: it reads the largest magnitude in the gain table, over every corner and temperature, and prints the run that measured it.
-- The spur bench took about 172 CPU minutes over its 11 runs, each point settling for 3 us. Fix: each point starts in lock at its own VCTRL with the divided phase at zero, so only the pump's static offset is left to settle, and a run is 0.5 us with the last 32 reference cycles judged.
+- The spur bench took about 172 CPU minutes over its 11 runs, each point settling for 3 us. Fix: each point starts in lock at its own VCTRL with the divided phase at zero, so only the pump's static offset is left to settle, and a run is 0.5 us with the last 32 reference cycles judged. One tt mismatch sample then took 5.7 CPU minutes for its three points on a loaded machine (load 11 on 8 cores), about 63 minutes for the 11 runs at that load. Open against the 25 minute aim. At 0.5 us the 0.40 V point still drifts 6.8 ps over the window, so the run is not shortened further.
 
 - ngspice `meas` prints `name = value` lines, which sign-off reads as figures. Every `meas` in a control block is sent to /dev/null, and only figures are echoed.
 - `>` and `<` inside `.control` expressions are redirections. Benches use `gt` and `lt`.
