@@ -143,11 +143,9 @@ top_instance() {
     echo "x1 $nets golvane" | fold -s -w 110 | sed '2,$s/^/+ /'
 }
 
-# Whole deck. In the preset start PRESET and HOLD hold VCTRL at VPRESET through the pump's own switch
-# until the pump is released. In the lock start VCTRL and the filter begin at a given voltage.
-# In the preset start PRESET and HOLD hold VCTRL at VPRESET through the pump's own switch, from the
-# operating point until the pump is released. In the lock start VCTRL and the filter begin at a given
-# voltage with PRESET low.
+# Whole deck. In the preset start the filter begins at VPRESET, and PRESET and HOLD hold VCTRL there
+# through the pump's own switch until the pump is released. In the lock start VCTRL and the filter begin
+# at a given voltage with PRESET low.
 boot_ns=0
 whole_deck() {
     local ratio=$1 start=$2 vstart=$3 stop_ns=$4 data=$5
@@ -159,7 +157,8 @@ whole_deck() {
     kick_low=$(awk -v v="$vdd" 'BEGIN { print v - 0.1 }')
     if [ "$start" = preset ]; then
         preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
-        initial=""
+        vstart=@vpreset@
+        initial="v(x1.vctrl)=$vstart v(x1.xfilter.nr)=$vstart v(x1.xfilter.nc)=$vstart v(x1.dummy)=$vstart"
     else
         preset_drive="0"
         initial="v(x1.vctrl)=$vstart v(x1.xfilter.nr)=$vstart v(x1.xfilter.nc)=$vstart v(x1.dummy)=$vstart"
@@ -328,7 +327,7 @@ settle_deck() {
     local initial="v(vctrl)=$vstart v(xfilter.nr)=$vstart v(xfilter.nc)=$vstart v(dummy)=$vstart"
     if [ "$vstart" = preset ]; then
         preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
-        initial=""
+        initial="v(vctrl)=@vpreset@ v(xfilter.nr)=@vpreset@ v(xfilter.nc)=@vpreset@ v(dummy)=@vpreset@"
     fi
     cat <<EOF
 golvane settling run, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
@@ -435,16 +434,23 @@ EOF
 # fallback took over ten CPU minutes on one ratio at ss.
 run_started() {
     local name nodes first=$1
-    awk '/^\.ic /{ next } /^\.save/{ exit } { print }' "$first.sp" > "${first}_op.sp"
+    # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
+    # point with VPRESET at 1.82 V (ff -40 C). The preset start puts the filter at VPRESET by .ic instead.
+    awk '/^\.ic /{ next } /^\.save/{ exit } /^vpreset preset_drive /{ print "vpreset preset_drive 0 0"; next } { print }' \
+        "$first.sp" > "${first}_op.sp"
     printf '.control\nset num_threads=1\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$first" >> "${first}_op.sp"
     rm -f "$first.start"
     simulate "${first}_op"
     account "${first}_op"
     [ -s "$first.start" ] || fail "no operating point from ${first}_op; see ${first}_op.log"
     # the fallback can settle the bias on a false point, which VPRESET shows
-    awk 'tolower($2) ~ /^v\((x1\.)?vpreset\)$/ { found = 1; v = $4; exit } END { exit !(found && v > 0.6 && v < 1.1) }' \
-        "$first.start" || fail "the operating point of ${first}_op puts VPRESET outside 0.6 to 1.1 V; see $first.start"
+    local vpreset
+    vpreset=$(awk 'tolower($2) ~ /^v\((x1\.)?vpreset\)$/ { found = 1; v = $4; exit }
+        END { if (!(found && v > 0.6 && v < 1.1)) exit 1; print v }' "$first.start") \
+        || fail "the operating point of ${first}_op puts VPRESET outside 0.6 to 1.1 V; see $first.start"
+    echo "operating point of ${first}_op: VPRESET $vpreset V"
     for name in "$@"; do
+        sed -i "s/@vpreset@/$vpreset/g" "$name.sp"
         nodes=$(grep '^\.ic ' "$name.sp" | grep -o 'v([^)]*)' || true)
         if [ -n "$nodes" ]; then
             grep -v -i -F -f <(printf '%s\n' $nodes) "$first.start" > "$name.start.ic" || true

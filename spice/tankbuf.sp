@@ -1,11 +1,10 @@
-.subckt tankbuf_chain VDD VSS IN OUT EN VTRIP1 VTRIP2
+.subckt tankbuf_chain VDD VSS IN OUT EN VTRIP1 VTRIP2 VHALF
 
-* first gain stage, ac coupled and biased at its replica's trip point
-* a resistor from its own output would hold the output's mean, not the trip point, at the
-* input, and a saturated output would then set the duty cycle to the trip point over vdd
+* first gain stage, ac coupled, its bias set by the duty cycle loop
 xcin IN in1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 290 fF, about six times the first stage's input
-xrb1 in1 VTRIP1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrb1 in1 vb VSS sky130_fd_pr__res_high_po w=0.35 l=5
+* 1.5 ns with the coupling capacitor, well inside the loop's crossover
 xn1 out1 in1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad={4.6*0.29} as={4.6*0.29} pd={2*(4.6+0.29)} ps={2*(4.6+0.29)}
 * low threshold devices: at ss -40 C the standard pair self-biases near threshold and has no gain at 4.6 GHz
 xp1 out1 in1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.35 nf=1 ad={7.3*0.29} as={7.3*0.29} pd={2*(7.3+0.29)} ps={2*(7.3+0.29)}
@@ -32,6 +31,27 @@ xp4b out4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as=
 * the pmos width centres the duty cycle over the corners with the outgate as load
 xn5 OUT out4 VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad={3.1*0.29} as={3.1*0.29} pd={2*(3.1+0.29)} ps={2*(3.1+0.29)}
 xp5 OUT out4 VDD VDD sky130_fd_pr__pfet_01v8 w=5.7 l=0.15 nf=1 ad={5.7*0.29} as={5.7*0.29} pd={2*(5.7+0.29)} ps={2*(5.7+0.29)}
+
+* duty cycle loop
+* the mean of OUT is compared with VHALF and moves the first stage's bias about its replica trip
+* point; five inversions from in1 to OUT, so a higher mean raises vb. The range is held to about
+* 0.12 V by the tail current in rl, below the smallest input swing, because a bias beyond the
+* swing stops the edges and with them the loop.
+xrf1 OUT avg1 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+xcf1 avg1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xrf2 avg1 avg VSS sky130_fd_pr__res_high_po w=0.35 l=27
+xcf2 avg VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* two 0.5 ns sections leave a few mV of ripple
+xa1 da avg tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xa2 vb VHALF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* weak inversion pair for the most gain per tail current
+xa3 da da VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xa4 vb da VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrt tail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
+* about 2 ua
+xrl vb VTRIP1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xcb vb VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 0.5 pF with rl is the loop's dominant pole
 .ends tankbuf_chain
 
 .subckt tankbuf VDD VSS TP TN CKP CKN EN
@@ -44,6 +64,11 @@ xrn vtrip vtrip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad={0.5*0.
 xrp vtrip vtrip VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.21 l=0.35 nf=1 ad={1.21*0.29} as={1.21*0.29} pd={2*(1.21+0.29)} ps={2*(1.21+0.29)}
 xcr vtrip VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-xchainp VDD VSS TP CKP EN vtrip1 vtrip tankbuf_chain
-xchainn VDD VSS TN CKN EN vtrip1 vtrip tankbuf_chain
+* half the supply for the duty cycle loops
+xrh1 VDD vhalf VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrh2 vhalf VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xch vhalf VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+xchainp VDD VSS TP CKP EN vtrip1 vtrip vhalf tankbuf_chain
+xchainn VDD VSS TN CKN EN vtrip1 vtrip vhalf tankbuf_chain
 .ends tankbuf

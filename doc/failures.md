@@ -7,7 +7,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The first loop run settled the bias on a false operating point (enable inverter output at 0.67 V with its input at 1.8 V, oscillator tail nearly off). Cause: device bypass (`.option bypass=1`), added for speed, let gmin stepping finish on a point that is no solution. Fix: bypass is off and KLU alone is kept. The bias now starts in its running state.
 - The oscillator did not start in the loop deck when the tank was kicked by `.ic` while the bias was still on its false operating point. Fix: as above. The `.ic` kick works once the tail carries its current at the operating point.
 - After the divider release the detector paired each REF edge with the following DIV edge, read a 5.1 ns lag and drove VCTRL to 0.02 V. Cause: the first DIV edge came 1.15 ns before a REF edge, so the detector, whose UP had been waiting since the earlier REF edges, saw the wrong pair. Fix: the release is timed so that the first DIV edge lands about 0.5 ns after a REF edge, and HOLD is released only after that edge.
-- At ff -40 C the operating point of the whole deck does not converge (gmin and source stepping both fail, with or without the tank kick, KLU or a node shunt), and every block's own bench converges there. ngspice then starts from a point that drops the VCTRL preset, and the loop starts from 0.29 V. With the second-round circuits the same happens at tt (source stepping stops on a singular matrix at the pump's source node or at DUMMY while HOLD gates the pump), and ngspice's transient fallback then dropped every `.ic` and left the bias on a false point with VPRESET at 1.73 V (loop bench, tt, ratio 26). Holding HOLD low at the operating point let the fallback finish at ff, but it still drops an `.ic` of VCTRL (0.30 V for 0.80 V asked). A start from rest (`uic`) was tried next and failed: the pump's mirror gate (about 30 pF) charges from the bias in about 0.4 us, so the pump was dead for the first 0.4 us of the settling run at ss and VCTRL stayed near 1.32 V while the divider slipped. Fix: every loop run is now two ngspice passes. The first finds the operating point by whichever method converges, with PRESET asserted and HOLD low, and writes every node voltage out (`wrnodev`). The second starts from those voltages with `uic`, and its own `.ic` lines (the tank kick, and in the transistor run of the two-run form the settling run's VCTRL) take the place of those nodes, so PRESET holds VCTRL at VPRESET through the pump's own switch until the pump is released.
+- At ff -40 C the operating point of the whole deck does not converge (gmin and source stepping both fail, with or without the tank kick, KLU or a node shunt), and every block's own bench converges there. ngspice then starts from a point that drops the VCTRL preset, and the loop starts from 0.29 V. With the second-round circuits the same happens at tt (source stepping stops on a singular matrix at the pump's source node or at DUMMY while HOLD gates the pump), and ngspice's transient fallback then dropped every `.ic` and left the bias on a false point with VPRESET at 1.73 V (loop bench, tt, ratio 26). Holding HOLD low at the operating point let the fallback finish at ff, but it still drops an `.ic` of VCTRL (0.30 V for 0.80 V asked). A start from rest (`uic`) was tried next and failed: the pump's mirror gate (about 30 pF) charges from the bias in about 0.4 us, so the pump was dead for the first 0.4 us of the settling run at ss and VCTRL stayed near 1.32 V while the divider slipped. Fix: every loop run is now two ngspice passes. The first finds the operating point by whichever method converges, with PRESET and HOLD low, and writes every node voltage out (`wrnodev`). With PRESET high there, the fallback settled the bias on a false point with VPRESET at 1.82 V (settling run, ff -40 C), so the bench refuses an operating point with VPRESET outside 0.6 to 1.1 V. The second pass starts from those voltages with `uic`, and its own `.ic` lines take the place of those nodes: the tank kick, and the filter at the operating point's VPRESET (preset start) or at the settling run's VCTRL (transistor run of the two-run form). PRESET then holds VCTRL at VPRESET through the pump's own switch until the pump is released.
 - At ss the 0.9 us run leaves ratio 26 still settling (VCTRL span 3.4 mV over the last 32 cycles), although a 1.0 us run locked both ratios. Cause: VCTRL overshoots to 0.92 V in the first 0.4 us and returns on the slow R1 C1 tail. Fix: each corner's run length is a count of reference cycles after the pump's release (tt 144, ss and ff 176 in the whole form), and sign-off runs the two-run form at ss and ff.
 - Started from rest, VPRESET moved between 0.86 and 1.03 V over the first 130 ns at ff -40 C (loop bench, whole form, schematic) while the oscillator started and the preset switch loaded it with the filter. The two-pass start begins with VPRESET and the filter at their operating point, which avoids that start, but VPRESET is not stiff against its load.
 - The first DIV edge after the counters' release came 1.04 ns (ratio 25) and 1.38 ns (ratio 26) after a REF edge at ff -40 C, against the 0.5 ns that the release times were set for, because the counters' latency changed with the separate S counter. The detector still pairs the right edges (any lag under half a period does), so the release times stand.
@@ -69,8 +69,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The PFD's armed node never set. Cause: its keeper matched the series PMOS set path. Fix: keeper lengthened to l = 2.
 - The PFD reset delay was 470 ps. Cause: four long inverters and a slow clear. Fix: the NAND drives the reset directly through one inverter (175 ps at tt).
 - The PFD reset delay was then 138 ps at ff -40 C against 150 ps, with 234 ps at ss 125 C: a spread of 1.69 against the 1.67 of the 150 to 250 ps window. Cause: the 3 um clear PMOS won its fight with the firing stack at once, so the delay was three plain gate delays, which spread 1.7 times over the corners. Fix: a narrow clear PMOS (1.68 um), whose fight with the stack until the armed node falls spreads less, and a 4 um reset NAND to bring the total back down. Attempts on the way: a 2 um clear gave 160 to 253 ps, 1.5 um with a 2.5 um NAND 178 to 259 ps, 1.65 um with a 4 um NAND 161 to 245 ps. Now 158 ps (ff -40 C) to 242 ps (ss -40 C), 190 ps at tt, at every corner and both temperature ends.
-- The PFD had a 5 ps systematic offset. Cause: REF also drove the LATE delay chain. Fix: a matching load on DIV, now DIV's own LATE delay line (offset -0.9 to -1.5 ps over the corners).
-- LATE was sampled only 1 ns after the REF edge, so DIV 2 ns early (DN held until the REF edge) left it clear (DR-12). Fix: a second delay line and flip-flop sample UP or DN 1 ns after the DIV edge, and LATE is either sample. DIV 2 ns early or late sets it, 0.3 ns either way does not, at every corner.
+- The PFD had a 5 ps systematic offset. Cause: REF also drove the LATE delay chain. Fix: a matching load on DIV, now DIV's own LATE delay line (offset -0.5 to -2.7 ps over the corners and temperature ends).
+- LATE was sampled only after the REF edge, so DIV 2 ns early (DN held until the REF edge) left it clear (DR-12). Fix: a second delay line and flip-flop sample UP or DN after the DIV edge, and LATE is either sample. DIV 2 ns early or late sets it, 0.3 ns either way does not, at every corner.
+- With four long inverters in each LATE delay line the sample fell only 0.46 to 0.56 ns after the edge at ff -40 C, so DIV 0.4 ns off already set LATE. Fix: six inverters (the last two l = 0.45 um), so the sample falls 0.75 to 0.85 ns after the edge at ff -40 C and before 1.75 ns at ss 125 C.
 - PRESENT toggled on every falling REF edge, REF/2 at 80 MHz, the rate of DIV80, so successive DIV80 samples of it read the same level and the detector could not see it toggle (DR-13). Fix: a two-stage Johnson counter on the falling REF edge makes PRESENT REF/4 (25 ns period), 2.7 to 2.9 ns from the nearest rising REF edge; it holds over a 2 us loss and moves 6 ns after the reference returns.
 - vmon (DR-31): a divider from VDD would move the 1.25 V threshold by 62 mV over the supply's 5 %. Fix: the divider carries a current of its own from a current-mode bandgap core (a PTAT plus a CTAT current), so its taps depend on resistor ratios and VBE only.
 - vmon's first start-up (a weak PMOS against a copy of the core current) left the core in its zero-current state at -40 C, and the next two versions held the core's PMOS gates down (at every temperature, then at 125 C). Fix: the start-up senses the core's diode node with a wide NMOS against a weak PMOS.
