@@ -39,22 +39,23 @@ cw_vpreset vpreset 0 20f
 * smooth steps rather than pwl corners, which stall trap integration while the tank runs
 .func step(t0) {0.5*(1+tanh((time-t0)/25p))}
 
-* out_en sweep: opening k at 160 ns + k*(18 + 1/24) periods, closing 9 periods later, so
+* out_en sweep: opening k at 350 ns + k*(18 + 1/24) periods, closing 9 periods later, so
 * that 24 openings and 24 closings each step through one period in 1/24 of it
-.func at(k) {160n + k*(18 + 1/24)*v(per)*1n}
+.func at(k) {350n + k*(18 + 1/24)*v(per)*1n}
 .func open(k) {step(at(k)) - step(at(k) + 9*v(per)*1n)}
 * reference loss: a last opening, dropped after 30 periods while the oscillator runs on;
 * clear is set 16 periods later and the oscillator and bias stop 8 periods after that
 .func loss(n) {at(24) + (30 + n)*v(per)*1n}
 
-* bias on at 0.5 ns, oscillator and buffers at 5 ns, clear released at 150 ns
+* bias on at 0.5 ns, oscillator and buffers at 230 ns once the bias is up (0.2 us at ss -40 C),
+* clear released 100 ns later
 ben_bias bsrc 0 v = {vdd}*(step(0.5n) - step(loss(24)))
 rbias bsrc en_bias 500
 cw_en_bias en_bias 0 10f
-ben esrc 0 v = {vdd}*(step(5n) - step(loss(24)))
+ben esrc 0 v = {vdd}*(step(230n) - step(loss(24)))
 ren esrc en 500
 cw_en en 0 10f
-bclr csrc 0 v = {vdd}*(1 - step(150n) + step(loss(16)))
+bclr csrc 0 v = {vdd}*(1 - step(330n) + step(loss(16)))
 rclr csrc clear 500
 cw_clear clear 0 10f
 bout osrc 0 v = {vdd}*(open(0) + open(1) + open(2) + open(3) + open(4) + open(5) + open(6) + open(7)
@@ -64,11 +65,11 @@ bout osrc 0 v = {vdd}*(open(0) + open(1) + open(2) + open(3) + open(4) + open(5)
 rout osrc out_en 500
 cw_out_en out_en 0 10f
 
-* the tail gate settles 12 ns (tt) to over 100 ns (ss -40 C) after enable, so pulses of
-* 0.1 ns and 1 mA into one side at 80, 110 and 125 ns stand for the noise that starts the tank
-istart1 tp 0 pulse(0 1m 80n 50p 50p 0.1n 1)
-istart2 tp 0 pulse(0 1m 110n 50p 50p 0.1n 1)
-istart3 tp 0 pulse(0 1m 125n 50p 50p 0.1n 1)
+* pulses of 0.1 ns and 1 mA into one side 20, 40 and 60 ns after the enable stand for the
+* noise that starts the tank
+istart1 tp 0 pulse(0 1m 250n 50p 50p 0.1n 1)
+istart2 tp 0 pulse(0 1m 270n 50p 50p 0.1n 1)
+istart3 tp 0 pulse(0 1m 290n 50p 50p 0.1n 1)
 
 xcoil tp tn vdd coil
 xosc vdd vss tp tn vctrl b0 b1 b2 b3 en ib osc
@@ -85,31 +86,44 @@ cload clk_out 0 200f
 * every state element of the gate starts at 1 and must be cleared
 .ic v(xgate.sync1)={vdd} v(xgate.sync2b)=0 v(xgate.xgate.l1)=0 v(xgate.enable)={vdd}
 .option method=trap
-.save v(vdd) v(ckp) v(ckn) v(clk_out) v(out_en) v(clear) v(tp) v(tn) i(vdd_buf) i(vdd_gate)
+.save v(vdd) v(ib_buf) v(ckp) v(ckn) v(clk_out) v(out_en) v(clear) v(tp) v(tn) i(vdd_buf) i(vdd_gate)
 
-.tran 4p 300n 0 4p
+.tran 4p 490n 0 4p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* start-up, then the period from 36 periods of ckn ahead of the sweep
-stop when time > 150n
+* the bias must be up before the oscillator's enable
+stop when time > 229n
 run
+let ib_early = 0
+let ib_late = 0
+meas tran ib_early find v(ib_buf) at=200n > /dev/null
+meas tran ib_late find v(ib_buf) at=229n > /dev/null
+if (ib_late lt 0.3) or (abs(ib_late - ib_early) gt 0.005)
+  echo "error: the bias is not up at 229 ns"
+  quit 1
+end
+delete all
+
+* the period from 36 periods of ckn just ahead of the sweep, with the tank settled
+stop when time > 348n
+resume
 let half = v(vdd)[0]/2
 let tck1 = 0
 let tck2 = 0
-meas tran tck1 when v(ckn)=half rise=1 from=140n > /dev/null
-meas tran tck2 when v(ckn)=half rise=37 from=140n > /dev/null
+meas tran tck1 when v(ckn)=half rise=1 from=338n > /dev/null
+meas tran tck2 when v(ckn)=half rise=37 from=338n > /dev/null
 let period = (tck2 - tck1) / 36
-if (tck1 le 0) or (tck2 le tck1) or (tck2 gt 150n)
-  echo "error: ckn has no 36 whole periods between 140 and 150 ns"
+if (tck1 le 338n) or (tck2 le tck1) or (tck2 gt 348n)
+  echo "error: ckn has no 36 whole periods between 338 and 348 ns"
   quit 1
 end
 let per_ns = period*1e9
-let t_end = 160n + 24*(18 + 1/24)*period + 54*period
-if t_end gt 299n
+let t_end = 350n + 24*(18 + 1/24)*period + 54*period
+if t_end gt 489n
   echo "error: a period of $&per_ns ns leaves no time for the oscillator to stop"
   quit 1
 end
@@ -121,13 +135,13 @@ let supply = v(vdd)[0]
 let freq_ghz = 1e-9 / period
 echo "freq_ghz = $&freq_ghz"
 
-* both buffer outputs over 40 periods ahead of the sweep
+* both buffer outputs over 40 periods from 10 ns ahead of the sweep
 let ckp_swing = 0
 let ckn_swing = 0
-meas tran ckp_hi max v(ckp) from=150n to=160n > /dev/null
-meas tran ckp_lo min v(ckp) from=150n to=160n > /dev/null
-meas tran ckn_hi max v(ckn) from=150n to=160n > /dev/null
-meas tran ckn_lo min v(ckn) from=150n to=160n > /dev/null
+meas tran ckp_hi max v(ckp) from=340n to=350n > /dev/null
+meas tran ckp_lo min v(ckp) from=340n to=350n > /dev/null
+meas tran ckn_hi max v(ckn) from=340n to=350n > /dev/null
+meas tran ckn_lo min v(ckn) from=340n to=350n > /dev/null
 let ckp_swing = (ckp_hi - ckp_lo)/supply*100
 let ckn_swing = (ckn_hi - ckn_lo)/supply*100
 echo "ckp_swing_pct = $&ckp_swing"
@@ -135,18 +149,18 @@ echo "ckn_swing_pct = $&ckn_swing"
 let ckp_r = 0
 let ckp_f = 0
 let ckp_e = 0
-meas tran ckp_r when v(ckp)=half rise=1 from=150n > /dev/null
+meas tran ckp_r when v(ckp)=half rise=1 from=340n > /dev/null
 meas tran ckp_f when v(ckp)=half fall=40 from=$&ckp_r > /dev/null
-meas tran ckp_e when v(ckp)=half rise=41 from=150n > /dev/null
+meas tran ckp_e when v(ckp)=half rise=41 from=340n > /dev/null
 let ckp_duty_pct = ((ckp_f - ckp_r) - 39*(ckp_e - ckp_r)/40)/((ckp_e - ckp_r)/40)*100
-if (ckp_r le 150n) or (ckp_f le ckp_r) or (ckp_e le ckp_f)
+if (ckp_r le 340n) or (ckp_f le ckp_r) or (ckp_e le ckp_f)
   echo "error: ckp duty not measured"
   quit 1
 end
 echo "ckp_duty_pct = $&ckp_duty_pct"
 
 * power over the last 5 periods of the fifth opening, and idle from 4 to 8 periods after it closes
-let t_open = 160n + 4*(18 + 1/24)*period + 4*period
+let t_open = 350n + 4*(18 + 1/24)*period + 4*period
 let t_shut = t_open + 5*period
 let ibuf = 1
 let igate_on = 1

@@ -96,11 +96,11 @@ settle_cycles() {
         END { if (!found) exit 1 }' <<'TABLE'
 tt 144 160
 ss 176 200
-ff 176 160
+ff 176 240
 ss_cold 176 200
-ff_hot_low 176 160
+ff_hot_low 176 240
 ss_low_passives 176 200
-ff_high_passives 176 160
+ff_high_passives 176 240
 TABLE
 }
 cycles=${LOOP_CYCLES:-}

@@ -55,12 +55,17 @@ XPA Y A mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 XPB mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
-* latch open while CKL is high and CKLB low, Q = not D, Q forced low by CLR
-* a single gate from the stored node to Q, so the enable moves three stages after the opening
-.subckt outgate_latchn VDD VSS D CKL CKLB CLR Q
-XN D CKL l1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
-XP D CKLB l1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
-Xfwd VDD VSS l1 CLR Q outgate_nor wn=2 wp=14 $ drives the gating NAND's 9 um enable input; l1 on the pmos next to Q
+* clocked-inverter latch, Q = D while open, Q forced low by CLRB
+* the nmos stack opens on CKN one stage after CK falls, so that a rising Q reaches the NAND
+* early in the low phase at ss -40 C; the pmos stack opens on the NAND's own clock, so that
+* a falling Q never lands before that clock has fallen (ff 125 C)
+.subckt outgate_latchn VDD VSS D CKN CKP CLRB Q
+XP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
+XP2 l1 CKP p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
+XN2 l1 CKN n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
+XN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
+XPclr l1 CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the keeper
+Xout VDD VSS l1 Q outgate_inv wn=2 wp=7 $ drives the gating NAND's 9 um enable input
 Xkeep VDD VSS Q l1 outgate_inv wn=0.42 wp=0.42 l=1 $ a tenth of the input path
 .ends
 
@@ -81,14 +86,12 @@ Xsync1 VDD VSS sync1b ckd CLEAR sync1 outgate_dff
 Xsync2 VDD VSS sync1 ckd clrb sync2b outgate_dffh
 * static drive into the latch, whose open input would share charge with a floating node
 Xbuf2 VDD VSS sync2b sync2 outgate_inv wn=1.5 wp=3
-Xbuf3 VDD VSS sync2 sync2n outgate_inv wn=1.5 wp=3
 
 * clock gate
-* the latch is open while CK is low, its nmos from one stage and its pmos from two stages
-* after each CK edge, and its output needs two more, so the enable moves after ckg falls.
-* The flip-flops' edge on ckd closes the pmos as their new data starts out, which the two
-* static buffers hold back.
-Xgate VDD VSS sync2n ckb ckd CLEAR enable outgate_latchn
+* the latch is open while CK is low and passes the enable to the NAND within the low phase
+* of ckg; the flip-flops' new data, launched by ckd as CK rises, reaches the latch only
+* after it has closed
+Xgate VDD VSS sync2 ckb ckg clrb enable outgate_latchn
 Xand VDD VSS ckg enable gated outgate_gate wn=8 wpc=12.5 wpe=1 $ wide stack so gated falls fully at ss 125 C
 
 * output buffer into 200 fF

@@ -12,6 +12,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Started from rest, VPRESET moved between 0.86 and 1.03 V over the first 130 ns at ff -40 C (loop bench, whole form, schematic) while the oscillator started and the preset switch loaded it with the filter. The two-pass start begins with VPRESET and the filter at their operating point, which avoids that start, but VPRESET is not stiff against its load.
 - The first DIV edge after the counters' release came 1.04 ns (ratio 25) and 1.38 ns (ratio 26) after a REF edge at ff -40 C, against the 0.5 ns that the release times were set for, because the counters' latency changed with the separate S counter. The detector still pairs the right edges (any lag under half a period does), so the release times stand.
 - The two-run form at ss (loop bench, schematic, ss 125 C) did not lock. Its fit run put 4.00 GHz at VCTRL 0.57 V in band 9 and 4.16 GHz at 0.59 V in band 3, so the presets, chosen before the oscillator's second-round change, no longer centre the lock point. From VCTRL 1.3 V both ratios settled within the 200 cycles (offset span 3.5 ps, drift -3.5 ps, sampled VCTRL span 0.49 mV over the last 32), but with DIV 122 ps early against the 100 ps limit. A static offset that large points to a net current on VCTRL or pump mismatch at 0.57 V, where the pump was matched only at 0.4, 0.85 and 1.3 V. Open: the presets must be refreshed from the oscillator bench, and the offset at a low lock point checked in the pump bench.
+- The two-run form at ff (loop bench, schematic, ff -40 C, with bands 10 and 2 put in for the test because the preset bands 14 and 6 no longer reach the targets) counted right and corrected with the right sign on transistors (DIV periods of exactly 25 and 26 tank periods, 250 and 260 CLK_OUT edges in 10 reference periods, VCTRL falling while DIV was late), but the settling run had not settled after 160 cycles from VPRESET (offset span 144 ps, sampled VCTRL span 30 mV over the last 32). Fix: 240 cycles at ff. Open: the transistor run's start moves VCTRL by up to 0.5 V in its first nanoseconds (the tank kick through the varactors) and leaves it 70 mV above the settling run's value at the release, so that run starts near lock, not in it.
 - In the transistor run of the two-run form, ngspice's transient fallback for the operating point ran over ten CPU minutes on ratio 26 at ss without finishing, while ratio 25 took one. Fix: the first deck's operating point now serves both ratios, which differ only in band and S levels.
 - The first sign-off run oversubscribed the machine (load 17 on 8 cores) because the spur bench ran its three points side by side inside one sign-off slot. Fix: one spur point at a time, and 90 minutes for the loop and spur benches.
 - 60 ns of the whole transistor deck took 4.7 minutes. Cause: about 880 transistors at 5 ps steps, about 12 ms a step. Fix: KLU, a 7.5 ps maximum step, presets at the transistor loop's own lock voltage, and a 1.0 us run (lock is reached by about 0.6 us).
