@@ -107,7 +107,7 @@ let late_small = vecmax(late_level[0,4]) gt 0.5
 let late_large = late_level[5] gt 0.5
 let late_minus2n = late_level[6] gt 0.5
 
-* DR-12: LATE set with DIV 2 ns late (UP held) and 2 ns early (DN held), clear at 0.3 ns either way
+* LATE set with DIV 2 ns late (UP held) and 2 ns early (DN held), clear at 0.3 ns either way
 let late_set_div_late_2ns = late_level[5] gt 0.5
 let late_set_div_early_2ns = late_level[6] gt 0.5
 let late_clear_div_late_0p3ns = late_level[7] lt 0.5

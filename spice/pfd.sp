@@ -78,7 +78,7 @@ Xrst VDD VSS rstb rst pfd_inv wn=0.84 wp=1.68 $ both 1.5 um armed clears
 Xupdrv VDD VSS qup UP UPB pfd_drive
 Xdndrv VDD VSS qdn DN DNB pfd_drive
 
-* late flag (DR-12): set when UP or DN is still high about 1 ns after a REF edge or 1 ns after
+* late flag: set when UP or DN is still high about 1 ns after a REF edge or 1 ns after
 * a DIV edge, so DIV far late (UP held) and DIV far early (DN held) both raise it; each edge has
 * its own delay line and sampling flip-flop, and the two lines load REF and DIV alike
 Xl1 VDD VSS REF l1 pfd_inv l=0.75 $ six inverters: the sample falls 0.75 to 0.85 ns after the edge at ff -40 C, under 1.75 ns at ss 125 C

@@ -60,7 +60,7 @@ Xout VDD VSS refb REF refbuf_inv wn=4 wp=8 $ pfd, toggles, logic and 40 fF of wi
 * point gives REF80 low at tt and high at ss and ff), and the logic does not depend on it
 Xref80 VDD VSS REF REF80 refbuf_tff
 
-* PRESENT is REF/4 (DR-13): a two-stage Johnson counter clocked by refb, so PRESENT moves
+* PRESENT is REF/4: a two-stage Johnson counter clocked by refb, so PRESENT moves
 * one clock-to-output delay after every second falling REF edge, half a REF period from
 * the rising REF edges where DIV80 moves in lock, and successive DIV80 samples differ.
 * All four states of a two-stage Johnson counter lie on its cycle, so it needs no reset.

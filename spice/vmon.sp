@@ -1,12 +1,6 @@
-* VCTRL window monitor (DR-31)
-* VLOW is high while VCTRL is below about 0.45 V, VHIGH while it is above about 1.25 V; both are
-* held low while EN is low, and then no branch draws current (divider, core and comparators off).
-*
-* A divider from VDD would move the 1.25 V threshold by 62 mV over the supply's 5 %, so the
-* divider carries a current of its own instead: a current-mode bandgap core (Banba) sums a PTAT
-* current (VT ln 8 over r1) and a CTAT current (VBE over r2), and a copy of it into the res_high_po
-* divider gives taps at 1.25 and 0.45 V that depend on resistor ratios and VBE only, not on VDD
-* or the resistors' sheet value.
+* The threshold divider is fed by a bandgap current rather than from VDD, because VDD's 5 % would move
+* the 1.25 V threshold by 62 mV. A current-mode core sums a PTAT current (VT ln 8 over r1) and a CTAT
+* current (VBE over r2), so the taps depend on resistor ratios and VBE only.
 
 * sizes of the gate primitives are set on each instance
 .subckt vmon_inv VDD VSS A Y wn=0.42 wp=0.84 l=0.15
