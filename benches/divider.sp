@@ -8,9 +8,56 @@ golvane divider: tank buffer, prescaler and counters swept in input frequency at
 
 vdd vdd 0 {vdd}
 
+* one transient: ratio changes at 4.4 GHz, then steps of the input frequency from 3.7 to 4.8 GHz with
+* both ratios at each. The phase (in cycles) is piecewise linear, so the sine keeps its phase at a step.
+.param release = 2.05n
+.param fc = 4.4e9
+.param t1 = {release + 99/fc}
+.param t2 = {release + 158/fc}
+.param t3 = {release + 215/fc}
+.param t4 = {release + 275/fc}
+.param t5 = {release + 320/fc}
+.param tb0 = {release + 385/fc}
+.param tb1 = {tb0 + 83/3.7e9}
+.param tb2 = {tb1 + 80/3.7e9}
+.param tb3 = {tb2 + 80/4.1e9}
+.param tb4 = {tb3 + 83/4.1e9}
+.param tb5 = {tb4 + 83/4.5e9}
+.param tb6 = {tb5 + 80/4.5e9}
+.param tb7 = {tb6 + 80/4.6e9}
+.param tb8 = {tb7 + 83/4.6e9}
+.param tb9 = {tb8 + 83/4.7e9}
+.param tb10 = {tb9 + 80/4.7e9}
+.param tb11 = {tb10 + 80/4.8e9}
+.param tb12 = {tb11 + 83/4.8e9}
+.param ph0 = {fc*tb0}
+.param ph2 = {ph0 + 3.7e9*(tb2 - tb0)}
+.param ph4 = {ph2 + 4.1e9*(tb4 - tb2)}
+.param ph6 = {ph4 + 4.5e9*(tb6 - tb4)}
+.param ph8 = {ph6 + 4.6e9*(tb8 - tb6)}
+.param ph10 = {ph8 + 4.7e9*(tb10 - tb8)}
+.param ph12 = {ph10 + 4.8e9*(tb12 - tb10)}
+.csparam release = {release}
+.csparam t1 = {t1}
+.csparam t5 = {t5}
+.csparam tb0 = {tb0}
+.csparam tb1 = {tb1}
+.csparam tb2 = {tb2}
+.csparam tb3 = {tb3}
+.csparam tb4 = {tb4}
+.csparam tb5 = {tb5}
+.csparam tb6 = {tb6}
+.csparam tb7 = {tb7}
+.csparam tb8 = {tb8}
+.csparam tb9 = {tb9}
+.csparam tb10 = {tb10}
+.csparam tb11 = {tb11}
+.csparam tb12 = {tb12}
+
 * tank at 0.3 V a side about vdd, through the tank resistance
-vtp tps vdd sin(0 0.3 4.4e9 0 0 0)
-vtn tns vdd sin(0 0.3 4.4e9 0 0 180)
+vph phase 0 pwl(0 0 {tb0} {ph0} {tb2} {ph2} {tb4} {ph4} {tb6} {ph6} {tb8} {ph8} {tb10} {ph10} {tb12} {ph12})
+btp tps vdd v = 0.3*sin(6.283185307179586*v(phase))
+btn tns vdd v = -0.3*sin(6.283185307179586*v(phase))
 rtp tps tp 150
 rtn tns tn 150
 
@@ -41,20 +88,16 @@ rp3 p3 vdd 1k
 rs2 s2 0 1k
 rs3 s3 0 1k
 
-* s steps between 1 and 2 in the ratio change run, both bits at once with 100 ps edges, at phases
-* near 0.05, 0.3, 0.55, 0.9 and 0.7 of a divider period at tt. The reload, near 0.2, is left
-* clear, because a step inside its sampling window can load a mix of old and new bits. The sweep
-* replaces these waveforms with a fixed s.
-.param tin = {1/4.4e9}
-.param t1 = {2.05e-9 + 99*tin}
-.param t2 = {2.05e-9 + 158*tin}
-.param t3 = {2.05e-9 + 215*tin}
-.param t4 = {2.05e-9 + 275*tin}
-.param t5 = {2.05e-9 + 320*tin}
+* s steps between 1 and 2, both bits at once with 100 ps edges. At 4.4 GHz the steps land near
+* 0.05, 0.3, 0.55, 0.9 and 0.7 of a divider period at tt, clear of the reload near 0.2, because a
+* step inside its sampling window can load a mix of old and new bits. The sweep's steps land at any
+* phase and are judged from the period after the one that holds them.
 vs0 s0s 0 pwl(0 {vdd} {t1} {vdd} {t1+100p} 0 {t2} 0 {t2+100p} {vdd} {t3} {vdd} {t3+100p} 0
-+ {t4} 0 {t4+100p} {vdd} {t5} {vdd} {t5+100p} 0)
++ {t4} 0 {t4+100p} {vdd} {t5} {vdd} {t5+100p} 0 {tb1} 0 {tb1+100p} {vdd} {tb3} {vdd} {tb3+100p} 0
++ {tb5} 0 {tb5+100p} {vdd} {tb7} {vdd} {tb7+100p} 0 {tb9} 0 {tb9+100p} {vdd} {tb11} {vdd} {tb11+100p} 0)
 vs1 s1s 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p} {vdd}
-+ {t4} {vdd} {t4+100p} 0 {t5} 0 {t5+100p} {vdd})
++ {t4} {vdd} {t4+100p} 0 {t5} 0 {t5+100p} {vdd} {tb1} {vdd} {tb1+100p} 0 {tb3} 0 {tb3+100p} {vdd}
++ {tb5} {vdd} {tb5+100p} 0 {tb7} 0 {tb7+100p} {vdd} {tb9} {vdd} {tb9+100p} 0 {tb11} 0 {tb11+100p} {vdd})
 rs0 s0s s0 1k
 rs1 s1s s1 1k
 
@@ -67,106 +110,110 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 shell rm -f divider.list
-let release = 2.05e-9
 
-* ratio change at 4.4 GHz, five steps of s landing at different phases of the divider cycle
-let f = 4.4e9
-let period = 1/f
-let tmax = period/50
-let tstop = release + 360*period
-let change1 = release + 99*period
-let change2 = release + 158*period
-let change3 = release + 215*period
-let change4 = release + 275*period
-let change5 = release + 320*period
-let supply = 0
+* steps of 1/40 of the 4.8 GHz input period
+let tmax = 1/(40*4.8e9)
+let tstop = tb12
 tran $&tmax $&tstop 0 $&tmax
 let vin = v(tp) - v(tn)
-wrdata divider_change.txt vin v(div) v(s0) v(s1) v(div80)
-let const.supply = mean(v(vdd))
-echo change $&f 25 divider_change.txt $&change1 26 $&change2 25 $&change3 26 $&change4 25 $&change5 26 >> divider.list
-destroy all
+wrdata divider.txt vin v(div) v(s0) v(s1)
+let half = mean(v(vdd))/2
 
-* sweep, coarse below 4.4 GHz; every point runs five divider periods after the start-up count
-let freqs = vector(7)
-let freqs[0] = 3.7e9
-let freqs[1] = 4.1e9
-let freqs[2] = 4.4e9
-let freqs[3] = 4.5e9
-let freqs[4] = 4.6e9
-let freqs[5] = 4.7e9
-let freqs[6] = 4.8e9
+* ratio changes, judged up to the frequency step
+let fc = 4.4e9
+let change1 = t1
+let change2 = release + 158/fc
+let change3 = release + 215/fc
+let change4 = release + 275/fc
+let change5 = t5
+echo change $&fc 25 divider.txt $&change1 26 $&change2 25 $&change3 26 $&change4 25 $&change5 26 to $&tb0 >> divider.list
+
+* 4.4 GHz from the ratio change run, 25 from after the start-up count and 26 after the last step
+let start25 = release + 35/fc
+echo $&fc 25 divider.txt $&start25 $&t1 >> divider.list
+echo $&fc 26 divider.txt $&t5 $&tb0 >> divider.list
+
+* swept points, one window from each step to the next
+let ends = vector(13)
+let ends[0] = tb0
+let ends[1] = tb1
+let ends[2] = tb2
+let ends[3] = tb3
+let ends[4] = tb4
+let ends[5] = tb5
+let ends[6] = tb6
+let ends[7] = tb7
+let ends[8] = tb8
+let ends[9] = tb9
+let ends[10] = tb10
+let ends[11] = tb11
+let ends[12] = tb12
+compose freqs values 3.7e9 3.7e9 4.1e9 4.1e9 4.5e9 4.5e9 4.6e9 4.6e9 4.7e9 4.7e9 4.8e9 4.8e9
+compose ratios values 26 25 25 26 26 25 25 26 26 25 25 26
+let k = 0
+repeat 12
+  let f = freqs[k]
+  let m = ratios[k]
+  let window_from = ends[k]
+  let window_to = ends[k + 1]
+  echo $&f $&m divider.txt $&window_from $&window_to >> divider.list
+  let k = k + 1
+end
+
+* mc against the prescaler edge that samples it, two input periods after the one that raised out,
+* in the first whole period of each 4.4 GHz window
+let period = 1/fc
+let starts = vector(2)
+let starts[0] = start25
+let starts[1] = t5
 let worst_margin = 1e6
 let measured = 0
 let j = 0
 repeat 2
-  let m = 25 + j
-  let high0 = supply*(1 - j)
-  let high1 = supply*j
-  alter @vs0[pwl] = [ 0 $&high0 1 $&high0 ]
-  alter @vs1[pwl] = [ 0 $&high1 1 $&high1 ]
-  let k = 0
-  repeat 7
-    let f = freqs[k]
-    let period = 1/f
-    let tstop = release + (5*m + 30)*period
-    let tmax = period/50
-    alter @vtp[sin] = [ 0 0.3 $&f 0 0 0 ]
-    alter @vtn[sin] = [ 0 0.3 $&f 0 0 180 ]
-    tran $&tmax $&tstop 0 $&tmax
-
-    let vin = v(tp) - v(tn)
-    let fmhz = floor(f/1e6 + 0.5)
-    set datafile = divider_{$&fmhz}_{$&m}.txt
-    wrdata $datafile vin v(div) v(mc) v(out)
-    echo $&f $&m $datafile >> divider.list
-
-    * mc against the prescaler edge that samples it, two input periods after the one that raised out
-    if abs(f - 4.4e9) lt 1e6
-      let half = supply/2
-      let mc_fall = -1
-      let out_fall = -1
-      let a_fall = -1
-      let launch_fall = -1
-      let sample_fall = -1
-      let mc_rise = -1
-      let out_rise = -1
-      let a_rise = -1
-      let launch_rise = -1
-      let sample_rise = -1
-      meas tran mc_fall when v(mc)=$&half fall=3 > /dev/null
-      meas tran mc_rise when v(mc)=$&half rise=3 > /dev/null
-      if mc_fall gt 0 and mc_rise gt 0
-        meas tran out_fall when v(out)=$&half rise=last to=$&mc_fall > /dev/null
-        meas tran out_rise when v(out)=$&half rise=last to=$&mc_rise > /dev/null
-      end
-      if out_fall gt 0 and out_rise gt 0
-        meas tran a_fall when v(xpre.a)=$&half fall=last to=$&out_fall > /dev/null
-        meas tran a_rise when v(xpre.a)=$&half fall=last to=$&out_rise > /dev/null
-      end
-      if a_fall gt 0 and a_rise gt 0
-        meas tran launch_fall when v(xpre.c)=$&half rise=last to=$&a_fall > /dev/null
-        meas tran launch_rise when v(xpre.c)=$&half rise=last to=$&a_rise > /dev/null
-      end
-      if launch_fall gt 0 and launch_rise gt 0
-        let from_fall = launch_fall + period/4
-        let from_rise = launch_rise + period/4
-        meas tran sample_fall when v(xpre.c)=$&half rise=2 from=$&from_fall > /dev/null
-        meas tran sample_rise when v(xpre.c)=$&half rise=2 from=$&from_rise > /dev/null
-      end
-      if sample_fall gt launch_fall and sample_rise gt launch_rise
-        let margin = 1e12*(sample_fall - mc_fall)
-        if sample_rise - mc_rise lt sample_fall - mc_fall
-          let margin = 1e12*(sample_rise - mc_rise)
-        end
-        if margin lt const.worst_margin
-          let const.worst_margin = margin
-        end
-        let const.measured = const.measured + 1
-      end
+  let from_window = starts[j]
+  let first_edge = -1
+  let mc_fall = -1
+  let out_fall = -1
+  let a_fall = -1
+  let launch_fall = -1
+  let sample_fall = -1
+  let mc_rise = -1
+  let out_rise = -1
+  let a_rise = -1
+  let launch_rise = -1
+  let sample_rise = -1
+  meas tran first_edge when v(div)=$&half rise=1 from=$&from_window > /dev/null
+  if first_edge gt 0
+    meas tran mc_fall when v(mc)=$&half fall=1 from=$&first_edge > /dev/null
+    meas tran mc_rise when v(mc)=$&half rise=1 from=$&first_edge > /dev/null
+  end
+  if mc_fall gt 0 and mc_rise gt 0
+    meas tran out_fall when v(out)=$&half rise=last to=$&mc_fall > /dev/null
+    meas tran out_rise when v(out)=$&half rise=last to=$&mc_rise > /dev/null
+  end
+  if out_fall gt 0 and out_rise gt 0
+    meas tran a_fall when v(xpre.a)=$&half fall=last to=$&out_fall > /dev/null
+    meas tran a_rise when v(xpre.a)=$&half fall=last to=$&out_rise > /dev/null
+  end
+  if a_fall gt 0 and a_rise gt 0
+    meas tran launch_fall when v(xpre.c)=$&half rise=last to=$&a_fall > /dev/null
+    meas tran launch_rise when v(xpre.c)=$&half rise=last to=$&a_rise > /dev/null
+  end
+  if launch_fall gt 0 and launch_rise gt 0
+    let from_fall = launch_fall + period/4
+    let from_rise = launch_rise + period/4
+    meas tran sample_fall when v(xpre.c)=$&half rise=2 from=$&from_fall > /dev/null
+    meas tran sample_rise when v(xpre.c)=$&half rise=2 from=$&from_rise > /dev/null
+  end
+  if sample_fall gt launch_fall and sample_rise gt launch_rise
+    let margin = 1e12*(sample_fall - mc_fall)
+    if sample_rise - mc_rise lt sample_fall - mc_fall
+      let margin = 1e12*(sample_rise - mc_rise)
     end
-    destroy all
-    let k = k + 1
+    if margin lt worst_margin
+      let worst_margin = margin
+    end
+    let measured = measured + 1
   end
   let j = j + 1
 end

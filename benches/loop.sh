@@ -30,6 +30,8 @@ fref=160e6
 window=32
 vdd=$SIGNOFF_VDD
 threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+# VPRESET is the bias divider's 10/21 tap
+preset_estimate=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 10 / 21 }')
 step_ps=7.5
 jobs=${LOOP_JOBS:-2}
 
@@ -57,8 +59,8 @@ preset() {
 timing() {
     awk -v corner="$1" -v ratio="$2" '$1 == corner && $2 == ratio { print $3, $4, $5; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
-tt 25 21.30 28.0 0.857
-tt 26 21.65 28.0 0.817
+tt 25 21.30 28.0 1.503
+tt 26 21.65 28.0 1.961
 ss 25 21.30 28.0 1.0
 ss 26 21.83 28.0 1.0
 ff 25 21.30 28.0 1.0
@@ -149,7 +151,7 @@ top_instance() {
 boot_ns=0
 whole_deck() {
     local ratio=$1 start=$2 vstart=$3 stop_ns=$4 data=$5
-    local kick_high kick_low preset_drive initial
+    local kick_high kick_low preset_drive initial vhold
     local release hold
     release=$(awk -v t="${release_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
     hold=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
@@ -157,9 +159,11 @@ whole_deck() {
     kick_low=$(awk -v v="$vdd" 'BEGIN { print v - 0.1 }')
     if [ "$start" = preset ]; then
         preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
+        vhold=$preset_estimate
         vstart=@vpreset@
         initial="v(x1.vctrl)=$vstart v(x1.xfilter.nr)=$vstart v(x1.xfilter.nc)=$vstart v(x1.dummy)=$vstart"
     else
+        vhold=$vstart
         preset_drive="0"
         initial="v(x1.vctrl)=$vstart v(x1.xfilter.nr)=$vstart v(x1.xfilter.nc)=$vstart v(x1.dummy)=$vstart"
     fi
@@ -195,6 +199,7 @@ cload clk_out 0 200f
 
 * tank kicked apart so the symmetric oscillator starts
 .ic v(lp)=$kick_high v(ln)=$kick_low $initial
+*op vop_hold x1.vctrl 0 $vhold
 
 .save v(x1.ref) v(x1.div) v(x1.vctrl) v(x1.vpreset) v(clk_out) v(lp) v(ln) i(vsupply)
 .tran 5p ${stop_ns}n 0 ${step_ps}p uic
@@ -297,8 +302,11 @@ cw_ib_osc ib_osc 0 20f
 .save v(lp) v(ln) v(ckp) v(prescaled) v(div) v(vctrl)
 .tran 5p ${stop}n 0 ${step_ps}p
 
+* a short transient fallback for the operating point: its default 10 us of the oscillating deck ran
+* over ten CPU minutes at ff -40 C
 .control
 set num_threads=1
+optran 1 1 1 100p 30n 0
 run
 rusage time
 let last = time[length(time) - 1]
@@ -325,7 +333,9 @@ settle_deck() {
     local preset_drive=0 hold
     hold=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
     local initial="v(vctrl)=$vstart v(xfilter.nr)=$vstart v(xfilter.nc)=$vstart v(dummy)=$vstart"
+    local vhold=$vstart
     if [ "$vstart" = preset ]; then
+        vhold=$preset_estimate
         preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
         initial="v(vctrl)=@vpreset@ v(xfilter.nr)=@vpreset@ v(xfilter.nc)=@vpreset@ v(dummy)=@vpreset@"
     fi
@@ -404,9 +414,10 @@ xdiv1 vdd 0 div_sense div_bar bench_inv
 xdiv2 vdd 0 div_bar div bench_inv
 
 .ic v(phase)=-0.08 v(phase_drive)=-0.08 v(phase_late)=-0.08 $initial
+*op vop_hold vctrl 0 $vhold
 
 .save v(ref) v(div) v(vctrl) v(phase) v(vpreset)
-.tran 10p ${stop_ns}n 0 20p uic
+.tran 10p ${stop_ns}n 0 50p uic
 
 .control
 set num_threads=1
@@ -429,33 +440,42 @@ EOF
 # The whole deck's operating point fails (ff -40 C, and tt with the second-round circuits), and ngspice's
 # transient fallback drops every .ic. So each run is two passes: the first finds the operating point, by
 # whichever method converges, and writes it out; the second starts from it with uic and the deck's own .ic
-# lines (the tank kick, a VCTRL start) in place of those nodes. The first deck's operating point serves
-# every deck of the set: they differ only in logic levels that settle within a nanosecond, and the
-# fallback took over ten CPU minutes on one ratio at ss.
+# lines (the tank kick, the filter's start) in place of those nodes.
+# The first pass holds VCTRL at the run's start voltage by a source that the second pass does not have.
+# Left free there, the pump drove VCTRL and the filter to the supply, and the nodes that no .ic names
+# (the filter resistors' own nodes, the varactors) then pulled VCTRL 0.5 V up in the first nanoseconds
+# and left it 50 to 70 mV above its start at the pump's release (transistor run, ff -40 C).
+# Each operating point is that of the first deck of the set, with VCTRL held at the deck's own start. The
+# decks differ only in logic levels that settle within a nanosecond, and the first pass of ratio 26's own
+# deck fell back to a transient that ran for minutes (tt and ss), while ratio 25's converged in 40 s.
 run_started() {
-    local name nodes first=$1
-    # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
-    # point with VPRESET at 1.82 V (ff -40 C). The preset start puts the filter at VPRESET by .ic instead.
-    awk '/^\.ic /{ next } /^\.save/{ exit } /^vpreset preset_drive /{ print "vpreset preset_drive 0 0"; next } { print }' \
-        "$first.sp" > "${first}_op.sp"
-    printf '.control\nset num_threads=1\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$first" >> "${first}_op.sp"
-    rm -f "$first.start"
-    simulate "${first}_op"
-    account "${first}_op"
-    [ -s "$first.start" ] || fail "no operating point from ${first}_op; see ${first}_op.log"
-    # the fallback can settle the bias on a false point, which VPRESET shows
-    local vpreset
-    vpreset=$(awk 'tolower($2) ~ /^v\((x1\.)?vpreset\)$/ { found = 1; v = $4; exit }
-        END { if (!(found && v > 0.6 && v < 1.1)) exit 1; print v }' "$first.start") \
-        || fail "the operating point of ${first}_op puts VPRESET outside 0.6 to 1.1 V; see $first.start"
-    echo "operating point of ${first}_op: VPRESET $vpreset V"
+    local name nodes ops=() first=$1 hold
     for name in "$@"; do
+        hold=$(grep -m 1 '^\*op ' "$name.sp" | cut -c 5-)
+        # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
+        # point with VPRESET at 1.82 V (ff -40 C). The preset start puts the filter at VPRESET by .ic instead.
+        awk -v hold="$hold" '/^\.ic /{ next } /^\*op /{ print hold; next } /^\.save/{ exit }
+            /^vpreset preset_drive /{ print "vpreset preset_drive 0 0"; next } { print }' "$first.sp" > "${name}_op.sp"
+        printf '.control\nset num_threads=1\noptran 1 1 1 100p 30n 0\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$name" >> "${name}_op.sp"
+        rm -f "$name.start"
+        ops+=("${name}_op")
+    done
+    simulate "${ops[@]}"
+    account "${ops[@]}"
+    for name in "$@"; do
+        [ -s "$name.start" ] || fail "no operating point from ${name}_op; see ${name}_op.log"
+        # the fallback can settle the bias on a false point, which VPRESET shows
+        local vpreset
+        vpreset=$(awk 'tolower($2) ~ /^v\((x1\.)?vpreset\)$/ { found = 1; v = $4; exit }
+            END { if (!(found && v > 0.6 && v < 1.1)) exit 1; print v }' "$name.start") \
+            || fail "the operating point of ${name}_op puts VPRESET outside 0.6 to 1.1 V; see $name.start"
+        echo "operating point of ${name}_op: VPRESET $vpreset V"
         sed -i "s/@vpreset@/$vpreset/g" "$name.sp"
         nodes=$(grep '^\.ic ' "$name.sp" | grep -o 'v([^)]*)' || true)
         if [ -n "$nodes" ]; then
-            grep -v -i -F -f <(printf '%s\n' $nodes) "$first.start" > "$name.start.ic" || true
+            grep -v -i -F -f <(printf '%s\n' $nodes) "$name.start" > "$name.start.ic" || true
         else
-            cp "$first.start" "$name.start.ic"
+            cp "$name.start" "$name.start.ic"
         fi
         sed -i "0,/^\.ic /s//.include $name.start.ic\n.ic /" "$name.sp"
     done

@@ -5,7 +5,6 @@ Golvane oscillator bands
 .include spice/osc.sp
 .include spice/tankbuf.sp
 
-.param code=0 vc=0.85
 
 * supplies, split to read the core and buffer power apart
 vdd vdd 0 {vdd}
@@ -17,14 +16,15 @@ ven_osc en_osc 0 {vdd}
 * ground as a named node for the stress pairs, since ngspice reads a node called gnd as 0
 vref0 vref0 0 0
 
-* band code on b3..b0
-vb0 b0 0 {vdd*(code-2*floor(code/2))}
-vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb3 b3 0 {vdd*floor(code/8)}
+* band code on b3..b0, set per band from the control block
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
 
-* control voltage with a 30 mV ramp at 11.2 ns for the capacitance
-vctrl vctrl 0 pwl(0 {vc} 11.2n {vc} 11.7n {vc+0.03})
+* control voltage, set per point, with a 30 mV ramp in series for the capacitance; the control block sets its times
+vctrl vctrl ramp 0.40
+vramp ramp 0 pwl(0 0 1n 0 2n 0.03)
 
 * bias block; its other outputs feed diodes sized as in the pump and the pump buffer
 xbias vdd 0 en ib_pump ib ib_amp ib_buf vpreset bias
@@ -55,7 +55,8 @@ iac tp tn dc 0 ac 1
 
 * kick the tank; the coil carries about 16 mA at the start
 .ic v(tp)={vdd+0.05} v(tn)={vdd-0.05}
-.option method=trap noinit
+* direct iteration and gmin stepping both fail on the bias block's start-up, so operating points go straight to source stepping
+.option method=trap noinit gminsteps=0
 .save v(tp) v(tn) v(ckp) v(ckn) v(vdd) i(vctrl) i(vdd_osc) i(vdd_buf)
 .save v(b0) v(b1) v(b2) v(b3) v(en_osc) v(ib) v(vctrl) v(vdd_osc)
 .save v(vref0) v(xosc.b0n) v(xosc.b0p) v(xosc.b1n) v(xosc.b1p) v(xosc.b2n) v(xosc.b2p) v(xosc.b3n)
@@ -194,25 +195,53 @@ set startup_all = 1
 set startup_min = 1e9
 set startup_where = none
 
+* sources are altered in place, since alterparam needs a reset that rebuilds every model
+let vsup = @vdd[dc]
+let h_max = 5p
+let t_settle = 3n
+let t_cap = 6.1n
+let t_ramp = t_cap + 0.3n
+let t_ramp_end = t_ramp + 0.5n
+let t_duty_from = 5.5n
+let t_stop = 8.6n
+alter @vramp[pwl] = [ 0 0 $&t_ramp 0 $&t_ramp_end 0.03 ]
+
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $band
+  let code = $band
+  let bit0 = vsup*(code - 2*floor(code/2))
+  let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
+  let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
+  let bit3 = vsup*floor(code/8)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vb3 dc = $&bit3
   foreach vcv 0.40 0.55 0.70 0.85 1.00 1.15 1.30
-    alterparam vc = $vcv
-    reset
-    tran 2p 14.5n 0 5p
+    alter vctrl dc = $vcv
+    tran 2p $&t_stop 0 $&h_max
     let vd = v(tp) - v(tn)
     let half = 0.5*v(vdd)
 
-    * frequency and amplitude over 20 periods after 5.5 ns of settling
+    * frequency and amplitude over 10 periods after the settling
     let t_first = 0
     let t_last = 0
-    meas tran t_first when vd=0 rise=1 td=5.5n > /dev/null
-    meas tran t_last when vd=0 rise=21 td=5.5n > /dev/null
-    let freq = 20/(t_last - t_first)
+    meas tran t_first when vd=0 rise=1 td=$&t_settle > /dev/null
+    meas tran t_last when vd=0 rise=11 td=$&t_settle > /dev/null
+    let freq_sim = 10/(t_last - t_first)
+
+    * trapezoidal steps of h slow a tank at f to atan(pi f h)/(pi h), 0.15 % low at 4.3 GHz and 5 ps, so that is undone.
+    * h is the length-weighted rms step, the maximum step itself wherever that step holds
+    let n_steps = length(time) - 1
+    let steps = time[1,n_steps] - time[0,n_steps-1]
+    let h_eff = sqrt(mean(steps*steps*steps)/mean(steps))
+    let warp = pi*freq_sim*h_eff
+    let freq = freq_sim*tan(warp)/warp
+    let t_amp = 0
     let vd_max = 0
     let vd_min = 0
-    meas tran vd_max max vd from=$&t_first to=$&t_last > /dev/null
-    meas tran vd_min min vd from=$&t_first to=$&t_last > /dev/null
+    meas tran t_amp when vd=0 rise=6 td=$&t_settle > /dev/null
+    meas tran vd_max max vd from=$&t_amp to=$&t_last > /dev/null
+    meas tran vd_min min vd from=$&t_amp to=$&t_last > /dev/null
     let amp = (vd_max - vd_min)/2
 
     * capacitance at vctrl from the charge over whole periods across the ramp, less the leakage.
@@ -222,8 +251,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let t_ramp0 = 0
     let t_ramp1 = 0
     meas tran q_base integ i(vctrl) from=$&t_first to=$&t_last > /dev/null
-    meas tran t_ramp0 when vd=0 rise=1 td=11n > /dev/null
-    meas tran t_ramp1 when vd=0 rise=12 td=11n > /dev/null
+    meas tran t_ramp0 when vd=0 rise=1 td=$&t_cap > /dev/null
+    meas tran t_ramp1 when vd=0 rise=9 td=$&t_cap > /dev/null
     meas tran q_ramp integ i(vctrl) from=$&t_ramp0 to=$&t_ramp1 > /dev/null
     let cvctrl = -(q_ramp - q_base*(t_ramp1 - t_ramp0)/(t_last - t_first))/0.03
 
@@ -236,25 +265,28 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let p_buf = -1000*i_buf*v(vdd)[0]
     let tail = -i_osc
 
-    * duty cycle of both buffer outputs over one period
+    * duty cycle of both buffer outputs over one period. The buffers' coupled inputs are still settling,
+    * so the period is taken at a fixed time before the ramp
+    let t_duty = 0
+    meas tran t_duty when vd=0 rise=1 td=$&t_duty_from > /dev/null
     let ckp_rise = 0
     let ckp_fall = 0
     let ckp_next = 0
     let ckn_rise = 0
     let ckn_fall = 0
     let ckn_next = 0
-    meas tran ckp_rise when v(ckp)=half rise=1 td=$&t_first > /dev/null
+    meas tran ckp_rise when v(ckp)=half rise=1 td=$&t_duty > /dev/null
     meas tran ckp_fall when v(ckp)=half fall=1 td=$&ckp_rise > /dev/null
     meas tran ckp_next when v(ckp)=half rise=1 td=$&ckp_fall > /dev/null
-    meas tran ckn_rise when v(ckn)=half rise=1 td=$&t_first > /dev/null
+    meas tran ckn_rise when v(ckn)=half rise=1 td=$&t_duty > /dev/null
     meas tran ckn_fall when v(ckn)=half fall=1 td=$&ckn_rise > /dev/null
     meas tran ckn_next when v(ckn)=half rise=1 td=$&ckn_fall > /dev/null
     let duty_p = 100*(ckp_fall - ckp_rise)/(ckp_next - ckp_rise)
     let duty_n = 100*(ckn_fall - ckn_rise)/(ckn_next - ckn_rise)
 
     * a measure that did not run leaves its zero, and the row then holds a word that the reader rejects
-    let ok = (t_first gt 0) and (t_last gt t_first) and (vd_max gt 0) and (vd_min lt 0) and (t_ramp0 gt 11n) and (t_ramp1 gt 11.7n)
-    let ok = ok and (i_osc lt 0) and (i_buf lt 0) and (ckp_fall gt ckp_rise) and (ckp_next gt ckp_fall) and (ckn_fall gt ckn_rise) and (ckn_next gt ckn_fall)
+    let ok = (t_first gt 0) and (t_last gt t_first) and (vd_max gt 0) and (vd_min lt 0) and (t_amp gt t_first) and (t_last lt t_ramp0) and (t_ramp0 gt t_cap) and (t_ramp0 lt t_ramp) and (t_ramp1 gt t_ramp_end)
+    let ok = ok and (i_osc lt 0) and (i_buf lt 0) and (t_duty gt t_duty_from) and (ckp_fall gt ckp_rise) and (ckp_next gt ckp_fall) and (ckn_fall gt ckn_rise) and (ckn_next gt ckn_fall) and (ckp_next lt t_ramp) and (ckn_next lt t_ramp)
 
     * peak voltage across every terminal pair over the whole transient, start-up included
     let k = 1
@@ -310,7 +342,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     * at the ends of the varactor range, so only those are read.
     set startup_ok = 1
     if ($vcv eq 0.4) or ($vcv eq 1.3)
-      op
       ac lin 111 3.0g 5.2g
       let y_on = 1/(v(tn) - v(tp))
       let yi_on = imag(y_on)
@@ -323,8 +354,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set f_on_s = "$&f_on"
       destroy all
       alter ven_osc dc = 0
-      op
       ac lin 111 3.0g 5.2g
+      alter ven_osc dc = $&vsup
       let y_off = 1/(v(tn) - v(tp))
       let yi_off = imag(y_off)
       let yr_off = real(y_off)

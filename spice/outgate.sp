@@ -34,39 +34,18 @@ XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 p
 XNclr Q CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only holds a floating node
 .ends
 
-* the same flip-flop with Q pulled high by CLRB
-.subckt outgate_dffh VDD VSS DB CK CLRB Q
-XP1 a DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XP2 x CK a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XN1 x DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XP3 y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XN2 y x b VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
-XN3 b CK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
-XP4 Q y VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as outgate_dff
-XN4 Q CK c VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as outgate_dff
-XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as outgate_dff
-XPclr Q CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a floating node
-.ends
-
-.subckt outgate_nor VDD VSS A B Y wn=1 wp=4
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XPA Y A mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPB mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
 * clocked-inverter latch, Q = D while open, Q forced low by CLRB
 * the nmos stack opens on CKN one stage after CK falls, so that a rising Q reaches the NAND
 * early in the low phase at ss -40 C; the pmos stack opens on the NAND's own clock, so that
 * a falling Q never lands before that clock has fallen (ff 125 C)
 .subckt outgate_latchn VDD VSS D CKN CKP CLRB Q
-XP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
-XP2 l1 CKP p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
-XN2 l1 CKN n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
-XN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l1 settles early in the low phase at ss
+XP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss -40 C
+XP2 l1 CKP p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss -40 C
+XN2 l1 CKN n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the enable's first edge, late at ss -40 C
+XN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the enable's first edge, late at ss -40 C
 XPclr l1 CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the keeper
-Xout VDD VSS l1 Q outgate_inv wn=2 wp=7 $ drives the gating NAND's 9 um enable input
-Xkeep VDD VSS Q l1 outgate_inv wn=0.42 wp=0.42 l=1 $ a tenth of the input path
+Xout VDD VSS l1 Q outgate_inv wn=2 wp=12 $ drives the gating NAND's 9 um enable input, rising within 40 ps at ss -40 C
+Xkeep VDD VSS Q l1 outgate_inv wn=0.42 wp=0.42 l=4 $ at l = 1 it held l1 at 0.55 V against the pmos stack at ss -40 C
 .ends
 
 .subckt outgate VDD VSS CK OUT_EN CLEAR CLK_OUT
@@ -83,9 +62,10 @@ Xclrb VDD VSS CLEAR clrb outgate_inv
 * both run on ckd, which rises as the latch closes
 Xblock VDD VSS OUT_EN clrb sync1b outgate_nand
 Xsync1 VDD VSS sync1b ckd CLEAR sync1 outgate_dff
-Xsync2 VDD VSS sync1 ckd clrb sync2b outgate_dffh
-* static drive into the latch, whose open input would share charge with a floating node
-Xbuf2 VDD VSS sync2b sync2 outgate_inv wn=1.5 wp=3
+* the second flip-flop takes sync1 inverted, so that its output drives the latch's gates
+* directly; a stage less from ckd to the enable, which arrived late at ss -40 C
+Xsync1n VDD VSS sync1 sync1n outgate_inv
+Xsync2 VDD VSS sync1n ckd CLEAR sync2 outgate_dff
 
 * clock gate
 * the latch is open while CK is low and passes the enable to the NAND within the low phase

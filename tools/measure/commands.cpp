@@ -31,8 +31,9 @@ const char* usage =
     "  pulses FILE --clock NAME --out NAME --enable NAME [--clear NAME] [--threshold V] [--settle N]\n"
     "                                                            (threshold mid-swing of the enable, N 8)\n"
     "Tables are ngspice wrdata output with wr_singlescale and wr_vecnames. A divider LIST holds lines\n"
-    "'fin_hz ratio datafile', with data files relative to the list's folder, and ratio change runs as\n"
-    "'change fin_hz first_ratio datafile time ratio ...'.\n";
+    "'fin_hz ratio datafile [from to]', with data files relative to the list's folder, and ratio change runs\n"
+    "as 'change fin_hz first_ratio datafile time ratio ... [to time]'. A point with a window is judged on the whole\n"
+    "periods inside it, at least two, and one without on those after the first K, at least three.\n";
 
 // SPICE scale suffixes are accepted on the command line, never in tables. The suffix becomes an exponent
 // before conversion, so that 300n reads exactly as the 3.00000000e-07 that wrdata writes.
@@ -276,14 +277,20 @@ void bands_command(const std::vector<std::string>& args, std::ostream& out)
 
 // divider
 
-// a change line is 'change fin_hz first_ratio datafile time ratio ...', one time and ratio for each step
-void ratio_change(const std::vector<std::string>& fields, const std::string& where,
+// a change line is 'change fin_hz first_ratio datafile time ratio ... [to time]', one time and ratio for each
+// step, and judges the periods that end by its 'to' time
+void ratio_change(std::vector<std::string> fields, const std::string& where,
                   const std::filesystem::path& folder, const std::string& input, const std::string& output,
                   double input_threshold, double output_threshold, int skip, bool& ok, bool& judged,
                   std::ostream& out)
 {
+    double end = 0;
+    if (fields.size() >= 8 && fields[fields.size() - 2] == "to") {
+        end = parse_number(fields.back(), where);
+        fields.resize(fields.size() - 2);
+    }
     if (fields.size() < 6 || fields.size() % 2 != 0)
-        throw MeasureError(where + ": expected 'change fin_hz first_ratio datafile time ratio ...'");
+        throw MeasureError(where + ": expected 'change fin_hz first_ratio datafile time ratio ... [to time]'");
     const double fin = parse_number(fields[1], where);
     const double first = parse_number(fields[2], where);
     if (!(fin > 0) || first != static_cast<int>(first) || first < 1)
@@ -298,6 +305,8 @@ void ratio_change(const std::vector<std::string>& fields, const std::string& whe
         step.ratio = static_cast<int>(ratio);
         steps.push_back(step);
     }
+    if (end != 0 && !(end > steps.back().time))
+        throw MeasureError(where + ": the run ends before its last step");
 
     std::filesystem::path data(fields[3]);
     if (data.is_relative())
@@ -305,7 +314,9 @@ void ratio_change(const std::vector<std::string>& fields, const std::string& whe
     const Table table = read_table(data.string());
     const auto& time = table.time();
     const auto input_edges = crossings(time, table.column(input), input_threshold, Edge::rising);
-    const auto div_edges = crossings(time, table.column(output), output_threshold, Edge::rising);
+    auto div_edges = crossings(time, table.column(output), output_threshold, Edge::rising);
+    if (end != 0)
+        div_edges.erase(std::upper_bound(div_edges.begin(), div_edges.end(), end), div_edges.end());
     // a divider that does not count leaves the run unjudged, and the figure unprinted
     std::vector<ChangePeriod> periods;
     try {
@@ -374,8 +385,8 @@ void divider_command(const std::vector<std::string>& args, std::ostream& out)
             ++changes;
             continue;
         }
-        if (fields.size() != 3)
-            throw MeasureError(where + ": expected 'fin_hz ratio datafile'");
+        if (fields.size() != 3 && fields.size() != 5)
+            throw MeasureError(where + ": expected 'fin_hz ratio datafile [from to]'");
         DividerPoint point;
         point.fin = parse_number(fields[0], where);
         const double ratio = parse_number(fields[1], where);
@@ -390,11 +401,25 @@ void divider_command(const std::vector<std::string>& args, std::ostream& out)
         const auto& time = table.time();
         const auto input_edges = crossings(time, table.column(input), input_threshold, Edge::rising);
         const auto div_edges = crossings(time, table.column(output), output_threshold, Edge::rising);
-        const auto counts = divider_counts(input_edges, div_edges, skip);
-        point.pass = divider_pass(counts, point.ratio);
+
+        // a window is one step of a swept run, judged on two whole periods after the one holding its start
+        std::vector<int> counts;
+        std::string window;
+        if (fields.size() == 5) {
+            const double from = parse_number(fields[3], where);
+            const double to = parse_number(fields[4], where);
+            if (!(to > from) || from < 0)
+                throw MeasureError(where + ": bad window");
+            counts = divider_counts_within(input_edges, div_edges, from, to);
+            point.pass = divider_pass(counts, point.ratio, 2);
+            window = " from " + fixed(from * 1e9, 3) + " to " + fixed(to * 1e9, 3) + " ns";
+        } else {
+            counts = divider_counts(input_edges, div_edges, skip);
+            point.pass = divider_pass(counts, point.ratio);
+        }
         points.push_back(point);
 
-        out << "divider fin " << fixed(point.fin / 1e9, 4) << " GHz ratio " << point.ratio << ": "
+        out << "divider fin " << fixed(point.fin / 1e9, 4) << " GHz ratio " << point.ratio << window << ": "
             << (point.pass ? "pass" : "FAIL") << ", " << counts.size() << " periods, counts";
         for (int count : counts)
             out << " " << count;

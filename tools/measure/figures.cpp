@@ -172,9 +172,18 @@ std::vector<int> divider_counts(const std::vector<double>& input_edges, const st
     return counts;
 }
 
-bool divider_pass(const std::vector<int>& counts, int ratio)
+std::vector<int> divider_counts_within(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
+                                       double from, double to)
 {
-    return counts.size() >= 3 &&
+    // whole periods only, so the period holding the window's start is left out
+    auto first = std::upper_bound(div_edges.begin(), div_edges.end(), from);
+    auto last = std::upper_bound(div_edges.begin(), div_edges.end(), to);
+    return divider_counts(input_edges, std::vector<double>(first, last), 0);
+}
+
+bool divider_pass(const std::vector<int>& counts, int ratio, std::size_t minimum)
+{
+    return counts.size() >= minimum &&
            std::all_of(counts.begin(), counts.end(), [ratio](int count) { return count == ratio; });
 }
 

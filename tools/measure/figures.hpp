@@ -40,7 +40,9 @@ bool find_preset(const std::vector<Band>& bands, double target, double centre_vc
 
 std::vector<int> divider_counts(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
                                 int skip);
-bool divider_pass(const std::vector<int>& counts, int ratio);
+std::vector<int> divider_counts_within(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
+                                       double from, double to);
+bool divider_pass(const std::vector<int>& counts, int ratio, std::size_t minimum = 3);
 
 struct DividerPoint {
     double fin = 0;

@@ -577,12 +577,86 @@ void test_ratio_change(const std::string& sweep_list)
     check("divider: a stopped divider in one change run prints no ratio_change_ok beside a good one",
           succeeded(dead) && std::isnan(figure(dead, "ratio_change_ok")) && near(figure(dead, "fmax_ghz"), 4.0, 1e-9),
           describe(dead));
+    // a run that goes on to other ratios after its last step, judged only up to its end
+    const std::vector<int> onward{25, 25, 25, 26, 26, 26, 25, 25, 25, 25, 24, 24};
+    write_counts("change_onward.txt", fin, onward);
+    const std::string onward_line = change_line("change_onward.txt", onward, 3, 5);
+    auto ended = [&](const std::string& name, int period) {
+        return run({"divider", write_text(name + ".list", sweep_text + onward_line.substr(0, onward_line.size() - 1) +
+                                                              " to " + format_number(period_time(fin, onward, period, 0.5)) +
+                                                              "\n")});
+    };
+    const Run ended_good = ended("change_to", 9);
+    check("divider: a change run judged up to its end reads ratio_change_ok 1 before later counts of 24",
+          succeeded(ended_good) && figure(ended_good, "ratio_change_ok") == 1 &&
+              ended_good.out.find("counts 26 25 25 25\n") != std::string::npos,
+          describe(ended_good) + " " + ended_good.out);
+    const Run ended_late = ended("change_to_late", 11);
+    check("divider: a change run whose end takes in a count of 24 reads ratio_change_ok 0",
+          succeeded(ended_late) && figure(ended_late, "ratio_change_ok") == 0, describe(ended_late));
+    const Run unended_onward = run({"divider", write_text("change_onward.list", sweep_text + onward_line)});
+    check("divider: the same run without its end reads ratio_change_ok 0",
+          succeeded(unended_onward) && figure(unended_onward, "ratio_change_ok") == 0, describe(unended_onward));
+    check_failure("divider: a change run ending before its last step fails",
+                  {"divider", write_text("change_to_early.list",
+                                         sweep_text + onward_line.substr(0, onward_line.size() - 1) + " to 1e-9\n")});
+    check_failure("divider: a change run with a garbled end fails",
+                  {"divider", write_text("change_to_garbled.list",
+                                         sweep_text + onward_line.substr(0, onward_line.size() - 1) + " to 2x-7\n")});
     check_failure("divider: a change line without a ratio after its time fails",
                   {"divider", write_text("change_odd.list", sweep_text + "change 4.4e9 25 change_good.txt 2e-8\n")});
     check_failure("divider: a change line with a garbled time fails",
                   {"divider", write_text("change_garbled.list", sweep_text + "change 4.4e9 25 change_good.txt 2x-8 26\n")});
     check_failure("divider: a change run with a missing data file fails",
                   {"divider", write_text("change_missing.list", sweep_text + "change 4.4e9 25 absent.txt 2e-8 26\n")});
+}
+
+// one swept run judged in windows, the period holding each window's start left out
+void test_divider_window()
+{
+    const double fin = 4.4e9;
+    const std::vector<int> counts{25, 25, 24, 26, 26, 26, 25, 25};
+    write_counts("window.txt", fin, counts);
+    auto at = [&](int period, double phase) { return format_number(period_time(fin, counts, period, phase)); };
+    const std::string low = "3e9 25 div_30_25.txt\n3e9 26 div_30_26.txt\n";
+    auto windows = [&](const std::string& name, const std::string& lines) {
+        return run({"divider", write_text(name + ".list", low + lines)});
+    };
+
+    const Run good = windows("window_good", "4.4e9 25 window.txt 0 " + at(2, 0.5) + "\n4.4e9 26 window.txt " +
+                                                at(2, 0.5) + " " + at(5, 0.5) + "\n");
+    check("divider: windows over two periods of 25 and of 26 past a period of 24 give fmax 4.4 GHz",
+          succeeded(good) && near(figure(good, "fmax_ghz"), 4.4, 1e-9) &&
+              good.out.find("ratio 26 from") != std::string::npos &&
+              good.out.find(": pass, 2 periods, counts 26 26") != std::string::npos,
+          describe(good) + " " + good.out);
+
+    const Run swapped = windows("window_swapped", "4.4e9 26 window.txt 0 " + at(2, 0.5) + "\n4.4e9 25 window.txt " +
+                                                      at(2, 0.5) + " " + at(5, 0.5) + "\n");
+    check("divider: windows with the ratios swapped fail 4.4 GHz",
+          succeeded(swapped) && near(figure(swapped, "fmax_ghz"), 3.0, 1e-9), describe(swapped));
+
+    const Run early = windows("window_early", "4.4e9 25 window.txt 0 " + at(2, 0.5) + "\n4.4e9 26 window.txt " +
+                                                  at(1, 0.5) + " " + at(5, 0.5) + "\n");
+    check("divider: a window that takes in the period of 24 fails",
+          succeeded(early) && near(figure(early, "fmax_ghz"), 3.0, 1e-9) &&
+              early.out.find("FAIL, 3 periods, counts 24 26 26") != std::string::npos,
+          describe(early) + " " + early.out);
+
+    const Run single = windows("window_single", "4.4e9 25 window.txt 0 " + at(2, 0.5) + "\n4.4e9 26 window.txt " +
+                                                    at(3, 0.5) + " " + at(5, 0.5) + "\n");
+    check("divider: a window holding one whole period fails",
+          succeeded(single) && near(figure(single, "fmax_ghz"), 3.0, 1e-9) &&
+              single.out.find("FAIL, 1 periods, counts 26") != std::string::npos,
+          describe(single) + " " + single.out);
+
+    check_failure("divider: a window ending before it starts fails",
+                  {"divider", write_text("window_reversed.list", low + "4.4e9 26 window.txt " + at(5, 0.5) + " " +
+                                                                    at(2, 0.5) + "\n")});
+    check_failure("divider: a garbled window fails",
+                  {"divider", write_text("window_garbled.list", low + "4.4e9 26 window.txt 2x-9 3e-8\n")});
+    check_failure("divider: a window without its end fails",
+                  {"divider", write_text("window_open.list", low + "4.4e9 26 window.txt 2e-9\n")});
 }
 
 void test_divider()
@@ -637,6 +711,7 @@ void test_divider()
     check_failure("divider: a missing list fails", {"divider", (scratch / "absent.list").string()});
 
     test_ratio_change(sweep);
+    test_divider_window();
 }
 
 // power

@@ -32,6 +32,12 @@ Each entry is a failure met while building the first cut, with its cause and the
   1. Both gain stages biased by a resistor from their own output: a saturated output then holds its mean, not its trip point, at the input, so the duty cycle goes to the trip point over the supply. 40 to 62 % over the corners and 0.2 to 0.3 V a side.
   2. Both gain stages biased from trip-point replicas: 44.8 to 56.6 %, still moving with amplitude and corner, the first stage's slew-limited output and the squaring inverter each taking 1 to 3 points.
   3. Weak cross-coupled inverters between the two sides' squaring outputs: 43 to 49 % at 0.2 and 0.3 V a side, with the spread between ss -40 C and ss 125 C only slightly smaller. Not kept.
+  4. A duty cycle loop on each side, kept: the output's mean, through two 0.5 ns RC sections, is compared with half the supply in a weak-inversion pair whose current into 90 kohm to the second stage's replica trip point sets that stage's bias. With a sine through 150 ohm and the outgate on CKN (scratch deck, schematic, 70 ns after the start) CKN and CKP are 49.8 to 50.7 % at 0.3 V a side and 4.16 GHz at tt, ss and ff at both temperature ends, 50.1 to 51.1 % from 3.8 to 4.6 GHz at ss -40 C and ss 125 C, and 50.9 to 51.3 % at 0.2 V a side from 4.0 to 4.2 GHz, all rail to rail. The loop settles within about 45 ns (60 ns at ss 125 C with 0.2 V a side).
+- On the way to the duty cycle loop (scratch deck, schematic):
+  - A loop on the first stage's bias had almost no effect. Cause: the first stage's output is a slewed wave, so its bias moves only the mean that the second coupling capacitor removes (28 points per volt), and more than 0.13 V below the trip point the duty cycle fell again. Fix: the loop sets the second stage's bias (57 points per volt).
+  - Comparing OUT with its complement out4 settled at 45.4 % at ss -40 C. Cause: neither output crosses half the supply at its mean, and the output inverter rises about 19 ps slower than it falls. Fix: half the supply from a resistor divider as the reference.
+  - With 0.8 pF on the loop's output and 2.5 uA of tail current the bias slewed for over 100 ns. Fix: 0.4 pF and 5 uA.
+  - Open: while EN is high and the tank is still, the loop closes through the DC-coupled stages from the second stage to the output and CKP and CKN toggle at tens of MHz (tt, ss -40 C and ff 125 C). The outgate is held by CLEAR through that time.
   4. As 2, with the output pmos set to centre the corners: CKN 44.4 to 45.9 % at tt -40 C, 44.6 to 45.0 % at tt, 46.3 to 46.5 % at tt 125 C, 49.8 to 52.7 % at ss 125 C, 47.3 to 47.6 % at ff -40 C and 48.3 to 48.4 % at ff 125 C (gate bench, schematic).
   Open: the spread of about 7 points between tt and ss 125 C remains. It comes from several stages at once, not from one slicing level.
 
@@ -84,9 +90,14 @@ Each entry is a failure met while building the first cut, with its cause and the
 - In the gate bench at ss 125 C the tank buffer's CKN was nearly a sine with 46 % high time, and the four clock inverters and the gating NAND's weak stack left no output pulse (DR-18). Fix: two inverters from CK to the gating NAND, the fewest that keep CLK_OUT low while CK rests low; an 8 um NAND stack with the clock on its top device; and the pmos widths of the NAND and the three buffer stages set together, so that CLK_OUT keeps CK's duty cycle within a point at tt, ss 125 C and ff -40 C with a sharp CK (outgate bench, schematic).
 - With one inverter from CK to the NAND, CLK_OUT sat high while CK rested low with the latch at 1, and the first pulses were runts. Fix: two inverters, as above.
 - The first pulse after an enable was short (33 % at tt, outgate bench). Cause: the latch, its NAND and the enable inverter took 181 ps from the latch opening to the enable at tt, against 163 ps to the next rising edge of the gate's clock. Attempts: the latch pmos on CK (tt 46.5 %, ss 38.3 %); a wider latch NAND and a 1 um enable pmos in the gating NAND (ss 42.7 %); a latch whose stored node drives the enable through one NOR with CLEAR, opened by ckb and ckd (tt 47.0 %, ss 43.7 %, ff 48.7 %, outgate bench, schematic). Open: the latch's window is too narrow at the temperature ends. In the outgate bench the first pulse after an enable is 35.8 % at ss -40 C, and at ff 125 C the last pulse before a disable is cut to 17.6 %, because the latch's nmos passes the new data one stage after CK falls and the NOR follows before ckg has fallen (outgate bench at both temperature ends, schematic). The gate bench, with the tank buffer's slower CKN, shows 44.9 % at ff 125 C.
-- Open: in the gate bench the output's shortest pulse is 38.3 % at tt, 40.0 % at tt -40 C, 38.9 % at tt 125 C, 39.9 % at ss 125 C, 46.4 % at ff -40 C and 44.9 % at ff 125 C (schematic); at ss -40 C the tank does not start (below). At tt CLK_OUT runs at 39.5 % high with CKN at 44.6 %: the real CKN's slower edges cost the gate another 4 to 5 points that the outgate bench, with its sharp clock, does not show.
-- In the gate bench at ss -40 C the tank did not start from a kick 20 to 75 ns after the oscillator's enable. Cause: the tail gate charges its 0.8 pF through the enable pass device from the bias block's IB_OSC, and reaches only 0.78 V at 80 ns and 0.80 V at 120 ns (IB at 0.91 V), so the tail carries little current for over 100 ns. Fix in the bench: kicks at 80, 110 and 125 ns and the period measured from 140 ns. Open for the oscillator and bias: the sequencer releases CLEAR 100 ns after the oscillator's enable, before the tail has settled at ss -40 C.
-- Open: the output gate takes 7.9 mW at tt in the gate bench and 8.5 mW in the outgate bench (schematic), against its 7 mW. About 2.7 mW of it is the 200 fF load.
+- The latch window, continued (outgate bench unless named, schematic):
+  4. A clocked-inverter latch, its nmos stack opened by ckb and its pmos stack by ckg, driving the enable through one inverter, with CLEAR on the stored node: tt 46.5 %, ff 125 C 47.8 %, ss -40 C 35.1 %. At first the disable never passed at ss -40 C: the l = 1 keeper held the stored node at 0.55 V against the series pmos stack. Fix: keeper at l = 4 and a 3 um pmos stack.
+  5. Kept: the second flip-flop takes sync1 inverted and drives the latch's gates directly, with a 4 um nmos stack and a 12 um enable pmos: tt 47.1 %, ff 125 C 48.9 %, ss -40 C 36.6 %. Gate bench: tt 46.2 %, tt -40 C 40.1 % and ff -40 C 49.2 %, with no extra edge.
+  6. The pmos stack fed two inverters late: gate bench tt -40 C 45.6 %, but tt 34.3 %, both at the last pulse before one disable of the sweep. Not kept.
+  Open: at tt -40 C (gate bench) the last pulse before one of the 24 disables is 40.1 %, the new data reaching the pmos stack while ckg's slow rising edge still holds it open. At ss -40 C the first pulse after an enable is 36.6 % in the outgate bench, whose CK has 45.6 % high time there: the enable reaches the NAND about 60 ps before ckg rises but is still rising.
+- With the tank buffer's duty cycle loop CKN is 49.5 to 50.1 % in the gate bench at tt, tt -40 C and ff -40 C, and CLK_OUT runs within a point of it (schematic).
+- In the gate bench at ss -40 C the tank did not start from a kick 20 to 75 ns after the oscillator's enable. Cause: the tail gate charges its 0.8 pF through the enable pass device from the bias block's IB_OSC, and reaches only 0.78 V at 80 ns and 0.80 V at 120 ns (IB at 0.91 V), so the tail carries little current for over 100 ns. The bench now enables the bias at 0.5 ns, checks that it is up at 229 ns, enables the oscillator at 230 ns and releases CLEAR at 330 ns, as the sequencer does. Open for the oscillator: at ss -40 C the tank still does not start from kicks 20, 40 and 60 ns after its enable. With a kick every 10 ns from 250 to 400 ns (a scratch copy of the gate bench, schematic) the tail gate is at 0.78 V at 340 ns and 0.81 V at 410 ns and still rising, and the tank only reaches 70 mV a side by 400 ns. The pass device has little overdrive at 1.71 V and -40 C while its source nears IB.
+- Open: the output gate takes 8.2 mW at tt in the gate bench and 8.6 mW in the outgate bench (schematic), against its 7 mW. About 2.7 mW of it is the 200 fF load.
 
 ## Benches and measurement
 
