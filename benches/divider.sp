@@ -10,8 +10,12 @@ vdd vdd 0 {vdd}
 
 * one transient: ratio changes at 4.4 GHz, then steps of the input frequency from 3.7 to 4.8 GHz with
 * both ratios at each. The phase (in cycles) is piecewise linear, so the sine keeps its phase at a step.
-.param release = 2.05n
+
+* the counters are released 6.1 ns in, a whole 27 cycles at 4.4 GHz, because the prescaler starts
+* dividing only about 4.3 ns in at ss -40 C (divider bench, schematic), and a release before that
+* shifts the divider period against the steps
 .param fc = 4.4e9
+.param release = {27/fc}
 .param t1 = {release + 99/fc}
 .param t2 = {release + 158/fc}
 .param t3 = {release + 215/fc}
@@ -101,8 +105,8 @@ vs1 s1s 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p}
 rs0 s0s s0 1k
 rs1 s1s s1 1k
 
-* restart released at 2 ns
-vrst rsts 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+* restart
+vrst rsts 0 pwl(0 {vdd} {release-50p} {vdd} {release} 0)
 rrst rsts restart 1k
 
 .control

@@ -450,13 +450,15 @@ EOF
 # deck fell back to a transient that ran for minutes (tt and ss), while ratio 25's converged in 40 s.
 run_started() {
     local name nodes ops=() first=$1 hold
+    # The transient fallback is cut from its default 10 us to 0.4 us, which still charges the pump's
+    # 30 pF mirror gate; the untouched tank stays at rest there.
     for name in "$@"; do
         hold=$(grep -m 1 '^\*op ' "$name.sp" | cut -c 5-)
         # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
         # point with VPRESET at 1.82 V (ff -40 C). The preset start puts the filter at VPRESET by .ic instead.
         awk -v hold="$hold" '/^\.ic /{ next } /^\*op /{ print hold; next } /^\.save/{ exit }
             /^vpreset preset_drive /{ print "vpreset preset_drive 0 0"; next } { print }' "$first.sp" > "${name}_op.sp"
-        printf '.control\nset num_threads=1\noptran 1 1 1 100p 30n 0\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$name" >> "${name}_op.sp"
+        printf '.control\nset num_threads=1\noptran 1 1 1 1n 400n 0\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$name" >> "${name}_op.sp"
         rm -f "$name.start"
         ops+=("${name}_op")
     done

@@ -40,15 +40,16 @@ cycles=32
 # free for the settle cycles and the judged window.
 quiet_ns=5
 preset_cycles=10
-settle_cycles=2
+settle_cycles=6
 release_ns=$(awk -v q=$quiet_ns -v n=$preset_cycles -v p=$period_ns 'BEGIN { print q + n * p }')
 stop_ns=$(awk -v r=$release_ns -v n=$((settle_cycles + cycles)) -v p=$period_ns 'BEGIN { print r + n * p }')
 # one period more than the window, for the reference edge that opens it
 record_ns=$(awk -v s=$stop_ns -v n=$((cycles + 1)) -v p=$period_ns 'BEGIN { print s - n * p }')
-# The 20 ps step limit alone left the pump's charge balance 4.5 ps off and the spur 1.5 dB high against
-# a 5 ps step at 0.40 V. The tighter truncation error limit puts the small steps at the detector's edges.
+# A 20 ps step limit alone left the pump's charge balance 4.5 ps off and the spur 1.5 dB high against
+# a 5 ps limit at 0.40 V (tt). A tighter truncation error limit (trtol 2, default 7) puts the small steps
+# at the detector's edges and agrees with the 5 ps run within 0.1 dB. A longer step limit only adds noise.
 step_ps=${SPUR_STEP_PS:-20}
-trtol=${SPUR_TRTOL:-1}
+trtol=${SPUR_TRTOL:-2}
 
 # The largest gain magnitude of the table, over every corner and temperature, with the run that measured
 # it: the rest of its row, or else the comment line that names the row's corner.

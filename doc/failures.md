@@ -12,7 +12,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Started from rest, VPRESET moved between 0.86 and 1.03 V over the first 130 ns at ff -40 C (loop bench, whole form, schematic) while the oscillator started and the preset switch loaded it with the filter. The two-pass start begins with VPRESET and the filter at their operating point, which avoids that start, but VPRESET is not stiff against its load.
 - The first DIV edge after the counters' release came 1.04 ns (ratio 25) and 1.38 ns (ratio 26) after a REF edge at ff -40 C, against the 0.5 ns that the release times were set for, because the counters' latency changed with the separate S counter. The detector still pairs the right edges (any lag under half a period does), so the release times stand.
 - The two-run form at ss (loop bench, schematic, ss 125 C) did not lock. Its fit run put 4.00 GHz at VCTRL 0.57 V in band 9 and 4.16 GHz at 0.59 V in band 3, so the presets, chosen before the oscillator's second-round change, no longer centre the lock point. From VCTRL 1.3 V both ratios settled within the 200 cycles (offset span 3.5 ps, drift -3.5 ps, sampled VCTRL span 0.49 mV over the last 32), but with DIV 122 ps early against the 100 ps limit. A static offset that large points to a net current on VCTRL or pump mismatch at 0.57 V, where the pump was matched only at 0.4, 0.85 and 1.3 V. Open: the presets must be refreshed from the oscillator bench, and the offset at a low lock point checked in the pump bench.
-- The two-run form at ff (loop bench, schematic, ff -40 C, with bands 10 and 2 put in for the test because the preset bands 14 and 6 no longer reach the targets) counted right and corrected with the right sign on transistors (DIV periods of exactly 25 and 26 tank periods, 250 and 260 CLK_OUT edges in 10 reference periods, VCTRL falling while DIV was late), but the settling run had not settled after 160 cycles from VPRESET (offset span 144 ps, sampled VCTRL span 30 mV over the last 32). Fix: 240 cycles at ff. Open: the transistor run's start moves VCTRL by up to 0.5 V in its first nanoseconds (the tank kick through the varactors) and leaves it 70 mV above the settling run's value at the release, so that run starts near lock, not in it.
+- The two-run form at ff (loop bench, schematic, ff -40 C, with bands 10 and 2 put in for the test because the preset bands 14 and 6 no longer reach the targets) counted right and corrected with the right sign on transistors (DIV periods of exactly 25 and 26 tank periods, 250 and 260 CLK_OUT edges in 10 reference periods, VCTRL falling while DIV was late), but the settling run had not settled after 160 cycles from VPRESET (offset span 144 ps, sampled VCTRL span 30 mV over the last 32). Fix: 240 cycles at ff. The transistor run then started near lock, not in it: its VCTRL rose from 0.77 to 1.32 V within 3 ns of the start and was still 0.82 V at the pump's release.
+- That start was not the tank kick. The first pass left the pump free, which drove VCTRL and the filter to the supply (1.89 V at ff), and the second pass set only VCTRL, the two filter nodes and DUMMY by `.ic`, so the nodes that no `.ic` names (the terminals inside the filter resistors, the varactors' own nodes) pulled VCTRL back up. Fix: the first pass holds VCTRL at the run's start voltage (the settled VCTRL, 1.3 V, or the 10/21 tap for the preset start) through a source that the second pass does not have.
+- With one first pass for each deck, ratio 26's own deck (tt) failed gmin and source stepping and fell back to ngspice's transient operating point, which ran over five CPU minutes, while ratio 25's converged in 27 s. Fix: every first pass of a set is the first deck's, with VCTRL held at each deck's own start.
+- The fit run's operating point failed gmin and source stepping at ff -40 C with band 9, and ngspice's transient fallback ran its default 10 us of the oscillating deck (over ten CPU minutes before it was stopped). Fix: `optran` limits that fallback to 30 ns in the fit run, and to 0.4 us in every first pass, where the tank is at rest and the pump's mirror gate needs that long to charge.
+- With the tt presets of the first oscillator (bands 11 and 4), the first DIV edge after the counters' release came 1.26 ns (ratio 25) and 1.76 ns (ratio 26) after its REF edge, and DIV then slipped about 100 ps a cycle later, because band 11 runs 1.7 % low at VPRESET (loop bench, tt, six cycles, schematic). Fix: bands 8 and 1 from the oscillator bench at tt 27 C (lock points 0.873 and 0.908 V), and the first REF edge moved to 1.503 and 1.961 ns so that the first DIV edge lands about 0.5 ns late.
 - In the transistor run of the two-run form, ngspice's transient fallback for the operating point ran over ten CPU minutes on ratio 26 at ss without finishing, while ratio 25 took one. Fix: the first deck's operating point now serves both ratios, which differ only in band and S levels.
 - The first sign-off run oversubscribed the machine (load 17 on 8 cores) because the spur bench ran its three points side by side inside one sign-off slot. Fix: one spur point at a time, and 90 minutes for the loop and spur benches.
 - 60 ns of the whole transistor deck took 4.7 minutes. Cause: about 880 transistors at 5 ps steps, about 12 ms a step. Fix: KLU, a 7.5 ps maximum step, presets at the transistor loop's own lock voltage, and a 1.0 us run (lock is reached by about 0.6 us).
@@ -37,9 +41,17 @@ Each entry is a failure met while building the first cut, with its cause and the
   - A loop on the first stage's bias had almost no effect. Cause: the first stage's output is a slewed wave, so its bias moves only the mean that the second coupling capacitor removes (28 points per volt), and more than 0.13 V below the trip point the duty cycle fell again. Fix: the loop sets the second stage's bias (57 points per volt).
   - Comparing OUT with its complement out4 settled at 45.4 % at ss -40 C. Cause: neither output crosses half the supply at its mean, and the output inverter rises about 19 ps slower than it falls. Fix: half the supply from a resistor divider as the reference.
   - With 0.8 pF on the loop's output and 2.5 uA of tail current the bias slewed for over 100 ns. Fix: 0.4 pF and 5 uA.
+  - Open: the oscillator bench reads CKP and CKN 5.5 ns after its kick, before the loop has settled, and gives 46.5 to 47.3 % at tt and 47.6 to 49.2 % at ss 125 C (schematic) where the gate bench, 100 ns after the start, gives 49.6 to 50.1 % and 50.6 to 50.8 %. The loop settles in about 45 ns from its operating point.
   - Open: while EN is high and the tank is still, the loop closes through the DC-coupled stages from the second stage to the output and CKP and CKN toggle at tens of MHz (tt, ss -40 C and ff 125 C). The outgate is held by CLEAR through that time.
   4. As 2, with the output pmos set to centre the corners: CKN 44.4 to 45.9 % at tt -40 C, 44.6 to 45.0 % at tt, 46.3 to 46.5 % at tt 125 C, 49.8 to 52.7 % at ss 125 C, 47.3 to 47.6 % at ff -40 C and 48.3 to 48.4 % at ff 125 C (gate bench, schematic).
   Open: the spread of about 7 points between tt and ss 125 C remains. It comes from several stages at once, not from one slicing level.
+- The oscillator bench took 483 CPU seconds a run at tt -40 C and 438 at ss 125 C, against about 150 that CI can give each of its six runs. Cause: each of the 112 points ran 14.5 ns from rest at a 5 ps step, `alterparam` forced a `reset` that rebuilt the circuit at every point, every operating point failed direct iteration and gmin stepping before source stepping converged, and each start-up margin point solved its operating point twice, in `op` and again in `.ac`. Fix: sources altered in place, `gminsteps=0`, no separate `op`, and 8.6 ns a point (frequency over 10 periods from 3 ns, the capacitance ramp at 6.4 ns over 8 periods). The bench now takes 322 CPU seconds at tt -40 C and 292 at ss 125 C on a loaded machine (252 to 278 on a lighter one). Open: still about twice the share. A point costs about 0.26 CPU seconds a ns at the 5 ps step, with about four Newton iterations a step, and the duty cycle, read at 5.5 ns, holds each point to about 6.5 ns.
+- Ways to go shorter that were tried and dropped (tt -40 C and ss 125 C, schematic):
+  1. Continuing a band's transient from one VCTRL point to the next read band 8 0.12 to 0.32 % fast. A VCTRL step moves the AC-coupled varactor gates by about a sixth of the step, and they take some 70 ns to return through the 47 kohm bias resistors.
+  2. A 30 mV VCTRL pulse early in the run, back down before the frequency is read, moved the VCTRL capacitance by -8 to +9 % against the later ramp, because the tank is still starting, and saved no CPU time.
+  3. A 7 ps step moved the VCTRL capacitance by up to 10 %. Device bypass (`bypass=1`) stopped source stepping from converging.
+- The bands read 0.12 to 0.15 % low. Cause: trapezoidal steps of h show a tank at f as atan(pi f h)/(pi h), (pi f h)^2/3 low at 5 ps. Fix: the bench undoes it from the steps that it used and then agrees with a 1 ps run within 0.005 % (band 0, VCTRL 0.4 V, tt -40 C, schematic). At tt -40 C this moves margin_4g16_pct from 1.68 to 1.54 %, the 4.16 GHz preset from band 2 to band 3, and the 4.00 GHz lock point from 0.845 to 0.875 V (osc bench, schematic). `tests/osc_step_test.sh` checks the correction on an ideal tank.
+- The tank buffer duty cycle is still moving when the bench reads it at 5.5 ns. CKN goes from 45.0 % at 3 ns to 45.6 % at 5.5 ns and 46.7 % at 9.5 ns (band 0, VCTRL 0.4 V, tt -40 C, schematic). Open: the duty figures are read at a fixed time, not in a settled state.
 
 ## Divider
 
@@ -92,10 +104,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The first pulse after an enable was short (33 % at tt, outgate bench). Cause: the latch, its NAND and the enable inverter took 181 ps from the latch opening to the enable at tt, against 163 ps to the next rising edge of the gate's clock. Attempts: the latch pmos on CK (tt 46.5 %, ss 38.3 %); a wider latch NAND and a 1 um enable pmos in the gating NAND (ss 42.7 %); a latch whose stored node drives the enable through one NOR with CLEAR, opened by ckb and ckd (tt 47.0 %, ss 43.7 %, ff 48.7 %, outgate bench, schematic). Open: the latch's window is too narrow at the temperature ends. In the outgate bench the first pulse after an enable is 35.8 % at ss -40 C, and at ff 125 C the last pulse before a disable is cut to 17.6 %, because the latch's nmos passes the new data one stage after CK falls and the NOR follows before ckg has fallen (outgate bench at both temperature ends, schematic). The gate bench, with the tank buffer's slower CKN, shows 44.9 % at ff 125 C.
 - The latch window, continued (outgate bench unless named, schematic):
   4. A clocked-inverter latch, its nmos stack opened by ckb and its pmos stack by ckg, driving the enable through one inverter, with CLEAR on the stored node: tt 46.5 %, ff 125 C 47.8 %, ss -40 C 35.1 %. At first the disable never passed at ss -40 C: the l = 1 keeper held the stored node at 0.55 V against the series pmos stack. Fix: keeper at l = 4 and a 3 um pmos stack.
-  5. Kept: the second flip-flop takes sync1 inverted and drives the latch's gates directly, with a 4 um nmos stack and a 12 um enable pmos: tt 47.1 %, ff 125 C 48.9 %, ss -40 C 36.6 %. Gate bench: tt 46.2 %, tt -40 C 40.1 % and ff -40 C 49.2 %, with no extra edge.
+  5. Kept: the second flip-flop takes sync1 inverted and drives the latch's gates directly, with a 4 um nmos stack and a 12 um enable pmos: tt 47.1 %, ff 125 C 48.9 %, ss -40 C 36.6 %, and at the crossings ff_high_passives 48.6 %, ff_hot_low 49.2 %, ss_cold 36.6 %, ss_low_passives 42.8 %. Gate bench: tt 46.2 %, tt -40 C 40.1 %, tt 125 C 45.0 %, ss 125 C 41.6 %, ff -40 C 49.2 % and ff 125 C 46.2 %, with no extra edge; ss -40 C is not measured (the tank does not start, below).
   6. The pmos stack fed two inverters late: gate bench tt -40 C 45.6 %, but tt 34.3 %, both at the last pulse before one disable of the sweep. Not kept.
-  Open: at tt -40 C (gate bench) the last pulse before one of the 24 disables is 40.1 %, the new data reaching the pmos stack while ckg's slow rising edge still holds it open. At ss -40 C the first pulse after an enable is 36.6 % in the outgate bench, whose CK has 45.6 % high time there: the enable reaches the NAND about 60 ps before ckg rises but is still rising.
-- With the tank buffer's duty cycle loop CKN is 49.5 to 50.1 % in the gate bench at tt, tt -40 C and ff -40 C, and CLK_OUT runs within a point of it (schematic).
+  Open: at tt -40 C (gate bench) the last pulse before one of the 24 disables is 40.1 %, the new data reaching the pmos stack while ckg's slow rising edge still holds it open. At ss 125 C (gate bench, 41.6 %) and ss -40 C (outgate bench, 36.6 %, with a CK of 45.6 % high time) the first pulse after an enable is short: the enable reaches the NAND about 60 ps before ckg rises at ss -40 C but is still rising, so the NAND's stack pulls the first edge late.
+- With the tank buffer's duty cycle loop CKN is 49.5 to 50.8 % over the sweep in the gate bench at tt (27, -40 and 125 C), ss 125 C and ff (-40 and 125 C), against 44.6 to 52.7 % before (schematic).
 - In the gate bench at ss -40 C the tank did not start from a kick 20 to 75 ns after the oscillator's enable. Cause: the tail gate charges its 0.8 pF through the enable pass device from the bias block's IB_OSC, and reaches only 0.78 V at 80 ns and 0.80 V at 120 ns (IB at 0.91 V), so the tail carries little current for over 100 ns. The bench now enables the bias at 0.5 ns, checks that it is up at 229 ns, enables the oscillator at 230 ns and releases CLEAR at 330 ns, as the sequencer does. Open for the oscillator: at ss -40 C the tank still does not start from kicks 20, 40 and 60 ns after its enable. With a kick every 10 ns from 250 to 400 ns (a scratch copy of the gate bench, schematic) the tail gate is at 0.78 V at 340 ns and 0.81 V at 410 ns and still rising, and the tank only reaches 70 mV a side by 400 ns. The pass device has little overdrive at 1.71 V and -40 C while its source nears IB.
 - Open: the output gate takes 8.2 mW at tt in the gate bench and 8.6 mW in the outgate bench (schematic), against its 7 mW. About 2.7 mW of it is the 200 fF load.
 
@@ -105,6 +117,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The loop bench printed a power figure while CLK_OUT was not switching (DR-18). Fix: the power measurement counts CLK_OUT edges over its window, which must be a whole number of reference periods, and fails unless there are exactly M a period.
 - The spur bench used its own corner's oscillator gain (DR-28). Fix: it reads the largest magnitude in the gain table, over every corner and temperature, and prints the run that measured it.
 - The spur bench took about 172 CPU minutes over its 11 runs, each point settling for 3 us. Fix: each point starts in lock at its own VCTRL with the divided phase at zero, so only the pump's static offset is left to settle, and a run is 0.5 us with the last 32 reference cycles judged. One tt mismatch sample then took 5.7 CPU minutes for its three points on a loaded machine (load 11 on 8 cores), about 63 minutes for the 11 runs at that load. Open against the 25 minute aim. At 0.5 us the 0.40 V point still drifts 6.8 ps over the window, so the run is not shortened further.
+- Started with the divided phase at zero, the spur bench's points settled for 300 ns on a static offset of 105 ps at 0.40 V (spur bench, tt sample 1, schematic), the last of it on the loop's 120 ns tail, and the run took 5.3 CPU minutes. Fix: each point now starts in lock. VCTRL is held while the detector leaves its power-up state, and C1 is then held at the lock point for 10 reference cycles while a bench loop moves the divided phase with the pump's net charge until that charge is zero. Six free cycles and the 32-cycle window follow, 305 ns in all. With two free cycles the 0.85 V point failed the settle check at tt (VCTRL span 4.2 mV) and at ss (2.4 mV), because the release leaves the phase up to 4 ps from the free loop's lock and VCTRL settles over about five cycles. Holding VCTRL itself during the preset found the wrong phase (85 ps against 112 ps at 0.40 V, tt, schematic), because the ripple on VCTRL changes the pump's balance, so C1 is held and VCTRL moves as in lock.
+- With a 20 ps step limit the pump's charge balance came out 4.5 ps off and the spur 1.5 dB high: -65.8 dBc at 0.40 V against -67.3 dBc with a 5 ps limit (scratch copies of the spur deck, tt, schematic). A 40 ps limit left 9 ps of numerical jitter on the edge offset and 3.5 mV on VCTRL. Fix: trtol 2 with the 20 ps limit, which gives -67.4 dBc (trtol 3 gave -65.6 dBc, trtol 1 -67.2 dBc). It costs about 1.4 times the plain 20 ps run per cycle. Device bypass saved 5 % and moved the spur by 0.9 dB, so it is not used. Open: a whole run now takes 4.7 CPU minutes at tt and 4.2 at ss (spur bench, schematic, machine load 9 to 10), about 50 minutes for the 11 runs of sign-off against the 25 minutes set for them.
 
 - ngspice `meas` prints `name = value` lines, which sign-off reads as figures. Every `meas` in a control block is sent to /dev/null, and only figures are echoed.
 - `>` and `<` inside `.control` expressions are redirections. Benches use `gt` and `lt`.
