@@ -42,6 +42,7 @@ Each entry is a failure met while building the first cut, with its cause and the
   - Comparing OUT with its complement out4 settled at 45.4 % at ss -40 C. Cause: neither output crosses half the supply at its mean, and the output inverter rises about 19 ps slower than it falls. Fix: half the supply from a resistor divider as the reference.
   - With 0.8 pF on the loop's output and 2.5 uA of tail current the bias slewed for over 100 ns. Fix: 0.4 pF and 5 uA.
   - Open: the oscillator bench reads CKP and CKN 5.5 ns after its kick, before the loop has settled, and gives 46.5 to 47.3 % at tt and 47.6 to 49.2 % at ss 125 C (schematic) where the gate bench, 100 ns after the start, gives 49.6 to 50.1 % and 50.6 to 50.8 %. The loop settles in about 45 ns from its operating point.
+  - Open: in the divider bench at ss 125 C every point from 3.7 to 4.7 GHz counts 25 and 26, but the first window (4.4 GHz, ratio 25, 10 to 24.6 ns) holds only one judged divider period, so fmax_ghz reads 4.1 GHz. The window falls inside the duty cycle loop's settling after the start.
   - Open: while EN is high and the tank is still, the loop closes through the DC-coupled stages from the second stage to the output and CKP and CKN toggle at tens of MHz (tt, ss -40 C and ff 125 C). The outgate is held by CLEAR through that time.
   4. As 2, with the output pmos set to centre the corners: CKN 44.4 to 45.9 % at tt -40 C, 44.6 to 45.0 % at tt, 46.3 to 46.5 % at tt 125 C, 49.8 to 52.7 % at ss 125 C, 47.3 to 47.6 % at ff -40 C and 48.3 to 48.4 % at ff 125 C (gate bench, schematic).
   Open: the spread of about 7 points between tt and ss 125 C remains. It comes from several stages at once, not from one slicing level.
