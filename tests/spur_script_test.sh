@@ -33,23 +33,6 @@ spur "$work/gains_b.txt"
 grep -q 'oscillator gain -223.9 MHz/V, the largest in gains_b.txt (ss_cold, from osc ss -40 C)' "$work/out"
 result $? "the largest magnitude, first, with the run from its row"
 
-# the run is counted in reference cycles: 33 periods written, for a window of 32 and the edge that opens
-# it, all after the preset is released
-deck=$work/run/spur_0v40.sp
-if [ -s "$deck" ]; then
-    awk '
-        /^\.tran / { stop = $3; start = $4 }
-        /^vhold / { release = $(NF - 1) }
-        function ns(text) { sub(/n$/, "", text); return text + 0 }
-        END {
-            window = ns(stop) - ns(start)
-            exit !(window > 206.249 && window < 206.251 && ns(release) > 0 && ns(release) + 1 < ns(start))
-        }' "$deck"
-    result $? "33 periods written after the release"
-else
-    result 1 "33 periods written after the release: no deck written"
-fi
-
 # refused tables; each must fail before any figure
 refuse() {
     local label=$1 text=$2 reason=$3

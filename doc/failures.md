@@ -66,6 +66,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The prescaler bench read 4.0 GHz at ss 125 C although the prescaler divided correctly there. Cause: clocked from its operating point, the prescaler took 2.6 ns (11 input periods at 4.4 GHz) to start dividing, and the run ended first. Fix: each run is judged from 3 ns on. The bench also holds RESTART over the operating point, which otherwise failed to converge and left the prescaler stuck at ss -40 C.
 - Open: with the tank buffer resized for full swing at ss -40 C, the divider counts 25 and 26 to 4.5 GHz there (schematic, divider bench), against the planned 4.6 GHz, and to 4.7 GHz at ss 125 C. At 4.6 GHz and ss -40 C some divide-by-3 cycles of the prescaler stretch to 4 input periods where MC changes, while the prescaler alone divides by 3 with MC held high at 4.6 GHz. MC changes near the falling edge of the prescaler clock, while the first flip-flop's input stage can only discharge; that cause is not yet confirmed by a run.
 - Open: with the tank buffer whose first stage has a 290 fF coupling capacitor and a res_high_po bias resistor of l = 50, the prescaler starts dividing only 9 to 26 ns after the start at ss -40 C (4.1 to 4.8 GHz, divider bench at the ss_cold crossing), so no sweep point reaches three judged divider periods and fmax_ghz is not measured there. Once started, it counts 25 and 26 correctly at 4.4 GHz. The benches allow 2 to 3 ns for the tank buffer to settle.
+- The divider bench took 744 CPU seconds at tt and 915 at ss -40 C (load 5 to 7 on 8 cores), against the 240 or so that CI can give each of its four runs. Cause: fifteen transients, each with its own operating point and 2 ns start, ran five divider periods a point at 50 steps an input period. Fix: one transient. The tank sine follows a piecewise-linear phase, so its frequency steps without a phase jump. The ratio change run at 4.4 GHz comes first, and its periods before the first step and after the last give the 4.4 GHz points. Then 3.7, 4.1, 4.5, 4.6, 4.7 and 4.8 GHz follow, with S stepped at each. Each point is a window of three divider periods and five input periods, judged on the whole periods after the one that holds its step (at least two), and the maximum step is 5.2 ps, 1/40 of the 4.8 GHz period. At tt the bench then took 352 CPU seconds with the same figures (fmax_ghz 4.8, mc_margin_ps 209.82 against 209.77, ratio_change_ok 1). Open: at ss -40 C the run still took 919 CPU seconds for the same 61 000 time points as at tt, 2.6 times the cost a point, for a cause not yet found.
+- At ss -40 C the prescaler starts dividing only about 4.3 ns into the run (first DIV edge at 9.4 ns at 4.4 GHz against 7.2 ns at tt, divider bench, schematic). With the counters released at 2.05 ns the 4.4 GHz points held two judged periods and failed on that count (fmax_ghz 4.1), and the ratio change run had no whole period before its first step and went unjudged. The late start also moves every step of S by about 0.4 of a divider period, which brings one close to the reload. Fix: RESTART is released at 6.1 ns, 27 whole periods at 4.4 GHz. The bench then reads fmax_ghz 4.4, ratio_change_ok 1 and mc_margin_ps 143.66 at ss -40 C.
+- Open: at ss -40 C with the present tank buffer the divider counts 28 27 26 at 4.5 GHz and ratio 26 (divider bench, schematic), and the earlier fifteen-run bench counted 26 26 26 25 there, so fmax_ghz is 4.4 at ss -40 C against the 4.5 read with the earlier tank buffer.
 
 ## Pump, buffer, bias and filter
 
@@ -118,8 +121,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The loop bench printed a power figure while CLK_OUT was not switching (DR-18). Fix: the power measurement counts CLK_OUT edges over its window, which must be a whole number of reference periods, and fails unless there are exactly M a period.
 - The spur bench used its own corner's oscillator gain (DR-28). Fix: it reads the largest magnitude in the gain table, over every corner and temperature, and prints the run that measured it.
 - The spur bench took about 172 CPU minutes over its 11 runs, each point settling for 3 us. Fix: each point starts in lock at its own VCTRL with the divided phase at zero, so only the pump's static offset is left to settle, and a run is 0.5 us with the last 32 reference cycles judged. One tt mismatch sample then took 5.7 CPU minutes for its three points on a loaded machine (load 11 on 8 cores), about 63 minutes for the 11 runs at that load. Open against the 25 minute aim. At 0.5 us the 0.40 V point still drifts 6.8 ps over the window, so the run is not shortened further.
-- Started with the divided phase at zero, the spur bench's points settled for 300 ns on a static offset of 105 ps at 0.40 V (spur bench, tt sample 1, schematic), the last of it on the loop's 120 ns tail, and the run took 5.3 CPU minutes. Fix: each point now starts in lock. VCTRL is held while the detector leaves its power-up state, and C1 is then held at the lock point for 10 reference cycles while a bench loop moves the divided phase with the pump's net charge until that charge is zero. Six free cycles and the 32-cycle window follow, 305 ns in all. With two free cycles the 0.85 V point failed the settle check at tt (VCTRL span 4.2 mV) and at ss (2.4 mV), because the release leaves the phase up to 4 ps from the free loop's lock and VCTRL settles over about five cycles. Holding VCTRL itself during the preset found the wrong phase (85 ps against 112 ps at 0.40 V, tt, schematic), because the ripple on VCTRL changes the pump's balance, so C1 is held and VCTRL moves as in lock.
-- With a 20 ps step limit the pump's charge balance came out 4.5 ps off and the spur 1.5 dB high: -65.8 dBc at 0.40 V against -67.3 dBc with a 5 ps limit (scratch copies of the spur deck, tt, schematic). A 40 ps limit left 9 ps of numerical jitter on the edge offset and 3.5 mV on VCTRL. Fix: trtol 2 with the 20 ps limit, which gives -67.4 dBc (trtol 3 gave -65.6 dBc, trtol 1 -67.2 dBc). It costs about 1.4 times the plain 20 ps run per cycle. Device bypass saved 5 % and moved the spur by 0.9 dB, so it is not used. Open: a whole run now takes 4.7 CPU minutes at tt and 4.2 at ss (spur bench, schematic, machine load 9 to 10), about 50 minutes for the 11 runs of sign-off against the 25 minutes set for them.
+- Starting each spur point in lock from a preset was tried to shorten the run. VCTRL was held while the detector left its power-up state, then C1 was held at the lock point for 10 reference cycles while a bench loop moved the divided phase by 0.2 cycles per pC of the pump's net charge, followed by six free cycles and the 32-cycle window (305 ns). It passed the settle check and gave -67.4 dBc at tt, -63.9 dBc at ss and -74.1 dBc at ff, worst at 0.40 V, for 4.2 to 5.0 CPU minutes a run at machine load 9 to 10 (spur bench, schematic). It failed at tt mismatch sample 1, 0.85 V: the net charge at zero phase was about -140 fC a cycle there, and the preset loop, whose charge reaches C1 one cycle late through R1, rang between -150 and +680 ps, so the window started 89 mV off and did not settle. A quarter of that gain still left VCTRL spanning 23 mV over the window there. Holding VCTRL itself instead of C1 found the wrong phase (85 ps against 112 ps at 0.40 V, tt), because the ripple on VCTRL changes the pump's balance. Not kept: the bench still starts from phase zero and runs 0.5 us. Open: the preset loop needs a gain that holds over the pump's whole range of slopes.
+- With the bench's 20 ps step limit the pump's charge balance comes out 4.5 ps off and the spur 1.5 dB high: -65.8 dBc at 0.40 V, tt, against -67.3 dBc with a 5 ps limit (scratch copies of the spur deck with the preset start, schematic). A 40 ps limit left 9 ps of numerical jitter on the edge offset and 3.5 mV on VCTRL. trtol 2 with the 20 ps limit gave -67.4 dBc (trtol 3 -65.6 dBc, trtol 1 -67.2 dBc) at about 1.4 times the cost per cycle, and device bypass saved 5 % but moved the spur by 0.9 dB. Open: the bench's figure is pessimistic by about 1.5 dB at 0.40 V, and the fix adds CPU time.
 
 - ngspice `meas` prints `name = value` lines, which sign-off reads as figures. Every `meas` in a control block is sent to /dev/null, and only figures are echoed.
 - `>` and `<` inside `.control` expressions are redirections. Benches use `gt` and `lt`.
