@@ -60,7 +60,7 @@ timing() {
     awk -v corner="$1" -v ratio="$2" '$1 == corner && $2 == ratio { print $3, $4, $5; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
 tt 25 21.30 28.0 1.503
-tt 26 21.65 28.0 1.961
+tt 26 21.65 28.0 1.526
 ss 25 21.30 28.0 1.0
 ss 26 21.83 28.0 1.0
 ff 25 21.30 28.0 1.0

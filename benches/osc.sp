@@ -80,6 +80,12 @@ set mos_pairs = ( xpairp tp tn
 + xpass ib xosc.gtail
 + xpass en_osc xosc.gtail
 + xpass en_osc vref0
++ xpassp ib xosc.enb
++ xpassp ib xosc.gtail
++ xpassp ib vdd_osc
++ xpassp xosc.enb xosc.gtail
++ xpassp xosc.enb vdd_osc
++ xpassp xosc.gtail vdd_osc
 + xoff xosc.gtail xosc.enb
 + xoff xosc.enb vref0
 + xenp xosc.enb en_osc
@@ -194,6 +200,10 @@ set passive_where = none
 set startup_all = 1
 set startup_min = 1e9
 set startup_where = none
+set code_4g00 = -1
+set code_4g16 = -1
+set best_4g00 = 1e9
+set best_4g16 = 1e9
 
 * sources are altered in place, since alterparam needs a reset that rebuilds every model
 let vsup = @vdd[dc]
@@ -204,6 +214,9 @@ let t_ramp = t_cap + 0.3n
 let t_ramp_end = t_ramp + 0.5n
 let t_duty_from = 5.5n
 let t_stop = 8.6n
+let t_loop_early = 50n
+let t_loop_read = 61.5n
+let t_loop_stop = 72n
 alter @vramp[pwl] = [ 0 0 $&t_ramp 0 $&t_ramp_end 0.03 ]
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -216,6 +229,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
+  set seg_ok = 0
   foreach vcv 0.40 0.55 0.70 0.85 1.00 1.15 1.30
     alter vctrl dc = $vcv
     tran 2p $&t_stop 0 $&h_max
@@ -265,8 +279,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let p_buf = -1000*i_buf*v(vdd)[0]
     let tail = -i_osc
 
-    * duty cycle of both buffer outputs over one period. The buffers' coupled inputs are still settling,
-    * so the period is taken at a fixed time before the ramp
+    * early duty cycle of both outputs over one period, a column that the table's reader needs; the duty
+    * loop is still settling here, so the judged duty comes from the longer runs after the sweep
     let t_duty = 0
     meas tran t_duty when vd=0 rise=1 td=$&t_duty_from > /dev/null
     let ckp_rise = 0
@@ -326,6 +340,46 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         set passive_max = "$&stress"
         set passive_where = "$device between $node_a and $node_b at band $band vctrl $vcv"
       end
+    end
+
+    * crossings of both targets on this band's curve; the one nearest VCTRL 0.85 V is each preset
+    if ok
+      if $seg_ok
+        let f0 = $prev_freq
+        let v0 = $prev_vc
+        let v1 = $vcv
+        let lo = f0
+        let hi = freq
+        if freq lt f0
+          let lo = freq
+          let hi = f0
+        end
+        if (lo le 4.00e9) and (hi ge 4.00e9) and (hi gt lo)
+          let vx = v0 + (4.00e9 - f0)*(v1 - v0)/(freq - f0)
+          let dist = abs(vx - 0.85)
+          let best = $best_4g00
+          if dist lt best
+            set best_4g00 = "$&dist"
+            set lock_4g00 = "$&vx"
+            set code_4g00 = $band
+          end
+        end
+        if (lo le 4.16e9) and (hi ge 4.16e9) and (hi gt lo)
+          let vx = v0 + (4.16e9 - f0)*(v1 - v0)/(freq - f0)
+          let dist = abs(vx - 0.85)
+          let best = $best_4g16
+          if dist lt best
+            set best_4g16 = "$&dist"
+            set lock_4g16 = "$&vx"
+            set code_4g16 = $band
+          end
+        end
+      end
+      set seg_ok = 1
+      set prev_freq = "$&freq"
+      set prev_vc = $vcv
+    else
+      set seg_ok = 0
     end
 
     set row = "$band $vcv $&freq $&amp $&cvctrl $&tail $&duty_p $&duty_n"
@@ -402,6 +456,75 @@ if $startup_all
   echo "startup_margin_min = $startup_min"
 else
   echo "start-up margin: an operating point or admittance could not be read"
+end
+
+* settled duty of both buffer outputs at each preset band and lock point, read over 40 periods
+* from 61.5 ns; the buffers' duty cycle loop settles in about 45 to 60 ns from the kick
+set duty_ok = 1
+if ($code_4g00 lt 0) or ($code_4g16 lt 0)
+  set duty_ok = 0
+  echo "settled duty: no preset for a target"
+  set presets = ( )
+else
+  set presets = ( $code_4g00 $lock_4g00 $code_4g16 $lock_4g16 )
+end
+set duty_min = 100
+set duty_max = 0
+alter @vramp[pwl] = [ 0 0 1 0 ]
+let k = 1
+while k le $#presets
+  set pcode = $presets[$&k]
+  let k = k + 1
+  set plock = $presets[$&k]
+  let k = k + 1
+  let code = $pcode
+  let bit0 = vsup*(code - 2*floor(code/2))
+  let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
+  let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
+  let bit3 = vsup*floor(code/8)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vb3 dc = $&bit3
+  alter vctrl dc = $plock
+  tran 2p $&t_loop_stop 0 $&h_max
+  let half = 0.5*v(vdd)
+  foreach side ckp ckn
+    foreach from $&t_loop_early $&t_loop_read
+      let r1 = 0
+      let f40 = 0
+      let r41 = 0
+      meas tran r1 when v($side)=half rise=1 from=$from > /dev/null
+      meas tran f40 when v($side)=half fall=40 from=$&r1 > /dev/null
+      meas tran r41 when v($side)=half rise=41 from=$from > /dev/null
+      if (r1 le $from) or (f40 le r1) or (r41 le f40) or (r41 ge $&t_loop_stop)
+        set duty_ok = 0
+        set read_ok = 0
+        echo "band $pcode vctrl $plock: $side duty not measured over 40 periods from $from s"
+      else
+        set read_ok = 1
+        let duty = ((f40 - r1) - 39*(r41 - r1)/40)/((r41 - r1)/40)*100
+        echo "band $pcode vctrl $plock: $side duty $&duty % over 40 periods from $from s"
+      end
+    end
+    if $read_ok
+      let low = $duty_min
+      let high = $duty_max
+      if duty lt low
+        set duty_min = "$&duty"
+      end
+      if duty gt high
+        set duty_max = "$&duty"
+      end
+    end
+  end
+  destroy all
+end
+if $duty_ok
+  echo "ck_duty_min_pct = $duty_min"
+  echo "ck_duty_max_pct = $duty_max"
+else
+  echo "settled duty: a crossing could not be read"
 end
 .endc
 .end

@@ -12,9 +12,9 @@ xdiode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29
 xtail tail gtail VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad={10*10*0.29} as={10*10*0.29} pd={20*(10+0.29)} ps={20*(10+0.29)}
 * 50 times the diode for 5 mA, long channel for low flicker
 xpass IB EN gtail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xpassp IB enb gtail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* the nmos alone has little overdrive near IB at ss -40 c and left the tail rising for over 100 ns, so a pmos completes a transmission gate
 * carries no dc current
+xpassp IB enb gtail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* the nmos alone has little overdrive near IB at ss -40 c and left the tail rising for over 100 ns, so a pmos completes the pass gate
 xoff gtail enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}

@@ -16,7 +16,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - That start was not the tank kick. The first pass left the pump free, which drove VCTRL and the filter to the supply (1.89 V at ff), and the second pass set only VCTRL, the two filter nodes and DUMMY by `.ic`, so the nodes that no `.ic` names (the terminals inside the filter resistors, the varactors' own nodes) pulled VCTRL back up. Fix: the first pass holds VCTRL at the run's start voltage (the settled VCTRL, 1.3 V, or the 10/21 tap for the preset start) through a source that the second pass does not have.
 - With one first pass for each deck, ratio 26's own deck (tt) failed gmin and source stepping and fell back to ngspice's transient operating point, which ran over five CPU minutes, while ratio 25's converged in 27 s. Fix: every first pass of a set is the first deck's, with VCTRL held at each deck's own start.
 - The fit run's operating point failed gmin and source stepping at ff -40 C with band 9, and ngspice's transient fallback ran its default 10 us of the oscillating deck (over ten CPU minutes before it was stopped). Fix: `optran` limits that fallback to 30 ns in the fit run, and to 0.4 us in every first pass, where the tank is at rest and the pump's mirror gate needs that long to charge.
-- With the tt presets of the first oscillator (bands 11 and 4), the first DIV edge after the counters' release came 1.26 ns (ratio 25) and 1.76 ns (ratio 26) after its REF edge, and DIV then slipped about 100 ps a cycle later, because band 11 runs 1.7 % low at VPRESET (loop bench, tt, six cycles, schematic). Fix: bands 8 and 1 from the oscillator bench at tt 27 C (lock points 0.873 and 0.908 V), and the first REF edge moved to 1.503 and 1.961 ns so that the first DIV edge lands about 0.5 ns late.
+- With the tt presets of the first oscillator (bands 11 and 4), the first DIV edge after the counters' release came 1.26 ns (ratio 25) and 1.76 ns (ratio 26) after its REF edge, and DIV then slipped about 100 ps a cycle later, because band 11 runs 1.7 % low at VPRESET (loop bench, tt, six cycles, schematic). Fix: bands 8 and 1 from the oscillator bench at tt 27 C (lock points 0.873 and 0.908 V), and the first REF edge moved so that the first DIV edge lands about 0.5 ns late (574 ps for ratio 25 and 65 ps for ratio 26 in the run below, after which ratio 26's REF edge moved 0.435 ns earlier).
+- The whole loop at tt did not lock in 110 cycles after the pump's release (loop bench, tt, `LOOP_CYCLES=110`, schematic). At the first detector event after the release VCTRL fell from 0.84 to 0.22 V within 0.2 ns (ratio 26, DIV 50 ps late), about 0.7 pC, far more than the pump's 500 uA carries in one detector pulse, and each of the next ten or so events took another 0.3 V. The offset then swung to -712 ps (ratio 25) and -933 ps (ratio 26) with the sampled VCTRL between 0.38 and 1.23 V, and returned by about 300 ns. Over the last 32 cycles the offset sat at -51 and -45 ps but still drifted (-8.3 ps against 5 ps), and the sampled VCTRL still crept up on the R1 C1 tail (span 5.0 mV against 2 mV), so locked = 0. Power over that window was 26.1 mW. The run took 77.7 CPU minutes for both ratios at a load of about 10 on 8 cores (3.2 CPU s per ns of the whole deck). Open: the charge step at the first events looks like charge sharing with a pump node held away from VCTRL while HOLD steers the currents into DUMMY, not yet confirmed, since the pump's inner nodes were not saved. The tail suggests that 144 cycles lock, at about twice the CPU that the run should take.
+- The fit run at ff -40 C disagrees with the oscillator bench for band 1: 4.36 to 4.26 GHz over VCTRL 0.4 to 1.3 V, against 4.22 to 4.10 GHz in the oscillator bench, while band 9 agrees within 1 % (fit 4.09 to 3.98 GHz, bench 4.05 to 3.94 GHz). The fit's operating point falls back to a 30 ns transient, and the frequency in band 1 still rose from 4.31 to 4.36 GHz through the first level, so the start state, not the oscillator, is the likely cause: with the oscillator enabled only after the operating point (a scratch copy of the fit deck), band 1 read 4.28 falling to 4.17 GHz at 0.4 V. Open: the fit needs a settled start before ff ratio 26 can be judged, and the two-run form at ff stops at its check that band 1 reaches 4.16 GHz.
 - In the transistor run of the two-run form, ngspice's transient fallback for the operating point ran over ten CPU minutes on ratio 26 at ss without finishing, while ratio 25 took one. Fix: the first deck's operating point now serves both ratios, which differ only in band and S levels.
 - The first sign-off run oversubscribed the machine (load 17 on 8 cores) because the spur bench ran its three points side by side inside one sign-off slot. Fix: one spur point at a time, and 90 minutes for the loop and spur benches.
 - 60 ns of the whole transistor deck took 4.7 minutes. Cause: about 880 transistors at 5 ps steps, about 12 ms a step. Fix: KLU, a 7.5 ps maximum step, presets at the transistor loop's own lock voltage, and a 1.0 us run (lock is reached by about 0.6 us).
@@ -66,7 +68,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The prescaler bench read 4.0 GHz at ss 125 C although the prescaler divided correctly there. Cause: clocked from its operating point, the prescaler took 2.6 ns (11 input periods at 4.4 GHz) to start dividing, and the run ended first. Fix: each run is judged from 3 ns on. The bench also holds RESTART over the operating point, which otherwise failed to converge and left the prescaler stuck at ss -40 C.
 - Open: with the tank buffer resized for full swing at ss -40 C, the divider counts 25 and 26 to 4.5 GHz there (schematic, divider bench), against the planned 4.6 GHz, and to 4.7 GHz at ss 125 C. At 4.6 GHz and ss -40 C some divide-by-3 cycles of the prescaler stretch to 4 input periods where MC changes, while the prescaler alone divides by 3 with MC held high at 4.6 GHz. MC changes near the falling edge of the prescaler clock, while the first flip-flop's input stage can only discharge; that cause is not yet confirmed by a run.
 - Open: with the tank buffer whose first stage has a 290 fF coupling capacitor and a res_high_po bias resistor of l = 50, the prescaler starts dividing only 9 to 26 ns after the start at ss -40 C (4.1 to 4.8 GHz, divider bench at the ss_cold crossing), so no sweep point reaches three judged divider periods and fmax_ghz is not measured there. Once started, it counts 25 and 26 correctly at 4.4 GHz. The benches allow 2 to 3 ns for the tank buffer to settle.
-- The divider bench took 744 CPU seconds at tt and 915 at ss -40 C (load 5 to 7 on 8 cores), against the 240 or so that CI can give each of its four runs. Cause: fifteen transients, each with its own operating point and 2 ns start, ran five divider periods a point at 50 steps an input period. Fix: one transient. The tank sine follows a piecewise-linear phase, so its frequency steps without a phase jump. The ratio change run at 4.4 GHz comes first, and its periods before the first step and after the last give the 4.4 GHz points. Then 3.7, 4.1, 4.5, 4.6, 4.7 and 4.8 GHz follow, with S stepped at each. Each point is a window of three divider periods and five input periods, judged on the whole periods after the one that holds its step (at least two), and the maximum step is 5.2 ps, 1/40 of the 4.8 GHz period. At tt the bench then took 352 CPU seconds with the same figures (fmax_ghz 4.8, mc_margin_ps 209.82 against 209.77, ratio_change_ok 1). Open: at ss -40 C the run still took 919 CPU seconds for the same 61 000 time points as at tt, 2.6 times the cost a point, for a cause not yet found.
+- The divider bench took 744 CPU seconds at tt and 915 at ss -40 C (load 5 to 7 on 8 cores), against the 240 or so that CI can give each of its four runs. Cause: fifteen transients, each with its own operating point and 2 ns start, ran five divider periods a point at 50 steps an input period. Fix: one transient. The tank sine follows a piecewise-linear phase, so its frequency steps without a phase jump. The ratio change run at 4.4 GHz comes first, and its periods before the first step and after the last give the 4.4 GHz points. Then 3.7, 4.1, 4.5, 4.6, 4.7 and 4.8 GHz follow, with S stepped at each. Each point is a window of three divider periods and five input periods, judged on the whole periods after the one that holds its step (at least two), and the maximum step is 5.2 ps, 1/40 of the 4.8 GHz period. At tt the bench then took 352 and 450 CPU seconds in two runs with the same figures (fmax_ghz 4.8, mc_margin_ps 209.73 against 209.77, ratio_change_ok 1). Open: at ss -40 C the run still took 919 CPU seconds for the same 61 000 time points as at tt, 2.6 times the cost a point, for a cause not yet found.
 - At ss -40 C the prescaler starts dividing only about 4.3 ns into the run (first DIV edge at 9.4 ns at 4.4 GHz against 7.2 ns at tt, divider bench, schematic). With the counters released at 2.05 ns the 4.4 GHz points held two judged periods and failed on that count (fmax_ghz 4.1), and the ratio change run had no whole period before its first step and went unjudged. The late start also moves every step of S by about 0.4 of a divider period, which brings one close to the reload. Fix: RESTART is released at 6.1 ns, 27 whole periods at 4.4 GHz. The bench then reads fmax_ghz 4.4, ratio_change_ok 1 and mc_margin_ps 143.66 at ss -40 C.
 - Open: at ss -40 C with the present tank buffer the divider counts 28 27 26 at 4.5 GHz and ratio 26 (divider bench, schematic), and the earlier fifteen-run bench counted 26 26 26 25 there, so fmax_ghz is 4.4 at ss -40 C against the 4.5 read with the earlier tank buffer.
 
