@@ -452,8 +452,12 @@ run_started() {
     local name nodes ops=() first=$1 hold
     # The transient fallback is cut from its default 10 us to 0.4 us, which still charges the pump's
     # 30 pF mirror gate; the untouched tank stays at rest there.
+    local first_hold
+    first_hold=$(grep -m 1 '^\*op ' "$first.sp" | cut -c 5-)
     for name in "$@"; do
         hold=$(grep -m 1 '^\*op ' "$name.sp" | cut -c 5-)
+        # a deck held where the first is shares its operating point
+        [ "$name" = "$first" ] || [ "$hold" != "$first_hold" ] || continue
         # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
         # point with VPRESET at 1.82 V (ff -40 C). The preset start puts the filter at VPRESET by .ic instead.
         awk -v hold="$hold" '/^\.ic /{ next } /^\*op /{ print hold; next } /^\.save/{ exit }
@@ -465,6 +469,9 @@ run_started() {
     simulate "${ops[@]}"
     account "${ops[@]}"
     for name in "$@"; do
+        if [ "$name" != "$first" ] && [ "$(grep -m 1 '^\*op ' "$name.sp" | cut -c 5-)" = "$first_hold" ]; then
+            cp "$first.start" "$name.start" 2>/dev/null || rm -f "$name.start"
+        fi
         [ -s "$name.start" ] || fail "no operating point from ${name}_op; see ${name}_op.log"
         # the fallback can settle the bias on a false point, which VPRESET shows
         local vpreset

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Open items say so.
+Each entry is a failure met while building and repairing the blocks, with its cause and the fix. Open items say so.
 
 ## Closed loop
 
@@ -14,7 +14,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The two-run form at ss (loop bench, schematic, ss 125 C) did not lock. Its fit run put 4.00 GHz at VCTRL 0.57 V in band 9 and 4.16 GHz at 0.59 V in band 3, so the presets, chosen before the oscillator's second-round change, no longer centre the lock point. From VCTRL 1.3 V both ratios settled within the 200 cycles (offset span 3.5 ps, drift -3.5 ps, sampled VCTRL span 0.49 mV over the last 32), but with DIV 122 ps early against the 100 ps limit. A static offset that large points to a net current on VCTRL or pump mismatch at 0.57 V, where the pump was matched only at 0.4, 0.85 and 1.3 V. Open: the presets must be refreshed from the oscillator bench, and the offset at a low lock point checked in the pump bench.
 - The two-run form at ff (loop bench, schematic, ff -40 C, with bands 10 and 2 put in for the test because the preset bands 14 and 6 no longer reach the targets) counted right and corrected with the right sign on transistors (DIV periods of exactly 25 and 26 tank periods, 250 and 260 CLK_OUT edges in 10 reference periods, VCTRL falling while DIV was late), but the settling run had not settled after 160 cycles from VPRESET (offset span 144 ps, sampled VCTRL span 30 mV over the last 32). Fix: 240 cycles at ff. The transistor run then started near lock, not in it: its VCTRL rose from 0.77 to 1.32 V within 3 ns of the start and was still 0.82 V at the pump's release.
 - That start was not the tank kick. The first pass left the pump free, which drove VCTRL and the filter to the supply (1.89 V at ff), and the second pass set only VCTRL, the two filter nodes and DUMMY by `.ic`, so the nodes that no `.ic` names (the terminals inside the filter resistors, the varactors' own nodes) pulled VCTRL back up. Fix: the first pass holds VCTRL at the run's start voltage (the settled VCTRL, 1.3 V, or the 10/21 tap for the preset start) through a source that the second pass does not have.
-- With one first pass for each deck, ratio 26's own deck (tt) failed gmin and source stepping and fell back to ngspice's transient operating point, which ran over five CPU minutes, while ratio 25's converged in 27 s. Fix: every first pass of a set is the first deck's, with VCTRL held at each deck's own start.
+- With one first pass for each deck, ratio 26's own deck (tt) failed gmin and source stepping and fell back to ngspice's transient operating point, which ran over five CPU minutes, while ratio 25's converged in 27 s. Fix: every first pass of a set is the first deck's, with VCTRL held at each deck's own start, and decks held at the same voltage (both ratios of the preset start) share one pass.
 - The fit run's operating point failed gmin and source stepping at ff -40 C with band 9, and ngspice's transient fallback ran its default 10 us of the oscillating deck (over ten CPU minutes before it was stopped). Fix: `optran` limits that fallback to 30 ns in the fit run, and to 0.4 us in every first pass, where the tank is at rest and the pump's mirror gate needs that long to charge.
 - With the tt presets of the first oscillator (bands 11 and 4), the first DIV edge after the counters' release came 1.26 ns (ratio 25) and 1.76 ns (ratio 26) after its REF edge, and DIV then slipped about 100 ps a cycle later, because band 11 runs 1.7 % low at VPRESET (loop bench, tt, six cycles, schematic). Fix: bands 8 and 1 from the oscillator bench at tt 27 C (lock points 0.873 and 0.908 V), and the first REF edge moved so that the first DIV edge lands about 0.5 ns late (574 ps for ratio 25 and 65 ps for ratio 26 in the run below, after which ratio 26's REF edge moved 0.435 ns earlier).
 - The whole loop at tt did not lock in 110 cycles after the pump's release (loop bench, tt, `LOOP_CYCLES=110`, schematic). At the first detector event after the release VCTRL fell from 0.84 to 0.22 V within 0.2 ns (ratio 26, DIV 50 ps late), about 0.7 pC, far more than the pump's 500 uA carries in one detector pulse, and each of the next ten or so events took another 0.3 V. The offset then swung to -712 ps (ratio 25) and -933 ps (ratio 26) with the sampled VCTRL between 0.38 and 1.23 V, and returned by about 300 ns. Over the last 32 cycles the offset sat at -51 and -45 ps but still drifted (-8.3 ps against 5 ps), and the sampled VCTRL still crept up on the R1 C1 tail (span 5.0 mV against 2 mV), so locked = 0. Power over that window was 26.1 mW. The run took 77.7 CPU minutes for both ratios at a load of about 10 on 8 cores (3.2 CPU s per ns of the whole deck). Open: the charge step at the first events looks like charge sharing with a pump node held away from VCTRL while HOLD steers the currents into DUMMY, not yet confirmed, since the pump's inner nodes were not saved. The tail suggests that 144 cycles lock, at about twice the CPU that the run should take.
@@ -43,7 +43,7 @@ Each entry is a failure met while building the first cut, with its cause and the
   - A loop on the first stage's bias had almost no effect. Cause: the first stage's output is a slewed wave, so its bias moves only the mean that the second coupling capacitor removes (28 points per volt), and more than 0.13 V below the trip point the duty cycle fell again. Fix: the loop sets the second stage's bias (57 points per volt).
   - Comparing OUT with its complement out4 settled at 45.4 % at ss -40 C. Cause: neither output crosses half the supply at its mean, and the output inverter rises about 19 ps slower than it falls. Fix: half the supply from a resistor divider as the reference.
   - With 0.8 pF on the loop's output and 2.5 uA of tail current the bias slewed for over 100 ns. Fix: 0.4 pF and 5 uA.
-  - Open: the oscillator bench reads CKP and CKN 5.5 ns after its kick, before the loop has settled, and gives 46.5 to 47.3 % at tt and 47.6 to 49.2 % at ss 125 C (schematic) where the gate bench, 100 ns after the start, gives 49.6 to 50.1 % and 50.6 to 50.8 %. The loop settles in about 45 ns from its operating point.
+  - The oscillator bench read CKP and CKN 5.5 ns after its kick, before the loop had settled, and gave 46.5 to 47.3 % at tt and 47.6 to 49.2 % at ss 125 C (schematic) where the gate bench, 100 ns after the start, gave 49.6 to 50.1 % and 50.6 to 50.8 %. Fix: see the duty read at the presets below.
   - Open: in the divider bench at ss 125 C every point from 3.7 to 4.7 GHz counts 25 and 26, but the first window (4.4 GHz, ratio 25, 10 to 24.6 ns) holds only one judged divider period, so fmax_ghz reads 4.1 GHz. The window falls inside the duty cycle loop's settling after the start.
   - Open: while EN is high and the tank is still, the loop closes through the DC-coupled stages from the second stage to the output and CKP and CKN toggle at tens of MHz (tt, ss -40 C and ff 125 C). The outgate is held by CLEAR through that time.
   4. As 2, with the output pmos set to centre the corners: CKN 44.4 to 45.9 % at tt -40 C, 44.6 to 45.0 % at tt, 46.3 to 46.5 % at tt 125 C, 49.8 to 52.7 % at ss 125 C, 47.3 to 47.6 % at ff -40 C and 48.3 to 48.4 % at ff 125 C (gate bench, schematic).
@@ -54,7 +54,7 @@ Each entry is a failure met while building the first cut, with its cause and the
   2. A 30 mV VCTRL pulse early in the run, back down before the frequency is read, moved the VCTRL capacitance by -8 to +9 % against the later ramp, because the tank is still starting, and saved no CPU time.
   3. A 7 ps step moved the VCTRL capacitance by up to 10 %. Device bypass (`bypass=1`) stopped source stepping from converging.
 - The bands read 0.12 to 0.15 % low. Cause: trapezoidal steps of h show a tank at f as atan(pi f h)/(pi h), (pi f h)^2/3 low at 5 ps. Fix: the bench undoes it from the steps that it used and then agrees with a 1 ps run within 0.005 % (band 0, VCTRL 0.4 V, tt -40 C, schematic). At tt -40 C this moves margin_4g16_pct from 1.68 to 1.54 %, the 4.16 GHz preset from band 2 to band 3, and the 4.00 GHz lock point from 0.845 to 0.875 V (osc bench, schematic). `tests/osc_step_test.sh` checks the correction on an ideal tank.
-- The tank buffer duty cycle is still moving when the bench reads it at 5.5 ns. CKN goes from 45.0 % at 3 ns to 45.6 % at 5.5 ns and 46.7 % at 9.5 ns (band 0, VCTRL 0.4 V, tt -40 C, schematic). Open: the duty figures are read at a fixed time, not in a settled state.
+- The tank buffer duty cycle is still moving when the bench reads it at 5.5 ns. CKN goes from 45.0 % at 3 ns to 45.6 % at 5.5 ns and 46.7 % at 9.5 ns (band 0, VCTRL 0.4 V, tt -40 C, schematic). Fix: after the sweep the bench runs 72 ns at each preset's band and lock point and reads both outputs over 40 periods from 61.5 ns, and again from 50 ns as a check that the loop has settled. This gives 49.72 to 49.75 % at ss -40 C (bands 9 and 3 at 0.855 and 0.887 V), 49.45 to 49.46 % at tt -40 C and 50.21 to 50.24 % at ss 125 C, with the 50 ns window within 0.1 point, where the 5.5 ns read gave 44.0 to 46.4 % at ss -40 C (osc bench, schematic). The early read stays in the bands table only because its reader needs the columns, and the bench's post step drops the reader's own duty figures.
 
 ## Divider
 
@@ -113,8 +113,10 @@ Each entry is a failure met while building the first cut, with its cause and the
   5. Kept: the second flip-flop takes sync1 inverted and drives the latch's gates directly, with a 4 um nmos stack and a 12 um enable pmos: tt 47.1 %, ff 125 C 48.9 %, ss -40 C 36.6 %, and at the crossings ff_high_passives 48.6 %, ff_hot_low 49.2 %, ss_cold 36.6 %, ss_low_passives 42.8 %. Gate bench: tt 46.2 %, tt -40 C 40.1 %, tt 125 C 45.0 %, ss 125 C 41.6 %, ff -40 C 49.2 % and ff 125 C 46.2 %, with no extra edge; ss -40 C is not measured (the tank does not start, below).
   6. The pmos stack fed two inverters late: gate bench tt -40 C 45.6 %, but tt 34.3 %, both at the last pulse before one disable of the sweep. Not kept.
   Open: at tt -40 C (gate bench) the last pulse before one of the 24 disables is 40.1 %, the new data reaching the pmos stack while ckg's slow rising edge still holds it open. At ss 125 C (gate bench, 41.6 %) and ss -40 C (outgate bench, 36.6 %, with a CK of 45.6 % high time) the first pulse after an enable is short: the enable reaches the NAND about 60 ps before ckg rises at ss -40 C but is still rising, so the NAND's stack pulls the first edge late.
+  With the oscillator's tail now fully up by the sweep, the tank runs 0.1 to 0.6 % faster in the gate bench (4.1041 against 4.0784 GHz at ss 125 C), so the swept phases fall elsewhere and the shortest pulse is 38.6 % at tt -40 C, 38.5 % at ss 125 C and 44.9 % at tt 125 C, against 46.0 % at tt 27 C, 49.2 % at ff -40 C and 46.2 % at ff 125 C, still with no extra edge (gate bench, schematic). The latch's clock phases are not yet reordered.
 - With the tank buffer's duty cycle loop CKN is 49.5 to 50.8 % over the sweep in the gate bench at tt (27, -40 and 125 C), ss 125 C and ff (-40 and 125 C), against 44.6 to 52.7 % before (schematic).
 - In the gate bench at ss -40 C the tank did not start from a kick 20 to 75 ns after the oscillator's enable. Cause: the tail gate charges its 0.8 pF through the enable pass device from the bias block's IB_OSC, and reaches only 0.78 V at 80 ns and 0.80 V at 120 ns (IB at 0.91 V), so the tail carries little current for over 100 ns. The bench now enables the bias at 0.5 ns, checks that it is up at 229 ns, enables the oscillator at 230 ns and releases CLEAR at 330 ns, as the sequencer does. Open for the oscillator: at ss -40 C the tank still does not start from kicks 20, 40 and 60 ns after its enable. With a kick every 10 ns from 250 to 400 ns (a scratch copy of the gate bench, schematic) the tail gate is at 0.78 V at 340 ns and 0.81 V at 410 ns and still rising, and the tank only reaches 70 mV a side by 400 ns. The pass device has little overdrive at 1.71 V and -40 C while its source nears IB.
+- The tail's enable is now a transmission gate: a 2 um pmos on enb beside the nmos pass device. The gate bench still starts at tt 27 C, and the oscillator bench at ss -40 C keeps its rows (stress 1.79 V, start-up margin 2.72, band margins 1.59 and 1.85 %, schematic). Open: the tank still does not start at ss -40 C in the gate bench. In a scratch copy of it (schematic, to 300 ns) the tail gate now follows IB within about 80 mV, but IB itself falls to 0.49 V at 250 ns, once the 0.8 pF is connected, and climbs back only to 0.83 V at 299 ns (tail gate 0.45 and 0.75 V). The capacitance therefore charges at about 10 uA, a tenth of IB_OSC, and the tank has reached 1 mV a side by 295 ns. Why the bias block's output gives so little current below its operating point at ss -40 C is not yet known.
 - Open: the output gate takes 8.2 mW at tt in the gate bench and 8.6 mW in the outgate bench (schematic), against its 7 mW. About 2.7 mW of it is the 200 fF load.
 
 ## Benches and measurement
