@@ -109,13 +109,13 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
        REF stays low, and a band that misses the target by 0.2 % is declared locked.
      - blocks lock declaration
      - LATE also samples UP and DN 1 ns after the DIV edge.
-     - @DR12@
+     - pfd bench rows pfd_late_div_late_2ns, pfd_late_div_early_2ns, pfd_late_clear_late_0p3ns and pfd_late_clear_early_0p3ns at every corner and both temperature ends (met, schematic). The logic bench case with the oscillator 0.2 % fast is not built yet.
    * - DR-13
      - PRESENT at REF/2 runs at the rate of DIV80, so in lock every DIV80 sample reads the same value and
        the loss detector fires after every lock.
      - blocks cold start and relock
      - PRESENT is REF/4, toggling on every second falling REF edge.
-     - @DR13@
+     - refbuf bench rows refbuf_present_rate_low, refbuf_present_rate_high and refbuf_present_edge (met, schematic), and the planted fault ``tests/faults/present_ref2.patch`` (PRESENT at REF/2), which refbuf_present_rate_low catches. The logic bench sweep over 10,000 cycles is not built yet.
    * - DR-14
      - The jitter estimate left out the edge noise of refbuf, PFD, prescaler, counters, tank buffer and
        output gate. A -101 dBc/Hz in-band floor from slow edges at ss gives about 1.6 ps.
@@ -135,81 +135,81 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - blocks the layout requirement
      - ``signoff/prescaler.toml`` of kind analog with its prescaler bench at every corner and both
        temperature ends. The loop benches take the extracted netlist once it is drawn.
-     - @DR16@
+     - Sign-off of ``signoff/prescaler.toml`` in CI: the schematic item holds 4.4 GHz at every corner and both temperature ends. The layout and its DRC, LVS and extraction stand in ``signoff/pending``.
    * - DR-17
      - One CI run took about 350 CPU minutes, past the 120-minute limit on a 2-core machine.
      - blocks every landing on a 2-core machine
      - The whole transistor loop at tt only, the two-run form at ss and ff, shorter spur runs, CI under
        160 CPU minutes.
-     - @DR17@
+     - ``.ci/run`` prints its CPU and wall minutes. It is still over 160 CPU minutes (``ci_budget`` in ``signoff/pending``).
    * - DR-18
      - At ss 125 C the output gate's clock inverters cut a 48 % CK to 40.7 % and its NAND could not pull
        down, so CLK_OUT never switched while the loop bench still printed a power figure.
      - blocks gate rows at ss
      - Shorter clock path to a wider gating NAND. Power is printed only while CLK_OUT runs at M times the
        reference.
-     - @DR18@
+     - Gate bench rows gate_pulse and gate_pulse_temps (pending at ss and the temperature ends), and the loop bench, which fails unless CLK_OUT runs at M times the reference over the power window.
    * - DR-19
      - The tank buffer's first stage lost its gain at ss -40 C, so CKP reached 1.0 V and the divider
        stopped above 3.8 GHz.
      - blocks the divider row at ss cold
      - Larger coupling capacitor, wider first stage, plain inverter outputs with the enable clamp inside.
-     - @DR19@
+     - Divider bench row divider_fmax_cold at ss -40 C (4.4 GHz) and the prescaler bench at both temperature ends.
    * - DR-20
      - With Icp at 427 uA the bandwidth reached 3.02 MHz at tt -40 C.
      - degrades, can block bandwidth_low
      - Icp back to 500 uA (six R1 units).
-     - @DR20@
+     - pumpdc bench row icp_r1 at every corner and both temperature ends (497.6 uA at tt, Icp R1 within 7 %).
    * - DR-21
      - The fixed tank MOS capacitors saw 2.20 to 2.42 V gate to channel, and the off bank switches' drains
        rode near 2.2 V, against 1.95 V.
      - reliability
-     - @DR21FIX@
-     - @DR21@
+     - The fixed capacitors' channel and body sit at a 0.63 V tap, open bank bits park at a 0.9 V tap and closed bits pull to 0.32 V.
+     - Oscillator bench row osc_stress over every MOS terminal pair at every corner and both temperature ends (1.89 V at most, the supply). The MIM capacitors reach 2.17 V at ff -40 C and stand in ``signoff/pending``.
    * - DR-22
      - The oscillator bench fed an ideal 100 uA, while the bias block gives 69 to 104 uA over temperature at
        ss, so the bench's bands were not the loop's.
      - degrades band and gain figures
      - The bias block feeds the oscillator in its bench, and IB_OSC is flat over temperature.
-     - @DR22@
+     - Oscillator bench fed by the bias block. IB_OSC holds within 2 % over temperature at each corner, but the ib_osc row (90 to 110 uA) misses at ss and ff from the resistor sheet and stands in ``signoff/pending``.
    * - DR-23
      - The swallow count compared live with the P counter had 4.5 % of margin at 4.4 GHz at ss.
      - degrades, likely blocks divider_fmax once extracted
      - A separate 4-bit TSPC S counter preset at end-of-count, with MC from its zero state through a
        flip-flop.
-     - @DR23@
+     - Divider bench sweep from 3.7 to 4.8 GHz with 4.4, 4.5 and 4.6 GHz points, rows divider_mc_margin and divider_mc_margin_cold (MC slack at 4.4 GHz, 15 % of a period at least).
    * - DR-24
      - With S compared live, a ratio change between the two compares of a cycle counted 24.
      - degrades
      - S is loaded only at end-of-count.
-     - @DR24@
+     - Divider bench row divider_ratio_change: S stepped at five phases of a divider period, every cycle after each step counted right.
    * - DR-25
      - Pending rows with a wildcard hid the corners that pass, so a regression at tt would leave CI green.
      - degrades the gate
      - A project row for each corner of a pending row that passes.
-     - @DR25@
+     - Project rows per corner and temperature end in ``signoff/golvane.toml``, and exact keys rather than wildcards in ``signoff/pending`` where a row passes elsewhere.
    * - DR-26
      - The lock rule read a trace with VCTRL at 0.02 V and the offset drifting 0.6 ps a cycle as locked.
      - degrades
      - VCTRL inside 0.45 to 1.25 V, first and last offsets within 5 ps, CLK_OUT at M times the reference.
-     - @DR26@
+     - Tests of the lock measurement in ``make test``: the review's trace reads unlocked, and each new condition alone turns a locked trace unlocked.
    * - DR-27
      - The gate bench switched OUT_EN at three fixed times, at three uncontrolled clock phases.
      - degrades
      - OUT_EN swept over one measured period in about 10 ps steps in both directions, then a reference
        loss.
-     - @DR27@
+     - Gate bench: 25 enables and 25 disables stepped through one measured period, then a reference loss, CLEAR and the oscillator stop, with rows gate_sweep_enables, gate_sweep_disables and their phase gaps.
    * - DR-28
      - The spur bench used its own corner's oscillator gain, not the largest one.
      - degrades, about 1 dB
      - The largest gain magnitude over every corner and temperature, with the run that measured it.
-     - @DR28@
+     - Spur bench reads the worst line of ``benches/spur_kvco.txt`` (-260.1 MHz/V, oscillator bench at ss -40 C) and prints it with its run.
    * - DR-29
      - The ss loop run ended while ratio 26 was still settling, and at ff the whole deck's operating point
        failed and lost the VCTRL preset.
      - blocks lock_corners
      - The run starts through the product's PRESET path to VPRESET and lasts until settled.
-     - @DR29@
+     - Loop bench starts through PRESET and HOLD from a first pass with VCTRL held. Lock at tt regressed and lock at ss and ff is not met; both stand in ``signoff/pending``.
    * - DR-30
      - Stacked as if independent, the gain spread, Icp R1 and the two ratios span 2.03 to 1 in a 2 to 1
        bandwidth window.
@@ -222,12 +222,12 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
        on a band that misses the target even with the two-sided LATE.
      - blocks safe lock declaration
      - vmon, a VCTRL window monitor at about 0.45 and 1.25 V. Lock needs VCTRL inside the window.
-     - @DR31@
+     - vmon bench rows vmon_vlow_threshold, vmon_vhigh_threshold and vmon_power at every corner and both temperature ends (met, schematic). The logic cases are not built yet.
    * - DR-32
      - With the tank buffer allowed 46 % duty, the output gate's path had 2.4 ps of duty error to spend.
      - degrades the gate rows
      - Tank buffer duty 48 to 52 % at every corner and temperature end. CK and CLK_OUT duty printed apart.
-     - @DR32@
+     - Gate bench rows gate_ck_duty_low and gate_ck_duty_high, and oscillator bench rows tankbuf_duty_low and tankbuf_duty_high read after the duty-cycle loop settles.
 
 Changes after the first review
 ------------------------------
