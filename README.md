@@ -28,7 +28,39 @@ reference-loss detection, registers) is not built yet, so the benches drive the 
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the transistor schematics (no extracted layout exists yet). They were read
+from each bench's own output in one `.ci/run` on a clean clone of commit 8b39f31, while that run went on.
+The oscillator rows run at both ends of the temperature range at every corner.
+
+| corner | 4.00 GHz margin (band_4g00, 1 % min) | 4.16 GHz margin (band_4g16, 1 % min) | smallest overlap (30 % of a step min) | stress (1.95 V max) | least negative gain | tank buffer duty (48 to 52 %) |
+|---|---|---|---|---|---|---|
+| tt -40 C | 1.643 % | 1.544 % | 444 % | 1.80 V | -89.5 MHz/V | 49.4 to 49.5 % |
+| tt 125 C | 1.384 % | 1.375 % | 384 % | 1.80 V | -62.3 MHz/V | 50.0 to 50.1 % |
+| ss -40 C | 1.589 % | 1.853 % | 390 % | 1.79 V | -60.3 MHz/V | 49.7 % |
+| ss 125 C | 1.528 % | 1.703 % | 363 % | 1.78 V | -70.7 MHz/V | 50.2 % |
+| ff -40 C | 1.383 % | 1.409 % | 485 % | 1.89 V | -98.9 MHz/V | 50.1 to 50.2 % |
+| ff 125 C | 1.183 % | 1.278 % | 399 % | 1.89 V | -53.5 MHz/V | 50.3 % |
+
+| row | limit | tt | ss 125 C | ff -40 C | bench |
+|---|---|---|---|---|---|
+| divider_fmax | 4.4 GHz min | 4.8 GHz (top of sweep) | 4.7 GHz | 4.8 GHz (top of sweep) | divider |
+| divider MC margin at 4.4 GHz | 34.1 ps min | 209.7 ps | 158.9 ps | 261.4 ps | divider |
+| spur | -40 dBc max | -64.4 dBc; samples 1 to 3 and 8: -61.2 to -64.7; samples 4 and 5 not settled | -60.2 dBc | no figure | pump |
+| gate_pulse | 45 % min | 46.0 % (-40 C 38.6 %, 125 C 44.9 %) | 38.5 % (-40 C: tank does not start) | 49.2 % (125 C 46.2 %) | gate |
+| gate_edges | 0 max | 0 | 0 | 0 | gate |
+| pfd reset delay | 150 to 250 ps | 189.6 ps | 238.8 ps | 158.4 ps | pfd |
+| PRESENT period | 24.5 to 25.5 ns | 25 ns | 25 ns | 25 ns | refbuf |
+| Icp R1 | 2.657 to 3.057 V | 2.857 V | 2.727 V (-40 C 2.677 V) | 2.993 V (125 C 3.031 V) | pumpdc |
+| pump match | 2 % max | 1.14 % | 1.37 % (-40 C 1.93 %) | 1.37 % (125 C 1.97 %) | pumpdc |
+| IB_OSC | 90 to 110 uA | 99.0 uA at -40 C, 97.5 uA at 125 C | 85.1 uA (-40 C 87.3 uA) | 116.4 uA (125 C 116.1 uA) | bias |
+| lock_tt, lock_corners | 1 | still running when this was written | 0 (two-run form) | 0 (two-run form stopped at its band check) | loop |
+
+The ss two-run form (21.4 CPU minutes) counted 25 and 26 exactly on transistors, but its settling run had
+not settled (VCTRL span 5.3 mV over the last 32 cycles against 2 mV), the transistor run's CLK_OUT count
+and the sign of its correction were not right, and it reads locked = 0. At ff the fit put band 1 at 4.47 to
+4.32 GHz, above the 4.22 to 4.10 GHz of the oscillator bench, so the bench stopped at its band check for
+ratio 26. The whole tt loop, the vmon, fcount and outgate benches and the prescaler configuration had not
+finished when this was written. Every miss stands in `signoff/pending`.
 
 ## Closed-loop bench
 
@@ -56,7 +88,7 @@ gives exactly M edges in every reference period. Power is printed only over a wi
 at M times the reference.
 
 The whole runs at ss and ff have no result yet. The ss run (`make loop CORNER=ss`, commit c7f8b83 for its
-blocks) @SSWHOLE@ The ff run's first pass did not converge its operating point in 17 CPU minutes (gmin and
+blocks) was started twice and stopped both times before its transient ended (26 CPU minutes into the transient the first time), so it gives no figure. The ff run's first pass did not converge its operating point in 17 CPU minutes (gmin and
 source stepping fail at ff -40 C, and ngspice's transient fallback was still running), so it was stopped.
 
 ## Blocks
@@ -111,7 +143,7 @@ the results table above from a sign-off run's `spec/values.csv`.
 
 `.ci/run` builds the tools, runs `make test`, signs off `signoff/golvane.toml` (kind models) and
 `signoff/prescaler.toml` (kind analog, the prescaler alone), prints `signoff/pending`, and prints its own
-CPU minutes (user and system of every child) and wall minutes. @CITIME@
+CPU minutes (user and system of every child) and wall minutes. The last run on a clean clone (commit 8b39f31, 8 cores) had not printed its total when this was written. Its benches measured, per run: the whole tt loop about 38 CPU minutes a ratio for 110 cycles, the ss two-run form 21.4, the spur bench about 5.3 a sample, the oscillator bench about 5 a corner and temperature, the gate bench about 3.5, the divider bench 6 to 15. Together they are well over the 160 CPU minutes that a 2-core machine allows within CI's 120 minutes, which stands in `signoff/pending` (ci_budget).
 
 ## Open items
 
