@@ -59,8 +59,9 @@ The ss two-run form (21.4 CPU minutes) counted 25 and 26 exactly on transistors,
 not settled (VCTRL span 5.3 mV over the last 32 cycles against 2 mV), the transistor run's CLK_OUT count
 and the sign of its correction were not right, and it reads locked = 0. At ff the fit put band 1 at 4.47 to
 4.32 GHz, above the 4.22 to 4.10 GHz of the oscillator bench, so the bench stopped at its band check for
-ratio 26. The whole tt loop, the vmon, fcount and outgate benches and the prescaler configuration had not
-finished when this was written. Every miss stands in `signoff/pending`.
+ratio 26. The prescaler alone (`signoff run signoff/prescaler.toml` in the work tree at commit 20ddeec, schematic)
+counts to 5.6 GHz at tt and ff at both temperature ends, 4.6 GHz at ss 125 C and only 4.0 GHz at ss -40 C,
+where the tank buffer reaches its bias late. The whole tt loop had not finished when this was written. Every miss stands in `signoff/pending`.
 
 ## Closed-loop bench
 
