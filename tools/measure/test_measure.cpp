@@ -1206,9 +1206,9 @@ void test_pulses()
           describe(cleared_run));
     check_failure("pulses: without clear the output starts too late", pulses(cleared_file, {}));
 
-    GatedClock brief;
-    brief.clock_periods = 9;
-    check_failure("pulses: a clock of 9 periods fails", pulses(brief.write("gate_brief.txt"), {}));
+    GatedClock short_run;
+    short_run.clock_periods = 9;
+    check_failure("pulses: a clock of 9 periods fails", pulses(short_run.write("gate_short.txt"), {}));
     GatedClock idle;
     idle.output.clear();
     check_failure("pulses: an output without edges fails", pulses(idle.write("gate_idle.txt"), {}));
