@@ -45,7 +45,7 @@ The oscillator rows run at both ends of the temperature range at every corner.
 |---|---|---|---|---|---|
 | divider_fmax | 4.4 GHz min | 4.8 GHz (top of sweep) | 4.7 GHz | 4.8 GHz (top of sweep) | divider |
 | divider MC margin at 4.4 GHz | 34.1 ps min | 209.7 ps | 158.9 ps | 261.4 ps | divider |
-| spur | -40 dBc max | -64.4 dBc; samples 1 to 3 and 8: -61.2 to -64.7; samples 4 and 5 not settled | -60.2 dBc | no figure | pump |
+| spur | -40 dBc max | -64.4 dBc; samples 1 to 3 and 8: -61.2 to -64.7; samples 4 to 7 not settled at 0.40 V | -60.2 dBc | still running when this was written | pump |
 | gate_pulse | 45 % min | 46.0 % (-40 C 38.6 %, 125 C 44.9 %) | 38.5 % (-40 C: tank does not start) | 49.2 % (125 C 46.2 %) | gate |
 | gate_edges | 0 max | 0 | 0 | 0 | gate |
 | pfd reset delay | 150 to 250 ps | 189.6 ps | 238.8 ps | 158.4 ps | pfd |
