@@ -45,7 +45,7 @@ The oscillator rows run at both ends of the temperature range at every corner.
 |---|---|---|---|---|---|
 | divider_fmax | 4.4 GHz min | 4.8 GHz (top of sweep) | 4.7 GHz | 4.8 GHz (top of sweep) | divider |
 | divider MC margin at 4.4 GHz | 34.1 ps min | 209.7 ps | 158.9 ps | 261.4 ps | divider |
-| spur | -40 dBc max | -64.4 dBc; samples 1 to 3 and 8: -61.2 to -64.7; samples 4 to 7 not settled at 0.40 V | -60.2 dBc | still running when this was written | pump |
+| spur | -40 dBc max | -64.4 dBc; samples 1 to 3 and 8: -61.2 to -64.7; samples 4 to 7 not settled at 0.40 V | -60.2 dBc | no figure (the run had not finished within its time) | pump |
 | gate_pulse | 45 % min | 46.0 % (-40 C 38.6 %, 125 C 44.9 %) | 38.5 % (-40 C: tank does not start) | 49.2 % (125 C 46.2 %) | gate |
 | gate_edges | 0 max | 0 | 0 | 0 | gate |
 | pfd reset delay | 150 to 250 ps | 189.6 ps | 238.8 ps | 158.4 ps | pfd |
@@ -53,7 +53,8 @@ The oscillator rows run at both ends of the temperature range at every corner.
 | Icp R1 | 2.657 to 3.057 V | 2.857 V | 2.727 V (-40 C 2.677 V) | 2.993 V (125 C 3.031 V) | pumpdc |
 | pump match | 2 % max | 1.14 % | 1.37 % (-40 C 1.93 %) | 1.37 % (125 C 1.97 %) | pumpdc |
 | IB_OSC | 90 to 110 uA | 99.0 uA at -40 C, 97.5 uA at 125 C | 85.1 uA (-40 C 87.3 uA) | 116.4 uA (125 C 116.1 uA) | bias |
-| lock_tt, lock_corners | 1 | still running when this was written | 0 (two-run form) | 0 (two-run form stopped at its band check) | loop |
+| lock_tt, lock_corners | 1 | 1 (whole loop, 144 cycles, both ratios) | 0 (two-run form) | 0 (two-run form stopped at its band check) | loop |
+| power | 30 mW max (tt) | 26.0 mW, locked, CLK_OUT at M times the reference | | | loop |
 
 The ss two-run form (21.4 CPU minutes) counted 25 and 26 exactly on transistors, but its settling run had
 not settled (VCTRL span 5.3 mV over the last 32 cycles against 2 mV), the transistor run's CLK_OUT count
@@ -61,7 +62,9 @@ and the sign of its correction were not right, and it reads locked = 0. At ff th
 4.32 GHz, above the 4.22 to 4.10 GHz of the oscillator bench, so the bench stopped at its band check for
 ratio 26. The prescaler alone (`signoff run signoff/prescaler.toml` in the work tree at commit 20ddeec, schematic)
 counts to 5.6 GHz at tt and ff at both temperature ends, 4.6 GHz at ss 125 C and only 4.0 GHz at ss -40 C,
-where the tank buffer reaches its bias late. The whole tt loop had not finished when this was written. Every miss stands in `signoff/pending`.
+where the tank buffer reaches its bias late. At tt the whole loop locked both ratios: over the last 32 cycles the offset moved by 0.86 ps and stayed
+within 51.2 ps, and VCTRL moved by 0.34 mV between 0.887 and 0.893 V. That run took 83.6 CPU minutes for
+the two ratios and 46.2 wall minutes. Every miss stands in `signoff/pending`.
 
 ## Closed-loop bench
 
@@ -144,12 +147,11 @@ the results table above from a sign-off run's `spec/values.csv`.
 
 `.ci/run` builds the tools, runs `make test`, signs off `signoff/golvane.toml` (kind models) and
 `signoff/prescaler.toml` (kind analog, the prescaler alone), prints `signoff/pending`, and prints its own
-CPU minutes (user and system of every child) and wall minutes. The last run on a clean clone (commit 8b39f31, 8 cores) had not printed its total when this was written. Its benches measured, per run: the whole tt loop about 38 CPU minutes a ratio for 110 cycles, the ss two-run form 21.4, the spur bench about 5.3 a sample, the oscillator bench about 5 a corner and temperature, the gate bench about 3.5, the divider bench 6 to 15. Together they are well over the 160 CPU minutes that a 2-core machine allows within CI's 120 minutes, which stands in `signoff/pending` (ci_budget).
+CPU minutes (user and system of every child) and wall minutes. The run on a clean clone of commit 8b39f31 took 353.8 CPU minutes and 64.0 wall minutes on 8 cores, and both configurations read SIGNOFF OPEN. Its benches measured, per run: the whole tt loop 83.6 CPU minutes for both ratios, the ss two-run form 21.4, the spur bench about 5.3 a sample, the oscillator bench about 5 a corner and temperature, the gate bench about 3.5, the divider bench 6 to 15. Together they are well over the 160 CPU minutes that a 2-core machine allows within CI's 120 minutes, which stands in `signoff/pending` (ci_budget).
 
 ## Open items
 
 Everything not met or not built is listed in `signoff/pending`, which CI prints, and the last line of
-`signoff run` reads SIGNOFF OPEN until the list is empty. In short: lock at tt regressed with the new preset
-start and blocks, and lock at ss and ff is not met; the output gate's pulses at ss and at the temperature
+`signoff run` reads SIGNOFF OPEN until the list is empty. In short: lock at ss and ff is not met; the output gate's pulses at ss and at the temperature
 ends; the oscillator current's corner spread; the loop model and its rows; the control logic and its flow;
 the drawn prescaler; three of the four planted faults; the datasheet; the crossing table; the CI budget.
