@@ -140,8 +140,7 @@ make test                # measurement, netlist and bench-script tests
 `golvane-measure` (`tools/measure`) holds every measurement that the benches hand to a program: edges,
 frequency, band figures, divider counts, lock, power, spur and output pulses. `golvane-netcheck`
 (`tools/netcheck`) checks that the product netlists use kit devices only, with junction areas on every
-transistor, the planned ports and no multiplier on the project's own subcircuits. `tools/results.py` writes
-the results table above from a sign-off run's `spec/values.csv`.
+transistor, the planned ports and no multiplier on the project's own subcircuits.
 
 ## Sign-off and CI
 
