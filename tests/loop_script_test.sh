@@ -40,35 +40,29 @@ expect_failure "missing cell netlist" "no cell netlist" \
 expect_failure "corner with no preset" "no preset for corner" \
     SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
     SIGNOFF_CORNER=nokit SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8
+tt=(SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run"
+    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8)
 expect_failure "simulation that cannot run" "ngspice run failed" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=1
+    "${tt[@]}" LOOP_CYCLES=1
 expect_failure "two-run form that cannot run" "ngspice run failed" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=1 LOOP_FORM=two-run
+    "${tt[@]}" LOOP_CYCLES=1 LOOP_FORM=two-run
 expect_failure "unknown form" "not whole or two-run" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_FORM=short
+    "${tt[@]}" LOOP_FORM=short
 expect_failure "run length that is not a count" "not a count" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=900n
+    "${tt[@]}" LOOP_CYCLES=900n
 
 # presets: a missing ratio, a row naming no run, a garbled VCTRL
 grep -v '^tt 26 ' benches/loop_presets.txt > "$work/presets_no26.txt"
 sed 's/^\(tt 25 [0-9]* [0-9.]*\) .*/\1/' benches/loop_presets.txt > "$work/presets_norun.txt"
 sed 's/^\(tt 25 [0-9]*\) [0-9.]*/\1 0,9x/' benches/loop_presets.txt > "$work/presets_garbled.txt"
 expect_failure "preset missing for one ratio" "no preset for corner tt ratio 26" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/presets_no26.txt"
+    "${tt[@]}" LOOP_PRESETS="$work/presets_no26.txt"
 expect_failure "preset naming no run" "names no run" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/presets_norun.txt"
+    "${tt[@]}" LOOP_PRESETS="$work/presets_norun.txt"
 expect_failure "garbled preset" "garbled" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/presets_garbled.txt"
+    "${tt[@]}" LOOP_PRESETS="$work/presets_garbled.txt"
 expect_failure "missing presets file" "no presets at" \
-    SIGNOFF_HEADER="$work/header_tt.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_DIR="$work/run" \
-    SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 LOOP_PRESETS="$work/absent.txt"
+    "${tt[@]}" LOOP_PRESETS="$work/absent.txt"
 
 # the presets in the project name their run on every row
 if awk '!/^#/ && NF > 0 && NF < 5 { bad = 1 } END { exit bad }' benches/loop_presets.txt; then
