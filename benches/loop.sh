@@ -460,7 +460,11 @@ run_started() {
         [ "$name" = "$first" ] || [ "$hold" != "$first_hold" ] || continue
         # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
         # point with VPRESET at 1.82 V (ff -40 C). The preset start puts the filter at VPRESET by .ic instead.
-        awk -v hold="$hold" '/^\.ic /{ next } /^\*op /{ print hold; next } /^\.save/{ exit }
+        # The tank is shunted in this pass: the fallback transient of an unshunted tank at ff -40 C began to
+        # oscillate and ran for over 17 CPU minutes. The second pass sets both tank nodes by its own .ic.
+        local tank=0
+        grep -q '^xcoil lp ln ' "$first.sp" && tank=1
+        awk -v hold="$hold" -v tank=$tank '/^\.ic /{ next } /^\*op /{ print hold; if (tank) print "rop_tank lp ln 1"; next } /^\.save/{ exit }
             /^vpreset preset_drive /{ print "vpreset preset_drive 0 0"; next } { print }' "$first.sp" > "${name}_op.sp"
         printf '.control\nset num_threads=1\noptran 1 1 1 1n 400n 0\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$name" >> "${name}_op.sp"
         rm -f "$name.start"
