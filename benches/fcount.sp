@@ -1,8 +1,8 @@
-fcount: 2 GHz count over a 400 ns window, hold, clear, count rate sweep and power
+fcount: 2 GHz count over a 20 ns window from a preset of 760, hold, clear, count rate sweep and power
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/fcount.sp
 .option method=trap
-.param freq=2e9 window=400n
+.param freq=2e9 window=20n preset=760 span=30n settle=8n lead=4n
 
 .subckt bench_driver VDD VSS A Y
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,16 +19,32 @@ xckdrv vdd vss ckin ck bench_driver
 cw_ck ck 0 5f
 
 * window from the 80 MHz logic, opened and closed a quarter period into a high phase of
-* the clock, while the window latch is shut, so that the count is exact; clear is
-* released before and set again after
-vwin winsrc 0 pwl(0 0 {10n+0.25/freq} 0 {10n+0.25/freq+50p} {vdd} {10n+window+0.25/freq} {vdd} {10n+window+0.25/freq+50p} 0)
+* the clock, while the window latch is shut, so that the count is exact; clear is set
+* again a span after the window closes
+vwin winsrc 0 pwl(0 0 {lead+0.25/freq} 0 {lead+0.25/freq+50p} {vdd} {lead+window+0.25/freq} {vdd} {lead+window+0.25/freq+50p} 0)
 rwin winsrc window 500
 cw_window window 0 10f
-vclr clrsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {window+40n} 0 {window+40.1n} {vdd})
+vclr clrsrc 0 pwl(0 0 {lead+window+span} 0 {lead+window+span+0.1n} {vdd})
 rclr clrsrc clear 500
 cw_clear clear 0 10f
 
 xdut vdd vss ck window clear c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 fcount
+* the count starts at the preset from initial conditions on each bit's slave node s1
+* (NOT Q) and master node m1 (Q when the bit's clock is low, NOT Q when it is high),
+* so that a short window ends at the count that a 400 ns window reaches from zero
+.func bit(n) {floor(preset/pow(2, n)) - 2*floor(preset/pow(2, n + 1))}
+.ic v(xdut.t0)={vdd*bit(0)}
+.ic v(xdut.xbit1.s1)={vdd*(1 - bit(1))} v(xdut.xbit1.m1)={vdd*(bit(1) + bit(0) - 2*bit(1)*bit(0))}
+.ic v(xdut.xbit2.s1)={vdd*(1 - bit(2))} v(xdut.xbit2.m1)={vdd*(bit(2) + bit(1) - 2*bit(2)*bit(1))}
+.ic v(xdut.xbit3.s1)={vdd*(1 - bit(3))} v(xdut.xbit3.m1)={vdd*(bit(3) + bit(2) - 2*bit(3)*bit(2))}
+.ic v(xdut.xbit4.s1)={vdd*(1 - bit(4))} v(xdut.xbit4.m1)={vdd*(bit(4) + bit(3) - 2*bit(4)*bit(3))}
+.ic v(xdut.xbit5.s1)={vdd*(1 - bit(5))} v(xdut.xbit5.m1)={vdd*(bit(5) + bit(4) - 2*bit(5)*bit(4))}
+.ic v(xdut.xbit6.s1)={vdd*(1 - bit(6))} v(xdut.xbit6.m1)={vdd*(bit(6) + bit(5) - 2*bit(6)*bit(5))}
+.ic v(xdut.xbit7.s1)={vdd*(1 - bit(7))} v(xdut.xbit7.m1)={vdd*(bit(7) + bit(6) - 2*bit(7)*bit(6))}
+.ic v(xdut.xbit8.s1)={vdd*(1 - bit(8))} v(xdut.xbit8.m1)={vdd*(bit(8) + bit(7) - 2*bit(8)*bit(7))}
+.ic v(xdut.xbit9.s1)={vdd*(1 - bit(9))} v(xdut.xbit9.m1)={vdd*(bit(9) + bit(8) - 2*bit(9)*bit(8))}
+.ic v(xdut.xbit10.s1)={vdd*(1 - bit(10))} v(xdut.xbit10.m1)={vdd*(bit(10) + bit(9) - 2*bit(10)*bit(9))}
+.ic v(xdut.xbit11.s1)={vdd*(1 - bit(11))} v(xdut.xbit11.m1)={vdd*(bit(11) + bit(10) - 2*bit(11)*bit(10))}
 * gray conversion and synchronisers in the logic
 cw_c0 c0 0 10f
 cw_c1 c1 0 10f
@@ -43,7 +59,7 @@ cw_c9 c9 0 10f
 cw_c10 c10 0 10f
 cw_c11 c11 0 10f
 
-.tran 2p {window+50n} 0 10p
+.tran 2p {lead+window+span+settle+2n} 0 10p
 
 .control
 set num_threads=1
@@ -62,76 +78,105 @@ let idle_power_mw = 0
 let hold_ok = 0
 let k = 0
 
-* first the long window at 2 GHz, then short windows at higher rates
+* first 2 GHz from the preset with a 26 ns hold, then 10 ns windows at higher rates from zero,
+* each read 3 ns after the window closes and cleared 5 ns after
+let lead = 4e-9
 repeat 4
   let f = const.rates[const.k]
   if const.k eq 0
-    let w = 400e-9
-  else
     let w = 20e-9
+    let start = 760
+    let hold_span = 30e-9
+    let read_delay = 25e-9
+    let clear_settle = 8e-9
+  else
+    let w = 10e-9
+    let start = 0
+    let hold_span = 5e-9
+    let read_delay = 3e-9
+    let clear_settle = 3e-9
   end
   alterparam freq = $&f
   alterparam window = $&w
+  alterparam preset = $&start
+  alterparam span = $&hold_span
+  alterparam settle = $&clear_settle
   reset
   run
   let supply = v(vdd)[0]
   let half = supply/2
-  let tread = 10e-9 + w + 25e-9
-  let tclear = w + 48e-9
+  let tclose = const.lead + w + 0.25/f
+  let tread = const.lead + w + read_delay
+  let tclear = const.lead + w + hold_span + clear_settle
+  let tstart = const.lead - 0.5e-9
   let n = 0
   let z = 0
+  let e = 0
   let weight = 1
   let j = 0
   repeat 12
     let read = 0
     let zero = 0
+    let early = 0
     if j eq 0
       meas tran read find v(c0) at=tread
       meas tran zero find v(c0) at=tclear
+      meas tran early find v(c0) at=tstart
     end
     if j eq 1
       meas tran read find v(c1) at=tread
       meas tran zero find v(c1) at=tclear
+      meas tran early find v(c1) at=tstart
     end
     if j eq 2
       meas tran read find v(c2) at=tread
       meas tran zero find v(c2) at=tclear
+      meas tran early find v(c2) at=tstart
     end
     if j eq 3
       meas tran read find v(c3) at=tread
       meas tran zero find v(c3) at=tclear
+      meas tran early find v(c3) at=tstart
     end
     if j eq 4
       meas tran read find v(c4) at=tread
       meas tran zero find v(c4) at=tclear
+      meas tran early find v(c4) at=tstart
     end
     if j eq 5
       meas tran read find v(c5) at=tread
       meas tran zero find v(c5) at=tclear
+      meas tran early find v(c5) at=tstart
     end
     if j eq 6
       meas tran read find v(c6) at=tread
       meas tran zero find v(c6) at=tclear
+      meas tran early find v(c6) at=tstart
     end
     if j eq 7
       meas tran read find v(c7) at=tread
       meas tran zero find v(c7) at=tclear
+      meas tran early find v(c7) at=tstart
     end
     if j eq 8
       meas tran read find v(c8) at=tread
       meas tran zero find v(c8) at=tclear
+      meas tran early find v(c8) at=tstart
     end
     if j eq 9
       meas tran read find v(c9) at=tread
       meas tran zero find v(c9) at=tclear
+      meas tran early find v(c9) at=tstart
     end
     if j eq 10
       meas tran read find v(c10) at=tread
       meas tran zero find v(c10) at=tclear
+      meas tran early find v(c10) at=tstart
     end
     if j eq 11
       meas tran read find v(c11) at=tread
       meas tran zero find v(c11) at=tclear
+      meas tran early find v(c11) at=tstart
     end
     if read gt half
       let n = n + weight
@@ -139,19 +184,32 @@ repeat 4
     if zero gt half
       let z = z + weight
     end
+    if early gt half
+      let e = e + weight
+    end
     let weight = weight * 2
     let j = j + 1
   end
+  if e ne start
+    echo "error: the counter started at $&e, not at its preset $&start"
+    quit 1
+  end
   let const.counts[const.k] = n
-  let const.expected[const.k] = floor(w * f + 0.5)
+  let const.expected[const.k] = start + floor(w * f + 0.5)
   let const.cleared[const.k] = z eq 0
   if const.k eq 0
-    meas tran ion avg i(vdd) from=20n to=400n
-    meas tran ioff avg i(vdd) from=420n to=440n
-    meas tran hold_a find v(c0) at=412n
-    meas tran hold_b find v(c0) at=438n
-    meas tran hold_c find v(c9) at=412n
-    meas tran hold_d find v(c9) at=438n
+    let ton_from = const.lead + 10e-9
+    let ton_to = const.lead + w
+    let toff_from = tclose + 10e-9
+    let toff_to = tclose + 30e-9
+    let thold_a = tclose + 2e-9
+    let thold_b = tclose + 28e-9
+    meas tran ion avg i(vdd) from=$&ton_from to=$&ton_to
+    meas tran ioff avg i(vdd) from=$&toff_from to=$&toff_to
+    meas tran hold_a find v(c0) at=$&thold_a
+    meas tran hold_b find v(c0) at=$&thold_b
+    meas tran hold_c find v(c9) at=$&thold_a
+    meas tran hold_d find v(c9) at=$&thold_b
     let const.power_mw = -ion * supply * 1e3
     let const.idle_power_mw = -ioff * supply * 1e3
     let const.hold_ok = abs(hold_a - hold_b) lt 0.1 * supply and abs(hold_c - hold_d) lt 0.1 * supply

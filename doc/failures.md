@@ -132,3 +132,11 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - `>` and `<` inside `.control` expressions are redirections. Benches use `gt` and `lt`.
 - `power --to 300n` was refused on a 300 ns table because 300 times 1e-9 lies past the last time point. SPICE suffixes are now turned into exponents before the number is read.
 - A mutant that moved the VCTRL sampling phase survived the first lock tests, because every case had a flat or synchronous VCTRL. The ripple case now checks the sampled value in the sequence file.
+
+## Block benches
+
+- The short block benches took 1.8 to 5.1 CPU minutes a run under a full machine (DR-17), most of it in time steps that no row reads. The detector bench ran each of its 15 phase offsets as a 60 ns transient of its own, with a circuit reload each time. Fix: one 190 ns transient in which every offset, in ascending order so that no DIV period is shorter than a REF period, holds for two cycles and the second is measured. Each cycle is bounded on both sides and the DIV source is checked against the offset table to 0.5 ps, and the run fails if an edge is missing. One run took 22 instead of 100 CPU seconds at ff -40 C and 21 instead of 98 at ss 125 C, and over every corner and both temperature ends the reset delay, offset and dead zone figures match the previous bench to 0.01 ps (pfd bench, schematic).
+- At ff 125 C the previous detector bench measured the offsets from 0.5 to 2 ns in the slipped pairing, with DN held for 5.7 ns and a negative DN width, because the detector came out of its power-up operating point with DN set. The new sequence reaches those offsets from 0.3 ns and measures the normal pairing, so late_threshold_ps reads 900 instead of 500 ps there (pfd bench, ff 125 C, schematic). No row reads that figure.
+- Every operating point of the pump bench's four copies fell back to gmin stepping, about 1900 Newton iterations and 1.9 CPU seconds, even as the next point of a DC sweep 0.1 mV away. The bias block alone needs about 1800. With 19 operating points and a 3 us transient at 0.2 ns steps, one run took 84 CPU seconds at ff -40 C. The pumpdc run now takes 3 to 5 CPU seconds and the transient bench 16 to 21 (machine load 11). Fix: the pumpdc bench keeps copy a and the filter copy for R1, which solve in 0.25 s each, and gives the same figures to the last printed digit apart from idle currents of a few pA, which move by 10 fA. The preset, hold, sign and charge transient moved to a bench of its own (pumpstep) with the step limit at 1 ns and trtol 1. Its figures agree within 0.05 mV on the up and down steps, 3 fC on the pulse charges and 0.005 mV on the preset errors (pump transient bench, tt, ss and ff, schematic). A row on its sign check holds it in CI.
+- Tried for the pump bench and not kept: an `.if` around the transient copies stops ngspice-45 reading the kit's model parameters (undefined parameter rrdl), DC sweeps in place of single operating points save nothing because every point falls back to gmin stepping, and device bypass moved the preset error by 0.45 mV while saving no time.
+- The counter bench simulated 660 ns at 10 ps steps, 85 thousand time points, 400 ns of it the 2 GHz window. Fix: the count starts at 760 from initial conditions on each bit's latch nodes, and a 20 ns window at 2 GHz ends at the same 800 that the 400 ns window reached from zero, through the carry from 767 to 768. The 26 ns hold and the clear after it are unchanged. The faster rates count over 10 ns windows (25, 30 and 40 pulses instead of 50, 60 and 80), read their count 3 ns and clear 5 ns after the window. The run now has 18 thousand time points, and one run at ss took 41 instead of 204 CPU seconds at machine load 12. Count, hold, clear and fmax_count_ghz are unchanged at tt, ss and ff (4, 2.5 and 4 GHz), and the counting power, now averaged over 10 ns, reads about 1 % lower (fcount bench, schematic).
