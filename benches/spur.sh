@@ -9,6 +9,7 @@ fail() { echo "spur: $*" >&2; exit 1; }
 root=$(pwd)
 measure=$root/build/bin/golvane-measure
 gains=${SPUR_GAINS:-$root/benches/spur_kvco.txt}
+presets=${SPUR_PRESETS:-$root/benches/spur_presets.txt}
 
 # signoff supplies the models and the corner, so a plain run is refused
 missing=""
@@ -25,16 +26,22 @@ done
 [ -x "$measure" ] || fail "$measure is missing; run make tools"
 command -v ngspice >/dev/null || fail "ngspice is not on the path"
 [ -s "$gains" ] || fail "no oscillator gains at $gains"
+[ -s "$presets" ] || fail "no lock presets at $presets"
 
 points="0.40 0.85 1.30"
 jobs=${SPUR_JOBS:-1}
-# Each point starts in lock at its own VCTRL, and only the pump's small static offset is left to
-# settle, so 50 reference cycles of settling are enough before the 32 judged.
-stop_ns=${SPUR_STOP_NS:-500}
-record_ns=300
 fref=160e6
 ratio=25
-cycles=32
+# Each run is a whole number of reference periods, so that its end state starts the next run at the
+# same phase of the reference. Six cycles settle the start, and the last 16 are judged.
+period_ns=6.25
+settle=6
+cycles=16
+stop_ns=$(awk -v p=$period_ns -v n=$((settle + cycles + 1)) 'BEGIN { print p * n }')
+record_ns=$(awk -v p=$period_ns -v n=$settle 'BEGIN { print p * n - 2.5 }')
+# a point whose edge offset still moves by more than 1 ps over the window runs on from its end state
+steady_ps=1
+runs=${SPUR_RUNS:-6}
 
 # The largest gain magnitude of the table, over every corner and temperature, with the run that measured
 # it: the rest of its row, or else the comment line that names the row's corner.
@@ -61,13 +68,35 @@ awk -v k="$kvco_mhz" 'BEGIN { exit !(k < 0) }' || fail "the oscillator gain $kvc
 kvco=$(awk -v k="$kvco_mhz" 'BEGIN { printf "%.6e", k * 1e6 }')
 echo "oscillator gain $kvco_mhz MHz/V, the largest in $(basename "$gains") ($kvco_row, from $kvco_run)"
 
+# This run's key in the preset table: the corner, the mismatch sample (- for none) and the temperature.
+sample=${SIGNOFF_SEED:--}
+temp=$(awk '/^\.temp/ { print $2 + 0; exit }' "$SIGNOFF_HEADER")
+
+# Divided phase at each lock point, from the run that measured it: the row of this sample, else the
+# corner's own row, else zero.
+preset() {
+    local vlock=$1
+    awk -v corner="$SIGNOFF_CORNER" -v sample="$sample" -v temp="$temp" -v vlock="$vlock" '
+        /^#/ || NF == 0 || $1 == "corner" { next }
+        NF < 6 || $3 !~ /^-?[0-9.]+$/ || $4 !~ /^[0-9.]+$/ || $5 !~ /^-?[0-9]+(\.[0-9]*)?$/ { bad = 1; next }
+        $1 == corner && $3 + 0 == temp + 0 && $4 + 0 == vlock + 0 && ($2 == sample || $2 == "-") {
+            run = $6; for (k = 7; k <= NF; k++) run = run " " $k
+            if ($2 == sample) { own = $5; own_run = $2 " " run } else { base = $5; base_run = $2 " " run }
+        }
+        END {
+            if (bad) exit 2
+            if (own != "") print own, own_run
+            else if (base != "") print base, base_run
+        }' "$presets"
+}
+
 deck() {
-    local vlock=$1 data=$2
+    local mode=$1 vlock=$2 name=$3 phase=${4:-0}
     cat <<EOF
 golvane reference spur, lock at VCTRL $vlock V, corner $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.option method=trap
+.option method=trap klu
 
 .param fref=$fref kvco=$kvco ratio=$ratio vlock=$vlock
 * divider phase origin, level with the buffered reference edge
@@ -127,12 +156,39 @@ bphase 0 phase i = {1n*kvco/ratio}*(v(vctrl) - {vlock})
 bdiv div_sense 0 v = {vdd}*0.5*(1 + tanh(sin(2*pi*({fref}*(time - {tdiv}) + v(phase)))/0.05))
 xdiv1 vdd 0 div_sense div_bar bench_inv
 xdiv2 vdd 0 div_bar div bench_inv
+EOF
+    if [ "$mode" = op ]; then
+        cat <<EOF
 
-.ic v(vctrl)={vlock} v(xfilter.nr)={vlock} v(xfilter.nc)={vlock} v(dummy)={vlock} v(phase)=0
+* Operating point in lock: VCTRL and the divided phase at their presets, both detector edges reset.
+* These are sources, not .ic lines, because ngspice's transient fallback for a failed operating point
+* drops every .ic (ff -40 C).
+vhold_vctrl vctrl 0 {vlock}
+vhold_phase phase 0 $phase
+vhold_up xpfd.qup 0 0
+vhold_upb xpfd.xup.qb 0 {vdd}
+vhold_dn xpfd.qdn 0 0
+vhold_dnb xpfd.xdn.qb 0 {vdd}
+
+.control
+set num_threads=1
+optran 1 1 1 1n 400n 0
+op
+rusage time
+wrnodev $name.start
+quit
+.endc
+.end
+EOF
+    else
+        cat <<EOF
+
+* every node from the operating point in lock, or from the end of the previous run
+.include $name.start
 
 .save v(ref) v(div) v(vctrl) v(phase)
 * A 50 ps step limit leaves about 1 mV of numerical wander on VCTRL from cycle to cycle, 20 ps none.
-.tran 10p ${stop_ns}n $(( stop_ns - record_ns ))n 20p
+.tran 10p ${stop_ns}n ${record_ns}n 20p uic
 
 .control
 set num_threads=1
@@ -140,45 +196,112 @@ run
 rusage time
 * a transient that gives up still writes its data, so its end is checked
 let last = time[length(time) - 1]
-if last < ${stop_ns}e-9 - 1e-12
+if last lt ${stop_ns}e-9 - 1e-12
   echo "transient stopped at \$&last s"
   quit 1
 end
 set wr_singlescale
 set wr_vecnames
-wrdata $data v(ref) v(div) v(vctrl) v(phase)
+wrdata $name.txt v(ref) v(div) v(vctrl) v(phase)
+wrnodev $name.end
 quit
 .endc
 .end
 EOF
+    fi
 }
 
 tag() { echo "$1" | tr . v; }
 
+# one ngspice run, its user and system seconds in NAME.cpu
+simulate() {
+    local name=$1
+    TIMEFORMAT='%U %S'
+    { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu"
+}
+
+# lock figures over the judged window
+lock_of() {
+    "$measure" lock "$1.txt" --ref 'v(ref)' --div 'v(div)' --vctrl 'v(vctrl)' --threshold "$threshold" \
+        --fref $fref --cycles $cycles
+}
+
+threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+# Operating point in lock, then runs of the whole length, each from the end of the one before, until
+# the edge offset holds within 1 ps over the window.
+settle_point() {
+    local point=$1 phase=$2 name run lock span
+    name=spur_$(tag "$point")
+    deck op "$point" "$name" "$phase" > "${name}_op.sp"
+    simulate "${name}_op" || { echo "ngspice failed on the operating point; see ${name}_op.log"; return 1; }
+    [ -s "$name.start" ] || { echo "no operating point; see ${name}_op.log"; return 1; }
+    # the fallback can settle the bias on a false point, which VPRESET shows
+    awk -v vdd="$SIGNOFF_VDD" '$2 == "v(vpreset)" { v = $4 } $2 == "v(up)" { up = $4 } $2 == "v(dn)" { dn = $4 }
+        END { exit !(v > 0.6 && v < 1.1 && up != "" && up < vdd / 2 && dn != "" && dn < vdd / 2) }' "$name.start" \
+        || { echo "the operating point has VPRESET off 0.6 to 1.1 V or a pump switch on; see $name.start"; return 1; }
+    for run in $(seq 1 "$runs"); do
+        deck tran "$point" "${name}_$run" > "${name}_$run.sp"
+        cp "$name.start" "${name}_$run.start"
+        simulate "${name}_$run" || { echo "ngspice failed in run $run; see ${name}_$run.log"; return 1; }
+        [ -s "${name}_$run.txt" ] && [ -s "${name}_$run.end" ] || { echo "run $run wrote no data; see ${name}_$run.log"; return 1; }
+        cp "${name}_$run.txt" "$name.txt"
+        cp "${name}_$run.end" "$name.end"
+        echo "$run" > "$name.runs"
+        lock=$(lock_of "$name") || { echo "the lock measurement failed after run $run"; return 1; }
+        span=$(sed -n 's/^offset_span_ps = //p' <<<"$lock")
+        awk -v s="$span" -v limit=$steady_ps 'BEGIN { exit !(s != "" && s <= limit) }' && break
+        cp "$name.end" "$name.start"
+    done
+}
+
+label() { [ "$1" = - ] && echo "$SIGNOFF_CORNER $temp C" || echo "$SIGNOFF_CORNER sample $1 $temp C"; }
+
 cd "$SIGNOFF_DIR"
+declare -A start_phase
 for point in $points; do
     name=spur_$(tag "$point")
-    rm -f "$name.txt" "$name.status"
-    deck "$point" "$name.txt" > "$name.sp"
+    rm -f "$name".* "${name}"_*
+    code=0
+    line=$(preset "$point") || code=$?
+    [ $code != 2 ] || fail "the preset table $(basename "$presets") has a garbled row"
+    if [ -n "$line" ]; then
+        read -r phase_ps row_sample row_run <<<"$line"
+        echo "point $point V starts from the divided phase $phase_ps ps of $(label "$row_sample") (from $row_run)"
+    else
+        phase_ps=0
+        echo "point $point V starts from zero phase: no preset for $(label "$sample")"
+    fi
+    start_phase[$point]=$(awk -v p="$phase_ps" -v f=$fref 'BEGIN { printf "%.9f", p * 1e-12 * f }')
+done
+
+for point in $points; do
+    name=spur_$(tag "$point")
     while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
-    ( ngspice -b "$name.sp" > "$name.log" 2>&1; echo $? > "$name.status" ) &
+    ( settle_point "$point" "${start_phase[$point]}" > "$name.result" 2>&1; echo $? > "$name.status" ) &
 done
 wait
+
+cpu_total=0
 for point in $points; do
     name=spur_$(tag "$point")
-    [ "$(cat "$name.status" 2>/dev/null)" = 0 ] || fail "ngspice failed at $point V; see $name.log"
-    [ -s "$name.txt" ] || fail "the run at $point V wrote no data; see $name.log"
+    for cpu in "$name"_*.cpu; do
+        [ -s "$cpu" ] || continue
+        cpu_total=$(awk -v a="$cpu_total" '{ print a + $1 + $2 }' "$cpu")
+    done
+done
+for point in $points; do
+    name=spur_$(tag "$point")
+    [ "$(cat "$name.status" 2>/dev/null)" = 0 ] || fail "point $point V: $(tail -n 1 "$name.result" 2>/dev/null)"
+    [ -s "$name.txt" ] || fail "the run at $point V wrote no data"
 done
 
 # Each point must have settled: edge offset and sampled VCTRL steady over the window, as in lock.
 # The static offset is not judged here, because it is the pump's mismatch that the spur reflects.
-threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 worst=""
-cpu_total=0
 for point in $points; do
     name=spur_$(tag "$point")
-    lock=$("$measure" lock "$name.txt" --ref 'v(ref)' --div 'v(div)' --vctrl 'v(vctrl)' --threshold "$threshold" \
-        --fref $fref --cycles $cycles) || fail "the lock measurement failed at $point V"
+    lock=$(lock_of "$name") || fail "the lock measurement failed at $point V"
     offset=$(sed -n 's/^offset_max_ps = //p' <<<"$lock")
     offset_span=$(sed -n 's/^offset_span_ps = //p' <<<"$lock")
     vctrl_span=$(sed -n 's/^vctrl_span_mv = //p' <<<"$lock")
@@ -186,7 +309,7 @@ for point in $points; do
     [ -n "$offset" ] && [ -n "$offset_span" ] && [ -n "$vctrl_span" ] && [ -n "$drift" ] \
         || fail "no lock figures at $point V"
     awk -v a="$offset_span" -v b="$vctrl_span" 'BEGIN { exit !(a < 20 && b < 2) }' \
-        || fail "not settled at $point V: offset span $offset_span ps, drift $drift ps," \
+        || fail "not settled at $point V after $(cat "$name.runs") runs: offset span $offset_span ps, drift $drift ps," \
             "sampled VCTRL span $vctrl_span mV"
 
     spur=$("$measure" spur "$name.txt" --col 'v(vctrl)' --fref $fref --kvco "$kvco" --cycles $cycles) \
@@ -195,11 +318,12 @@ for point in $points; do
     ripple=$(sed -n 's/^ripple_mv = //p' <<<"$spur")
     [ -n "$dbc" ] && [ -n "$ripple" ] || fail "no spur figure at $point V"
 
-    cpu=$(sed -n 's/^Total analysis time (seconds) = *//p' "$name.log" | tail -1)
-    [ -n "$cpu" ] || fail "no analysis time in $name.log"
-    cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { print a + b }')
-    echo "point $point V: spur $dbc dBc, ripple $ripple mV peak to peak, edge offset up to $offset ps," \
-        "cpu ${cpu%%.*} s"
+    # the end state's divided phase
+    phase_end=$(awk '$2 == "v(phase)" { print $4; exit }' "$name.end")
+    [ -n "$phase_end" ] || fail "no divided phase in $name.end"
+    echo "point $point V: spur $dbc dBc, ripple $ripple mV peak to peak, edge offset up to $offset ps" \
+        "(span $offset_span ps, VCTRL span $vctrl_span mV) in $(cat "$name.runs") of up to $runs runs of $stop_ns ns"
+    echo "point $point V ends at the divided phase $(awk -v p="$phase_end" -v f=$fref 'BEGIN { printf "%.3f", p / f * 1e12 }') ps"
     echo "spur_dbc_$(tag "$point") = $dbc"
     worst=$(awk -v a="$worst" -v b="$dbc" 'BEGIN { print (a == "" || b + 0 > a + 0) ? b : a }')
 done
