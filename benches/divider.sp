@@ -4,7 +4,7 @@ golvane divider: tank buffer, prescaler and counters swept in input frequency at
 .include spice/prescaler.sp
 .include spice/counters.sp
 
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 
@@ -109,14 +109,20 @@ rs1 s1s s1 1k
 vrst rsts 0 pwl(0 {vdd} {release-50p} {vdd} {release} 0)
 rrst rsts restart 1k
 
+* the tank buffer's duty cycle loop closes through its dc-coupled stages while the tank is still, and
+* newton iteration finds that loop's balance only from near half the supply. Without these, ss -40 C fell
+* back to a transient operating point that took about 5 CPU minutes and left CKP low and CKN high.
+.nodeset v(xbuf.xchainp.vb)={vdd/2} v(xbuf.xchainn.vb)={vdd/2} v(ckp)={vdd/2} v(ckn)={vdd/2}
+.nodeset v(xbuf.xchainp.avg)={vdd/2} v(xbuf.xchainn.avg)={vdd/2} v(xbuf.xchainp.avg1)={vdd/2} v(xbuf.xchainn.avg1)={vdd/2}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 shell rm -f divider.list
 
-* steps of 1/40 of the 4.8 GHz input period
-let tmax = 1/(40*4.8e9)
+* steps of 1/25 of the 4.8 GHz input period
+let tmax = 1/(25*4.8e9)
 let tstop = tb12
 tran $&tmax $&tstop 0 $&tmax
 let vin = v(tp) - v(tn)
@@ -132,9 +138,12 @@ let change4 = release + 275/fc
 let change5 = t5
 echo change $&fc 25 divider.txt $&change1 26 $&change2 25 $&change3 26 $&change4 25 $&change5 26 to $&tb0 >> divider.list
 
-* 4.4 GHz from the ratio change run, 25 from after the start-up count and 26 after the last step
+* 4.4 GHz from the ratio change run, 25 from the release and 26 after the last step. The 25 window
+* holds three whole periods, since the first divider edge comes 21 to 25 input periods after the
+* release, depending on how the prescaler starts, and a window that ends just after an edge loses one.
+let from25 = release + 12/fc
+echo $&fc 25 divider.txt $&from25 $&t1 >> divider.list
 let start25 = release + 35/fc
-echo $&fc 25 divider.txt $&start25 $&t1 >> divider.list
 echo $&fc 26 divider.txt $&t5 $&tb0 >> divider.list
 
 * swept points, one window from each step to the next
@@ -165,7 +174,7 @@ repeat 12
 end
 
 * mc against the prescaler edge that samples it, two input periods after the one that raised out,
-* in the first whole period of each 4.4 GHz window
+* in one whole period of each 4.4 GHz window
 let period = 1/fc
 let starts = vector(2)
 let starts[0] = start25

@@ -50,17 +50,17 @@ cw_ckn ckn 0 5f
 cload_ckp ckp 0 15f
 cload_ckn ckn 0 15f
 
-* differential test current for the start-up margin, open in the transient
-iac tp tn dc 0 ac 1
+* differential test current for the start-up margin; in the transient it kicks the tank from its
+* balanced operating point with a 20 ps pulse that the control block sizes
+iac tp tn dc 0 ac 1 pwl(0 0 1 0)
 
-* kick the tank; the coil carries about 16 mA at the start
-.ic v(tp)={vdd+0.05} v(tn)={vdd-0.05}
-* direct iteration and gmin stepping both fail on the bias block's start-up, so operating points go straight to source stepping
-.option method=trap noinit gminsteps=0
+* the first operating point needs source stepping for the bias block's start-up; later ones start from the
+* last run's oscillating state, where source stepping failed at ff 125 C and gmin stepping converges
+.option method=trap noinit
 .save v(tp) v(tn) v(ckp) v(ckn) v(vdd) i(vctrl) i(vdd_osc) i(vdd_buf)
 .save v(b0) v(b1) v(b2) v(b3) v(en_osc) v(ib) v(vctrl) v(vdd_osc)
 .save v(vref0) v(xosc.b0n) v(xosc.b0p) v(xosc.b1n) v(xosc.b1p) v(xosc.b2n) v(xosc.b2p) v(xosc.b3n)
-.save v(xosc.b3p) v(xosc.enb) v(xosc.gtail) v(xosc.tail) v(xosc.vbias2) v(xosc.vbias3) v(xosc.vfix) v(xosc.vg1n)
+.save v(xosc.b3p) v(xosc.enb) v(xosc.tail) v(xosc.vbias2) v(xosc.vbias3) v(xosc.vfix) v(xosc.vg1n)
 .save v(xosc.vg1p) v(xosc.vg2n) v(xosc.vg2p) v(xosc.vg3n) v(xosc.vg3p) v(xosc.vmid)
 
 .control
@@ -73,20 +73,10 @@ set mos_pairs = ( xpairp tp tn
 + xpairn tn xosc.vfix
 + xpairp xosc.tail xosc.vfix
 + xdiode ib vref0
-+ xtail xosc.tail xosc.gtail
++ xtail xosc.tail ib
 + xtail xosc.tail vref0
-+ xtail xosc.gtail vref0
-+ xpass ib en_osc
-+ xpass ib xosc.gtail
-+ xpass en_osc xosc.gtail
-+ xpass en_osc vref0
-+ xpassp ib xosc.enb
-+ xpassp ib xosc.gtail
-+ xpassp ib vdd_osc
-+ xpassp xosc.enb xosc.gtail
-+ xpassp xosc.enb vdd_osc
-+ xpassp xosc.gtail vdd_osc
-+ xoff xosc.gtail xosc.enb
++ xtail ib vref0
++ xoff ib xosc.enb
 + xoff xosc.enb vref0
 + xenp xosc.enb en_osc
 + xenp xosc.enb vdd_osc
@@ -189,7 +179,7 @@ set passive_pairs = ( xcc1p tp xosc.vg1p
 + xrtop vdd_osc vref0
 + xrfix xosc.vbias3 xosc.vfix
 + xcfix xosc.vfix vref0
-+ xcgate xosc.gtail vref0 )
++ xcgate ib vref0 )
 
 echo "band vctrl freq amp cvctrl tail dutyp dutyn" > bands.txt
 set stress_ok = 1
@@ -208,16 +198,69 @@ set best_4g16 = 1e9
 * sources are altered in place, since alterparam needs a reset that rebuilds every model
 let vsup = @vdd[dc]
 let h_max = 5p
-let t_settle = 3n
-let t_cap = 6.1n
-let t_ramp = t_cap + 0.3n
-let t_ramp_end = t_ramp + 0.5n
-let t_duty_from = 5.5n
-let t_stop = 8.6n
+let t_settle = 0.5n
+let t_stop = 2.5n
+
+* VCTRL steps 15 mV up and 30 mV down inside the frequency window and returns, each level held for a
+* period, so that its mean over the window is the point's own. The charge between the two held levels
+* gives the capacitance at VCTRL.
+let t_up = 0.8n
+let t_high = 0.9n
+let t_down = 1.2n
+let t_low = 1.4n
+let t_back = 1.7n
+let t_level = 1.8n
 let t_loop_early = 50n
 let t_loop_read = 61.5n
 let t_loop_stop = 72n
-alter @vramp[pwl] = [ 0 0 $&t_ramp 0 $&t_ramp_end 0.03 ]
+
+* kick sizing
+* a current pulse i_kick from 15 to 35 ps starts the tank at an amplitude a_kick, read over the first period
+* after it. Each point keeps its settled amplitude and a_kick/i_kick, and the next kick is sized from the
+* neighbouring points in band and VCTRL, so that the tank starts within about 1 % of its amplitude. The
+* amplitude settles with a time constant of about 0.8 ns and moves the frequency by about 3 % per volt,
+* so a kick of the wrong size holds the frequency off for the first few ns.
+let amp_table = vector(112)*0
+let gain_table = vector(112)*0
+let i_kick = 45m
+let a_next = 0
+let g_next = 0
+let kick_from = 50p
+let point = 0
+
+* two runs on band 0 at VCTRL 0.4 V size the first kick
+alter vctrl dc = 0.40
+repeat 2
+  alter @iac[pwl] = [ 0 0 10p 0 15p $&i_kick 35p $&i_kick 40p 0 ]
+  alter @vramp[pwl] = [ 0 0 1 0 ]
+  tran 2p 4n 0 $&h_max
+  let vd = v(tp) - v(tn)
+  let k0 = 0
+  let k1 = 0
+  let k_max = 0
+  let k_min = 0
+  let s0 = 0
+  let s1 = 0
+  let s_max = 0
+  let s_min = 0
+  meas tran k0 when vd=0 rise=1 td=$&kick_from > /dev/null
+  meas tran k1 when vd=0 rise=2 td=$&kick_from > /dev/null
+  meas tran k_max max vd from=$&k0 to=$&k1 > /dev/null
+  meas tran k_min min vd from=$&k0 to=$&k1 > /dev/null
+  meas tran s0 when vd=0 rise=1 td=2.5n > /dev/null
+  meas tran s1 when vd=0 rise=5 td=2.5n > /dev/null
+  meas tran s_max max vd from=$&s0 to=$&s1 > /dev/null
+  meas tran s_min min vd from=$&s0 to=$&s1 > /dev/null
+  if (k0 gt kick_from) and (k1 gt k0) and (s0 gt 2.5n) and (s1 gt s0) and (k_max gt k_min) and (s_max gt s_min)
+    let a_next = (s_max - s_min)/2
+    let g_next = (k_max - k_min)/2/i_kick
+    let i_kick = a_next/g_next
+  end
+  destroy all
+end
+if g_next le 0
+  echo "kick: the tank did not start on band 0 at VCTRL 0.4 V"
+end
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let code = $band
@@ -232,16 +275,43 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set seg_ok = 0
   foreach vcv 0.40 0.55 0.70 0.85 1.00 1.15 1.30
     alter vctrl dc = $vcv
+
+    * kick from the neighbours below in band and to the left in VCTRL
+    let up = point - 7
+    let left = point - 1
+    let diagonal = point - 8
+    let column = point - 7*code
+    if (up ge 0) and (column gt 0)
+      if (amp_table[up] gt 0) and (amp_table[left] gt 0) and (amp_table[diagonal] gt 0)
+        let a_next = amp_table[up]*amp_table[left]/amp_table[diagonal]
+        let g_next = gain_table[up]*gain_table[left]/gain_table[diagonal]
+      end
+    end
+    if (up ge 0) and (column eq 0)
+      if amp_table[up] gt 0
+        let a_next = amp_table[up]
+        let g_next = gain_table[up]
+      end
+    end
+    if (up lt 0) and (column gt 0)
+      if amp_table[left] gt 0
+        let a_next = amp_table[left]
+        let g_next = gain_table[left]
+      end
+    end
+    let i_kick = a_next/g_next
+    alter @iac[pwl] = [ 0 0 10p 0 15p $&i_kick 35p $&i_kick 40p 0 ]
+    alter @vramp[pwl] = [ 0 0 $&t_up 0 $&t_high 0.015 $&t_down 0.015 $&t_low -0.015 $&t_back -0.015 $&t_level 0 ]
     tran 2p $&t_stop 0 $&h_max
     let vd = v(tp) - v(tn)
     let half = 0.5*v(vdd)
 
-    * frequency and amplitude over 10 periods after the settling
+    * frequency and amplitude over 6 periods after the settling
     let t_first = 0
     let t_last = 0
     meas tran t_first when vd=0 rise=1 td=$&t_settle > /dev/null
-    meas tran t_last when vd=0 rise=11 td=$&t_settle > /dev/null
-    let freq_sim = 10/(t_last - t_first)
+    meas tran t_last when vd=0 rise=7 td=$&t_settle > /dev/null
+    let freq_sim = 6/(t_last - t_first)
 
     * trapezoidal steps of h slow a tank at f to atan(pi f h)/(pi h), 0.15 % low at 4.3 GHz and 5 ps, so that is undone.
     * h is the length-weighted rms step, the maximum step itself wherever that step holds
@@ -250,25 +320,34 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let h_eff = sqrt(mean(steps*steps*steps)/mean(steps))
     let warp = pi*freq_sim*h_eff
     let freq = freq_sim*tan(warp)/warp
-    let t_amp = 0
     let vd_max = 0
     let vd_min = 0
-    meas tran t_amp when vd=0 rise=6 td=$&t_settle > /dev/null
-    meas tran vd_max max vd from=$&t_amp to=$&t_last > /dev/null
-    meas tran vd_min min vd from=$&t_amp to=$&t_last > /dev/null
+    let k0 = 0
+    let k1 = 0
+    let k_max = 0
+    let k_min = 0
+    meas tran vd_max max vd from=$&t_first to=$&t_last > /dev/null
+    meas tran vd_min min vd from=$&t_first to=$&t_last > /dev/null
+    meas tran k0 when vd=0 rise=1 td=$&kick_from > /dev/null
+    meas tran k1 when vd=0 rise=2 td=$&kick_from > /dev/null
+    meas tran k_max max vd from=$&k0 to=$&k1 > /dev/null
+    meas tran k_min min vd from=$&k0 to=$&k1 > /dev/null
     let amp = (vd_max - vd_min)/2
+    let a_kick = (k_max - k_min)/2
 
-    * capacitance at vctrl from the charge over whole periods across the ramp, less the leakage.
-    * the window is a few ns, so this is the value through the coupling capacitors, above the 2 MHz corner of the varactor bias resistors
+    * capacitance at vctrl from the charge over whole periods from the high level to the low one, less
+    * the leakage, which is the whole window's charge since VCTRL ends where it began. The window is a
+    * few ns, so this is the value through the coupling capacitors, above the 2 MHz corner of the
+    * varactor bias resistors.
     let q_base = 0
-    let q_ramp = 0
-    let t_ramp0 = 0
-    let t_ramp1 = 0
+    let q_step = 0
+    let t_from_high = 0
+    let t_from_low = 0
     meas tran q_base integ i(vctrl) from=$&t_first to=$&t_last > /dev/null
-    meas tran t_ramp0 when vd=0 rise=1 td=$&t_cap > /dev/null
-    meas tran t_ramp1 when vd=0 rise=9 td=$&t_cap > /dev/null
-    meas tran q_ramp integ i(vctrl) from=$&t_ramp0 to=$&t_ramp1 > /dev/null
-    let cvctrl = -(q_ramp - q_base*(t_ramp1 - t_ramp0)/(t_last - t_first))/0.03
+    meas tran t_from_high when vd=0 rise=1 td=$&t_high > /dev/null
+    meas tran t_from_low when vd=0 rise=1 td=$&t_low > /dev/null
+    meas tran q_step integ i(vctrl) from=$&t_from_high to=$&t_from_low > /dev/null
+    let cvctrl = (q_step - q_base*(t_from_low - t_from_high)/(t_last - t_first))/0.03
 
     * core and buffer power over the same periods; the core current is the tail current
     let i_osc = 0
@@ -282,7 +361,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     * early duty cycle of both outputs over one period, a column that the table's reader needs; the duty
     * loop is still settling here, so the judged duty comes from the longer runs after the sweep
     let t_duty = 0
-    meas tran t_duty when vd=0 rise=1 td=$&t_duty_from > /dev/null
+    meas tran t_duty when vd=0 rise=3 td=$&t_settle > /dev/null
     let ckp_rise = 0
     let ckp_fall = 0
     let ckp_next = 0
@@ -299,8 +378,10 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let duty_n = 100*(ckn_fall - ckn_rise)/(ckn_next - ckn_rise)
 
     * a measure that did not run leaves its zero, and the row then holds a word that the reader rejects
-    let ok = (t_first gt 0) and (t_last gt t_first) and (vd_max gt 0) and (vd_min lt 0) and (t_amp gt t_first) and (t_last lt t_ramp0) and (t_ramp0 gt t_cap) and (t_ramp0 lt t_ramp) and (t_ramp1 gt t_ramp_end)
-    let ok = ok and (i_osc lt 0) and (i_buf lt 0) and (t_duty gt t_duty_from) and (ckp_fall gt ckp_rise) and (ckp_next gt ckp_fall) and (ckn_fall gt ckn_rise) and (ckn_next gt ckn_fall) and (ckp_next lt t_ramp) and (ckn_next lt t_ramp)
+    let ok = (t_first gt t_settle) and (t_first lt t_up) and (t_last gt t_level) and (vd_max gt 0) and (vd_min lt 0)
+    let ok = ok and (t_from_high gt t_high) and (t_from_high lt t_down) and (t_from_low gt t_low) and (t_from_low lt t_back)
+    let ok = ok and (k0 gt kick_from) and (k1 gt k0) and (k_max gt k_min)
+    let ok = ok and (i_osc lt 0) and (i_buf lt 0) and (t_duty gt t_first) and (ckp_fall gt ckp_rise) and (ckp_next gt ckp_fall) and (ckn_fall gt ckn_rise) and (ckn_next gt ckn_fall)
 
     * peak voltage across every terminal pair over the whole transient, start-up included
     let k = 1
@@ -386,9 +467,12 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set note = "band $band vctrl $vcv: core $&p_osc mW, buffers $&p_buf mW, tail $&tail A, duty ckp $&duty_p % ckn $&duty_n %"
     if ok
       set point_ok = 1
+      let amp_table[point] = amp
+      let gain_table[point] = a_kick/i_kick
     else
       set point_ok = 0
     end
+    let point = point + 1
     destroy all
 
     * start-up margin at the balanced operating point: the pair's negative conductance over the tank loss,
@@ -444,6 +528,65 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* a start from a small kick at the point of largest settled amplitude, where the swing stresses the
+* devices most, so that the stress figure also holds any overshoot of a natural start
+let biggest = 0
+let k = 1
+while k lt 112
+  if amp_table[k] gt amp_table[biggest]
+    let biggest = k
+  end
+  let k = k + 1
+end
+let code = floor(biggest/7)
+let bit0 = vsup*(code - 2*floor(code/2))
+let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
+let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
+let bit3 = vsup*floor(code/8)
+alter vb0 dc = $&bit0
+alter vb1 dc = $&bit1
+alter vb2 dc = $&bit2
+alter vb3 dc = $&bit3
+let v_start = 0.40 + 0.15*(biggest - 7*code)
+alter vctrl dc = $&v_start
+alter @iac[pwl] = [ 0 0 10p 0 15p 0.5m 35p 0.5m 40p 0 ]
+alter @vramp[pwl] = [ 0 0 1 0 ]
+tran 2p 12n 0 $&h_max
+let vd = v(tp) - v(tn)
+let s0 = 0
+let s1 = 0
+let s_max = 0
+let s_min = 0
+meas tran s0 when vd=0 rise=1 td=10n > /dev/null
+meas tran s1 when vd=0 rise=5 td=10n > /dev/null
+meas tran s_max max vd from=$&s0 to=$&s1 > /dev/null
+meas tran s_min min vd from=$&s0 to=$&s1 > /dev/null
+if (s0 gt 10n) and (s1 gt s0) and ((s_max - s_min)/2 gt 0.98*amp_table[biggest])
+  let k = 1
+  while k le $#mos_pairs
+    set device = $mos_pairs[$&k]
+    let k = k + 1
+    set node_a = $mos_pairs[$&k]
+    let k = k + 1
+    set node_b = $mos_pairs[$&k]
+    let k = k + 1
+    let stress = -1
+    let stress = vecmax(abs(v($node_a) - v($node_b)))
+    let worst = $stress_max
+    if stress lt 0
+      set stress_ok = 0
+    end
+    if stress gt worst
+      set stress_max = "$&stress"
+      set stress_where = "$device between $node_a and $node_b while starting on band $&code at vctrl $&v_start"
+    end
+  end
+else
+  set stress_ok = 0
+  echo "stress: the tank did not reach its swing from a small kick on band $&code at vctrl $&v_start"
+end
+destroy all
+
 if $stress_ok
   echo "stress: $stress_max V on $stress_where"
   echo "stress_max_v = $stress_max"
@@ -487,6 +630,11 @@ while k le $#presets
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
   alter vctrl dc = $plock
+  let nearest = 7*code + floor(($plock - 0.40)/0.15 + 0.5)
+  if gain_table[nearest] gt 0
+    let i_kick = amp_table[nearest]/gain_table[nearest]
+  end
+  alter @iac[pwl] = [ 0 0 10p 0 15p $&i_kick 35p $&i_kick 40p 0 ]
   tran 2p $&t_loop_stop 0 $&h_max
   let half = 0.5*v(vdd)
   foreach side ckp ckn

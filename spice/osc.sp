@@ -9,16 +9,15 @@ xpairn TN TP tail vfix sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad={8*5*0.29} a
 * tail mirror and enable
 xdiode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * 100 uA reference, same length as the tail
-xtail tail gtail VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad={10*10*0.29} as={10*10*0.29} pd={20*(10+0.29)} ps={20*(10+0.29)}
+xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad={10*10*0.29} as={10*10*0.29} pd={20*(10+0.29)} ps={20*(10+0.29)}
 * 50 times the diode for 5 mA, long channel for low flicker
-xpass IB EN gtail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-* carries no dc current
-xpassp IB enb gtail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* the nmos alone has little overdrive near IB at ss -40 c and left the tail rising for over 100 ns, so a pmos completes the pass gate
-xoff gtail enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xoff IB enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* holds IB near 16 mV against the bias current while disabled (schematic, ss -40 c)
+* the tail shares the diode's gate with no pass gate between them, because a pass gate near 1 V lost its
+* overdrive to body effect at ss -40 c and left the tail gate 0.2 V low for 1 us after the enable
 xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
-xcgate gtail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcgate IB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 0.8 pF with the mirror's 1/gm filters reference noise
 
 * bias taps

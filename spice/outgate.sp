@@ -34,50 +34,71 @@ XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 p
 XNclr Q CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only holds a floating node
 .ends
 
+* the same flip-flop set by SETB low, for the stage whose cleared state is 1
+.subckt outgate_dffs VDD VSS DB CK SETB Q
+XP1 a DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XP2 x CK a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XN1 x DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XP3 y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
+XN2 y x b VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
+XN3 b CK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
+XP4 Q y VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as outgate_dff
+XN4 Q CK c VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ at 1.5 um Q stalled near 0.6 V for a period at ss -40 C
+XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ at 1.5 um Q stalled near 0.6 V for a period at ss -40 C
+XPset Q SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only holds a floating node
+.ends
+
 * clocked-inverter latch, Q = D while open, Q forced low by CLRB
-* the nmos stack opens on CKN one stage after CK falls, so that a rising Q reaches the NAND
-* early in the low phase at ss -40 C; the pmos stack opens on the NAND's own clock, so that
-* a falling Q never lands before that clock has fallen (ff 125 C)
+* the nmos stack opens on CKN one stage before the NAND's clock falls, so that a rising Q
+* reaches the NAND early in the low phase; the pmos stack opens on the NAND's own clock, so
+* that a falling Q never lands before that clock has fallen
 .subckt outgate_latchn VDD VSS D CKN CKP CLRB Q
-XP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss -40 C
-XP2 l1 CKP p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss -40 C
-XN2 l1 CKN n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the enable's first edge, late at ss -40 C
-XN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the enable's first edge, late at ss -40 C
+XP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss 125 C
+XP2 l1 CKP p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss 125 C
+XN2 l1 CKN n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.5 um of load on l1
+XN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.5 um of load on l1
 XPclr l1 CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the keeper
-Xout VDD VSS l1 Q outgate_inv wn=2 wp=12 $ drives the gating NAND's 9 um enable input, rising within 40 ps at ss -40 C
-Xkeep VDD VSS Q l1 outgate_inv wn=0.42 wp=0.42 l=4 $ at l = 1 it held l1 at 0.55 V against the pmos stack at ss -40 C
+Xout VDD VSS l1 Q outgate_inv wn=1.5 wp=3 $ the NAND's 4 um enable input
+* keeper: minimum-length inputs on Q with a long device in series on each side, because an
+* l = 4 keeper inverter put about 30 fF on the enable and stretched its edges past ckg's low phase
+XKP1 k1 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP2 l1 VSS k1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against both stacks
+XKN1 k2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN2 l1 VDD k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against both stacks
 .ends
 
 .subckt outgate VDD VSS CK OUT_EN CLEAR CLK_OUT
 * local clocks
 * two stages to the NAND keep CLK_OUT low while CK rests low
 Xckb VDD VSS CK ckb outgate_inv wn=2 wp=5 $ 12 fF on the tank buffer
-Xckg VDD VSS ckb ckg outgate_inv wn=2.5 wp=6.5 $ the NAND alone
+Xckg VDD VSS ckb ckg outgate_inv wn=1.5 wp=4 $ the small NAND and the latch pmos
 Xckd VDD VSS ckb ckd outgate_inv wn=2 wp=5 $ flip-flops
 Xclrb VDD VSS CLEAR clrb outgate_inv
 
 * enable retiming
 * the first flip-flop samples the asynchronous 80 MHz enable and may go metastable for a
-* while; CLEAR also blocks its data so that both flip-flops settle at 0 once CK runs.
+* while; CLEAR also blocks its data so that both flip-flops settle once CK runs.
 * both run on ckd, which rises as the latch closes
 Xblock VDD VSS OUT_EN clrb sync1b outgate_nand
 Xsync1 VDD VSS sync1b ckd CLEAR sync1 outgate_dff
-* the second flip-flop takes sync1 inverted, so that its output drives the latch's gates
-* directly; a stage less from ckd to the enable, which arrived late at ss -40 C
-Xsync1n VDD VSS sync1 sync1n outgate_inv
-Xsync2 VDD VSS sync1n ckd CLEAR sync2 outgate_dff
+* sync2 holds the inverted enable and is set by CLEAR; the inverter after it restores the
+* level of the dynamic output before the latch, so a slow or partial fall of sync2 is not
+* passed on as a slow enable
+Xsync2 VDD VSS sync1 ckd clrb sync2 outgate_dffs
+Xsync2n VDD VSS sync2 sync2n outgate_inv wn=1 wp=2.5 $ the latch's 5 um data input
 
 * clock gate
-* the latch is open while CK is low and passes the enable to the NAND within the low phase
-* of ckg; the flip-flops' new data, launched by ckd as CK rises, reaches the latch only
-* after it has closed
-Xgate VDD VSS sync2 ckb ckg clrb enable outgate_latchn
-Xand VDD VSS ckg enable gated outgate_gate wn=8 wpc=12.5 wpe=1 $ wide stack so gated falls fully at ss 125 C
+* the gate sits right after the two clock stages with a small enable input, so the latch
+* drives it directly and settles within ckg's low phase; the taper follows the gate
+Xgate VDD VSS sync2n ckb ckg clrb enable outgate_latchn
+Xand VDD VSS ckg enable gated outgate_gate wn=3 wpc=4 wpe=1 $ fanout 2 into i1
 
-* output buffer into 200 fF
-* the pmos widths of the NAND and the three stages are set together so that CLK_OUT keeps
-* the duty cycle of CK within a point at tt, ss 125 C and ff -40 C
-Xb1 VDD VSS gated b1 outgate_inv wn=6 wp=18.8 $ fanout 2
-Xb2 VDD VSS b1 b2 outgate_inv wn=12 wp=39.6 $ fanout 2
-Xb3 VDD VSS b2 CLK_OUT outgate_inv wn=22 wp=49.6 $ 40 ps edges into 230 fF at ss
+* output taper into 200 fF
+* the pmos widths are set together so that the first pulse after an enable, shortened by the
+* slow edges at ss, and the steady pulses both stay near the middle of the 45 % window
+Xi1 VDD VSS gated i1 outgate_inv wn=1.5 wp=4 $ fanout 2
+Xi2 VDD VSS i1 i2 outgate_inv wn=3 wp=8 $ fanout 2.3
+Xb1 VDD VSS i2 b1 outgate_inv wn=6 wp=18.8 $ fanout 1.2
+Xb2 VDD VSS b1 b2 outgate_inv wn=8 wp=22 $ fanout 1.9
+Xb3 VDD VSS b2 CLK_OUT outgate_inv wn=16 wp=37 $ 200 fF and the pad wire
 .ends

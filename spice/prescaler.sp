@@ -8,10 +8,10 @@
 
 .subckt prescaler VDD VSS CK MC OUT
 
-* clock buffer, so the tank buffer sees about 8 fF and the flip-flops get full-swing edges.
+* clock buffer, so the tank buffer sees about 15 fF and the flip-flops get full-swing edges.
 * its delay is common to the edge that launches out and the edge that samples mc.
-Xp0c CB CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout three
-Xn0c CB CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout three
+Xp0c CB CK VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fast cb edges: c 52 to 60 % high over the corners (prescaler bench, schematic)
+Xn0c CB CK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast cb edges, pmos ratio trimmed for c near 55 % at ss -40 c
 Xp0d C CB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 35 fF of clock gates
 Xn0d C CB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 35 fF of clock gates
 

@@ -140,3 +140,48 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - Every operating point of the pump bench's four copies fell back to gmin stepping, about 1900 Newton iterations and 1.9 CPU seconds, even as the next point of a DC sweep 0.1 mV away. The bias block alone needs about 1800. With 19 operating points and a 3 us transient at 0.2 ns steps, one run took 84 CPU seconds at ff -40 C. The pumpdc run now takes 3 to 5 CPU seconds and the transient bench 16 to 21 (machine load 11). Fix: the pumpdc bench keeps copy a and the filter copy for R1, which solve in 0.25 s each, and gives the same figures to the last printed digit apart from idle currents of a few pA, which move by 10 fA. The preset, hold, sign and charge transient moved to a bench of its own (pumpstep) with the step limit at 1 ns and trtol 1. Its figures agree within 0.05 mV on the up and down steps, 3 fC on the pulse charges and 0.005 mV on the preset errors (pump transient bench, tt, ss and ff, schematic). A row on its sign check holds it in CI.
 - Tried for the pump bench and not kept: an `.if` around the transient copies stops ngspice-45 reading the kit's model parameters (undefined parameter rrdl), DC sweeps in place of single operating points save nothing because every point falls back to gmin stepping, and device bypass moved the preset error by 0.45 mV while saving no time.
 - The counter bench simulated 660 ns at 10 ps steps, 85 thousand time points, 400 ns of it the 2 GHz window. Fix: the count starts at 760 from initial conditions on each bit's latch nodes, and a 20 ns window at 2 GHz ends at the same 800 that the 400 ns window reached from zero, through the carry from 767 to 768. The 26 ns hold and the clear after it are unchanged. The faster rates count over 10 ns windows (25, 30 and 40 pulses instead of 50, 60 and 80), read their count 3 ns and clear 5 ns after the window. The run now has 18 thousand time points, and one run at ss took 41 instead of 204 CPU seconds at machine load 12. Count, hold, clear and fmax_count_ghz are unchanged at tt, ss and ff (4, 2.5 and 4 GHz), and the counting power, now averaged over 10 ns, reads about 1 % lower (fcount bench, schematic).
+
+## Spur bench
+
+- Mismatch samples 4 to 7 did not settle at 0.40 V within 0.5 us, and the tt figure there was 1.5 dB high. Cause: the detector's edge flip-flops have no defined state at the operating point, which put UP high and DN low (tt). The pump then sank 500 uA from VCTRL until the first DIV edge reset it about 1 ns later, so VCTRL fell 170 mV and C1 lost 11 mV, which came back only on the slow R1 C1 tail over 400 to 600 ns. Run on to 1 us, the tt point at 0.40 V reads -65.83 dBc over its last 32 cycles against the -64.37 dBc of the 0.5 us run, whose window was still moving (scratch copy of the spur deck, tt, schematic). Fix: the operating point is taken with both edge flip-flops held reset.
+- ff never finished within the bench's 20 minutes. Cause: the whole deck's operating point fails gmin and source stepping at ff -40 C (the detector with its static inputs fails gmin stepping even with only the bias block beside it). ngspice's default transient fallback then took about 230 CPU s a point and dropped every `.ic`, so each point started with VCTRL at 1.89 V and the divided phase 155 cycles off, and its 0.5 us never locked (455 to 547 CPU s a point). Fix: each point first runs an operating point in which sources, not `.ic` lines, hold VCTRL, the divided phase and both edge flip-flops, and that pass converges by source stepping at ff -40 C in about 4 CPU s. It writes every node out (`wrnodev`), and the transient starts from those voltages with `uic`. The pass fails if VPRESET is outside 0.6 to 1.1 V or UP or DN is high.
+- From a clean start at zero phase the loop still took over 500 ns to reach the pump's static offset (-116.7 ps at tt, 0.40 V). The offset overshot to -144 ps and came back on the R1 C1 tail. Fix: each point starts from the divided phase at the end of a run that settled from zero phase, read from `benches/spur_presets.txt` by corner, sample and temperature, and each run is 23 reference periods long, so that its end state starts the next run at the same phase of the reference. A point runs on from its end state, at most six runs, while its edge offset moves by more than 1 ps over the 16-cycle window. The judged settle bounds (20 ps, 2 mV) are unchanged. A stale or missing row costs runs, never a figure.
+- The judged bounds let an unsettled window through. At ff, 0.40 V, the second run from zero phase had an offset span of 11.3 ps and a VCTRL span of 1.25 mV and gave -56.6 dBc, against -72.7 dBc once settled (spur bench, ff -40 C, schematic). The old 0.5 us windows at tt, 1.30 V (-81.9 against -78.7 dBc) and ss, 0.40 V (-60.2 against -63.3 dBc settled at 1.2 us) were moving in the same way while they passed. Open: the bounds are too loose to guarantee the spur within 1 dB. The bench's own 1 ps rule carries that now.
+- After the phase preset the pump buffer's inner node (x) and the pump's pmos mirror gate still settle with a time constant of about 100 ns (0.6 mV and 60 uV over 300 ns at tt, 1.30 V), and the spur at 1.30 V moves from -78.3 to -78.7 dBc with them, while the 0.40 V figure moves under 0.1 dB (scratch copies of the spur deck, tt and ff -40 C, schematic). Presets taken from the end of such a short run were worse starts than those of the 0.5 us runs from zero phase: started from them, the 1.30 V point of tt sample 1 read -75.5 dBc in its first run and -79.2 dBc after four. A second rule that ran a point on until the spur of the window's two halves agreed within 0.2 dB settled every point to that level, moved the worst figure of each run by 0.55 dB at most (tt sample 7 at 0.40 V, -66.11 against -66.66 dBc) and the row's worst not at all (sample 6, -64.36 dBc), but raised the 11 runs from 15.1 to 22.6 CPU minutes at load 10 (spur bench, schematic). Not kept. Open: the figures at 0.85 and 1.30 V, which never set the row, may sit up to about 1.2 dB off their settled values (tt sample 6 at 1.30 V, -77.92 against -79.09 dBc).
+- A 40 ps step limit left about 3 ps of numerical jitter on the edge offset, and a 50 ps limit with `trtol=1` or `reltol=1e-4` was slower than 20 ps and still jittered 5 to 7 ps. KLU cut the run by 11 % with the same figures to 0.001 dB, so the bench keeps the 20 ps limit and uses KLU.
+
+## Oscillator, tank buffer and divider
+
+- The oscillator bench took 5.5 to 6.3 CPU minutes a run in CI, against the 2.0 that its six runs can have. Cause: each of the 112 points ran 8.6 ns at 5 ps steps. The first 3 ns waited for the tank to settle from its `.ic` kick, which set the coil current to about 32 mA and started the swing about 15 % above its settled value. The swing settles with a time constant of about 0.8 ns and moves the frequency by about 3 % per volt. The capacitance ramp then took another 2.5 ns after the frequency window. Fix: the tank starts from its balanced operating point with a 20 ps current pulse on the test source, sized from the settled swing and the kick response of the neighbouring points in band and VCTRL, so the swing starts within about 1 % of its settled value and the frequency is read over 6 periods from 0.5 ns. Inside that window VCTRL steps 15 mV up, 30 mV down and back, each level held for a period, so the window's mean VCTRL is the point's own and the charge between the two held levels gives the capacitance. A point now runs 2.5 ns. The bench took 121 CPU s at ss -40 C and at tt -40 C on the osc.sp of the last CI run (machine load about 12), and 116 s a run at tt with the present osc.sp (osc bench, schematic).
+- Against the last CI run, on the same osc.sp, the band margins moved by +0.034 and +0.045 points at ss -40 C and by -0.021 and -0.025 points at tt -40 C, the gains by 1.2 % or less, the settled duty by 0.035 points or less, and the start-up margin not at all. The `.ic` start charged the AC-coupled nodes unevenly and read 0.037 % low 5 ns in (band 9, VCTRL 0.85 V, ss -40 C, schematic). Both starts then drift down by a further 0.05 % over 150 ns as the varactor bias settles, so neither is the loop's settled value. The capacitance at VCTRL now comes from a step centred on the point, not from a 30 mV ramp above it, and reads up to 3 % higher (0.866 against 0.843 pF at most, ss -40 C).
+- The stress figure at ss -40 C came from the `.ic` kick: its overshoot put 1.793 V on xvar1p (VCTRL to vg1p, band 0, VCTRL 1.30 V). A start from a 10 mV kick grows to the settled swing without overshoot and peaks at 1.685 V on that pair (osc bench, ss -40 C, schematic). The bench now adds one such start at the point of largest swing, so the row still includes a start-up, and ss -40 C reads 1.710 V, the supply.
+- The divider bench took 6.5 to 12.2 CPU minutes a run, against 3.0. Cause: at ss -40 C the operating point failed gmin and source stepping, and ngspice's transient fallback took about 310 CPU s and left CKP low and CKN high. The steps of 1/40 of the 4.8 GHz period cost the rest. Fix: nodesets at half the supply on the tank buffer's duty cycle loop let gmin stepping converge in about 2 s, KLU saves about 17 %, and the steps are 1/25 of the 4.8 GHz period. At ss -40 C the figures agree with 1/40 and 1/30 steps (fmax_ghz 4.4, the same failing points, mc_margin_ps 145.4, 145.1 and 144.6), while 1/20 moved the first divider edge by two input periods and is not used. A run now takes about 150 CPU s at ss (divider bench, schematic, load about 11).
+- With those changes the first divider edge after the release moved between 22.3 and 24.3 input periods, and the 4.4 GHz ratio 25 window, which ended 1.7 periods after the third edge, held one whole period and failed (fmax_ghz 4.1 at ss -40 C with 1/20 and 1/25 steps). The ratio change run also lost its whole period before the first step. Fix: the ratio 25 window starts 12 input periods after the release, and the ratio change run is judged from the second divider edge (`--skip 1`).
+- The prescaler bench read 4.0 GHz at ss -40 C (prescaler_fmax/schematic). Each of its 14 runs started from the operating point and was judged 3 ns later, while the tank buffer's duty cycle loop was still settling. At 4.4 GHz the first periods counted 3.5 and 2.5 input periods with CKP at 55 % high time, and the run ended before three good periods. Fix: one transient steps a phase-continuous sine from 3.5 to 5.6 GHz with MC low for 11 and high for 16 input periods at each frequency, so the buffer has run for 18 ns before the 4.4 GHz point, and each point is judged on the three or more whole output periods after its step. The bench takes 35 to 42 CPU s a run.
+- In that bench the prescaler still failed by 3 at 4.4 GHz at ss -40 C (counts 4 2 4) with CKP at 52 %, inside the tank buffer's 48 to 52 %. Cause: the prescaler's own clock buffer stretched the clock's high time to 64 % at ss -40 C (58 % at ss 125 C, 56 % at ff -40 C), because its 3 um input pmos, weak at the cold slow corner, raised CB about 45 ps later than the nmos pulled it down. The first stage of ff1, two pmos in series, then had about 85 ps of low clock to raise X1 and reached only 1.2 to 1.3 V. Attempts, prescaler bench unless named, schematic:
+  1. Input pmos 5 um: 4.8 GHz at ss -40 C (clock 46 % high), but 3.5 GHz at ss 125 C (39 %) and 4.6 GHz at ff -40 C.
+  2. Input pmos 4, 3.75 and 3.5 um: 4.8, 4.8 and 4.6 GHz at ss -40 C, and 4.6, 4.6 and 4.8 GHz at ss 125 C. With 3.75 um the divider bench at ss 125 C read 3.7 GHz (clock 48 %), so the ratio alone cannot hold both temperature ends.
+  3. Both input devices doubled (pmos 6 um, nmos 3 um), the same ratio with faster CB edges: the clock is 55 to 56 % high at ss -40 C and 53 to 54 % at ss 125 C, and the bench reads 5.2 and 4.8 GHz there, but at tt -40 C the clock is 49 to 50 % high and the prescaler miscounts at 4.0 GHz (counts 1 2 2 2 and 4 2 4) while it passes from 4.4 to 5.6 GHz, so fmax_ghz reads 3.5. The divider bench read 4.4 GHz at ss -40 C and 4.6 GHz at ss 125 C.
+  4. Kept: pmos 5 um in two fingers and nmos 3 um, fast CB edges with the pmos a little weaker. The clock is 52 to 55 % high at tt -40 C, 56 to 61 % at ss -40 C, 53 to 58 % at ss 125 C and 53 to 57 % at ff -40 C over the sweep, and the prescaler bench reads 4.8 GHz at ss -40 C, 5.2 GHz at ss 125 C and 5.6 GHz at tt and ff at both temperature ends. The divider bench reads 4.4 GHz at ss -40 C and 4.7 GHz at ss 125 C, as before, with mc_margin_ps 158.8 and 160.6.
+  The prescaler counts correctly only while its clock is between about 51 and 59 % high, and that window moves with the corner. A clock buffer whose duty does not depend on the pmos to nmos strength would widen it.
+- Open: the divider at ss -40 C still miscounts from 4.5 GHz (22 26 26 at ratio 26, 21 21 at ratio 25, then 17 and 18 in every period at 4.6 GHz, divider bench, schematic) while the prescaler alone divides correctly to 4.8 GHz there, which points at the counters or the MC path, not yet confirmed by a run. divider_fmax_cold holds at 4.4 GHz against the plan's 4.6 GHz.
+
+## Output gate
+
+- The gate bench started the bias with 230 ns of transient. At ss -40 C the bias block's CTAT current loop takes about 650 ns to settle (its gate node falls from 1.28 V at 40 ns to 0.49 V), so IB_OSC was still low when the oscillator was enabled and the tank did not start, although IB_BUF was already steady and passed the bench's check. The sequencer waits 1 us for the bias. Fix: the bench starts the bias at its operating point, enables the oscillator at 10 ns, releases CLEAR at 110 ns and starts the sweep at 130 ns, and the run is 252 ns instead of 490 ns. With the old output gate at ss 125 C the shortest pulse moved from 38.49 to 38.83 %, the frequency from 4.1041 to 4.1029 GHz and the CKN duty from 50.01 to 50.07 % to 50.02 to 50.08 %, and at tt from 46.0 to 46.04 % (gate bench, schematic). A step limit of 5 ps instead of 4 ps then moved the shortest pulse by 0.03 % at ss 125 C and 0.02 % at tt (43.127 against 43.094 % and 48.181 against 48.198 %, final gate).
+- With the bias settled, the tail gate at ss -40 C still reached only 0.81 V 90 ns after the enable and 0.99 V after 1 us, against IB at 1.01 V (bias and oscillator, schematic). Cause: near 1 V both devices of the tail's pass gate lose their overdrive to body effect at 1.71 V and -40 C. A pmos of 8 or 16 um instead of 2 um changed nothing. Fix: no pass gate, the tail shares the diode's gate and the enable grounds IB through a 4 um nmos (16 mV while disabled). IB is at 0.99 V 35 ns after the enable, the tank starts in the gate bench at ss -40 C (4.162 GHz) and CKN holds 49.55 to 49.59 % over the sweep there.
+- The last pulse before a disable was cut to 32.7 % at ss 125 C (outgate sweep with a CKN-like clock, schematic) and to 38.5 % in the gate bench. Cause: the latch's 3 um pmos stack had to raise l1 against the 14 um input of the enable inverter, and the l = 4 keeper inverter put about 30 fF of gate on the enable, so the enable fell halfway in one low phase of ckg and the rest in the next. Fix: the gating NAND is small (3 um stack, 4 um enable input) and sits after the two clock stages, with the output taper behind it; the latch drives it through a 1.5/3 um inverter, and the keeper has minimum-length inputs with a long device in series on each side.
+- At ss -40 C a disable then still cut the last pulse to 19.3 % at two of the 24 phases. Cause: the second flip-flop's dynamic output fell only to 0.6 V in one high phase and held there for a period, and the latch passed the slow level on. Fix: the second flip-flop holds the inverted enable, is set by CLEAR, and drives the latch through an inverter that restores the level, with its output stack at 2.5 um. Every one of the 24 phases then gives 45 % or more for the last pulse there (outgate sweep, schematic).
+- Open: the first pulse after an enable is shorter than the steady pulses at ss, by 10 to 12 % of a period at ss 125 C and ss -40 C and 3 % at tt. The taper's five stages have edges of 60 to 80 ps in a 122 ps half period there, so the first pulse, which enters a chain at rest, is narrowed at each stage (2 to 8 ps a stage). The taper also stretches CLK_OUT's high time by 4 % (tt) to 10 % (ss -40 C) with the tank buffer's CKN, so the first high pulse and the steady low pulse cannot both reach 45 % at ss. Attempts (outgate sweep driven by CKN recorded from the gate bench at that corner, schematic):
+  1. A 5/8 um NAND with three stages behind it (5/15, 10/30, 20/46): less narrowing, but the larger enable input left the enable rising as ckg rose, first pulse 25.8 % at ss 125 C.
+  2. The five-stage taper with 4/10.7, 12/33 and 22/55 in place of 3/8, 8/22 and 16/40: ss -40 C first pulse 46.5 % and low pulse 44.1 %, but ss 125 C 44.3 and 41.3 %.
+  3. The last stage's pmos at 35, 37, 40 and 48 um: the first and low pulses trade about one for one, their sum stays near 86 to 89 % at ss 125 C. Kept: 16/37.
+
+## Loop bench
+
+- The charge step at the first detector event after the pump's release is charge sharing at the pump's sink, not an event of the HOLD release (loop bench, tt, ratio 25, a 48 ns run saving the pump's nodes, schematic). HOLD and PRESET fall at 28.0 ns and VCTRL stays between 0.83 and 0.89 V until the first REF edge at 33.0 ns. When UP closes the VCTRL sink switch, VCTRL falls from 0.89 to 0.53 V within 0.1 ns, which is what 1.16 pF at 0.89 V shared with about 1 pF at the sink's drain (0.11 V) gives, and the 500 uA then carries it to 0.15 V. The sink's drain is that low because DUMMY sits at 0.08 to 0.2 V from the first nanosecond on instead of at VCTRL (0.18 V at 45 ns). The cause is the bench's start. At the operating point the idle detector holds DN high, so the source feeds VCTRL and the sink feeds DUMMY, which the pump buffer can pull up by only about 65 uA, and DUMMY settles at 0.013 V. From there, with both DUMMY switches on, the sink in triode kicks the 30 pF mirror gate up and DUMMY takes 100 to 300 ns to return to VCTRL (pump, buffer and bias alone, tt, from DUMMY at 0.01 V). Open: holding DUMMY at the start voltage in the operating-point pass, as VCTRL is held, should remove the step. The same step drives VCTRL to 0.06 V in the ff settling run, where the loop slips cycles for about 180 cycles.
+- The oscillator fit read band 1 at 4.47 to 4.32 GHz at ff -40 C against 4.22 to 4.10 GHz from the oscillator bench. Its operating point came from a 30 ns transient fallback, which left the varactor gates (biased through about 0.3 Mohm) away from their bias. Fix: the fit runs in two passes like the other decks, with the tank shunted in the first. It now reads 4.22 to 4.11 GHz (loop bench, ff -40 C, ratio 26). The first pass still falls back to its 400 ns transient at ff and costs 205 CPU s.
+- The transistor run at ss read one DIV period as 26 tank periods for ratio 25 while CLK_OUT gave 250 edges in ten periods. The fitted divider delay is 2.01 tank periods there, so the latest tank edge before a DIV edge moved from 0.998 to 0.030 periods before it, and counting between the DIV edges themselves picked up an extra edge. Fix: each period is counted between points half a tank period after the clocking tank edges, found through the fitted delay. The same data then read 25 ten times and 26 ten times.
+- The transistor runs at ss and ff started with DIV 0.85 to 1.81 ns after REF instead of 0.5 ns, and at ss ratio 26 the large first correction slipped a cycle. Fix: the first REF edge at each of those corners is placed from the first DIV edge of the earlier transistor runs. At ss the runs now start at 514 and 477 ps and give the right count, clock and sign. At ff they start at 854 and 798 ps, because the placement there came from a run in bands 10 and 2.
+- The ss settling run still does not settle. Over its last 32 cycles the sampled VCTRL wanders by 5.0 and 5.2 mV against 2 mV, with the offset moving by 3 ps from cycle to cycle (loop bench, ss 125 C, 200 cycles). The offset holds at -85 to -89 ps, so a shorter window is not the cause.
+- The whole tt loop now ends each ratio just after the lock rule holds (127 and 115 cycles after the release, against 144) and takes 58.5 CPU minutes against 83.6, with the same figures to within 0.8 ps and 0.4 mV. Device bypass in the transient pass gained only 15 % and moved DIV by 9 ps before the release and the offsets by up to 60 ps in the first eight cycles, so it stays off. The 45-minute budget needs a shorter tail, which the start above is expected to give.
