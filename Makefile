@@ -46,6 +46,7 @@ test: tools
 	tests/loop_script_test.sh
 	tests/spur_script_test.sh
 	tests/osc_step_test.sh
+	tests/results_test.sh
 
 bench: tools
 	@test -n "$(bench_of_$(BLOCK))" || { echo "no bench for block $(BLOCK)"; exit 1; }
