@@ -91,9 +91,19 @@ reference period after the REF edge, moves by less than 2 mV and stays inside 0.
 gives exactly M edges in every reference period. Power is printed only over a window in which CLK_OUT runs
 at M times the reference.
 
-The whole runs at ss and ff have no result yet. The ss run (`make loop CORNER=ss`, commit c7f8b83 for its
-blocks) was started twice and stopped both times before its transient ended (26 CPU minutes into the transient the first time), so it gives no figure. The ff run's first pass did not converge its operating point in 17 CPU minutes (gmin and
-source stepping fail at ff -40 C, and ngspice's transient fallback was still running), so it was stopped.
+The whole form was run once at each of ss and ff (`make loop CORNER=ss` and `CORNER=ff`, commit fd48e14,
+schematic, 180 reference cycles after the release, both ratios side by side).
+
+| run | result | figures over the last 32 cycles | CPU minutes | wall minutes |
+|---|---|---|---|---|
+| whole loop, ss 125 C | locked, both ratios | offset span 0.75 ps, VCTRL span 0.38 mV at 0.788 V (ratio 25) and 0.857 V (ratio 26), 22.08 mW | 81.1 | 65.3 |
+| whole loop, ff -40 C | not locked in 180 cycles | VCTRL 0.58 to 1.41 V, ratio 25 gives 794 CLK_OUT edges in the 32 reference cycles against 800 | about 88 (5.6 of it the operating point) | not recorded |
+
+At ff the loop started about 1 ns from lock, and the first large corrections drove VCTRL to about 0.1 V,
+after which it slipped cycles. The proportional step of one pump pulse is Icp times R1, 2.86 V, onto the
+1.16 pF on VCTRL, so a phase error above about 0.3 ns saturates VCTRL, and C1 returns through R1 over about
+27 reference cycles. The loop bench's notes in `doc/failures.md` trace part of that first step to the
+bench's start (the pump buffer's DUMMY node far from VCTRL at the operating point).
 
 ## Blocks
 
