@@ -7,6 +7,9 @@
 * so a program change takes effect at the next end of count. p must be 4 or more and p > s.
 * Every flip-flop is a tspc one whose first stage carries its next-state logic, as in "Design of
 * Efficient Multi-Modulus Counter Using Low Power 2/3 Counter", section 2.3.
+* A first stage can raise its output only while ck is low, and the prescaler output is high for about
+* one input period plus 65 ps, so at 4.6 GHz ck is low for about 150 ps (divider bench, ss -40 C,
+* schematic). That phase, not the logic depth, sets the counters' top frequency.
 
 .subckt counters_latch VDD VSS X CK Q
 Xp1 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge in half a 2.2 GHz period
@@ -122,11 +125,11 @@ Xn4 m3 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * counter bit, q' = l ? k : t with kb and tb given inverted; given k and t, it stores their inverse
 .subckt counters_bit VDD VSS CK L LB KB TB Q
-Xp1 m1 L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
-Xp2 m1 KB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
-Xp3 m2 LB m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
-Xp4 m2 TB m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
-Xp5 X CK m2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+Xp1 m1 L VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp2 m1 KB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp3 m2 LB m1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp4 m2 TB m1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xp5 X CK m2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series, x rises within the clock's short low phase
 Xn1 X L m3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 Xn2 m3 KB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 Xn3 X LB m4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
@@ -223,9 +226,16 @@ Xp2 lm1 RB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 Xp3 LX CK lm1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
 Xn1 LX EB lm2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 Xn2 lm2 RB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
-Xl VDD VSS LX CK LQ counters_latch
-Xlb VDD VSS LQ LB counters_buf
-Xld VDD VSS LB LD counters_buf
+
+* ld comes straight from the flip-flop's output stage, and lb one inverter later, because the bits
+* whose program bit is 0 can only leave the loaded state once ld has fallen
+Xp17 LY CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge
+Xn15 LY LX lm3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xn16 lm3 CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+Xp18 LD LY VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load line of eight bits and the lb inverter
+Xn17 LD LY lm4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+Xn18 lm4 CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+Xlb VDD VSS LD LB counters_buf
 
 * s counter, preset with the p counter
 Xsc VDD VSS CK LD LB S0 S1 S2 S3 Z3S D3S counters_swallow
