@@ -49,16 +49,16 @@ XPset Q SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 .ends
 
 * clocked-inverter latch, Q = D while open, Q forced low by CLRB
-* the nmos stack opens on CKN one stage before the NAND's clock falls, so that a rising Q
-* reaches the NAND early in the low phase; the pmos stack opens on the NAND's own clock, so
-* that a falling Q never lands before that clock has fallen
+* the nmos stack opens on CKN one stage before CKP falls, so that a rising Q lands early in
+* the low phase; the pmos stack opens on CKP itself, so that a falling Q never lands before
+* CKP has fallen
 .subckt outgate_latchn VDD VSS D CKN CKP CLRB Q
 XP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss 125 C
 XP2 l1 CKP p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ l1 rises within ckg's low phase at ss 125 C
 XN2 l1 CKN n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.5 um of load on l1
 XN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.5 um of load on l1
 XPclr l1 CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the keeper
-Xout VDD VSS l1 Q outgate_inv wn=1.5 wp=3 $ the NAND's 4 um enable input
+Xout VDD VSS l1 Q outgate_inv wn=2 wp=2.5 $ low threshold, for the slow rise of l1 at ss -40 C
 * keeper: minimum-length inputs on Q with a long device in series on each side, because an
 * l = 4 keeper inverter put about 30 fF on the enable and stretched its edges past ckg's low phase
 XKP1 k1 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,11 +69,19 @@ XKN2 l1 VDD k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.4
 
 .subckt outgate VDD VSS CK OUT_EN CLEAR CLK_OUT
 * local clocks
-* two stages to the NAND keep CLK_OUT low while CK rests low
+* ckg clocks the latch alone; the NAND's clock c4 follows two stages later, as the enable
+* does through its buffer
 Xckb VDD VSS CK ckb outgate_inv wn=2 wp=5 $ 12 fF on the tank buffer
-Xckg VDD VSS ckb ckg outgate_inv wn=1.5 wp=4 $ the small NAND and the latch pmos
+Xckg VDD VSS ckb ckg outgate_inv wn=1 wp=2.5 $ the latch pmos only
 Xckd VDD VSS ckb ckd outgate_inv wn=2 wp=5 $ flip-flops
 Xclrb VDD VSS CLEAR clrb outgate_inv
+
+* clock to the NAND
+* four stages keep CLK_OUT low while CK rests low. The stages of each pair are matched in
+* fanout, so that their duty errors largely cancel at both temperature ends.
+Xckc VDD VSS ckb ckc outgate_inv wn=1 wp=2.7 $ fanout 2.4, slow like ckb
+Xc3 VDD VSS ckc c3 outgate_inv wn=2.4 wp=6.4 $ fanout 1.25
+Xc4 VDD VSS c3 c4 outgate_inv wn=3 wp=8 $ the NAND's 14 um clock input
 
 * enable retiming
 * the first flip-flop samples the asynchronous 80 MHz enable and may go metastable for a
@@ -88,17 +96,16 @@ Xsync2 VDD VSS sync1 ckd clrb sync2 outgate_dffs
 Xsync2n VDD VSS sync2 sync2n outgate_inv wn=1 wp=2.5 $ the latch's 5 um data input
 
 * clock gate
-* the gate sits right after the two clock stages with a small enable input, so the latch
-* drives it directly and settles within ckg's low phase; the taper follows the gate
+* the NAND drives a three-stage taper, so only four stages start from rest when the gate
+* opens. At ss each stage started from rest shortens the first pulse by 2 to 5 ps, which cost
+* 10 % of a period through the six stages behind a small NAND on ckg.
 Xgate VDD VSS sync2n ckb ckg clrb enable outgate_latchn
-Xand VDD VSS ckg enable gated outgate_gate wn=3 wpc=4 wpe=1 $ fanout 2 into i1
+Xen1 VDD VSS enable en1 outgate_inv wn=1 wp=2.5
+Xen2 VDD VSS en1 en2 outgate_inv wn=2.5 wp=5 $ the NAND's 7 um enable input
+Xand VDD VSS c4 en2 gated outgate_gate wn=6 wpc=8 wpe=1 $ fanout 1.3 into b1
 
 * output taper into 200 fF
-* the pmos widths are set together so that the first pulse after an enable, shortened by the
-* slow edges at ss, and the steady pulses both stay near the middle of the 45 % window
-Xi1 VDD VSS gated i1 outgate_inv wn=1.5 wp=4 $ fanout 2
-Xi2 VDD VSS i1 i2 outgate_inv wn=3 wp=8 $ fanout 2.3
-Xb1 VDD VSS i2 b1 outgate_inv wn=6 wp=18.8 $ fanout 1.2
-Xb2 VDD VSS b1 b2 outgate_inv wn=8 wp=22 $ fanout 1.9
+Xb1 VDD VSS gated b1 outgate_inv wn=5 wp=13 $ fanout 1.8
+Xb2 VDD VSS b1 b2 outgate_inv wn=9 wp=24 $ fanout 1.6
 Xb3 VDD VSS b2 CLK_OUT outgate_inv wn=16 wp=37 $ 200 fF and the pad wire
 .ends

@@ -165,6 +165,11 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   4. Kept: pmos 5 um in two fingers and nmos 3 um, fast CB edges with the pmos a little weaker. The clock is 52 to 55 % high at tt -40 C, 56 to 61 % at ss -40 C, 53 to 58 % at ss 125 C and 53 to 57 % at ff -40 C over the sweep, and the prescaler bench reads 4.8 GHz at ss -40 C, 5.2 GHz at ss 125 C and 5.6 GHz at tt and ff at both temperature ends. The divider bench reads 4.4 GHz at ss -40 C and 4.7 GHz at ss 125 C, as before, with mc_margin_ps 158.8 and 160.6.
   The prescaler counts correctly only while its clock is between about 51 and 59 % high, and that window moves with the corner. A clock buffer whose duty does not depend on the pmos to nmos strength would widen it.
 - Open: the divider at ss -40 C still miscounts from 4.5 GHz (22 26 26 at ratio 26, 21 21 at ratio 25, then 17 and 18 in every period at 4.6 GHz, divider bench, schematic) while the prescaler alone divides correctly to 4.8 GHz there, which points at the counters or the MC path, not yet confirmed by a run. divider_fmax_cold holds at 4.4 GHz against the plan's 4.6 GHz.
+- The divider's miscounts from 4.5 GHz at ss -40 C (the open note above) come from the P counter. The divider bench deck was run with the counter and MC nodes saved (ss -40 C, schematic). The prescaler output is high for about one input period plus 65 ps (286 of 444 ps at 4.5 GHz, 282 of 435 ps at 4.6 GHz), so the counters' clock is low for only 151 to 155 ps there. A counter bit's first stage raises X through three PMOS in series, and only while the clock is low. In the period after a reload, the bits loaded with 0 (bits 0 and 1 of p = 12) also wait for LD to fall, and LD fell about 230 ps after the clock edge, two inverters behind the reload flip-flop. X of those bits reached 1.07 and 1.20 V by the next edge at 4.5 GHz, and 0.97 and 1.10 V at 4.6 GHz, so the count went from 12 to 9 at 4.5 GHz, and from 12 to 9 to 6 at 4.6 GHz, which lost 4 or 8 input periods (21 and 22, then 17 and 18). MC rose and fell in the right prescaler cycles, and the prescaler divided by 3 in them. Attempts (schematic):
+  1. The prescaler's output buffer skewed to shorten the high time (first stages 2/2.5 and 9/3 um PMOS/NMOS, last NMOS 12 um), run in a deck of the prescaler and counters alone with an ideal 4.6 GHz clock at ss -40 C: the clock's low phase grew from 155 to 245 ps, but OUT rose about 60 ps later, MC missed its prescaler edge (24 at ratio 25), and the step after the reload still failed because LD now fell after the clock did. A stronger skew (1.5/3, 10/2 and 16/14 um) stopped the count. Not kept.
+  2. LD from the output stage of the reload flip-flop (6 um PMOS, two 4 um NMOS in series) and LB one inverter behind it: the divider bench reads fmax_ghz 4.6 at ss -40 C and 4.7 at ss 125 C, with mc_margin_ps 157.51 and 159.39. At 4.7 GHz and ss -40 C the step from 4 to 3 and the load step still left X at 0.5 to 1.3 V at the edge.
+  3. Kept: as 2, with each bit's PMOS stack at 3 um instead of 2 um. LD now falls through half the supply about 75 ps after the clock edge, and X of the bits loaded with 0 reaches 1.68 and 1.72 V by the next edge at 4.6 GHz (ss -40 C). The divider bench reads fmax_ghz 4.7 at ss -40 C and ss 125 C (mc_margin_ps 153.12 and 156.61) and 4.8, the top of its sweep, at tt and ff at both temperature ends (mc_margin_ps 212.2 and 201.42 at tt -40 C and 125 C, 258.91 and 240.13 at ff -40 C and 125 C), with ratio_change_ok 1 and no failed point below 4.8 GHz in any of these runs. tt 27 C also reads 4.8 GHz (mc_margin_ps 206.61). A run takes 1.8 to 2.4 CPU minutes. The prescaler was not changed, so its own bench was not rerun.
+  At 4.8 GHz the divider still miscounts at ss (33 at ratio 26 at -40 C, 21 and 27 at 125 C), where the prescaler alone divides correctly to 4.8 and 5.2 GHz. The clock's short low phase remains the counters' limit. A shorter high time at the prescaler output would widen it, but only if the rising edge of OUT, which launches MC, does not move later.
 
 ## Output gate
 
@@ -176,6 +181,17 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   1. A 5/8 um NAND with three stages behind it (5/15, 10/30, 20/46): less narrowing, but the larger enable input left the enable rising as ckg rose, first pulse 25.8 % at ss 125 C.
   2. The five-stage taper with 4/10.7, 12/33 and 22/55 in place of 3/8, 8/22 and 16/40: ss -40 C first pulse 46.5 % and low pulse 44.1 %, but ss 125 C 44.3 and 41.3 %.
   3. The last stage's pmos at 35, 37, 40 and 48 um: the first and low pulses trade about one for one, their sum stays near 86 to 89 % at ss 125 C. Kept: 16/37.
+- The first pulse after an enable, continued. The attempts below were run in the gate bench's deck at ss 125 C and ss -40 C (schematic), with the shortest pulse given first at 125 C:
+  4. The gating NAND moved two clock stages later (c3 and c4 after ckg), the enable following it through two inverters, and the NAND (6 um stack, 8 um clock pmos) driving a three-stage taper of 5/13, 9/24 and 16/37. Four stages instead of six now start from rest, and the first pulse falls short of the steady high pulse by 4 to 6 % of a period instead of 10 to 12 %. Shortest pulse 43.2 and 46.6 %: CLK_OUT's steady high time was 47.7 % at 125 C and 52.7 % at -40 C.
+  5. The pmos of c3, the NAND and b2 wider by a quarter: 21.6 %. The nmos of c4, b1 and the last stage narrower by a fifth: 25.6 %. At ss each stage passes on about 1.5 times the duty error at its input, so these changes moved CLK_OUT's high time by about 25 % of a period.
+  6. c3 at 2.4/6.4: the steady high times came within 0.5 % of each other at the two temperature ends, and the shortest pulse was 44.5 %, but 23.0 % at -40 C, where one disable cut the last pulse. ckg, loaded by c3, left the latch's pmos stack too short a window, so that l1 rose over three low phases and the enable fell after c4 rose.
+  7. The NAND's clock from its own inverter on ckb (ckc, 1.5/4), with ckg at 1/2.5 for the latch alone: 43.6 and 45.2 %, the high times again 5.8 % apart.
+  8. ckc at 1/2.7, matched in fanout to ckb as c3 is to c4: 46.9 and 46.2 %.
+  9. Attempt 8 with a 4.5 um latch pmos stack: 20.5 %, because l1 fell too slowly on one enable. With a 3 um nmos stack and a 1.5/3.75 sync2n as well: 46.1 and 43.3 %.
+  10. The latch on c3 and c4, the flip-flops on an inverter of c3, and the NAND's enable straight from the latch: 27.7 %, the enable rising before c4 had fallen. With the latch's nmos stack on an inverter of c4 instead: 34.7 and 13.5 %.
+  11. Attempt 8 with a 0.8/4 and 3/7.5 enable buffer: 39.9 %, one enable rising 4 ps after c4 rose.
+  12. Kept: attempt 8 with the latch's output inverter at 2/2.5, whose low threshold drops the enable earlier while l1 rises slowly at ss -40 C. Gate bench (schematic, all rows met): ss 125 C 46.89 %, ss -40 C 46.21 %, tt 27 C 49.33 %, tt -40 C 48.68 %, tt 125 C 49.15 %, ff -40 C 49.82 % and ff 125 C 49.42 %, no extra edge, CKN duty 49.15 to 50.36 %. The first pulse is now 5.1 % of a period shorter than the steady high pulse at ss 125 C and 5.7 % at ss -40 C, and the steady high time is 52.6 and 53.6 % there. Over the sweep the rising enable reaches the NAND at least 20 ps inside c4's low phase at ss, ff, tt -40 C and tt 125 C, and the falling enable at least 11 ps inside it, except one disable at ss -40 C that falls 6 ps after c4 rises (the gate bench's deck with the gate's nodes saved, schematic; tt 27 C not read). The NAND's 1 um enable pmos then holds its output low to the end of the phase, and CLK_OUT's last pulse there is unaffected.
+- The gate with attempt 12 takes 7.14 mW at tt in the gate bench against 6.91 mW before, and 7.45 against 7.23 mW in the outgate bench, because c3 and c4 are larger than the stages they replace. Its idle power in the gate bench rises from 0.91 to 1.56 mW at tt, since c3 and c4 keep running while the gate is closed (schematic). The outgate bench's own sharp CK still gives a shortest pulse of 34.7 % at ss 125 C (34.8 % before): its steady high time of CLK_OUT is 65 %, against 53 % behind the tank buffer's CKN, which shows how strongly the chain's duty at ss depends on the shape of CK's edges. That bench holds no row.
 
 ## Loop bench
 
