@@ -55,16 +55,19 @@ preset() {
 }
 
 # Divider release, pump release and the first REF edge, in ns, so that the first DIV edge lands about
-# 0.5 ns after a REF edge and the detector pairs the right edges.
+# 0.5 ns after a REF edge and the detector pairs the right edges. The REF edges are placed from the first
+# DIV edge of the transistor runs at each corner (tt 27.00 and 27.67 ns, ss 26.93 and 27.60 ns, ff 26.85 and
+# 27.58 ns for ratios 25 and 26). At ss ratio 26 the pump is released later so that the first pulse ends
+# before it.
 timing() {
     awk -v corner="$1" -v ratio="$2" '$1 == corner && $2 == ratio { print $3, $4, $5; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
-tt 25 21.30 28.0 1.503
-tt 26 21.65 28.0 1.526
-ss 25 21.30 28.0 1.0
-ss 26 21.83 28.0 1.0
-ff 25 21.30 28.0 1.0
-ff 26 21.83 28.0 1.0
+tt 25 21.30 28.0 1.312
+tt 26 21.65 28.0 1.990
+ss 25 21.30 28.0 1.228
+ss 26 21.83 28.6 1.894
+ff 25 21.30 28.0 1.181
+ff 26 21.83 28.0 1.913
 TABLE
 }
 timing_corner=$SIGNOFF_CORNER
@@ -91,25 +94,37 @@ for ratio in 25 26; do
     echo "ratio $ratio: band ${band[$ratio]}, VCTRL ${vctrl_preset[$ratio]} V, preset from ${preset_run[$ratio]}"
 done
 
-# reference cycles to settle, by corner: whole form, two-run settling run
+# Reference cycles after the pump's release, by corner: the whole form for each ratio, then the two-run
+# settling run. At tt the lock rule first holds over the window ending at REF edge 100 for ratio 25 and
+# 96 for ratio 26 (whole form, tt, 127 and 115 cycles), and the runs end six edges later. The slow part
+# is C1 returning through R1 (27 reference cycles) after the 0.5 ns step has moved it. The ss settling run
+# first holds it at REF edge 147 for both ratios (200 cycles), on its offset drift.
 settle_cycles() {
-    local corner=$1 which=$2
-    awk -v corner="$corner" -v which="$which" '$1 == corner { print (which == "whole" ? $2 : $3); found = 1 }
+    local corner=$1 column=$2
+    awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
-tt 144 160
-ss 176 200
-ff 176 240
-ss_cold 176 200
-ff_hot_low 176 240
-ss_low_passives 176 200
-ff_high_passives 176 240
+tt 103 99 160
+ss 176 176 160
+ff 176 176 240
+ss_cold 176 176 200
+ff_hot_low 176 176 240
+ss_low_passives 176 176 200
+ff_high_passives 176 176 240
 TABLE
 }
-cycles=${LOOP_CYCLES:-}
-if [ -z "$cycles" ]; then
-    cycles=$(settle_cycles "$SIGNOFF_CORNER" "$form") || fail "no run length for corner $SIGNOFF_CORNER"
-fi
-[[ $cycles =~ ^[0-9]+$ ]] && [ "$cycles" -ge 1 ] || fail "LOOP_CYCLES is '$cycles', not a count"
+declare -A cycles
+for ratio in 25 26; do
+    if [ -n "${LOOP_CYCLES:-}" ]; then
+        cycles[$ratio]=$LOOP_CYCLES
+    elif [ "$form" = whole ]; then
+        cycles[$ratio]=$(settle_cycles "$SIGNOFF_CORNER" $(( ratio - 23 ))) \
+            || fail "no run length for corner $SIGNOFF_CORNER"
+    else
+        cycles[$ratio]=$(settle_cycles "$SIGNOFF_CORNER" 4) || fail "no run length for corner $SIGNOFF_CORNER"
+    fi
+    [[ ${cycles[$ratio]} =~ ^[0-9]+$ ]] && [ "${cycles[$ratio]}" -ge 1 ] \
+        || fail "LOOP_CYCLES is '${cycles[$ratio]}', not a count"
+done
 check_cycles=${LOOP_CHECK_CYCLES:-10}
 
 # top ports in order, from the top's own subcircuit line
@@ -200,6 +215,7 @@ cload clk_out 0 200f
 * tank kicked apart so the symmetric oscillator starts
 .ic v(lp)=$kick_high v(ln)=$kick_low $initial
 *op vop_hold x1.vctrl 0 $vhold
+*op vop_dummy x1.dummy 0 $vhold
 
 .save v(x1.ref) v(x1.div) v(x1.vctrl) v(x1.vpreset) v(clk_out) v(lp) v(ln) i(vsupply)
 .tran 5p ${stop_ns}n 0 ${step_ps}p uic
@@ -249,12 +265,12 @@ fit_deck() {
 golvane oscillator and divider fit, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-* The operating point of this deck needs ngspice's transient fallback, which drops any .ic, so the tank
-* is kicked by a short current pulse instead. The 10 Gohm node shunts help that fallback converge.
-.option method=trap klu rshunt=1e10
+* The operating point comes from a first pass with the tank shunted. The transient fallback that this
+* deck used before left the varactor gates, which settle through about 0.3 Mohm, away from their bias,
+* and band 1 read 6 % fast at ff -40 C.
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
-ikick lp 0 pulse(0 2m 0.5n 50p 50p 200p 1)
 vtune vctrl_drive 0 pwl($pwl)
 rtune vctrl_drive vctrl 10
 
@@ -299,14 +315,15 @@ cw_prescaled prescaled 0 10f
 cw_vctrl vctrl 0 20f
 cw_ib_osc ib_osc 0 20f
 
-.save v(lp) v(ln) v(ckp) v(prescaled) v(div) v(vctrl)
-.tran 5p ${stop}n 0 ${step_ps}p
+* tank kicked apart so the symmetric oscillator starts
+.ic v(lp)=$(awk -v v="$vdd" 'BEGIN { print v + 0.1 }') v(ln)=$(awk -v v="$vdd" 'BEGIN { print v - 0.1 }')
+*op * VCTRL is held by vtune
 
-* a short transient fallback for the operating point: its default 10 us of the oscillating deck ran
-* over ten CPU minutes at ff -40 C
+.save v(lp) v(ln) v(ckp) v(prescaled) v(div) v(vctrl)
+.tran 5p ${stop}n 0 ${step_ps}p uic
+
 .control
 set num_threads=1
-optran 1 1 1 100p 30n 0
 run
 rusage time
 let last = time[length(time) - 1]
@@ -415,9 +432,12 @@ xdiv2 vdd 0 div_bar div bench_inv
 
 .ic v(phase)=-0.08 v(phase_drive)=-0.08 v(phase_late)=-0.08 $initial
 *op vop_hold vctrl 0 $vhold
+*op vop_dummy dummy 0 $vhold
 
 .save v(ref) v(div) v(vctrl) v(phase) v(vpreset)
-.tran 10p ${stop_ns}n 0 50p uic
+* The step is held to 10 ps. At 50 ps the detector's pulses moved by a few ps from cycle to cycle, and
+* VCTRL wandered by 4.7 mV over the lock window without settling (settling run, ss 125 C, ratio 25).
+.tran 10p ${stop_ns}n 0 10p uic
 
 .control
 set num_threads=1
@@ -445,6 +465,10 @@ EOF
 # Left free there, the pump drove VCTRL and the filter to the supply, and the nodes that no .ic names
 # (the filter resistors' own nodes, the varactors) then pulled VCTRL 0.5 V up in the first nanoseconds
 # and left it 50 to 70 mV above its start at the pump's release (transistor run, ff -40 C).
+# DUMMY is held there too. The detector idles with DN high at that point, so the sink pulls DUMMY to
+# about 10 mV against the buffer, and the first UP pulse then shared VCTRL's charge with the sink's drain
+# (0.89 to 0.15 V at tt). In the product DUMMY sits at VCTRL through the band search, while HOLD steers
+# both currents into it.
 # Each operating point is that of the first deck of the set, with VCTRL held at the deck's own start. The
 # decks differ only in logic levels that settle within a nanosecond, and the first pass of ratio 26's own
 # deck fell back to a transient that ran for minutes (tt and ss), while ratio 25's converged in 40 s.
@@ -453,9 +477,9 @@ run_started() {
     # The transient fallback is cut from its default 10 us to 0.4 us, which still charges the pump's
     # 30 pF mirror gate; the untouched tank stays at rest there.
     local first_hold
-    first_hold=$(grep -m 1 '^\*op ' "$first.sp" | cut -c 5-)
+    first_hold=$(grep '^\*op ' "$first.sp" | cut -c 5-)
     for name in "$@"; do
-        hold=$(grep -m 1 '^\*op ' "$name.sp" | cut -c 5-)
+        hold=$(grep '^\*op ' "$name.sp" | cut -c 5-)
         # a deck held where the first is shares its operating point
         [ "$name" = "$first" ] || [ "$hold" != "$first_hold" ] || continue
         # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
@@ -464,7 +488,7 @@ run_started() {
         # oscillate and ran for over 17 CPU minutes. The second pass sets both tank nodes by its own .ic.
         local tank=0
         grep -q '^xcoil lp ln ' "$first.sp" && tank=1
-        awk -v hold="$hold" -v tank=$tank '/^\.ic /{ next } /^\*op /{ print hold; if (tank) print "rop_tank lp ln 1"; next } /^\.save/{ exit }
+        hold="$hold" awk -v tank=$tank '/^\.ic /{ next } /^\*op /{ if (!held++) print ENVIRON["hold"]; if (tank && !shunted++) print "rop_tank lp ln 1"; next } /^\.save/{ exit }
             /^vpreset preset_drive /{ print "vpreset preset_drive 0 0"; next } { print }' "$first.sp" > "${name}_op.sp"
         printf '.control\nset num_threads=1\noptran 1 1 1 1n 400n 0\nop\nrusage time\nwrnodev %s.start\nquit\n.endc\n.end\n' "$name" >> "${name}_op.sp"
         rm -f "$name.start"
@@ -473,7 +497,7 @@ run_started() {
     simulate "${ops[@]}"
     account "${ops[@]}"
     for name in "$@"; do
-        if [ "$name" != "$first" ] && [ "$(grep -m 1 '^\*op ' "$name.sp" | cut -c 5-)" = "$first_hold" ]; then
+        if [ "$name" != "$first" ] && [ "$(grep '^\*op ' "$name.sp" | cut -c 5-)" = "$first_hold" ]; then
             cp "$first.start" "$name.start" 2>/dev/null || rm -f "$name.start"
         fi
         [ -s "$name.start" ] || fail "no operating point from ${name}_op; see ${name}_op.log"
@@ -527,11 +551,13 @@ start=$(date +%s)
 echo "form $form, corner $SIGNOFF_CORNER"
 
 run_whole() {
-    local ratio stop_ns
-    stop_ns=$(awk -v n="$cycles" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns 'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
+    local ratio
+    local -A stop_ns
     for ratio in 25 26; do
+        stop_ns[$ratio]=$(awk -v n="${cycles[$ratio]}" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns \
+            'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
         rm -f loop_$ratio.txt
-        whole_deck $ratio preset 0 "$stop_ns" loop_$ratio.txt > loop_$ratio.sp
+        whole_deck $ratio preset 0 "${stop_ns[$ratio]}" loop_$ratio.txt > loop_$ratio.sp
     done
     run_started loop_25 loop_26
     for ratio in 25 26; do
@@ -541,10 +567,20 @@ run_whole() {
     "$measure" lock loop_25.txt loop_26.txt --ref 'v(x1.ref)' --div 'v(x1.div)' --vctrl 'v(x1.vctrl)' \
         --clock 'v(clk_out)' --ratio 25,26 --threshold "$threshold" --fref $fref --cycles $window \
         --sequence sequence.txt
-    local from_ns
-    from_ns=$(awk -v stop="$stop_ns" -v n=$window -v f=$fref 'BEGIN { printf "%.4f", stop - n / f * 1e9 }')
-    "$measure" power loop_25.txt loop_26.txt --current 'i(vsupply)' --vdd "$vdd" --clock 'v(clk_out)' \
-        --ratio 25,26 --threshold "$threshold" --from "${from_ns}e-9" --to "${stop_ns}e-9"
+
+    # power over each run's own last window, the larger printed
+    local from_ns power largest=""
+    for ratio in 25 26; do
+        from_ns=$(awk -v stop="${stop_ns[$ratio]}" -v n=$window -v f=$fref 'BEGIN { printf "%.4f", stop - n / f * 1e9 }')
+        power=$("$measure" power loop_$ratio.txt --current 'i(vsupply)' --vdd "$vdd" --clock 'v(clk_out)' \
+            --ratio $ratio --threshold "$threshold" --from "${from_ns}e-9" --to "${stop_ns[$ratio]}e-9") \
+            || fail "the power measurement of ratio $ratio failed"
+        sed -n '/ = /!p' <<<"$power"
+        power=$(sed -n 's/^power_mw = //p' <<<"$power")
+        [ -n "$power" ] || fail "the power measurement of ratio $ratio printed no figure"
+        largest=$(awk -v a="$largest" -v b="$power" 'BEGIN { print (a == "" || b > a) ? b : a }')
+    done
+    echo "power_mw = $largest"
 }
 
 # mean frequency of the tank over each fit level, and the delay from a tank edge to DIV through the tank
@@ -589,15 +625,14 @@ fit_figures() {
 
 run_two() {
     local ratio settle_ns check_ns
-    settle_ns=$(awk -v n="$cycles" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns 'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
+    settle_ns=$(awk -v n="${cycles[25]}" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns 'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
 
     # fits
     for ratio in 25 26; do
         rm -f fit_$ratio.txt
         fit_deck $ratio fit_$ratio.txt > fit_$ratio.sp
     done
-    simulate fit_25 fit_26
-    account fit_25 fit_26
+    run_started fit_25 fit_26
     for ratio in 25 26; do
         [ -s fit_$ratio.txt ] || fail "the fit run of ratio $ratio wrote no data; see fit_$ratio.log"
         fit_figures $ratio fit_$ratio.txt
@@ -676,9 +711,14 @@ transistor_check() {
     v0=$(awk 'NR == 2 { print $4 }' "$data")
     awk -v a="$v0" -v b="${vlocks[$ratio]}" 'BEGIN { exit !(a - b < 0.005 && b - a < 0.005) }' \
         || { echo "ratio $ratio: the transistor run starts at VCTRL $v0 V, not ${vlocks[$ratio]} V"; count_all=0; return 0; }
-    local counts
-    counts=$(awk -v from="${hold}e-9" '
-        FILENAME ~ /tank$/ { tank[++nt] = $1 } FILENAME ~ /div$/ { if ($1 >= from) div[++nd] = $1 }
+    # Each DIV period is counted between points half a tank period after the tank edges that clocked its
+    # two DIV edges, taken back through the fitted divider delay. Counted between the DIV edges themselves,
+    # a delay of 2.01 tank periods (fit, ss 125 C, ratio 25) let one period read 26 with 250 CLK_OUT edges
+    # in ten.
+    local counts shift
+    shift=$(awk -v d="$(cat fit_$ratio.delay)" -v m=$ratio -v f=$fref 'BEGIN { printf "%.6e", 0.5 / (m * f) - d * 1e-9 }')
+    counts=$(awk -v from="${hold}e-9" -v shift="$shift" '
+        FILENAME ~ /tank$/ { tank[++nt] = $1 } FILENAME ~ /div$/ { if ($1 >= from) div[++nd] = $1 + shift }
         END { if (nd < 3) exit 1
               for (k = 2; k <= nd; k++) { n = 0; for (j = 1; j <= nt; j++) if (tank[j] >= div[k-1] && tank[j] < div[k]) n++
                                           printf "%s%d", (k > 2 ? " " : ""), n }

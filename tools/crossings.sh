@@ -32,8 +32,10 @@ for pair in "$@"; do
         temp=$(corner_temp "$config" "$corner") || { echo "crossings: no temperature for $corner in $config" >&2; exit 1; }
         while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
         run=$work/$bench-$corner
-        ( signoff sim "$config" "$bench" --corner "$corner" --at temp="$temp" -j 1 --out "$run" > "$run.log" 2>&1
-          echo $? > "$run.status" ) &
+        # the exit status is kept even where the run fails, which set -e would otherwise cut short
+        ( status=0
+          signoff sim "$config" "$bench" --corner "$corner" --at temp="$temp" -j 1 --out "$run" > "$run.log" 2>&1 || status=$?
+          echo $status > "$run.status" ) &
     done
 done
 wait
@@ -56,7 +58,7 @@ wait
             rows=$(grep -c '^row ' "$run.log" || true)
             met=$(grep '^row ' "$run.log" | grep -c ', met' || true)
             missed=$(grep '^row ' "$run.log" | grep -v ', met' | sed 's/^row \([^,]*\),.*/\1/' | tr '\n' ' ' || true)
-            figures=$(grep -E "^$bench [^ ]+:" "$run.log" | sed 's/|/\//g' | tr '\n' ' ' || true)
+            figures=$(grep -E "^$bench [^:]+:" "$run.log" | sed 's/^[^:]*: //; s/|/\//g' | tr '\n' ' ' || true)
             [ -n "$figures" ] || figures="no figures (see $run.log)"
             echo "| $bench | $corner | $status | $met of $rows | ${missed:-none} | $figures |"
         done
