@@ -148,13 +148,13 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - blocks gate rows at ss
      - Shorter clock path to a wider gating NAND. Power is printed only while CLK_OUT runs at M times the
        reference.
-     - Gate bench rows gate_pulse and gate_pulse_temps (pending at ss and the temperature ends), and the loop bench, which fails unless CLK_OUT runs at M times the reference over the power window.
+     - Gate bench rows gate_pulse and gate_pulse_temps at every corner and both temperature ends (met, schematic: 46.2 % at ss -40 C is the shortest pulse), and the loop bench, which fails unless CLK_OUT runs at M times the reference over the power window.
    * - DR-19
      - The tank buffer's first stage lost its gain at ss -40 C, so CKP reached 1.0 V and the divider
        stopped above 3.8 GHz.
      - blocks the divider row at ss cold
      - Larger coupling capacitor, wider first stage, plain inverter outputs with the enable clamp inside.
-     - Divider bench row divider_fmax_cold at ss -40 C (4.4 GHz) and the prescaler bench at both temperature ends.
+     - Divider bench row divider_fmax_cold at ss -40 C (4.7 GHz, schematic) and the prescaler bench at both temperature ends (4.8 GHz at ss -40 C, schematic).
    * - DR-20
      - With Icp at 427 uA the bandwidth reached 3.02 MHz at tt -40 C.
      - degrades, can block bandwidth_low
@@ -203,7 +203,7 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - The spur bench used its own corner's oscillator gain, not the largest one.
      - degrades, about 1 dB
      - The largest gain magnitude over every corner and temperature, with the run that measured it.
-     - Spur bench reads the worst line of ``benches/spur_kvco.txt`` (-260.1 MHz/V, oscillator bench at ss -40 C) and prints it with its run.
+     - Spur bench reads the worst line of ``benches/spur_kvco.txt`` (-260.1 MHz/V, oscillator bench at ss -40 C) and prints it with its run. Every point of its 11 runs settles, and the spur row is met (schematic).
    * - DR-29
      - The ss loop run ended while ratio 26 was still settling, and at ff the whole deck's operating point
        failed and lost the VCTRL preset.

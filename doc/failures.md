@@ -192,6 +192,14 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   11. Attempt 8 with a 0.8/4 and 3/7.5 enable buffer: 39.9 %, one enable rising 4 ps after c4 rose.
   12. Kept: attempt 8 with the latch's output inverter at 2/2.5, whose low threshold drops the enable earlier while l1 rises slowly at ss -40 C. Gate bench (schematic, all rows met): ss 125 C 46.89 %, ss -40 C 46.21 %, tt 27 C 49.33 %, tt -40 C 48.68 %, tt 125 C 49.15 %, ff -40 C 49.82 % and ff 125 C 49.42 %, no extra edge, CKN duty 49.15 to 50.36 %. The first pulse is now 5.1 % of a period shorter than the steady high pulse at ss 125 C and 5.7 % at ss -40 C, and the steady high time is 52.6 and 53.6 % there. Over the sweep the rising enable reaches the NAND at least 20 ps inside c4's low phase at ss, ff, tt -40 C and tt 125 C, and the falling enable at least 11 ps inside it, except one disable at ss -40 C that falls 6 ps after c4 rises (the gate bench's deck with the gate's nodes saved, schematic; tt 27 C not read). The NAND's 1 um enable pmos then holds its output low to the end of the phase, and CLK_OUT's last pulse there is unaffected.
 - The gate with attempt 12 takes 7.14 mW at tt in the gate bench against 6.91 mW before, and 7.45 against 7.23 mW in the outgate bench, because c3 and c4 are larger than the stages they replace. Its idle power in the gate bench rises from 0.91 to 1.56 mW at tt, since c3 and c4 keep running while the gate is closed (schematic). The outgate bench's own sharp CK still gives a shortest pulse of 34.7 % at ss 125 C (34.8 % before): its steady high time of CLK_OUT is 65 %, against 53 % behind the tank buffer's CKN, which shows how strongly the chain's duty at ss depends on the shape of CK's edges. That bench holds no row.
+- Open: at the crossing ss_low_passives (ss devices, 1.71 V, 125 C, low resistors and capacitors) the gate with attempt 12 gives a shortest pulse of 43.28 % (gate bench, schematic), and the short pulse is the first high pulse after an enable. The steady high time there is 49.3 %, against 52.6 % at ss 125 C. In most openings the first pulse is 4.3 % of a period shorter than the steady pulses (45.0 to 45.5 %), but in the first three openings of the sweep it is 43.28 to 44.81 %. In those openings en2 crosses mid-swing 11 ps before, 7 ps after and 57 ps before c4 rises, against 22 to 28 ps before it in every other opening. The flip-flops' nodes were not saved, but the likely cause is the first flip-flop resolving late when OUT_EN changes near its sampling edge, which attempt 16 supports. The same deck with the gate's nodes saved, whose time steps differ, gave 34.58 % in the second opening (ss_low_passives, schematic), so the figure in those phases hangs on a few picoseconds. In the third opening of that deck the first low pulse of the NAND's output is 124.1 ps against 124.5 ps steady, and the first pulse is cut to 123.9 ps at b1 (127.1 steady), 118.9 ps at b2 (124.8) and 110.4 ps at CLK_OUT (120.3), so the taper's stages started from rest cost about 10 ps. Attempts (gate bench at the crossings ss_low_passives 125 C and ss_cold -40 C, schematic):
+  13. en1 at 1.5/3.75 and en2 at 4/8: 40.21 % at ss_low_passives, the larger load on the enable making it later still.
+  14. The NAND's enable nmos at 9 um, its clock nmos kept at 6 um: 45.54 % at ss_low_passives, where the steady high time rose from 49.3 to 53.8 %, but 42.88 % at ss_cold, where the low pulse is the shorter.
+  15. The enable nmos at 7 um: 44.47 % (high pulse) at ss_low_passives and 44.80 % (low pulse) at ss_cold. The shortest high pulse at ss_low_passives and the shortest low pulse at ss_cold add up to 89.5 % at 6 um, 89.3 % at 7 um and 88.4 % at 9 um, so no width of this device meets both crossings.
+  16. A third flip-flop on ckd, set by CLEAR like the second, with its restoring inverter between sync2n and the latch, enable nmos at 6 um: 45.46 % at ss_low_passives, with every first pulse at 45.46 to 46.21 %, which points to the late enables as the cause of the three worst openings. At ss_cold the first opening's output started 2.02 ns after the opening instead of 1.30 ns, more than 8 clock periods, and the bench's measurement failed. The added latency also moved the output into the idle power window (5.41 mW idle at ss_low_passives).
+  17. Attempt 16 with a 6.5 um enable nmos: 46.28 % at ss_low_passives (low pulse 49.05 %). ss_cold was not run, since attempt 16 already fails there by its latency.
+  18. Attempt 16 with the output stacks of both set flip-flops at 4 um: at ss_cold the first output still started 2.02 ns after the opening, with a 6 or a 6.5 um enable nmos, and the measurement failed as in attempt 16. At ss_low_passives two openings gave first pulses of 20.91 and 30.05 %.
+- Attempts 13 to 18 were not run at tt, ss or ff, or at the crossings ff_hot_low and ff_high_passives. The gate stays as in attempt 12. A fix needs the enable to reach the NAND at a fixed phase when the first flip-flop resolves late, without a further period of latency at ss -40 C, and a steady high time at ss_low_passives that is nearer to the one at ss_cold.
 
 ## Loop bench
 
@@ -201,3 +209,15 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The transistor runs at ss and ff started with DIV 0.85 to 1.81 ns after REF instead of 0.5 ns, and at ss ratio 26 the large first correction slipped a cycle. Fix: the first REF edge at each of those corners is placed from the first DIV edge of the earlier transistor runs. At ss the runs now start at 514 and 477 ps and give the right count, clock and sign. At ff they start at 854 and 798 ps, because the placement there came from a run in bands 10 and 2.
 - The ss settling run still does not settle. Over its last 32 cycles the sampled VCTRL wanders by 5.0 and 5.2 mV against 2 mV, with the offset moving by 3 ps from cycle to cycle (loop bench, ss 125 C, 200 cycles). The offset holds at -85 to -89 ps, so a shorter window is not the cause.
 - The whole tt loop now ends each ratio just after the lock rule holds (127 and 115 cycles after the release, against 144) and takes 58.5 CPU minutes against 83.6, with the same figures to within 0.8 ps and 0.4 mV. Device bypass in the transient pass gained only 15 % and moved DIV by 9 ps before the release and the offsets by up to 60 ps in the first eight cycles, so it stays off. The 45-minute budget needs a shorter tail, which the start above is expected to give.
+- Fix for the charge step at the first detector event: the operating-point pass now holds DUMMY at the run's start voltage through a second source, as it holds VCTRL. The step came from the bench's start and not from the product. The product's sequencer keeps HOLD set through the band search (about 2.3 us), HOLD steers both pump currents into DUMMY, and the buffer holds DUMMY at VCTRL there, so DUMMY is at VCTRL when HOLD falls. With the fix VCTRL falls no lower than 0.638 V in the first 17 ns after the release, against 0.15 V before (loop bench, tt, ratio 25, schematic). The whole tt loop then took 38.7 CPU minutes for 127 and 115 cycles against 58.5, and the lock rule first held at REF edges 113 and 115.
+- In that run DIV started 309 and 964 ps after REF for ratios 25 and 26 instead of 0.5 ns, so ratio 26 took the larger step and swung to -311 ps. Fix: the tt REF edges are placed from the first DIV edges of that run, as at ss and ff. Both ratios now start 505 ps late, and the lock rule first holds at REF edges 100 and 96 (whole form, tt, 127 and 115 cycles, 38.4 CPU minutes, power 24.97 mW, schematic). The run lengths are now 103 and 99 cycles, which end six edges later. Those lengths were set from that run and have not been run on their own, which should take about 32 CPU minutes.
+- The wander of the ss settling run was numerical. With a 50 ps largest step the detector's pulses moved by a few ps from cycle to cycle, and the offset jumped by 5 ps, with a 3 mV jump of the sampled VCTRL, one cycle in three or four. Attempts, each the settling run at ss 125 C from VCTRL 1.3 V, 200 cycles (schematic):
+  1. 50 ps step, with the fit deck's two-pass start: VCTRL span 4.72 and 3.79 mV against 2 mV, offset span 6.5 and 4.8 ps. Not settled.
+  2. 10 ps step, ratio 25 alone: VCTRL span 0.24 mV, offset span 1.5 ps, settled from REF edge 168, 338 CPU s against 137.
+  3. 10 ps step with DUMMY held at the start: VCTRL span 0.13 and 0.12 mV, offset drift -0.77 and -0.79 ps, settled from REF edge 147 at both ratios. The drift rule is the last to hold. The transistor runs then gave 25 and 26 tank periods in every DIV period, 250 and 260 CLK_OUT edges in ten periods, and the right correction at ratio 25, but at ratio 26 DIV started only 82 ps late and the sampled VCTRL rose by 6.8 mV while DIV drew 10 ps closer, which the sign check reads as a wrong correction. The first DIV edges had moved to 26.93 and 27.60 ns with the new start (they were 27.06 and 28.02 ns).
+  4. As 3, with the ss REF edges placed from those first DIV edges and the settling run cut to 160 cycles: VCTRL span 0.47 and 0.46 mV, offset drift -2.98 and -2.97 ps, settled. The transistor runs gave the right count, clock and sign at both ratios, so locked = 1 (loop bench, ss 125 C, 18.9 CPU minutes on one core).
+  Fix: the step of the settling run is 10 ps, the ss REF edges are placed from the first DIV edges of attempt 3, and the ss settling run lasts 160 cycles, 13 edges past the point where the lock rule first holds. The other ss configurations keep 200 cycles, since they have not been run.
+- The first DIV edge of the transistor run is not where its placement puts it. In attempt 4 above DIV started 1.0 ns late at ratio 25, although REF had been moved 126 ps earlier from attempt 3, where it started 374 ps late. The divider's release lands near a prescaler edge, so the first DIV edge can move by a whole prescaler period (0.5 ns) with a few ps of tank phase. The transistor run still showed the right count and correction. Open: the start error of the transistor run lies between about 0 and 1 ns, not at 0.5 ns.
+- Open: the sampled VCTRL of the transistor run carries a ripple of about 27 mV at twice the tank frequency through the varactors at ratio 26 (band 1, ss 125 C), and the ripple's phase at the sample follows the offset. The sign check compares two such samples, and at ratio 26 it read -1.3 mV for a 0.5 ns late start in attempt 4 and +6.8 mV for an 82 ps late start in attempt 3.
+- Open: the ff settling run still slips cycles with DUMMY held at the start. VCTRL falls from 0.90 to 0.06 V within about 100 cycles, and over the last 32 of 240 cycles the offset still moves by 424 and 247 ps (settling run, ff -40 C, 10 ps step, schematic). A 200 ns rerun of ratio 25 that saves the pump's nodes shows how. The first UP pulses push DUMMY up to 56 mV above VCTRL. DUMMY then falls at about 21 mV/ns between detector events while VCTRL stays between 0.83 and 0.87 V, and it is 0.13 V below VCTRL at the next REF edge (cycle 12). The sink's drain follows DUMMY down, so each UP pulse shares VCTRL's charge with it, and from cycle 13 on this outweighs the correction. The cause lies in the pump and its buffer at ff -40 C, not in the bench's start. Either the buffer's fixed pull-up of about 60 uA loses to a sink stronger than the source there, or the positive excursion leaves the buffer saturated. The run did not save the buffer's own nodes, so the two have not been told apart.
+- The whole transistor loop at ff (loop bench, LOOP_FORM=whole, ff -40 C, 176 cycles, DUMMY held at the start, 76.1 CPU minutes, schematic) shows the same fault, so it is not a product of the settling run's behavioural divider. Both ratios start 0.5 ns late as placed, the sampled VCTRL falls to 0.34 V by cycle 24 and to about 0.07 V by cycle 72, and the loop slips cycles for the whole run. Over the last 32 cycles the offset still moves by 1755 and 1462 ps and VCTRL spans 0.69 to 1.42 V, and CLK_OUT gives 793 edges against 800 (ratio 25), so the bench stops at its power measurement and prints no power.
