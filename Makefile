@@ -32,7 +32,7 @@ config_of_prescaler := signoff/prescaler.toml
 crossing_benches := $(addprefix crossings/golvane.toml:,bias refbuf pfd pumpdc pumpstep vmon osc divider fcount outgate gate) \
 	crossings/prescaler.toml:prescaler
 
-.PHONY: all tools test bench loop signoff crossings plots clean
+.PHONY: all tools test bench loop signoff crossings results plots clean
 
 all: tools
 
@@ -66,6 +66,16 @@ signoff: tools
 # run once outside CI; the table is written from the runs' own output
 crossings: tools
 	tools/crossings.sh "$(CROSSING_CORNERS)" doc/crossings.md $(crossing_benches)
+
+# splices the results table of the last sign-off run in SIGNOFF_BUILD into README.md
+SIGNOFF_BUILD ?= build/signoff
+results:
+	tools/results.sh signoff/golvane.toml:$(SIGNOFF_BUILD)/golvane/spec/values.csv \
+		signoff/prescaler.toml:$(SIGNOFF_BUILD)/prescaler/spec/values.csv > build/results.md
+	awk -v table=build/results.md '/^<!-- results table/ { print; while ((getline line < table) > 0) print line; skip = 1; next } \
+		/^<!-- end of results table/ { skip = 0 } !skip' README.md > build/README.md
+	grep -q '^<!-- end of results table' build/README.md
+	mv build/README.md README.md
 
 plots:
 	doc/plots/plot.sh

@@ -221,3 +221,12 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - Open: the sampled VCTRL of the transistor run carries a ripple of about 27 mV at twice the tank frequency through the varactors at ratio 26 (band 1, ss 125 C), and the ripple's phase at the sample follows the offset. The sign check compares two such samples, and at ratio 26 it read -1.3 mV for a 0.5 ns late start in attempt 4 and +6.8 mV for an 82 ps late start in attempt 3.
 - Open: the ff settling run still slips cycles with DUMMY held at the start. VCTRL falls from 0.90 to 0.06 V within about 100 cycles, and over the last 32 of 240 cycles the offset still moves by 424 and 247 ps (settling run, ff -40 C, 10 ps step, schematic). A 200 ns rerun of ratio 25 that saves the pump's nodes shows how. The first UP pulses push DUMMY up to 56 mV above VCTRL. DUMMY then falls at about 21 mV/ns between detector events while VCTRL stays between 0.83 and 0.87 V, and it is 0.13 V below VCTRL at the next REF edge (cycle 12). The sink's drain follows DUMMY down, so each UP pulse shares VCTRL's charge with it, and from cycle 13 on this outweighs the correction. The cause lies in the pump and its buffer at ff -40 C, not in the bench's start. Either the buffer's fixed pull-up of about 60 uA loses to a sink stronger than the source there, or the positive excursion leaves the buffer saturated. The run did not save the buffer's own nodes, so the two have not been told apart.
 - The whole transistor loop at ff (loop bench, LOOP_FORM=whole, ff -40 C, 176 cycles, DUMMY held at the start, 76.1 CPU minutes, schematic) shows the same fault, so it is not a product of the settling run's behavioural divider. Both ratios start 0.5 ns late as placed, the sampled VCTRL falls to 0.34 V by cycle 24 and to about 0.07 V by cycle 72, and the loop slips cycles for the whole run. Over the last 32 cycles the offset still moves by 1755 and 1462 ps and VCTRL spans 0.69 to 1.42 V, and CLK_OUT gives 793 edges against 800 (ratio 25), so the bench stops at its power measurement and prints no power.
+- Open: DUMMY falls behind VCTRL at ff because the pump buffer cannot carry the pump current in large-signal cases, not because the sink outweighs the source. At 0.85 V the sink exceeds the source by 3.8 uA (pump bench, ff -40 C, schematic), well inside the buffer's pull-up of about 67 uA. A scratch deck of bias, pump, buffer, filter and detector with 0.6 pF for the varactors was driven open loop by the REF and DIV edges recorded in the whole ff loop at ratio 25, and by ten 0.8 ns DN pulses (schematic). It shows two limits, as strong at tt 27 C as at ff -40 C. In a DN-only interval the sink is steered to DUMMY alone against the fixed pull-up, so DUMMY and the sink's drain fall by 0.65 to 0.73 V within 0.75 ns (0.52 to 0.58 V at tt), and at the next UP edge that drain takes its charge from VCTRL. The ten DN pulses raise C1 by 98 mV, against 137 mV with an ideal follower in place of the buffer (79 against 95 mV at tt). After about 0.8 ns of UP alone, VCTRL dips by about 0.3 V through R1 and C2 and recovers at 40 to 90 mV/ns. The dip takes the buffer's input below 0.65 V and drives the pmos pair hard over, its drain g2 rises to between 0.47 and 1.58 V, and the cascode above it (xnc2) is cut off. x then stays 40 to 60 mV above balance for 3 to 5 ns, and xno sinks 109 to 145 uA against a pull-up of 54 to 61 uA while DUMMY is already below VCTRL. DUMMY is 0.19 to 0.22 V below VCTRL at REF edges 8 to 12 (0.17 to 0.19 V at tt), and between REF edges 5 and 12 C1 falls by 105 mV, against 90 mV with the ideal follower (81 against 70 mV at tt). The open-loop replay takes VCTRL lower than the recorded loop did (0.60 against 0.78 V at REF edge 12), so it is the harder case, but from edge 12 on the loop record shows the same step of 0.13 to 0.18 V at each UP edge. The ff loop reaches this regime because its first eight cycles carry about 0.8 ns of UP alone. The tt loop's start was not replayed. Attempts, each a copy of the buffer in the same deck at ff -40 C (schematic):
+  1. 5.4 and 9.0 pF on DUMMY: DUMMY still 0.15 to 0.20 V low at REF edges 8 to 12, and the buffer's closed-loop peaking rises from 1.38 to 3.0 and 3.8 (VCTRL 0.85 V).
+  2. Diode-connected nmos (4/0.5) on g1 and g2: DUMMY 0.18 to 0.21 V low. In the later cycles g2 rises only to about 0.5 V, below their threshold.
+  3. Top current sources at 90 uA, above the pmos tail, with a 72/1 bottom mirror: g2 stays low, but the top sources leave saturation and DUMMY is still 0.16 to 0.17 V low.
+  4. Output stage doubled (xpo 136/1, xno 40/0.5, Rz 1 kOhm): DUMMY 0.18 to 0.20 V low.
+  5. Output stage at the pump current (xpo 680/1 in 40 fingers, xno 200/0.5 in 20 fingers, Rz about 400 ohm): the DN pulses raise C1 by 139 mV (ideal 137), and the UP replay is unchanged.
+  6. As 5, with a 20 kOhm and 0.5 pF low-pass on the buffer's VCTRL input: C1 falls by 84 mV in the UP replay, but the buffer's bandwidth drops to 12 to 19 MHz and the DN pulses give only 122 mV.
+  7. Candidate: as 5, with 7 kOhm (res_high_po 0.35/6.3) from INP to a node holding the gates of xn2 and xp2, and 0.5 pF (MIM 15.7/15.7) from that node to VSS. Between REF edges 5 and 12 C1 falls by 87 mV at ff (ideal 90) and 66 mV at tt (ideal 70). DUMMY follows the filtered VCTRL and is 0.11 to 0.13 V below VCTRL at REF edges 8 to 12 at ff and 0.08 to 0.11 V at tt. The DN pulses raise C1 by 127 mV at ff and 88 mV at tt, and DUMMY still falls by 0.35 to 0.45 V in each DN-only interval at ff. In a lock-like train (UP and DN 190 ps with 10 ps more UP, 40 cycles) DUMMY is 11 mV below VCTRL at the REF edges against 20 mV before at ff (16 against 28 mV at tt), its peak after the pulses is 94 against 148 mV at ff, and C1 drifts by 1.14 against 1.36 mV a cycle at ff (1.42 against 1.68 mV at tt). The buffer's offset stays at 0.02 mV, its closed-loop bandwidth is 43 to 53 MHz at ff and 30 to 38 MHz at tt (111 to 118 and 82 to 98 MHz before) with no peaking, and bias, pump and buffer draw 1.14 mW more at ff and 1.03 mW more at tt.
+  The candidate is not yet in the product and has not been run in the loop, in the pump benches or at ss. Its bandwidth at tt is below the 50 MHz for which the Miller capacitor was sized.
