@@ -170,6 +170,8 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   2. LD from the output stage of the reload flip-flop (6 um PMOS, two 4 um NMOS in series) and LB one inverter behind it: the divider bench reads fmax_ghz 4.6 at ss -40 C and 4.7 at ss 125 C, with mc_margin_ps 157.51 and 159.39. At 4.7 GHz and ss -40 C the step from 4 to 3 and the load step still left X at 0.5 to 1.3 V at the edge.
   3. Kept: as 2, with each bit's PMOS stack at 3 um instead of 2 um. LD now falls through half the supply about 75 ps after the clock edge, and X of the bits loaded with 0 reaches 1.68 and 1.72 V by the next edge at 4.6 GHz (ss -40 C). The divider bench reads fmax_ghz 4.7 at ss -40 C and ss 125 C (mc_margin_ps 153.12 and 156.61) and 4.8, the top of its sweep, at tt and ff at both temperature ends (mc_margin_ps 212.2 and 201.42 at tt -40 C and 125 C, 258.91 and 240.13 at ff -40 C and 125 C), with ratio_change_ok 1 and no failed point below 4.8 GHz in any of these runs. tt 27 C also reads 4.8 GHz (mc_margin_ps 206.61). A run takes 1.8 to 2.4 CPU minutes. The prescaler was not changed, so its own bench was not rerun.
   At 4.8 GHz the divider still miscounts at ss (33 at ratio 26 at -40 C, 21 and 27 at 125 C), where the prescaler alone divides correctly to 4.8 and 5.2 GHz. The clock's short low phase remains the counters' limit. A shorter high time at the prescaler output would widen it, but only if the rising edge of OUT, which launches MC, does not move later.
+- The prescaler bench read fmax_ghz 3.5 at tt -40 C after the counters' bit PMOS stacks were widened to 3 um (counts 2 2 1 2 at 4.0 GHz with MC low, every step from 4.4 to 5.6 GHz passing, schematic). The bench's deck was rerun to 15 ns with the prescaler's nodes saved (tt -40 C, schematic). The prescaler divides correctly there. At 4.0 GHz every output period lasts 499.3 to 499.7 ps, X1 and X2 are within 0.05 V of a rail at each rising edge of C, and Y1 and Y2 stay above 1.9 V. The wrong count comes from the measurement. The delay from the input's rising zero crossing to the rising edge of OUT is 250 ps there, one input period at 4.0 GHz, and OUT rose 1.65, 0.93 and 0.27 ps after an input edge and then 0.02 and 0.56 ps before the next, because the delay drifts by about 0.7 ps a period. The count takes the input edges after one OUT edge up to and including the next, so the period in which OUT's edge passes an input edge reads 1. The same waveforms read with an output threshold of 0.6 or 1.2 V instead of 0.9 V give counts 2 2 2 and 2 2 2 2 at 4.0 GHz and fmax_ghz 5.6. The counters' larger clock load moved that delay onto a whole input period at 4.0 GHz. The divider bench counts OUT's own periods through the counters and is not affected in this way.
+- Open: the prescaler bench's count is ambiguous wherever the delay from the input to OUT comes within a few picoseconds of a whole number of input periods at a swept frequency. At ff 125 C the 4.4 GHz step passes with OUT's edges only 2.4 to 3.4 ps from an input edge, and at ff -40 C the 4.8 and 5.2 GHz steps with 8 to 13 ps (prescaler bench, schematic). The present prescaler reads 3.5 GHz at tt -40 C, 5.6 GHz at tt 125 C, ff -40 C and ff 125 C, 4.8 GHz at ss -40 C and 5.2 GHz at ss 125 C (prescaler bench, schematic, 30 to 46 CPU s a run). The prescaler was not changed, since moving its delay off 250 ps would only move the coincidence to another frequency or corner. The row needs a count that does not depend on where OUT's edge falls in the input period, for example the length of each output period in input periods.
 
 ## Output gate
 
@@ -230,3 +232,9 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   6. As 5, with a 20 kOhm and 0.5 pF low-pass on the buffer's VCTRL input: C1 falls by 84 mV in the UP replay, but the buffer's bandwidth drops to 12 to 19 MHz and the DN pulses give only 122 mV.
   7. Candidate: as 5, with 7 kOhm (res_high_po 0.35/6.3) from INP to a node holding the gates of xn2 and xp2, and 0.5 pF (MIM 15.7/15.7) from that node to VSS. Between REF edges 5 and 12 C1 falls by 87 mV at ff (ideal 90) and 66 mV at tt (ideal 70). DUMMY follows the filtered VCTRL and is 0.11 to 0.13 V below VCTRL at REF edges 8 to 12 at ff and 0.08 to 0.11 V at tt. The DN pulses raise C1 by 127 mV at ff and 88 mV at tt, and DUMMY still falls by 0.35 to 0.45 V in each DN-only interval at ff. In a lock-like train (UP and DN 190 ps with 10 ps more UP, 40 cycles) DUMMY is 11 mV below VCTRL at the REF edges against 20 mV before at ff (16 against 28 mV at tt), its peak after the pulses is 94 against 148 mV at ff, and C1 drifts by 1.14 against 1.36 mV a cycle at ff (1.42 against 1.68 mV at tt). The buffer's offset stays at 0.02 mV, its closed-loop bandwidth is 43 to 53 MHz at ff and 30 to 38 MHz at tt (111 to 118 and 82 to 98 MHz before) with no peaking, and bias, pump and buffer draw 1.14 mW more at ff and 1.03 mW more at tt.
   The candidate is not yet in the product and has not been run in the loop, in the pump benches or at ss. Its bandwidth at tt is below the 50 MHz for which the Miller capacitor was sized.
+- Attempt 4 of the ff lock put the candidate buffer of the note above into the product (a 7.23 kOhm and 0.5 pF low-pass ahead of the gates of xn2 and xp2, xpo 680/1 in 40 fingers, xno 200/0.5 in 20 fingers, Rz 416 Ohm). It did not lock at ff and lost the lock at tt, so the buffer was put back as it was. The cause stays as found open loop. The buffer's pull-up cannot hold DUMMY while DN steers the whole sink into it, and after a long UP interval the R1 C2 dip of VCTRL drives the pmos pair hard over and cuts off xnc2, so DUMMY is low at the next REF edge and each UP pulse shares VCTRL's charge with the sink's drain. The runs with the candidate (schematic):
+  1. Pump benches: every row met. The pumpdc bench gives pump_match 1.37, 1.14 and 1.37 % at ff, tt and ss, pump_match_temp at most 1.97 % (ff 125 C, the same as before) and icp_r1 from 2.68 V (ss -40 C) to 3.03 V (ff 125 C). The buffer's bandwidth there is 35 to 53 MHz at ff, 28 to 40 MHz at tt and 22 to 30 MHz at ss over its three points and both temperature ends (95 to 125 MHz at ff 125 C before), and it draws 0.90 to 2.28 mW (0.69 mW at ff 125 C before). The pumpstep bench at ff -40 C gives pump_sign 1 with 384 and 386 fC for UP and DN.
+  2. Loop bench, ff -40 C, two-run form: locked = 0 (34.6 CPU minutes). The settling run no longer slips cycles. VCTRL falls to 0.65 and 0.64 V by REF edge 82, overshoots to 1.39 and 1.33 V by edge 112 and 110, and rings down to 0.931 and 0.906 V, while the offset swings from +527 ps to -2320 and -2169 ps and back to -38 and -41 ps. Over the last 32 of 244 cycles the offset spans 10.8 and 4.3 ps with a drift of 10.6 and 4.1 ps, and the sampled VCTRL spans 5.3 and 2.4 mV against 2 mV, so neither ratio settled (0.06 V and offset moves of 424 and 247 ps before). From edge 34 to edge 82 VCTRL kept falling while DIV was early (ratio 25, offset -34 to -1860 ps), although DN should raise it there. This fits the DN-only loss that the open-loop deck still showed with the candidate, but the run did not save the pump's nodes. The transistor runs started 855 and 784 ps late and gave counts of 25 and 26, 250 and 260 CLK_OUT edges in ten periods and the right sign.
+  3. Loop bench, ss 125 C, two-run form: locked = 1 (18.8 CPU minutes). The settling run settled (offset span 2.7 and 2.9 ps, VCTRL span 0.36 and 0.38 mV). The transistor runs started 891 and 899 ps late, gave the right count, clock and sign, and the sampled VCTRL fell by 347 and 357 mV over their ten cycles.
+  4. Loop bench, tt 27 C, whole form: locked = 0 (37.7 CPU minutes, power 26.23 mW against 30 mW, 24.97 mW before). Ratio 26 locked (offset span 2.1 ps, VCTRL span 1.93 mV). At ratio 25 the offset held within 2.3 ps over REF edges 75 to 106, but VCTRL was still rising from 0.8855 to 0.8910 V (span 5.47 mV) when the run ended. The run lengths of 103 and 99 cycles were set before this change, and a longer run was not made.
+  Open: the ff loop still loses charge in cycles with DN alone, and the candidate settles too slowly at tt ratio 25 for the run's length. The output stage is class A, so in a DN-only interval of under 1 ns its pull-up is expected to stay near its quiescent balance whatever its size, and DUMMY has to be held by something faster than the buffer's loop.
