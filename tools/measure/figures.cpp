@@ -159,15 +159,34 @@ bool find_preset(const std::vector<Band>& bands, double target, double centre_vc
     return found;
 }
 
+// input cycles at time t from the first input edge, interpolated between edges and carried at most one
+// cycle past either end of the record; NAN further out
+static double input_phase(const std::vector<double>& input_edges, double t)
+{
+    auto next = std::upper_bound(input_edges.begin(), input_edges.end(), t);
+    if (next == input_edges.begin())
+        ++next;
+    else if (next == input_edges.end())
+        --next;
+    const auto k = static_cast<std::size_t>(next - input_edges.begin());
+    const double phase = static_cast<double>(k - 1) + (t - input_edges[k - 1]) / (input_edges[k] - input_edges[k - 1]);
+    const double last = static_cast<double>(input_edges.size() - 1);
+    return phase < -1 || phase > last + 1 ? std::nan("") : phase;
+}
+
 std::vector<int> divider_counts(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
                                 int skip)
 {
-    // input edges after one divider edge, up to and including the next
+    // Each period is its length in input cycles. Counting the input edges between two divider edges
+    // flips by one where the divider's delay is a whole input period and its edges fall on input edges.
+    // A length more than a quarter cycle from a whole number, or outside the input record, reads 0.
     std::vector<int> counts;
     for (std::size_t k = std::max(skip, 0); k + 1 < div_edges.size(); ++k) {
-        auto first = std::upper_bound(input_edges.begin(), input_edges.end(), div_edges[k]);
-        auto last = std::upper_bound(input_edges.begin(), input_edges.end(), div_edges[k + 1]);
-        counts.push_back(static_cast<int>(last - first));
+        double cycles = std::nan("");
+        if (input_edges.size() >= 2)
+            cycles = input_phase(input_edges, div_edges[k + 1]) - input_phase(input_edges, div_edges[k]);
+        const double whole = std::round(cycles);
+        counts.push_back(std::isfinite(cycles) && std::abs(cycles - whole) <= 0.25 ? static_cast<int>(whole) : 0);
     }
     return counts;
 }

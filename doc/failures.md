@@ -170,8 +170,8 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   2. LD from the output stage of the reload flip-flop (6 um PMOS, two 4 um NMOS in series) and LB one inverter behind it: the divider bench reads fmax_ghz 4.6 at ss -40 C and 4.7 at ss 125 C, with mc_margin_ps 157.51 and 159.39. At 4.7 GHz and ss -40 C the step from 4 to 3 and the load step still left X at 0.5 to 1.3 V at the edge.
   3. Kept: as 2, with each bit's PMOS stack at 3 um instead of 2 um. LD now falls through half the supply about 75 ps after the clock edge, and X of the bits loaded with 0 reaches 1.68 and 1.72 V by the next edge at 4.6 GHz (ss -40 C). The divider bench reads fmax_ghz 4.7 at ss -40 C and ss 125 C (mc_margin_ps 153.12 and 156.61) and 4.8, the top of its sweep, at tt and ff at both temperature ends (mc_margin_ps 212.2 and 201.42 at tt -40 C and 125 C, 258.91 and 240.13 at ff -40 C and 125 C), with ratio_change_ok 1 and no failed point below 4.8 GHz in any of these runs. tt 27 C also reads 4.8 GHz (mc_margin_ps 206.61). A run takes 1.8 to 2.4 CPU minutes. The prescaler was not changed, so its own bench was not rerun.
   At 4.8 GHz the divider still miscounts at ss (33 at ratio 26 at -40 C, 21 and 27 at 125 C), where the prescaler alone divides correctly to 4.8 and 5.2 GHz. The clock's short low phase remains the counters' limit. A shorter high time at the prescaler output would widen it, but only if the rising edge of OUT, which launches MC, does not move later.
-- The prescaler bench read fmax_ghz 3.5 at tt -40 C after the counters' bit PMOS stacks were widened to 3 um (counts 2 2 1 2 at 4.0 GHz with MC low, every step from 4.4 to 5.6 GHz passing, schematic). The bench's deck was rerun to 15 ns with the prescaler's nodes saved (tt -40 C, schematic). The prescaler divides correctly there. At 4.0 GHz every output period lasts 499.3 to 499.7 ps, X1 and X2 are within 0.05 V of a rail at each rising edge of C, and Y1 and Y2 stay above 1.9 V. The wrong count comes from the measurement. The delay from the input's rising zero crossing to the rising edge of OUT is 250 ps there, one input period at 4.0 GHz, and OUT rose 1.65, 0.93 and 0.27 ps after an input edge and then 0.02 and 0.56 ps before the next, because the delay drifts by about 0.7 ps a period. The count takes the input edges after one OUT edge up to and including the next, so the period in which OUT's edge passes an input edge reads 1. The same waveforms read with an output threshold of 0.6 or 1.2 V instead of 0.9 V give counts 2 2 2 and 2 2 2 2 at 4.0 GHz and fmax_ghz 5.6. The counters' larger clock load moved that delay onto a whole input period at 4.0 GHz. The divider bench counts OUT's own periods through the counters and is not affected in this way.
-- Open: the prescaler bench's count is ambiguous wherever the delay from the input to OUT comes within a few picoseconds of a whole number of input periods at a swept frequency. At ff 125 C the 4.4 GHz step passes with OUT's edges only 2.4 to 3.4 ps from an input edge, and at ff -40 C the 4.8 and 5.2 GHz steps with 8 to 13 ps (prescaler bench, schematic). The present prescaler reads 3.5 GHz at tt -40 C, 5.6 GHz at tt 125 C, ff -40 C and ff 125 C, 4.8 GHz at ss -40 C and 5.2 GHz at ss 125 C (prescaler bench, schematic, 30 to 46 CPU s a run). The prescaler was not changed, since moving its delay off 250 ps would only move the coincidence to another frequency or corner. The row needs a count that does not depend on where OUT's edge falls in the input period, for example the length of each output period in input periods.
+- The prescaler bench read fmax_ghz 3.5 at tt -40 C after the counters' bit PMOS stacks were widened to 3 um (counts 2 2 1 2 at 4.0 GHz with MC low, every step from 4.4 to 5.6 GHz passing, schematic). The bench's deck was rerun to 15 ns with the prescaler's nodes saved (tt -40 C, schematic). The prescaler divides correctly there. At 4.0 GHz every output period lasts 499.3 to 499.7 ps, X1 and X2 are at 0.02 V or less or at 2.0 V or more (with the clock's feedthrough) at each rising edge of C, and Y1 and Y2 stay above 1.9 V. The wrong count comes from the measurement. The delay from the input's rising zero crossing to the rising edge of OUT is 250 ps there, one input period at 4.0 GHz, and OUT rose 1.65, 0.93 and 0.27 ps after an input edge and then 0.02 and 0.56 ps before the next, because the delay drifts by about 0.7 ps an output period. The count takes the input edges after one OUT edge up to and including the next, so the period in which OUT's edge passes an input edge reads 1. The same waveforms read with an output threshold of 0.6 or 1.2 V instead of 0.9 V give counts 2 2 2 and 2 2 2 2 at 4.0 GHz and fmax_ghz 5.6. The counters' larger clock load most likely moved that delay onto a whole input period, since the committed prescaler read 5.6 GHz there with the previous counters.
+- The prescaler bench's count was ambiguous wherever the delay from the input to OUT came within a few picoseconds of a whole number of input periods at a swept frequency. At ff 125 C the 4.4 GHz step passed with OUT's edges only 2.4 to 3.4 ps from an input edge, and at ff -40 C the 4.8 and 5.2 GHz steps with 8 to 13 ps (prescaler bench, schematic). Moving the prescaler's delay off 250 ps would only have moved the coincidence to another frequency or corner. Fix: `golvane-measure divider` now takes each output period's length in input cycles, interpolated between input edges, and reads a length more than a quarter cycle from a whole number as 0, so an output edge on either side of an input edge counts the same. The prescaler bench then reads 5.6 GHz at tt -40 C with counts 2 2 2 2 at 4.0 GHz, and the divider bench at ss -40 C reads the same 4.7 GHz and 153.12 ps as before (schematic). The rule's tests in `make test` hold edges within 1 ps of input edges on either side, a period one cycle short or long in both orders, a half-cycle length and periods past the input record.
 
 ## Output gate
 
