@@ -177,16 +177,33 @@ static double input_phase(const std::vector<double>& input_edges, double t)
 std::vector<int> divider_counts(const std::vector<double>& input_edges, const std::vector<double>& div_edges,
                                 int skip)
 {
-    // Each period is its length in input cycles. Counting the input edges between two divider edges
-    // flips by one where the divider's delay is a whole input period and its edges fall on input edges.
-    // A length more than a quarter cycle from a whole number, or outside the input record, reads 0.
+    // Each period counts the input edges between its two divider edges. The divider edges are first moved
+    // by one common fraction of an input cycle so that they sit halfway between input edges on average:
+    // taken as they are, a count flips by one where the divider's delay is a whole input period and its
+    // edges fall on input edges. A divider edge over a cycle outside the input record leaves its periods 0.
+    const std::size_t first = static_cast<std::size_t>(std::max(skip, 0));
+    std::vector<double> phases;
+    const double pi = std::acos(-1.0);
+    double sine = 0, cosine = 0;
+    for (std::size_t k = first; k < div_edges.size(); ++k) {
+        const double phase = input_edges.size() >= 2 ? input_phase(input_edges, div_edges[k]) : std::nan("");
+        phases.push_back(phase);
+        if (std::isfinite(phase)) {
+            sine += std::sin(2 * pi * phase);
+            cosine += std::cos(2 * pi * phase);
+        }
+    }
+    double shift = 0;
+    if (sine != 0 || cosine != 0) {
+        const double mean = std::atan2(sine, cosine) / (2 * pi);
+        shift = mean - 0.5;
+    }
+
     std::vector<int> counts;
-    for (std::size_t k = std::max(skip, 0); k + 1 < div_edges.size(); ++k) {
-        double cycles = std::nan("");
-        if (input_edges.size() >= 2)
-            cycles = input_phase(input_edges, div_edges[k + 1]) - input_phase(input_edges, div_edges[k]);
-        const double whole = std::round(cycles);
-        counts.push_back(std::isfinite(cycles) && std::abs(cycles - whole) <= 0.25 ? static_cast<int>(whole) : 0);
+    for (std::size_t k = 0; k + 1 < phases.size(); ++k) {
+        const double from = phases[k] - shift, to = phases[k + 1] - shift;
+        counts.push_back(std::isfinite(from) && std::isfinite(to)
+                             ? static_cast<int>(std::floor(to) - std::floor(from)) : 0);
     }
     return counts;
 }

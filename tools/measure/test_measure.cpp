@@ -668,13 +668,13 @@ void test_divider()
     check("divider: an input edge on a divider edge counts in the period it ends",
           counts == std::vector<int>{25, 25, 25, 25});
     check("divider: skip drops the first periods", divider_counts(input, {0, 25, 50, 75, 100}, 2).size() == 2);
-    check("divider: edges within 1 ps of input edges, on either side, count their length",
+    check("divider: edges within 1 ps of input edges, on either side, count the same",
           divider_counts(input, {10.001, 11.999, 14.0005, 15.9992, 18}, 0) == std::vector<int>{2, 2, 2, 2});
     check("divider: a period one cycle short or long reads its own count, in either order",
           divider_counts(input, {10.4, 11.4, 14.4, 16.4}, 0) == std::vector<int>{1, 3, 2} &&
               divider_counts(input, {10.4, 13.4, 14.4, 16.4}, 0) == std::vector<int>{3, 1, 2});
-    check("divider: a period half a cycle off a whole count reads 0",
-          divider_counts(input, {10.3, 12.8, 14.8}, 0) == std::vector<int>{0, 2});
+    check("divider: a delay that moves by a quarter cycle within the run still counts",
+          divider_counts(input, {10.4, 12.65, 14.4}, 0) == std::vector<int>{2, 2});
     check("divider: periods ending over a cycle past the input record read 0",
           divider_counts(input, {95.3, 97.3, 99.3, 101.3, 103.3}, 0) == std::vector<int>{2, 2, 0, 0});
     check("divider: no input edges give no counts", divider_counts({}, {1, 3, 5}, 0) == std::vector<int>{0, 0});

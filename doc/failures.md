@@ -171,7 +171,7 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   3. Kept: as 2, with each bit's PMOS stack at 3 um instead of 2 um. LD now falls through half the supply about 75 ps after the clock edge, and X of the bits loaded with 0 reaches 1.68 and 1.72 V by the next edge at 4.6 GHz (ss -40 C). The divider bench reads fmax_ghz 4.7 at ss -40 C and ss 125 C (mc_margin_ps 153.12 and 156.61) and 4.8, the top of its sweep, at tt and ff at both temperature ends (mc_margin_ps 212.2 and 201.42 at tt -40 C and 125 C, 258.91 and 240.13 at ff -40 C and 125 C), with ratio_change_ok 1 and no failed point below 4.8 GHz in any of these runs. tt 27 C also reads 4.8 GHz (mc_margin_ps 206.61). A run takes 1.8 to 2.4 CPU minutes. The prescaler was not changed, so its own bench was not rerun.
   At 4.8 GHz the divider still miscounts at ss (33 at ratio 26 at -40 C, 21 and 27 at 125 C), where the prescaler alone divides correctly to 4.8 and 5.2 GHz. The clock's short low phase remains the counters' limit. A shorter high time at the prescaler output would widen it, but only if the rising edge of OUT, which launches MC, does not move later.
 - The prescaler bench read fmax_ghz 3.5 at tt -40 C after the counters' bit PMOS stacks were widened to 3 um (counts 2 2 1 2 at 4.0 GHz with MC low, every step from 4.4 to 5.6 GHz passing, schematic). The bench's deck was rerun to 15 ns with the prescaler's nodes saved (tt -40 C, schematic). The prescaler divides correctly there. At 4.0 GHz every output period lasts 499.3 to 499.7 ps, X1 and X2 are at 0.02 V or less or at 2.0 V or more (with the clock's feedthrough) at each rising edge of C, and Y1 and Y2 stay above 1.9 V. The wrong count comes from the measurement. The delay from the input's rising zero crossing to the rising edge of OUT is 250 ps there, one input period at 4.0 GHz, and OUT rose 1.65, 0.93 and 0.27 ps after an input edge and then 0.02 and 0.56 ps before the next, because the delay drifts by about 0.7 ps an output period. The count takes the input edges after one OUT edge up to and including the next, so the period in which OUT's edge passes an input edge reads 1. The same waveforms read with an output threshold of 0.6 or 1.2 V instead of 0.9 V give counts 2 2 2 and 2 2 2 2 at 4.0 GHz and fmax_ghz 5.6. The counters' larger clock load most likely moved that delay onto a whole input period, since the committed prescaler read 5.6 GHz there with the previous counters.
-- The prescaler bench's count was ambiguous wherever the delay from the input to OUT came within a few picoseconds of a whole number of input periods at a swept frequency. At ff 125 C the 4.4 GHz step passed with OUT's edges only 2.4 to 3.4 ps from an input edge, and at ff -40 C the 4.8 and 5.2 GHz steps with 8 to 13 ps (prescaler bench, schematic). Moving the prescaler's delay off 250 ps would only have moved the coincidence to another frequency or corner. Fix: `golvane-measure divider` now takes each output period's length in input cycles, interpolated between input edges, and reads a length more than a quarter cycle from a whole number as 0, so an output edge on either side of an input edge counts the same. The prescaler bench then reads 5.6 GHz at tt -40 C with counts 2 2 2 2 at 4.0 GHz, and the divider bench at ss -40 C reads the same 4.7 GHz and 153.12 ps as before (schematic). The rule's tests in `make test` hold edges within 1 ps of input edges on either side, a period one cycle short or long in both orders, a half-cycle length and periods past the input record.
+- The prescaler bench's count was ambiguous wherever the delay from the input to OUT came within a few picoseconds of a whole number of input periods at a swept frequency. At ff 125 C the 4.4 GHz step passed with OUT's edges only 2.4 to 3.4 ps from an input edge, and at ff -40 C the 4.8 and 5.2 GHz steps with 8 to 13 ps (prescaler bench, schematic). Moving the prescaler's delay off 250 ps would only have moved the coincidence to another frequency or corner. Fix: `golvane-measure divider` still counts the input edges between two output edges, but first moves every output edge of a run or window by one common fraction of an input cycle, so that the edges sit halfway between input edges on average. A first version that took each output period's length in input cycles read a period of 26 as 0 at 4.5 GHz at ss 125 C in the clean-clone CI run of commit 6c75dfd, where the divider's delay moved by over a quarter cycle within one period after a frequency step, and divider_fmax fell from 4.7 to 4.4 GHz there. With the common shift the prescaler bench reads 5.6 GHz at tt -40 C and ff 125 C, and the divider bench reads 4.7 GHz at ss 125 C and ss -40 C and 4.8 GHz at tt, with the same mc_margin_ps as before (schematic). The rule's tests in `make test` hold edges within 1 ps of input edges on either side, a period one cycle short or long in both orders, a delay that moves by a quarter cycle, and periods past the input record.
 
 ## Output gate
 
