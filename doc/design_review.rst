@@ -141,7 +141,7 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - blocks every landing on a 2-core machine
      - The whole transistor loop at tt only, the two-run form at ss and ff, shorter spur runs, CI under
        160 CPU minutes.
-     - ``.ci/run`` prints its CPU and wall minutes: 145.6 CPU minutes and 24.9 wall minutes on 8 cores on a clean clone of commit 6c75dfd.
+     - ``.ci/run`` prints its CPU and wall minutes: 155.9 CPU minutes and 26.1 wall minutes on 8 cores on a clean clone of commit e2f8994, under the 160-minute budget by a small margin.
    * - DR-18
      - At ss 125 C the output gate's clock inverters cut a 48 % CK to 40.7 % and its NAND could not pull
        down, so CLK_OUT never switched while the loop bench still printed a power figure.

@@ -30,7 +30,7 @@ reference-loss detection, registers) is not built yet, so the benches drive the 
 
 Every figure below comes from the transistor schematics (no extracted layout exists yet). The table is
 written by `make results` (`tools/results.sh`) from sign-off's `values.csv` of one `.ci/run` on a clean clone
-of commit 6c75dfd, and holds every row that the run judged at every corner and temperature end where it
+of commit e2f8994, and holds every row that the run judged at every corner and temperature end where it
 judged it. tt is 27 C at 1.8 V, ss 125 C at 1.71 V and ff -40 C at 1.89 V. The other columns are the same
 process and supply at the other end of the temperature range. The spur's mismatch samples, run at tt,
 stand in the last column. The model, logic and flow rows are not built and have no figure.
@@ -41,7 +41,7 @@ stand in the last column. The model, logic and flow rows are not built and have 
 | band_4g00 | at least 1 % |  | 1.61925 | 1.36825 | 1.565 | 1.62475 | 1.356 | 1.20875 |  |
 | band_4g16 | at least 1 % |  | 1.514663 | 1.356731 | 1.745673 | 1.899519 | 1.380529 | 1.261538 |  |
 | band_overlap | at least 30 % of a step |  | 446.888567 | 387.221057 | 366.517651 | 393.48321 | 486.425339 | 400.805878 |  |
-| divider_fmax | at least 4.4 GHz | 4.8 |  |  | 4.4 |  | 4.8 |  |  |
+| divider_fmax | at least 4.4 GHz | 4.8 |  |  | 4.7 |  | 4.8 |  |  |
 | spur | at most -40 dBc |  |  |  |  |  |  |  | tt sample 1: -69.44, tt sample 2: -66.579, tt sample 3: -65.574, tt sample 4: -66.804, tt sample 5: -64.939, tt sample 6: -64.401, tt sample 7: -66.53, tt sample 8: -65.895 |
 | spur_stretch | at most -45 dBc | -65.868 |  |  | -63.368 |  | -72.839 |  |  |
 | gate_pulse | at least 45 % of a period | 49.3342 |  |  | 46.8854 |  | 49.821 |  |  |
@@ -205,10 +205,12 @@ transistor, the planned ports and no multiplier on the project's own subcircuits
 
 `.ci/run` builds the tools, runs `make test`, signs off `signoff/golvane.toml` (kind models) and
 `signoff/prescaler.toml` (kind analog, the prescaler alone), prints `signoff/pending`, and prints its own
-CPU minutes (user and system of every child) and wall minutes. The run on a clean clone of commit 6c75dfd
-took 145.6 CPU minutes and 24.9 wall minutes on 8 cores, and both configurations read SIGNOFF OPEN. Of
-that, the loop bench took 33.5 CPU minutes for the whole tt loop (both ratios), 17.7 for the ss two-run form
-and 32.3 for the ff two-run form, and the spur bench 15.1 for its 11 runs (each run's own `cpu_minutes`).
+CPU minutes (user and system of every child) and wall minutes. The run on a clean clone of commit e2f8994
+took 155.9 CPU minutes and 26.1 wall minutes on 8 cores, and both configurations read SIGNOFF OPEN. Of
+that, the loop bench took 33.6 CPU minutes for the whole tt loop (both ratios), 19.6 for the ss two-run form
+and 36.8 for the ff two-run form, and the spur bench 15.4 for its 11 runs (each run's own `cpu_minutes`).
+The run before it, on commit 6c75dfd, whose benches differ only in the divider count, took 145.6 CPU minutes, so the same work
+varies by several minutes from run to run on this machine and the margin under the budget is small.
 The budget is 160 CPU minutes, what a 2-core machine finishes within CI's 120 minutes.
 
 ## Open items
