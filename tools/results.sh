@@ -27,6 +27,10 @@ limits() {
         END { flush() }' "$config"
 }
 
+# limits go to a scratch file outside the tree, removed however the script ends
+limits_file=$(mktemp)
+trap 'rm -f "$limits_file"' EXIT
+
 echo "| row | limit | tt | tt -40 C | tt 125 C | ss 125 C | ss -40 C | ff -40 C | ff 125 C | elsewhere |"
 echo "|---|---|---|---|---|---|---|---|---|---|"
 for pair in "$@"; do
@@ -35,9 +39,9 @@ for pair in "$@"; do
     [ "$config" != "$pair" ] || fail "'$pair' is not CONFIG:VALUES"
     [ -s "$values" ] || fail "no values file $values"
     head -n 1 "$values" | tr -d '\r' | grep -q '^row,where,value,unit,netlist$' || fail "$values has no row,where,value,unit,netlist header"
-    limits "$config" > "$values.limits"
-    awk -F'\t' -v values="$values" '
-        FILENAME != values { low[$1] = $2; high[$1] = $3; unit[$1] = $4; next }
+    limits "$config" > "$limits_file"
+    awk -F'\t' -v values="$values" -v limits_file="$limits_file" '
+        FILENAME == limits_file { low[$1] = $2; high[$1] = $3; unit[$1] = $4; next }
         FNR == 1 { next }
         {
             sub(/\r$/, "")
@@ -81,6 +85,5 @@ for pair in "$@"; do
                 }
                 print line " " other " |"
             }
-        }' "$values.limits" "$values"
-    rm -f "$values.limits"
+        }' "$limits_file" "$values"
 done
