@@ -47,6 +47,7 @@ test: tools
 	tests/spur_script_test.sh
 	tests/osc_step_test.sh
 	tests/results_test.sh
+	tests/bench_cpu_test.sh
 
 bench: tools
 	@test -n "$(bench_of_$(BLOCK))" || { echo "no bench for block $(BLOCK)"; exit 1; }
