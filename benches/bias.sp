@@ -16,7 +16,7 @@ cw_vpreset vpreset 0 20f
 
 * consumer diodes, sized as in the pump, oscillator and pumpamp
 vmp ib_pump dp 0
-xlp dp dp 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlp dp dp 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad={8*10*0.29} as={8*10*0.29} pd={16*(10+0.29)} ps={16*(10+0.29)}
 vmo ib_osc do 0
 xlo do do 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vma ib_amp da 0

@@ -28,7 +28,7 @@ vramp ramp 0 pwl(0 0 1n 0 2n 0.03)
 
 * bias block; its other outputs feed diodes sized as in the pump and the pump buffer
 xbias vdd 0 en ib_pump ib ib_amp ib_buf vpreset bias
-xlp ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlp ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad={8*10*0.29} as={8*10*0.29} pd={16*(10+0.29)} ps={16*(10+0.29)}
 xla ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cw_ib ib 0 100f
