@@ -25,6 +25,9 @@ const char* usage =
     "                                                            (v(tp,tn) v(div) 0 0.9 2)\n"
     "  lock FILE ... --ref NAME --div NAME --vctrl NAME --threshold V [--clock NAME --ratio M[,M...]]\n"
     "       [--fref HZ] [--cycles N] [--sequence OUT]               (fref 160e6, N 32)\n"
+    "  correction FILE ... --ref NAME --div NAME --vctrl NAME --tank NAME --threshold V --from T[,T...]\n"
+    "       --ratio M[,M...] [--tank-threshold V] [--fref HZ] [--cycles N] [--sequence OUT]\n"
+    "                                                            (tank threshold 0, fref 160e6, N 10)\n"
     "  power FILE ... --current NAME --vdd V --from T --to T --clock NAME --ratio M[,M...]\n"
     "       [--threshold V] [--fref HZ]                             (threshold vdd/2, fref 160e6)\n"
     "  spur FILE --col NAME --fref HZ --kvco HZ_PER_V [--cycles N] (N 32)\n"
@@ -542,6 +545,97 @@ void lock_command(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "vctrl_max_v", worst.vctrl_max, 1e-6);
 }
 
+// correction
+
+// one release time for every file, or one for each in order
+std::vector<double> times_for(const Options& options, std::size_t files)
+{
+    std::vector<double> times;
+    std::stringstream list(options.text("from"));
+    for (std::string item; std::getline(list, item, ',');)
+        times.push_back(option_value(item, "option --from"));
+    if (times.size() == 1)
+        times.resize(files, times.front());
+    if (times.size() != files)
+        throw MeasureError("option --from gives " + std::to_string(times.size()) + " times for " +
+                           std::to_string(files) + " files");
+    return times;
+}
+
+void correction_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const auto options = parse_options(args,
+                                       {"ref", "div", "vctrl", "tank", "threshold", "tank-threshold", "from", "ratio",
+                                        "fref", "cycles", "sequence"},
+                                       {});
+    need_files(options, "correction", true);
+    const double threshold = options.number("threshold");
+    const double tank_threshold = options.number("tank-threshold", 0);
+    const double fref = options.number("fref", 160e6);
+    const int cycles = options.count("cycles", 10, correction_least_cycles);
+    if (!(fref > 0))
+        throw MeasureError("option --fref must be positive");
+    const auto ratios = ratios_for(options, options.files.size());
+    const auto releases = times_for(options, options.files.size());
+
+    std::vector<Correction> corrections;
+    for (std::size_t k = 0; k < options.files.size(); ++k) {
+        const auto& file = options.files[k];
+        const Table table = read_table(file);
+        const auto& vctrl = table.column(options.text("vctrl"));
+        const auto ref_edges = edges_of(table, options.text("ref"), threshold, Edge::rising, cycles);
+        const auto div_edges = edges_of(table, options.text("div"), threshold, Edge::rising, 2);
+        const auto tank_edges = edges_of(table, options.text("tank"), tank_threshold, Edge::rising, 2);
+
+        try {
+            const auto sequence = correction_sequence(ref_edges, div_edges, table.time(), vctrl, releases[k], cycles, fref);
+            corrections.push_back(judge_correction(sequence));
+            corrections.back().drift = tank_drift(tank_edges, sequence.front().time, ratios[k], fref, table.time().front());
+        } catch (const MeasureError& error) {
+            throw MeasureError(file + ": " + error.what());
+        }
+
+        const auto& each = corrections.back();
+        out << "correction " << file << ": " << (each.ok ? "corrects" : "DOES NOT CORRECT") << ", decay "
+            << fixed(each.decay, 4) << " a cycle, offset magnitude " << fixed(each.first_third * 1e12, 1) << " ps over the first third and "
+            << fixed(each.last_third * 1e12, 1) << " ps over the last, VCTRL " << fixed(each.direction * 1e-9, 4)
+            << " mV per ps of summed offset, drift " << fixed(each.drift * 1e12, 3) << " ps a cycle at ratio "
+            << ratios[k] << "\n";
+        out << "correction " << file << " offsets ps:";
+        for (const auto& cycle : each.cycles)
+            out << " " << fixed(cycle.offset * 1e12, 1);
+        out << "\n";
+        out << "correction " << file << " VCTRL before each edge V:";
+        for (const auto& cycle : each.cycles)
+            out << " " << fixed(cycle.vctrl, 5);
+        out << "\n";
+    }
+    const Correction worst = worst_correction(corrections);
+
+    if (options.has("sequence")) {
+        const std::string path = options.text("sequence");
+        std::ofstream sequence(path);
+        sequence << "file cycle time offset_ps vctrl_before\n";
+        for (std::size_t k = 0; k < corrections.size(); ++k)
+            for (const auto& cycle : corrections[k].cycles) {
+                char text[128];
+                std::snprintf(text, sizeof text, "%zu %d %.12e %.6f %.9e\n", k, cycle.cycle, cycle.time,
+                              cycle.offset * 1e12, cycle.vctrl);
+                sequence << text;
+            }
+        sequence.close();
+        if (!sequence)
+            throw MeasureError(path + ": cannot write the correction sequence");
+    }
+
+    figure(out, "correction_ok", worst.ok ? 1 : 0);
+    figure(out, "decaying", worst.decaying ? 1 : 0);
+    figure(out, "right_way", worst.right_way ? 1 : 0);
+    figure(out, "decay_per_cycle", worst.decay, 1e-4);
+    figure(out, "vctrl_mv_per_ps", worst.direction * 1e-9, 1e-6);
+    figure(out, "drift_ps_per_cycle", std::abs(worst.drift) * 1e12, 1e-3);
+}
+
 // power
 
 // The window must hold a whole number of reference periods, and the output clock must give exactly M
@@ -744,6 +838,8 @@ int run_command(const std::vector<std::string>& args, std::ostream& out, std::os
             divider_command(args, buffer);
         else if (command == "lock")
             lock_command(args, buffer);
+        else if (command == "correction")
+            correction_command(args, buffer);
         else if (command == "power")
             power_command(args, buffer);
         else if (command == "spur")

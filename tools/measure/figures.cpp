@@ -408,6 +408,144 @@ LockJudgement worst_lock(const std::vector<LockJudgement>& judgements)
     return worst;
 }
 
+// The tank frequency over the two reference periods before the first detector event, as the drift of
+// each DIV period against the reference.
+double tank_drift(const std::vector<double>& tank_edges, double to, int ratio, double fref, double data_start)
+{
+    if (ratio < 1 || !(fref > 0))
+        throw MeasureError("the ratio and the reference frequency must be positive");
+    const double from = to - 2 / fref;
+    if (from < data_start)
+        throw MeasureError("the tank window from " + format_number(from) + " s starts before the data");
+    const auto low = std::lower_bound(tank_edges.begin(), tank_edges.end(), from);
+    const auto high = std::lower_bound(tank_edges.begin(), tank_edges.end(), to);
+    const auto edges = high - low;
+    if (edges < correction_least_tank_edges)
+        throw MeasureError(std::to_string(edges) + " tank edges in the two reference periods before " +
+                           format_number(to) + " s, " + std::to_string(correction_least_tank_edges) + " needed");
+    const double frequency = (edges - 1) / (*(high - 1) - *low);
+    return ratio / frequency - 1 / fref;
+}
+
+std::vector<CorrectionCycle> correction_sequence(const std::vector<double>& ref_edges,
+                                                 const std::vector<double>& div_edges, const std::vector<double>& time,
+                                                 const std::vector<double>& vctrl, double from, int cycles,
+                                                 double fref)
+{
+    if (cycles < correction_least_cycles)
+        throw MeasureError(std::to_string(cycles) + " cycles, the correction needs " +
+                           std::to_string(correction_least_cycles));
+    if (div_edges.size() < 2)
+        throw MeasureError(std::to_string(div_edges.size()) + " divider edges");
+
+    const double half_period = 0.5 / fref;
+    const auto first = std::lower_bound(ref_edges.begin(), ref_edges.end(), from);
+    std::vector<CorrectionCycle> sequence;
+    for (auto edge = first; edge != ref_edges.end() && static_cast<int>(sequence.size()) < cycles; ++edge) {
+        if (*edge + half_period > time.back())
+            break;
+
+        auto next = std::lower_bound(div_edges.begin(), div_edges.end(), *edge);
+        double nearest;
+        if (next == div_edges.end())
+            nearest = div_edges.back();
+        else if (next == div_edges.begin())
+            nearest = *next;
+        else
+            nearest = *next - *edge < *edge - *(next - 1) ? *next : *(next - 1);
+        if (std::abs(nearest - *edge) >= half_period)
+            throw MeasureError("no divider edge within half a period of the reference edge at " +
+                               format_number(*edge) + " s");
+
+        // a DN pulse starts at the DIV edge, so an early divider moves the window ahead of it
+        const double end = std::min(*edge, nearest) - correction_vctrl_guard;
+        CorrectionCycle cycle;
+        cycle.cycle = static_cast<int>(sequence.size());
+        cycle.time = *edge;
+        cycle.offset = nearest - *edge;
+        cycle.vctrl = trapezoid_mean(time, vctrl, end - correction_vctrl_window, end);
+        sequence.push_back(cycle);
+    }
+    if (static_cast<int>(sequence.size()) < cycles)
+        throw MeasureError(std::to_string(sequence.size()) + " reference edges after " + format_number(from) +
+                           " s, " + std::to_string(cycles) + " needed");
+    return sequence;
+}
+
+// The offset's magnitude must fall: a least-squares line through its logarithm (floored, so that a zero
+// crossing reads as small rather than as minus infinity) falls, and the last third of the cycles holds less
+// than the first. The oscillator's gain is negative, so VCTRL must fall while DIV is late; VCTRL's change
+// from the first cycle is fitted against the offset summed up to each cycle.
+Correction judge_correction(const std::vector<CorrectionCycle>& sequence)
+{
+    const std::size_t n = sequence.size();
+    if (n < static_cast<std::size_t>(correction_least_cycles))
+        throw MeasureError(std::to_string(n) + " cycles, the correction needs " +
+                           std::to_string(correction_least_cycles));
+    double largest = 0;
+    for (const auto& cycle : sequence)
+        largest = std::max(largest, std::abs(cycle.offset));
+    if (largest < correction_least_offset)
+        throw MeasureError("the largest offset is " + format_number(largest * 1e12) + " ps, under the " +
+                           format_number(correction_least_offset * 1e12) + " ps that the correction needs");
+
+    Correction correction;
+    correction.cycles = sequence;
+
+    double mean_k = 0, mean_y = 0;
+    std::vector<double> y(n);
+    for (std::size_t k = 0; k < n; ++k) {
+        y[k] = std::log(std::max(std::abs(sequence[k].offset), correction_floor));
+        mean_k += k;
+        mean_y += y[k];
+    }
+    mean_k /= n;
+    mean_y /= n;
+    double sxy = 0, sxx = 0;
+    for (std::size_t k = 0; k < n; ++k) {
+        sxy += (k - mean_k) * (y[k] - mean_y);
+        sxx += (k - mean_k) * (k - mean_k);
+    }
+    correction.decay = std::exp(sxy / sxx);
+
+    const std::size_t third = n / 3;
+    for (std::size_t k = 0; k < third; ++k) {
+        correction.first_third += std::abs(sequence[k].offset) / third;
+        correction.last_third += std::abs(sequence[n - third + k].offset) / third;
+    }
+    correction.decaying = correction.decay < 1 && correction.last_third < correction.first_third;
+
+    double summed = 0, ss = 0, sv = 0;
+    for (std::size_t k = 1; k < n; ++k) {
+        summed += sequence[k - 1].offset;
+        ss += summed * summed;
+        sv += summed * (sequence[k].vctrl - sequence[0].vctrl);
+    }
+    correction.direction = sv / ss;
+    correction.right_way = correction.direction < 0;
+    correction.ok = correction.decaying && correction.right_way;
+    return correction;
+}
+
+// the slowest decay, the least negative direction and the largest drift either way
+Correction worst_correction(const std::vector<Correction>& corrections)
+{
+    if (corrections.empty())
+        throw MeasureError("no correction results");
+
+    Correction worst = corrections.front();
+    for (const auto& each : corrections) {
+        worst.decay = std::max(worst.decay, each.decay);
+        worst.direction = std::max(worst.direction, each.direction);
+        if (std::abs(each.drift) > std::abs(worst.drift))
+            worst.drift = each.drift;
+        worst.decaying = worst.decaying && each.decaying;
+        worst.right_way = worst.right_way && each.right_way;
+        worst.ok = worst.ok && each.ok;
+    }
+    return worst;
+}
+
 double median_period(const std::vector<double>& rising)
 {
     if (rising.size() < 2)

@@ -110,6 +110,42 @@ int count_edges(const std::vector<double>& edges, double from, double to);
 void judge_clock(LockJudgement& judgement, const std::vector<double>& clock_edges, int ratio);
 LockJudgement worst_lock(const std::vector<LockJudgement>& judgements);
 
+// The pump's correction of a deliberate start offset, one entry per reference edge from the pump's release.
+// VCTRL is the mean over a window that ends just before the cycle's first detector edge.
+struct CorrectionCycle {
+    int cycle = 0;
+    double time = 0;
+    double offset = 0;
+    double vctrl = 0;
+};
+
+struct Correction {
+    std::vector<CorrectionCycle> cycles;
+    double drift = 0;        // DIV period less the reference period, from the tank before the release
+    double decay = 0;        // fitted ratio of successive offset magnitudes
+    double first_third = 0;  // mean offset magnitude over the first and last thirds of the cycles
+    double last_third = 0;
+    double direction = 0;    // VCTRL change over the summed offset, negative for a negative oscillator gain
+    bool decaying = false;
+    bool right_way = false;
+    bool ok = false;
+};
+
+const double correction_floor = 5e-12;
+const double correction_least_offset = 50e-12;
+const double correction_vctrl_window = 1e-9;
+const double correction_vctrl_guard = 0.1e-9;
+const int correction_least_cycles = 6;
+const int correction_least_tank_edges = 20;
+
+double tank_drift(const std::vector<double>& tank_edges, double to, int ratio, double fref, double data_start);
+std::vector<CorrectionCycle> correction_sequence(const std::vector<double>& ref_edges,
+                                                 const std::vector<double>& div_edges, const std::vector<double>& time,
+                                                 const std::vector<double>& vctrl, double from, int cycles,
+                                                 double fref);
+Correction judge_correction(const std::vector<CorrectionCycle>& sequence);
+Correction worst_correction(const std::vector<Correction>& corrections);
+
 struct OutputRun {
     Span open;
     double first = 0;

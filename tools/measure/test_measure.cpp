@@ -474,6 +474,259 @@ void test_lock()
                   {"lock", known, "--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)"});
 }
 
+// correction
+
+// A transistor run's release, as the loop bench makes it: REF from 2 ns, the pump released at 15 ns, so that
+// the cycles start at REF edge 3 (20.75 ns). The divider holds the first offset before the release. VCTRL
+// holds each cycle's value before its detector edge, with a kick after each pulse that has died out by the
+// next, and 27 mV of ripple at twice the tank frequency.
+const double correction_release = 15e-9;
+const int correction_first_edge = 3;
+
+struct CorrectionTrace {
+    std::vector<double> offsets;
+    std::vector<double> vctrl;
+    double tank = 4e9;
+    int extra_cycles = 2;
+
+    std::string write(const std::string& name) const
+    {
+        const double first = 2e-9;
+        const int total = correction_first_edge + static_cast<int>(offsets.size());
+        auto offset = [&](int j) {
+            const int k = std::clamp(j - correction_first_edge, 0, static_cast<int>(offsets.size()) - 1);
+            return offsets[k];
+        };
+        auto div = [&](double t) {
+            const int k = static_cast<int>(std::floor((t - first) / tref));
+            double level = 0;
+            for (int j = k - 1; j <= k + 1; ++j)
+                if (j >= 0 && j < total + extra_cycles)
+                    level = std::max(level, pulse(t, first + j * tref + offset(j), 50e-12, tref / 2));
+            return level;
+        };
+        auto control = [&](double t) {
+            const int j = static_cast<int>(std::floor((t - first) / tref)) - correction_first_edge;
+            double level;
+            if (j < 0) {
+                level = vctrl.front();
+            } else {
+                const int k = std::min(j, static_cast<int>(offsets.size()) - 1);
+                const double next = vctrl[std::min(k + 1, static_cast<int>(vctrl.size()) - 1)];
+                const double edge = first + (j + correction_first_edge) * tref;
+                const double kick = offsets[k] > 0 ? -0.3 : 0.3;
+                level = next + kick * std::exp(-(t - edge) / 0.5e-9);
+            }
+            return level + 13.5e-3 * std::sin(2 * pi * 2 * tank * t);
+        };
+        const double end = first + (total + extra_cycles) * tref;
+        return write_table(name, {"time", "v(ref)", "v(div)", "v(vctrl)", "v(lp,ln)"}, time_grid(end, 10e-12),
+                           [&](double t) {
+                               return std::vector<double>{square(t, first, tref, 50e-12), div(t), control(t),
+                                                          0.6 * std::sin(2 * pi * tank * t)};
+                           });
+    }
+};
+
+// VCTRL before each cycle from the offsets summed before it, each volt per second of offset, and a share of
+// the last offset still on the filter's C2
+std::vector<double> control_levels(const std::vector<double>& offsets, double per_offset, double last_share)
+{
+    std::vector<double> levels;
+    double summed = 0;
+    for (std::size_t k = 0; k <= offsets.size(); ++k) {
+        const double last = k > 0 ? offsets[k - 1] : 0;
+        levels.push_back(0.85 + per_offset * summed + per_offset * last_share * last);
+        if (k < offsets.size())
+            summed += offsets[k];
+    }
+    return levels;
+}
+
+// the tank frequency whose DIV period at ratio 25 drifts by the given time a cycle
+double tank_for_drift(double drift)
+{
+    return 25 / (tref + drift);
+}
+
+void test_correction()
+{
+    const std::vector<std::string> common{"--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)", "--tank",
+                                          "v(lp,ln)", "--threshold", "0.9"};
+    auto correction = [&](std::vector<std::string> files, std::string from = "15n", std::string ratio = "25") {
+        std::vector<std::string> args{"correction"};
+        args.insert(args.end(), files.begin(), files.end());
+        args.insert(args.end(), common.begin(), common.end());
+        args.insert(args.end(), {"--from", from, "--ratio", ratio});
+        return args;
+    };
+    auto signed_drift = [](const Run& result, const std::string& file) {
+        const std::regex line("correction " + file + ": .*drift (-?[0-9.]+) ps a cycle");
+        std::smatch match;
+        return std::regex_search(result.out, match, line) ? std::strtod(match[1].str().c_str(), nullptr)
+                                                          : std::nan("");
+    };
+
+    // decaying, 0.05 mV per ps of summed offset, tank 1.25 ps a cycle slow
+    const double per_offset = -0.05e-3 / 1e-12;
+    CorrectionTrace decaying;
+    for (int k = 0; k < 10; ++k)
+        decaying.offsets.push_back(500e-12 * std::pow(0.8, k));
+    decaying.vctrl = control_levels(decaying.offsets, per_offset, 0);
+    decaying.tank = tank_for_drift(1.25e-12);
+    const auto decaying_file = decaying.write("correction_decaying.txt");
+    const auto sequence = (scratch / "correction_sequence.txt").string();
+    auto args = correction({decaying_file});
+    args.insert(args.end(), {"--sequence", sequence});
+    const Run decaying_run = run(args);
+    check("correction: 500 ps falling by 0.8 a cycle corrects, decay 0.8, -0.05 mV per ps, drift 1.25 ps",
+          succeeded(decaying_run) && figure(decaying_run, "correction_ok") == 1 &&
+              near(figure(decaying_run, "decay_per_cycle"), 0.8, 0.002) &&
+              near(figure(decaying_run, "vctrl_mv_per_ps"), -0.05, 0.001) &&
+              near(figure(decaying_run, "drift_ps_per_cycle"), 1.25, 0.05) &&
+              near(signed_drift(decaying_run, decaying_file), 1.25, 0.05),
+          describe(decaying_run));
+
+    // the sequence starts at the first REF edge after the release, VCTRL read before the edge under the ripple
+    std::ifstream sequence_in(sequence);
+    std::string header;
+    std::getline(sequence_in, header);
+    int rows = 0;
+    bool rows_ok = header == "file cycle time offset_ps vctrl_before";
+    for (std::string line; std::getline(sequence_in, line); ++rows) {
+        std::istringstream fields(line);
+        int file = -1, cycle = -1;
+        double time = 0, offset = 0, level = 0;
+        fields >> file >> cycle >> time >> offset >> level;
+        rows_ok = rows_ok && file == 0 && cycle == rows && near(time, 2.025e-9 + (rows + 3) * tref, 1e-12) &&
+                  near(offset, decaying.offsets[rows] * 1e12, 0.05) && near(level, decaying.vctrl[rows], 0.5e-3);
+    }
+    check("correction: the sequence holds ten cycles from the REF edge at 20.775 ns with VCTRL within 0.5 mV before each edge",
+          rows_ok && rows == 10);
+
+    // early start: the same correction mirrored
+    CorrectionTrace early;
+    for (double offset : decaying.offsets)
+        early.offsets.push_back(-offset);
+    early.vctrl = control_levels(early.offsets, per_offset, 0);
+    early.tank = tank_for_drift(-1.25e-12);
+    const auto early_file = early.write("correction_early.txt");
+    const Run early_run = run(correction({early_file}));
+    check("correction: an early start corrected the other way corrects, drift -1.25 ps",
+          succeeded(early_run) && figure(early_run, "correction_ok") == 1 &&
+              near(figure(early_run, "decay_per_cycle"), 0.8, 0.002) &&
+              near(figure(early_run, "vctrl_mv_per_ps"), -0.05, 0.001) &&
+              near(figure(early_run, "drift_ps_per_cycle"), 1.25, 0.05) &&
+              near(signed_drift(early_run, early_file), -1.25, 0.05),
+          describe(early_run));
+
+    // overshoot through zero that decays, with the last pulse's share still on C2
+    CorrectionTrace overshoot;
+    for (int k = 0; k < 10; ++k)
+        overshoot.offsets.push_back(600e-12 * std::exp(-k / 4.0) * std::cos(0.8 * k));
+    overshoot.vctrl = control_levels(overshoot.offsets, -0.03e-3 / 1e-12, 10);
+    const Run overshoot_run = run(correction({overshoot.write("correction_overshoot.txt")}));
+    check("correction: an offset that overshoots through zero and decays corrects",
+          succeeded(overshoot_run) && figure(overshoot_run, "correction_ok") == 1 &&
+              figure(overshoot_run, "decay_per_cycle") < 1 && figure(overshoot_run, "vctrl_mv_per_ps") < 0,
+          describe(overshoot_run));
+
+    // the oscillator's gain of the wrong sign: VCTRL falls while DIV is late and the offset grows
+    CorrectionTrace growing;
+    for (int k = 0; k < 10; ++k)
+        growing.offsets.push_back(100e-12 * std::pow(1.15, k));
+    growing.vctrl = control_levels(growing.offsets, per_offset, 0);
+    const Run growing_run = run(correction({growing.write("correction_growing.txt")}));
+    check("correction: an offset growing by 1.15 a cycle does not correct",
+          succeeded(growing_run) && figure(growing_run, "correction_ok") == 0 && figure(growing_run, "decaying") == 0 &&
+              figure(growing_run, "right_way") == 1 && near(figure(growing_run, "decay_per_cycle"), 1.15, 0.003),
+          describe(growing_run));
+
+    // a pump that raises VCTRL while DIV is late, with an oscillator gain that still closes the loop
+    CorrectionTrace reversed = decaying;
+    reversed.vctrl = control_levels(reversed.offsets, -per_offset, 0);
+    const Run reversed_run = run(correction({reversed.write("correction_reversed.txt")}));
+    check("correction: VCTRL rising while DIV is late does not correct",
+          succeeded(reversed_run) && figure(reversed_run, "correction_ok") == 0 && figure(reversed_run, "decaying") == 1 &&
+              figure(reversed_run, "right_way") == 0 && near(figure(reversed_run, "vctrl_mv_per_ps"), 0.05, 0.001),
+          describe(reversed_run));
+
+    // a slip through zero: the magnitude falls and grows again as much
+    CorrectionTrace slip;
+    for (int k = 0; k < 10; ++k)
+        slip.offsets.push_back(450e-12 - 100e-12 * k);
+    slip.vctrl = control_levels(slip.offsets, per_offset, 0);
+    const Run slip_run = run(correction({slip.write("correction_slip.txt")}));
+    check("correction: 450 ps falling through zero to -450 ps does not correct",
+          succeeded(slip_run) && figure(slip_run, "correction_ok") == 0 && figure(slip_run, "decaying") == 0,
+          describe(slip_run));
+
+    // the worst of two files in both orders: the slower decay, the larger drift either way
+    CorrectionTrace slower;
+    for (int k = 0; k < 10; ++k)
+        slower.offsets.push_back(400e-12 * std::pow(0.9, k));
+    slower.vctrl = control_levels(slower.offsets, -0.02e-3 / 1e-12, 0);
+    slower.tank = tank_for_drift(-3e-12);
+    const auto slower_file = slower.write("correction_slower.txt");
+    for (const auto& files : {std::vector<std::string>{decaying_file, slower_file},
+                              std::vector<std::string>{slower_file, decaying_file}}) {
+        const Run pair = run(correction(files));
+        check("correction: worst of decay 0.8 and 0.9, drift 1.25 and -3 ps, " +
+                  fs::path(files[0]).filename().string() + " first",
+              succeeded(pair) && figure(pair, "correction_ok") == 1 && near(figure(pair, "decay_per_cycle"), 0.9, 0.002) &&
+                  near(figure(pair, "vctrl_mv_per_ps"), -0.02, 0.001) &&
+                  near(figure(pair, "drift_ps_per_cycle"), 3, 0.05),
+              describe(pair));
+    }
+    const auto growing_file = (scratch / "correction_growing.txt").string();
+    for (const auto& files : {std::vector<std::string>{decaying_file, growing_file},
+                              std::vector<std::string>{growing_file, decaying_file}}) {
+        const Run pair = run(correction(files));
+        check("correction: a growing offset beside a decaying one does not correct, " +
+                  fs::path(files[0]).filename().string() + " first",
+              succeeded(pair) && figure(pair, "correction_ok") == 0 && near(figure(pair, "decay_per_cycle"), 1.15, 0.003),
+              describe(pair));
+    }
+
+    // a release per file: the later one starts a cycle on, at 320 ps
+    const Run later = run(correction({decaying_file, decaying_file}, "15n,21n"));
+    const std::string text = later.out;
+    const bool shifted = text.find("offsets ps: 500.0 400.0") != std::string::npos &&
+                         text.find("offsets ps: 400.0 320.0") != std::string::npos;
+    check("correction: each file starts at the first REF edge after its own release", succeeded(later) && shifted,
+          describe(later));
+
+    // a start too close to lock cannot be judged
+    CorrectionTrace near_lock;
+    for (int k = 0; k < 10; ++k)
+        near_lock.offsets.push_back(40e-12 * std::pow(0.8, k));
+    near_lock.vctrl = control_levels(near_lock.offsets, per_offset, 0);
+    check_failure("correction: a largest offset of 40 ps fails", correction({near_lock.write("correction_near.txt")}));
+
+    CorrectionTrace short_trace = decaying;
+    short_trace.extra_cycles = -4;
+    check_failure("correction: six cycles of data for ten fails", correction({short_trace.write("correction_short.txt")}));
+    check_failure("correction: a release after the data fails", correction({decaying_file}, "90n"));
+    check_failure("correction: a release too early for the tank window fails", correction({decaying_file}, "3n"));
+    check_failure("correction: two releases for one file fail", correction({decaying_file}, "15n,21n"));
+    check_failure("correction: a garbled release fails", correction({decaying_file}, "15x"));
+    check_failure("correction: five cycles fail", [&] {
+        auto five = correction({decaying_file});
+        five.insert(five.end(), {"--cycles", "5"});
+        return five;
+    }());
+    check_failure("correction: the ratio is required",
+                  {"correction", decaying_file, "--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)", "--tank",
+                   "v(lp,ln)", "--threshold", "0.9", "--from", "15n"});
+    check_failure("correction: a missing tank column fails",
+                  {"correction", decaying_file, "--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)", "--tank",
+                   "v(tp,tn)", "--threshold", "0.9", "--from", "15n", "--ratio", "25"});
+    check_failure("correction: a missing VCTRL trace fails", correction({case_file("bands_small.txt")}));
+    check_failure("correction: a missing file fails", correction({(scratch / "absent.txt").string()}));
+    check_failure("correction: a row with a missing field fails", correction({case_file("garbled_fields.txt")}));
+    check_failure("correction: a garbled number fails", correction({case_file("garbled_number.txt")}));
+}
+
 // divider
 
 // divider output whose periods count the given numbers of input cycles, each edge 0.4 of a cycle late
@@ -1275,6 +1528,7 @@ int main(int argc, char** argv)
 
     test_edges();
     test_lock();
+    test_correction();
     test_divider();
     test_power();
     test_bands();
