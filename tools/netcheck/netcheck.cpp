@@ -1,10 +1,12 @@
-// Structural check of the product netlists: kit devices only, junction areas on every
+// Structural check of the product netlists: kit devices only, junction areas as totals over the fingers of every
 // transistor, the planned ports, no multiplier on the project's own subcircuits.
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <string>
@@ -40,6 +42,7 @@ struct Subcircuit {
     std::string name;
     std::string file;
     std::vector<std::string> ports;
+    std::map<std::string, std::string> parameters;
     std::vector<Line> body;
 };
 
@@ -92,6 +95,190 @@ bool read_lines(const std::string& path, std::vector<Line>& lines, std::string& 
     return true;
 }
 
+// value of a netlist parameter: a number with an optional SPICE scale suffix, or a brace expression of
+// numbers, the subcircuit's parameters, + - * / and parentheses
+class Expression {
+public:
+    Expression(const std::string& text, const std::map<std::string, std::string>& parameters, int depth = 0)
+        : text_(lower(text)), parameters_(parameters), depth_(depth) {}
+
+    std::optional<double> value() {
+        if (depth_ > 8) return std::nullopt;
+        std::string body = text_;
+        if (!body.empty() && body.front() == '{') {
+            if (body.back() != '}') return std::nullopt;
+            body = body.substr(1, body.size() - 2);
+        }
+        text_ = body;
+        position_ = 0;
+        auto result = sum();
+        skip_space();
+        if (!result || position_ != text_.size() || !std::isfinite(*result)) return std::nullopt;
+        return result;
+    }
+
+private:
+    std::string text_;
+    const std::map<std::string, std::string>& parameters_;
+    int depth_;
+    size_t position_ = 0;
+
+    void skip_space() {
+        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_]))) ++position_;
+    }
+
+    bool take(char c) {
+        skip_space();
+        if (position_ < text_.size() && text_[position_] == c) {
+            ++position_;
+            return true;
+        }
+        return false;
+    }
+
+    std::optional<double> sum() {
+        auto left = product();
+        while (left) {
+            if (take('+')) {
+                auto right = product();
+                if (!right) return std::nullopt;
+                *left += *right;
+            } else if (take('-')) {
+                auto right = product();
+                if (!right) return std::nullopt;
+                *left -= *right;
+            } else {
+                break;
+            }
+        }
+        return left;
+    }
+
+    std::optional<double> product() {
+        auto left = factor();
+        while (left) {
+            if (take('*')) {
+                auto right = factor();
+                if (!right) return std::nullopt;
+                *left *= *right;
+            } else if (take('/')) {
+                auto right = factor();
+                if (!right || *right == 0) return std::nullopt;
+                *left /= *right;
+            } else {
+                break;
+            }
+        }
+        return left;
+    }
+
+    std::optional<double> factor() {
+        skip_space();
+        if (take('-')) {
+            auto inner = factor();
+            if (!inner) return std::nullopt;
+            return -*inner;
+        }
+        if (take('(')) {
+            auto inner = sum();
+            if (!inner || !take(')')) return std::nullopt;
+            return inner;
+        }
+        if (position_ >= text_.size()) return std::nullopt;
+        char c = text_[position_];
+        if (std::isdigit(static_cast<unsigned char>(c)) || c == '.') return number();
+        if (std::isalpha(static_cast<unsigned char>(c)) || c == '_') {
+            size_t start = position_;
+            while (position_ < text_.size() &&
+                   (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
+                ++position_;
+            auto found = parameters_.find(text_.substr(start, position_ - start));
+            if (found == parameters_.end()) return std::nullopt;
+            return Expression(found->second, parameters_, depth_ + 1).value();
+        }
+        return std::nullopt;
+    }
+
+    std::optional<double> number() {
+        size_t start = position_;
+        while (position_ < text_.size() &&
+               (std::isdigit(static_cast<unsigned char>(text_[position_])) || text_[position_] == '.'))
+            ++position_;
+        if (position_ < text_.size() && text_[position_] == 'e' && position_ + 1 < text_.size() &&
+            (std::isdigit(static_cast<unsigned char>(text_[position_ + 1])) || text_[position_ + 1] == '-' ||
+             text_[position_ + 1] == '+')) {
+            position_ += 2;
+            while (position_ < text_.size() && std::isdigit(static_cast<unsigned char>(text_[position_])))
+                ++position_;
+        }
+        double mantissa = 0;
+        try {
+            mantissa = std::stod(text_.substr(start, position_ - start));
+        } catch (...) {
+            return std::nullopt;
+        }
+        static const std::vector<std::pair<std::string, double>> scales = {
+            {"meg", 1e6}, {"mil", 25.4e-6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+            {"u", 1e-6},  {"n", 1e-9},      {"p", 1e-12}, {"f", 1e-15}};
+        for (const auto& [suffix, scale] : scales)
+            if (text_.compare(position_, suffix.size(), suffix) == 0) {
+                position_ += suffix.size();
+                mantissa *= scale;
+                break;
+            }
+        return mantissa;
+    }
+};
+
+std::optional<std::string> parameter(const std::vector<std::string>& words, const std::string& name) {
+    for (const auto& word : words) {
+        auto equal = word.find('=');
+        if (equal != std::string::npos && lower(word.substr(0, equal)) == name) return word.substr(equal + 1);
+    }
+    return std::nullopt;
+}
+
+// BSIM4 takes AD, AS, PD and PS as totals over the fingers: nf fingers of W/nf share about nf/2 drain and
+// nf/2 source regions, each 0.29 um long, so an area or perimeter of one finger is refused once nf > 2
+std::vector<std::string> junction_faults(const std::vector<std::string>& words,
+                                         const std::map<std::string, std::string>& parameters) {
+    std::vector<std::string> faults;
+    auto read = [&](const std::string& name, std::optional<double> fallback) -> std::optional<double> {
+        auto text = parameter(words, name);
+        if (!text) return fallback;
+        auto value = Expression(*text, parameters).value();
+        if (!value) faults.push_back(name + "=" + *text + " cannot be evaluated");
+        return value;
+    };
+    auto width = read("w", std::nullopt);
+    auto fingers = read("nf", 1.0);
+    if (!width || !fingers) {
+        if (!width && !parameter(words, "w")) faults.push_back("no w");
+        return faults;
+    }
+    if (*width <= 0 || *fingers < 1 || std::fabs(*fingers - std::round(*fingers)) > 1e-9) {
+        faults.push_back("w or nf out of range");
+        return faults;
+    }
+    double finger = *width / *fingers;
+    double regions = std::ceil(*fingers / 2);
+    double area = regions * finger * 0.29;
+    double perimeter = regions * 2 * (finger + 0.29);
+    for (const char* name : {"ad", "as", "pd", "ps"}) {
+        auto value = read(name, std::nullopt);
+        if (!value) continue;
+        double expected = name[0] == 'a' ? area : perimeter;
+        double ratio = *value / expected;
+        if (ratio < 0.7 || ratio > 2.2) {
+            std::ostringstream text;
+            text << name << "=" << *value << " against about " << expected << " for " << *fingers
+                 << " fingers of " << finger << " um (a total over the fingers is needed)";
+            faults.push_back(text.str());
+        }
+    }
+    return faults;
+}
+
 bool has_parameter(const std::vector<std::string>& words, const std::string& name) {
     for (const auto& word : words) {
         auto equal = word.find('=');
@@ -142,10 +329,13 @@ int main(int argc, char** argv) {
                     faults.push_back(where + ": nested or empty .subckt");
                     continue;
                 }
-                subcircuits.push_back({lower(line.words[1]), file, {}, {}});
+                subcircuits.push_back({lower(line.words[1]), file, {}, {}, {}});
                 open = &subcircuits.back();
-                for (size_t i = 2; i < line.words.size() && line.words[i].find('=') == std::string::npos; ++i)
-                    open->ports.push_back(upper(line.words[i]));
+                for (size_t i = 2; i < line.words.size(); ++i) {
+                    auto equal = line.words[i].find('=');
+                    if (equal == std::string::npos) open->ports.push_back(upper(line.words[i]));
+                    else open->parameters[lower(line.words[i].substr(0, equal))] = line.words[i].substr(equal + 1);
+                }
             } else if (head == ".ends") {
                 if (!open) faults.push_back(where + ": .ends with no .subckt");
                 open = nullptr;
@@ -196,10 +386,13 @@ int main(int argc, char** argv) {
             std::string model = lower(model_of(line.words));
             if (model.rfind("sky130_fd_pr__", 0) == 0) {
                 bool transistor = model.find("fet") != std::string::npos;
-                if (transistor)
+                if (transistor) {
                     for (const char* area : {"ad", "as", "pd", "ps"})
                         if (!has_parameter(line.words, area))
                             faults.push_back(where + ": " + line.words[0] + " has no " + area);
+                    for (const auto& fault : junction_faults(line.words, subcircuit.parameters))
+                        faults.push_back(where + ": " + line.words[0] + " " + fault);
+                }
                 continue;
             }
             if (!defined.count(model)) {

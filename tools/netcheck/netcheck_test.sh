@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The product netlists must pass, and every planted case must be refused.
+# The product netlists and the accepted cases must pass, and every planted case must be refused.
 set -u
 check=$(readlink -f "$1")
 cd "$(dirname "$0")/../.."
@@ -29,6 +29,25 @@ for case in tests/cases/netcheck/*.sp; do
         passed=$((passed + 1))
     fi
 done
+
+for case in tests/cases/netcheck/accepted/*.sp; do
+    if "$check" "$case" > build/netcheck_case.log 2>&1; then
+        echo "pass: accepted: $case"
+        passed=$((passed + 1))
+    else
+        echo "FAIL: correct netlist refused: $case"
+        sed 's/^/  /' build/netcheck_case.log
+        failed=$((failed + 1))
+    fi
+done
+
+if "$check" tests/cases/netcheck/no_such_file.sp > build/netcheck_case.log 2>&1; then
+    echo "FAIL: a missing netlist passed"
+    failed=$((failed + 1))
+else
+    echo "pass: a missing netlist fails"
+    passed=$((passed + 1))
+fi
 
 echo "$passed passed, $failed failed"
 [ $failed = 0 ]
