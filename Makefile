@@ -48,6 +48,7 @@ test: tools
 	tests/osc_step_test.sh
 	tests/results_test.sh
 	tests/bench_cpu_test.sh
+	tests/pumptrain_measure_test.sh
 
 bench: tools
 	@test -n "$(bench_of_$(BLOCK))" || { echo "no bench for block $(BLOCK)"; exit 1; }
