@@ -19,33 +19,27 @@ XPA Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wpc} l=0.15 ad={wpc*0.29} as={wpc*0.
 XPB Y EN VDD VDD sky130_fd_pr__pfet_01v8 w={wpe} l=0.15 ad={wpe*0.29} as={wpe*0.29} pd={2*(wpe+0.29)} ps={2*(wpe+0.29)}
 .ends
 
-* tspc flip-flop on the rising edge of CK with inverted data (Q = not DB)
-* Q floats while CK rests low, which is when CLR pulls it low
-.subckt outgate_dff VDD VSS DB CK CLR Q
-XP1 a DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x settles in half a period
-XP2 x CK a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x settles in half a period
-XN1 x DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the 2.5 um gate of XN2 at ss
-XP3 y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge in half a period
-XN2 y x b VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ y falls before the output stack conducts long
-XN3 b CK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ y falls before the output stack conducts long
-XP4 Q y VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ next stage and 5 fF in 40 ps
-XN4 Q CK c VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kept below XN2 to limit the output dip
-XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kept below XN2 to limit the output dip
-XNclr Q CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only holds a floating node
-.ends
-
-* the same flip-flop set by SETB low, for the stage whose cleared state is 1
-.subckt outgate_dffs VDD VSS DB CK SETB Q
-XP1 a DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XP2 x CK a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XN1 x DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XP3 y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as outgate_dff
-XN2 y x b VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
-XN3 b CK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as outgate_dff
-XP4 Q y VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as outgate_dff
-XN4 Q CK c VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ at 1.5 um Q stalled near 0.6 V for a period at ss -40 C
-XN5 c y VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ at 1.5 um Q stalled near 0.6 V for a period at ss -40 C
-XPset Q SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only holds a floating node
+* static master-slave flip-flop on the rising edge of CK (CKN its complement), with a
+* cross-coupled pair in each latch. The master regenerates while CK is high, and the slave
+* takes its level as CK falls and regenerates on while CK is low, so an input near the sampling
+* edge has most of a period to resolve before the next stage samples it. CLRB holds Q at 0.
+.subckt outgate_msff VDD VSS D CK CKN CLRB Q wq=1
+* master, open while CK is low
+XI1N m CKN D VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ m settles within the low phase at ss 125 C
+XI1P m CK D VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ m settles within the low phase at ss 125 C
+Xm VDD VSS m mb outgate_inv wn=0.6 wp=1.2 $ light loop for fast regeneration
+Xmf VDD VSS mb mf outgate_inv wn=0.6 wp=1.2
+XF1N m CK mf VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XF1P m CKN mf VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* slave, open while CK is high, fed by its own buffer so that the master's loop stays light
+Xmo VDD VSS mb mo outgate_inv wn=1 wp=2 $ overrides the slave's feedback while the clocks overlap
+XI2N s CK mo VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XI2P s CKN mo VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xs VDD VSS s CLRB sn outgate_nand wn=2 wp=1.2 $ threshold near mid-swing at ss, where s is slow
+Xsf VDD VSS sn sf outgate_inv wn=0.8 wp=1.6
+XF2N s CKN sf VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XF2P s CK sf VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xq VDD VSS sn Q outgate_inv wn={wq} wp={2*wq}
 .ends
 
 * clocked-inverter latch, Q = D while open, Q forced low by CLRB
@@ -84,22 +78,19 @@ Xc3 VDD VSS ckc c3 outgate_inv wn=2.4 wp=6.4 $ fanout 1.25
 Xc4 VDD VSS c3 c4 outgate_inv wn=3 wp=8 $ the NAND's 14 um clock input
 
 * enable retiming
-* the first flip-flop samples the asynchronous 80 MHz enable and may go metastable for a
-* while; CLEAR also blocks its data so that both flip-flops settle once CK runs.
-* both run on ckd, which rises as the latch closes
-Xblock VDD VSS OUT_EN clrb sync1b outgate_nand
-Xsync1 VDD VSS sync1b ckd CLEAR sync1 outgate_dff
-* sync2 holds the inverted enable and is set by CLEAR; the inverter after it restores the
-* level of the dynamic output before the latch, so a slow or partial fall of sync2 is not
-* passed on as a slow enable
-Xsync2 VDD VSS sync1 ckd clrb sync2 outgate_dffs
-Xsync2n VDD VSS sync2 sync2n outgate_inv wn=1 wp=2.5 $ the latch's 5 um data input
+* two regenerative flip-flops on ckd, which rises as the latch closes. CLEAR also blocks the
+* first one's data, so that both settle at 0 once CK runs.
+Xblock VDD VSS OUT_EN clrb sync1b outgate_nand wn=1.5 wp=1.5
+Xsync0 VDD VSS sync1b sync0 outgate_inv wn=1.5 wp=3 $ the master's input within the low phase
+Xckdn VDD VSS ckd ckdn outgate_inv wn=2 wp=4 $ short overlap of the flip-flops' clocks
+Xsync1 VDD VSS sync0 ckd ckdn clrb sync1 outgate_msff wq=0.6
+Xsync2 VDD VSS sync1 ckd ckdn clrb sync2 outgate_msff wq=1.5 $ the latch's 5 um data input
 
 * clock gate
 * the NAND drives a three-stage taper, so only four stages start from rest when the gate
 * opens. At ss each stage started from rest shortens the first pulse by 2 to 5 ps, which cost
 * 10 % of a period through the six stages behind a small NAND on ckg.
-Xgate VDD VSS sync2n ckb ckg clrb enable outgate_latchn
+Xgate VDD VSS sync2 ckb ckg clrb enable outgate_latchn
 Xen1 VDD VSS enable en1 outgate_inv wn=1 wp=2.5
 Xen2 VDD VSS en1 en2 outgate_inv wn=2.5 wp=5 $ the NAND's 7 um enable input
 Xand VDD VSS c4 en2 gated outgate_gate wn=6 wpc=8 wpe=1 $ fanout 1.3 into b1
