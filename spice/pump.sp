@@ -22,9 +22,9 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*
 * current mirrors
 xnd nd IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad={8*10*0.29} as={8*10*0.29} pd={16*(10+0.29)} ps={16*(10+0.29)} $ 50 ua diode, one tenth of the sink
 xnr nr IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad={8*10*0.29} as={8*10*0.29} pd={16*(10+0.29)} ps={16*(10+0.29)} $ 50 ua into the source diode
-xpd pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=158.9 l=4 nf=8 ad={4*19.8625*0.29} as={4*19.8625*0.29} pd={8*(19.8625+0.29)} ps={8*(19.8625+0.29)} $ one tenth of the source, 0.7 % narrow to centre the match over vctrl
+xpd pd pg VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=4 nf=16 ad={8*20*0.29} as={8*20*0.29} pd={16*(20+0.29)} ps={16*(20+0.29)} $ one tenth of the source
 xns cn IB VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=8 nf=160 ad={80*10*0.29} as={80*10*0.29} pd={160*(10+0.29)} ps={160*(10+0.29)} $ 500 ua sink, 0.14 v vdsat, long for output resistance
-xps cp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1600 l=4 nf=80 ad={40*20*0.29} as={40*20*0.29} pd={80*(20+0.29)} ps={80*(20+0.29)} $ 500 ua source, 0.2 v vdsat at 1.3 v out and 1.71 v
+xps cp pg VDD VDD sky130_fd_pr__pfet_01v8 w=3200 l=4 nf=160 ad={80*20*0.29} as={80*20*0.29} pd={160*(20+0.29)} ps={160*(20+0.29)} $ 500 ua source, 0.14 v vdsat, wide to leave room for its cascode at 1.3 v out and 1.71 v
 
 * sink cascode
 * The cascode holds the sink's drain near 0.22 V whatever the switches' sources do, so only the
@@ -42,11 +42,23 @@ xrc2 rc1 rc2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit
 xrc3 rc2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit
 xcc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf against the cascode's gate kicks
 
+* source cascode
+* The pmos switches leave saturation above about 1 V, where the source's drain would follow DUMMY, so
+* the source has a cascode as well, holding its drain 0.22 V below VDD. Its diode carries a copy.
+xpcs cq vcp cp VDD sky130_fd_pr__pfet_01v8 w=640 l=0.3 nf=32 ad={16*20*0.29} as={16*20*0.29} pd={32*(20+0.29)} ps={32*(20+0.29)} $ 0.3 um against drain-induced barrier lowering at 1.3 v out
+xpdc pg vcp pd VDD sky130_fd_pr__pfet_01v8 w=64 l=0.3 nf=4 ad={2*16*0.29} as={2*16*0.29} pd={4*(16+0.29)} ps={4*(16+0.29)} $ one tenth of the cascode
+xnv2 vcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad={4*10*0.29} as={4*10*0.29} pd={8*(10+0.29)} ps={8*(10+0.29)} $ 25 ua into the replica
+xpcr2 vcp vcp rp VDD sky130_fd_pr__pfet_01v8 w=32 l=0.3 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)} $ cascode at one twentieth
+xrp1 VDD rp1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit, three set 0.22 v at 25 ua
+xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit
+xrp3 rp2 rp VSS sky130_fd_pr__res_high_po w=1.41 l=11.26 $ r1 unit
+xcpc vcp VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf against the cascode's gate kicks
+
 * steering switches
 xsu VCTRL upg cs VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad={2*4*0.29} as={2*4*0.29} pd={4*(4+0.29)} ps={4*(4+0.29)} $ 50 mv drop at 0.4 v
 xsud DUMMY upbg cs VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad={2*4*0.29} as={2*4*0.29} pd={4*(4+0.29)} ps={4*(4+0.29)} $ copy of the output switch
-xsd VCTRL dnbg cp VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad={2*8*0.29} as={2*8*0.29} pd={4*(8+0.29)} ps={4*(8+0.29)} $ 0.1 v drop at 1.3 v
-xsdd DUMMY dng cp VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad={2*8*0.29} as={2*8*0.29} pd={4*(8+0.29)} ps={4*(8+0.29)} $ copy of the output switch
+xsd VCTRL dnbg cq VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad={2*8*0.29} as={2*8*0.29} pd={4*(8+0.29)} ps={4*(8+0.29)} $ 0.1 v drop at 1.3 v
+xsdd DUMMY dng cq VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad={2*8*0.29} as={2*8*0.29} pd={4*(8+0.29)} ps={4*(8+0.29)} $ copy of the output switch
 
 * dummy branch load
 * DUMMY takes the whole steered current for up to 1 ns between detector events, so it gets 2 pF.
