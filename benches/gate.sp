@@ -43,9 +43,10 @@ cw_vpreset vpreset 0 20f
 * smooth steps rather than pwl corners, which stall trap integration while the tank runs
 .func step(t0) {0.5*(1+tanh((time-t0)/25p))}
 
-* out_en sweep: opening k at 100 ns + k*(14 + 1/24) periods, closing 7 periods later, so
-* that 24 openings and 24 closings each step through one period in 1/24 of it
-.func at(k) {100n + k*(14 + 1/24)*v(per)*1n}
+* out_en sweep: opening k at 100 ns + k*(16 + 1/24) periods, closing 7 periods later, so
+* that 24 openings and 24 closings each step through one period in 1/24 of it. The output
+* follows OUT_EN by up to 7.4 periods (ss -40 C), so each closing lasts 9 periods.
+.func at(k) {100n + k*(16 + 1/24)*v(per)*1n}
 .func open(k) {step(at(k)) - step(at(k) + 7*v(per)*1n)}
 * reference loss after the bisection: a last opening, dropped after 8 periods while the
 * oscillator runs on; clear is set 8 periods later and the oscillator and bias stop 6 periods
@@ -140,7 +141,7 @@ let freq_ghz = 1e-9 / period
 echo "freq_ghz = $&freq_ghz"
 
 * sweep, up to the second clock edge after its last closing
-let sweep_step = (14 + 1/24)*period
+let sweep_step = (16 + 1/24)*period
 let last_close = 100n + 23*sweep_step + 7*period
 let t_pause = last_close + 3.5*period
 stop when time > $&t_pause
@@ -173,9 +174,9 @@ echo "ckp_duty_pct = $&ckp_duty_pct"
 
 * power while the fifth opening's output runs, and idle once it has stopped, ahead of the next
 * opening's output
-let t_open = 100n + 4*sweep_step + 7*period
+let t_open = 100n + 4*sweep_step + 7.5*period
 let t_shut = t_open + 4*period
-let t_idle = 100n + 4*sweep_step + 14.5*period
+let t_idle = 100n + 4*sweep_step + 15*period
 let t_idle_end = t_idle + 3*period
 let ibuf = 1
 let igate_on = 1
@@ -197,7 +198,8 @@ echo "gate_idle_mw = $&gate_idle_mw"
 * retiming of each swept edge. Edge 1 is the first rising CK edge after the OUT_EN source's
 * mid-swing time and the lead the time from the OUT_EN edge to it. The ckd edge that caught
 * the OUT_EN edge is the last before sync1's mid-swing, counted in whole periods from edge 1.
-* Edges are searched from half a period away, since echoed times keep six digits.
+* Edges are searched from half a period away, and each search start is checked to within 1 ps,
+* since echoed times keep six digits.
 let lead_e = vector(24)
 let lead_d = vector(24)
 let case_e = vector(24)
@@ -212,7 +214,7 @@ while k lt 48
   let t_from = t_src - period/2
   let edge_a = 0
   meas tran edge_a when v(ckn)=half rise=1 from=$&t_from > /dev/null
-  if (edge_a le t_from) or (edge_a gt t_from + 1.5*period)
+  if (edge_a lt t_from - 1p) or (edge_a gt t_from + 1.5*period)
     echo "error: no CK edge near the swept OUT_EN edge at $&t_src s"
     quit 1
   end
@@ -221,7 +223,7 @@ while k lt 48
     let t_from = edge_a + period/2
     let edge1 = 0
     meas tran edge1 when v(ckn)=half rise=1 from=$&t_from > /dev/null
-    if (edge1 le t_from) or (edge1 gt t_from + period)
+    if (edge1 lt t_from - 1p) or (edge1 gt t_from + period)
       echo "error: no CK edge after the swept OUT_EN edge at $&t_src s"
       quit 1
     end
@@ -235,7 +237,7 @@ while k lt 48
   end
   let t_from = sync_edge - 1.5*period
   meas tran catch when v(xgate.ckd)=half rise=last from=$&t_from to=$&sync_edge > /dev/null
-  if (catch le t_from) or (sync_edge le t_src) or (sync_edge gt t_src + 5*period)
+  if (catch lt t_from - 1p) or (sync_edge le t_src) or (sync_edge gt t_src + 5*period)
     echo "error: sync1 does not follow the swept OUT_EN edge at $&t_src s"
     quit 1
   end
@@ -291,7 +293,7 @@ let b_e = b_e - 1p
 let a_d = a_d + 1p
 let b_d = b_d - 1p
 
-* bisection. Each step places an enable eight CK periods after the last disable and a disable
+* bisection. Each step places an enable ten CK periods after the last disable and a disable
 * six periods after the enable, each at the middle of its bracket ahead of a CK edge predicted
 * from the six edges before the step's pause, and halves both brackets by the cases found.
 * Every step has the same history, so the prediction's small error is the same in each. The
@@ -318,7 +320,7 @@ while ((a_e - b_e) gt bracket) or ((a_d - b_d) gt bracket)
     while j le 6
       let ck_edge = 0
       meas tran ck_edge when v(ckn)=half rise=$&j from=$&t_from > /dev/null
-      if (ck_edge le t_from) or (ck_edge gt t_pause)
+      if (ck_edge lt t_from - 1p) or (ck_edge gt t_pause)
         echo "error: no CK edges ahead of bisection step $&steps"
         quit 1
       end
@@ -327,7 +329,7 @@ while ((a_e - b_e) gt bracket) or ((a_d - b_d) gt bracket)
     end
     if k eq 0
       let lead = (a_e + b_e)/2
-      let gap = 8*period
+      let gap = 10*period
     else
       let lead = (a_d + b_d)/2
       let gap = 6*period
@@ -350,7 +352,7 @@ while ((a_e - b_e) gt bracket) or ((a_d - b_d) gt bracket)
     let t_from = edge - period/2
     let edge1 = 0
     meas tran edge1 when v(ckn)=half rise=1 from=$&t_from > /dev/null
-    if (edge1 le t_from) or (abs(edge1 - edge) gt 1p)
+    if (edge1 lt t_from - 1p) or (abs(edge1 - edge) gt 1p)
       echo "error: the CK edge of bisection step $&steps is not where it was predicted"
       print edge edge1
       quit 1
@@ -364,7 +366,7 @@ while ((a_e - b_e) gt bracket) or ((a_d - b_d) gt bracket)
     end
     let t_from = sync_edge - 1.5*period
     meas tran catch when v(xgate.ckd)=half rise=last from=$&t_from to=$&sync_edge > /dev/null
-    if (catch le t_from) or (sync_edge le t_src) or (sync_edge gt t_pause)
+    if (catch lt t_from - 1p) or (sync_edge le t_src) or (sync_edge gt t_pause)
       echo "error: sync1 does not follow the OUT_EN edge of bisection step $&steps"
       quit 1
     end
@@ -397,8 +399,8 @@ if (src_ae eq 0) or (src_be eq 0) or (src_ad eq 0) or (src_bd eq 0)
 end
 echo "bisection_steps = $&steps"
 
-* reference loss 8 periods after the last disable, then the oscillator's stop
-let t_loss = edge_prev + 8*period
+* reference loss 10 periods after the last disable, then the oscillator's stop
+let t_loss = edge_prev + 10*period
 let tl_ns = t_loss*1e9
 alter vtl dc = tl_ns
 let t_end = t_loss + 22*period + 1.2n
@@ -443,14 +445,14 @@ while k lt 4
     let t_back = t_fall - period
     meas tran t_rise when v(clk_out)=half rise=1 from=$&t_back > /dev/null
   end
-  if (t_edge le t_from) or (t_rise le t_from) or (t_fall le t_rise) or (t_fall gt t_to)
+  if (t_edge lt t_from - 1p) or (t_rise lt t_from - 1p) or (t_fall le t_rise) or (t_fall gt t_to)
     echo "error: no output pulse after the bisected OUT_EN edge at $&t_src s"
     quit 1
   end
   let t_from = t_edge - 1.5*period
   let t_ck = 0
   meas tran t_ck when v(ckn)=half rise=last from=$&t_from to=$&t_edge > /dev/null
-  if t_ck le t_from
+  if t_ck lt t_from - 1p
     echo "error: no CK edge ahead of the bisected OUT_EN edge at $&t_src s"
     quit 1
   end
