@@ -160,16 +160,37 @@ top_instance() {
     echo "x1 $nets golvane" | fold -s -w 110 | sed '2,$s/^/+ /'
 }
 
+# The pump's mirror gates hold about 120 pF, which the bias charges over about 1.5 us, longer than the
+# whole deck's operating-point fallback runs. That fallback left IB_PUMP at 0.31 V against 0.62 V (ss
+# 125 C), so the pump was nearly dead through the transistor runs. The first pass of every whole deck
+# therefore holds IB_PUMP where the operating point of bias, pump, buffer and filter alone puts it; that
+# smaller deck converges.
+pump_gate=""
+
+# A set of whole decks shares one operating point, held at op_point when that is set, and each deck then
+# starts VCTRL, the filter and DUMMY at its own voltage by .ic. The whole deck's operating point falls back
+# to a transient of 1.5 (ss 125 C) to 6 (ff -40 C) CPU minutes, and started from a neighbouring deck's
+# point as .nodeset it still fell back at ff -40 C. The nodes that follow VCTRL at DC outside those (the
+# pump's switches, the buffer's input stage) settle within nanoseconds of the start.
+op_point=""
+
 # Whole deck. In the preset start the filter begins at VPRESET, and PRESET and HOLD hold VCTRL there
 # through the pump's own switch until the pump is released. In the lock start VCTRL and the filter begin
-# at a given voltage with PRESET low.
+# at a given voltage with PRESET low. The fit start is the lock start with HOLD kept high and the divider
+# released early, so that DIV runs while the pump stays steered into DUMMY.
 boot_ns=0
+fit_release_ns=2
 whole_deck() {
     local ratio=$1 start=$2 vstart=$3 stop_ns=$4 data=$5
     local kick_high kick_low preset_drive initial vhold
-    local release hold
+    local release hold extra=""
     release=$(awk -v t="${release_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
     hold=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
+    if [ "$start" = fit ]; then
+        release=$fit_release_ns
+        hold=$(awk -v t="$stop_ns" 'BEGIN { print t + 1 }')
+        extra="v(x1.ckp) v(x1.prescaled)"
+    fi
     kick_high=$(awk -v v="$vdd" 'BEGIN { print v + 0.1 }')
     kick_low=$(awk -v v="$vdd" 'BEGIN { print v - 0.1 }')
     if [ "$start" = preset ]; then
@@ -214,10 +235,11 @@ cload clk_out 0 200f
 
 * tank kicked apart so the symmetric oscillator starts
 .ic v(lp)=$kick_high v(ln)=$kick_low $initial
-*op vop_hold x1.vctrl 0 $vhold
-*op vop_dummy x1.dummy 0 $vhold
+*op vop_hold x1.vctrl 0 ${op_point:-$vhold}
+*op vop_dummy x1.dummy 0 ${op_point:-$vhold}
+$([ -z "$pump_gate" ] || echo "*op vop_pump_gate x1.ib_pump 0 $pump_gate")
 
-.save v(x1.ref) v(x1.div) v(x1.vctrl) v(x1.vpreset) v(clk_out) v(lp) v(ln) i(vsupply)
+.save v(x1.ref) v(x1.div) v(x1.vctrl) v(x1.vpreset) v(clk_out) v(lp) v(ln) i(vsupply) $extra
 .tran 5p ${stop_ns}n 0 ${step_ps}p uic
 
 .control
@@ -231,113 +253,42 @@ if last lt ${stop_ns}e-9 - 1e-12
 end
 set wr_singlescale
 set wr_vecnames
-wrdata $data v(x1.ref) v(x1.div) v(x1.vctrl) v(clk_out) v(lp,ln) i(vsupply) v(x1.vpreset)
+wrdata $data v(x1.ref) v(x1.div) v(x1.vctrl) v(clk_out) v(lp,ln) i(vsupply) v(x1.vpreset) $extra
 quit
 .endc
 .end
 EOF
 }
 
-# Fit deck: bias, oscillator, coil and tank buffers in the run's band, loaded by the prescaler, counters,
-# detector, band counter and output gate, with VCTRL stepped through the fit points.
-fit_points="0.40 0.70 1.00 1.30"
-fit_first_ns=16
-fit_level_ns=6
+# The fit runs the whole deck from its fit start, one run for each VCTRL point, each from the operating
+# point with VCTRL, the filter and DUMMY at that point, as the transistor runs start from theirs. The tank
+# is read over the same time after its kick as the transistor run's drift, 20 to 32 ns, where the runs
+# near the lock point end; the points at the ends of the range run 20 ns and are read from 16 ns. A
+# separate deck with VCTRL held through 10 Ohm read 0.3 % slow against the whole deck at the same VCTRL
+# (ss 125 C, band 7, 0.81 V, 4.0023 against about 4.0142 GHz), because VCTRL in the product sits on the
+# filter and carries the varactors' ripple. Stepped through the points in one run, each point also carried
+# the previous step for the 70 ns that the varactor gates take to settle. The three points near the lock
+# lie 0.1 V apart from 0.05 V below the preset's VCTRL, which the oscillator bench gives with VCTRL held,
+# because the whole deck puts the lock higher.
+fit_far_ns=20
+fit_near_ns=32
 fit_measure_ns=4
-fit_deck() {
-    local ratio=$1 data=$2 p=12 s=$(( ratio - 24 ))
-    local -a b pbit sbit
-    mapfile -t b < <(bits "${band[$ratio]}" 4)
-    mapfile -t pbit < <(bits $p 4)
-    mapfile -t sbit < <(bits $s 4)
-    local pwl="" t=0 point stop last
-    for point in $fit_points; do
-        if [ -z "$pwl" ]; then
-            pwl="0 $point"; t=$fit_first_ns
-        else
-            pwl="$pwl ${t}n $(awk -v a="$last" 'BEGIN { print a }') $(awk -v t="$t" 'BEGIN { print t + 0.5 }')n $point"
-            t=$(awk -v t="$t" -v d="$fit_level_ns" 'BEGIN { print t + d }')
-        fi
-        last=$point
-    done
-    stop=$t
-    cat <<EOF
-golvane oscillator and divider fit, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-* The operating point comes from a first pass with the tank shunted. The transient fallback that this
-* deck used before left the varactor gates, which settle through about 0.3 Mohm, away from their bias,
-* and band 1 read 6 % fast at ff -40 C.
-.option method=trap klu
-
-vsupply vdd 0 {vdd}
-vtune vctrl_drive 0 pwl($pwl)
-rtune vctrl_drive vctrl 10
-
-xbias vdd 0 vdd ib_pump ib_osc ib_amp ib_buf vpreset bias
-xosc vdd 0 lp ln vctrl b0 b1 b2 b3 vdd ib_osc osc
-xcoil lp ln vdd coil
-xtankbuf vdd 0 lp ln ckp ckn vdd tankbuf
-xprescaler vdd 0 ckp mc prescaled prescaler
-xcounters vdd 0 prescaled p0 p1 p2 p3 s0 s1 s2 s3 0 mc div div80 counters
-xfcount vdd 0 prescaled 0 vdd c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 fcount
-xoutgate vdd 0 ckn vdd 0 clk_out outgate
-cload clk_out 0 200f
-xpfd vdd 0 0 div up upb dn dnb late pfd
-* spare bias outputs sunk as the pump and its buffer would
-xlp ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xla ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-vhigh logic_high 0 {vdd}
-rb0 $(level "${b[0]}") b0 1k
-rb1 $(level "${b[1]}") b1 1k
-rb2 $(level "${b[2]}") b2 1k
-rb3 $(level "${b[3]}") b3 1k
-rp0 $(level "${pbit[0]}") p0 1k
-rp1 $(level "${pbit[1]}") p1 1k
-rp2 $(level "${pbit[2]}") p2 1k
-rp3 $(level "${pbit[3]}") p3 1k
-rs0 $(level "${sbit[0]}") s0 1k
-rs1 $(level "${sbit[1]}") s1 1k
-rs2 $(level "${sbit[2]}") s2 1k
-rs3 $(level "${sbit[3]}") s3 1k
-vlow logic_low 0 0
-
-* wire loads as in the top
-cw_div div 0 15f
-cw_lp lp 0 10f
-cw_ln ln 0 10f
-cw_ckp ckp 0 5f
-cw_ckn ckn 0 15f
-cw_mc mc 0 3f
-cw_prescaled prescaled 0 10f
-cw_vctrl vctrl 0 20f
-cw_ib_osc ib_osc 0 20f
-
-* tank kicked apart so the symmetric oscillator starts
-.ic v(lp)=$(awk -v v="$vdd" 'BEGIN { print v + 0.1 }') v(ln)=$(awk -v v="$vdd" 'BEGIN { print v - 0.1 }')
-*op * VCTRL is held by vtune
-
-.save v(lp) v(ln) v(ckp) v(prescaled) v(div) v(vctrl)
-.tran 5p ${stop}n 0 ${step_ps}p uic
-
-.control
-set num_threads=1
-run
-rusage time
-let last = time[length(time) - 1]
-if last lt ${stop}e-9 - 1e-12
-  echo "transient stopped at \$&last s"
-  quit 1
-end
-set wr_singlescale
-set wr_vecnames
-wrdata $data v(lp,ln) v(ckp) v(prescaled) v(div) v(vctrl)
-quit
-.endc
-.end
-EOF
+fit_near_from_ns=20
+fit_delay_from_ns=6
+fit_points() {
+    awk -v p="${vctrl_preset[$1]}" 'BEGIN {
+        n = split(sprintf("0.40 %.2f %.2f %.2f 1.30", p - 0.05, p + 0.05, p + 0.15), v, " ")
+        for (k = 1; k <= n; k++) if (k == 1 || v[k] - last > 0.05) { printf "%s%s", (k > 1 ? " " : ""), v[k]; last = v[k] }
+        print "" }'
+}
+# run length and the start of the tank's window, in ns
+fit_window() {
+    local point=$1 k=$2 count=$3
+    if [ "$k" = 0 ] || [ "$k" = $(( count - 1 )) ]; then
+        echo "$fit_far_ns $(( fit_far_ns - fit_measure_ns ))"
+    else
+        echo "$fit_near_ns $fit_near_from_ns"
+    fi
 }
 
 # Settling deck: transistor refbuf, detector, bias, pump, buffer, filter and the band's varactors, around
@@ -550,9 +501,44 @@ cd "$SIGNOFF_DIR"
 start=$(date +%s)
 echo "form $form, corner $SIGNOFF_CORNER"
 
+# IB_PUMP at the operating point of bias, pump, buffer and filter, with HOLD high and VCTRL and DUMMY held
+pump_gate_of() {
+    local vstart=$1
+    cat > pump_gate_op.sp <<EOF
+golvane pump bias operating point, corner $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+xbias vdd 0 vdd ib_pump ib_osc ib_amp ib_buf vpreset bias
+xpump vdd 0 0 vdd 0 vdd vdd 0 vpreset ib_pump vctrl dummy pump
+xamp vdd 0 vctrl dummy ib_amp pumpamp
+xfilter vctrl 0 filter
+vop_hold vctrl 0 $vstart
+vop_dummy dummy 0 $vstart
+* the oscillator's tail diode and the tank buffers' bias, as in the top
+xlo ib_osc ib_osc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+set num_threads=1
+op
+rusage time
+wrnodev pump_gate.start
+quit
+.endc
+.end
+EOF
+    rm -f pump_gate.start
+    simulate pump_gate_op
+    account pump_gate_op
+    pump_gate=$(awk '$2 == "v(ib_pump)" { print $4; found = 1 } END { if (!found) exit 1 }' pump_gate.start) \
+        || fail "no IB_PUMP in pump_gate.start; see pump_gate_op.log"
+    echo "IB_PUMP $pump_gate V at the operating point of bias, pump, buffer and filter"
+}
+
 run_whole() {
     local ratio
     local -A stop_ns
+    pump_gate_of "$preset_estimate"
     for ratio in 25 26; do
         stop_ns[$ratio]=$(awk -v n="${cycles[$ratio]}" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns \
             'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
@@ -583,59 +569,69 @@ run_whole() {
     echo "power_mw = $largest"
 }
 
-# mean frequency of the tank over each fit level, and the delay from a tank edge to DIV through the tank
-# buffer, prescaler and counters, each stage taken from its latest input edge
+# mean frequency of the tank over each point's window, and the delay from a tank edge to DIV through the
+# tank buffer, prescaler and counters, each stage taken from its latest input edge, averaged over every
+# point's run
 fit_figures() {
-    local ratio=$1 data=$2
-    "$measure" edges "$data" --col 'v(lp,ln)' --threshold 0 > fit_$ratio.tank
-    "$measure" edges "$data" --col 'v(ckp)' --threshold "$threshold" > fit_$ratio.ckp
-    "$measure" edges "$data" --col 'v(prescaled)' --threshold "$threshold" > fit_$ratio.prescaled
-    "$measure" edges "$data" --col 'v(div)' --threshold "$threshold" > fit_$ratio.div
-    local t=$fit_first_ns point k=0 rows=""
-    for point in $fit_points; do
-        local to from
-        [ $k = 0 ] && to=$fit_first_ns || to=$(awk -v t="$t" -v d="$fit_level_ns" 'BEGIN { print t + d }')
-        [ $k = 0 ] || t=$to
-        from=$(awk -v t="$to" -v m="$fit_measure_ns" 'BEGIN { print t - m }')
+    local ratio=$1 point k=0 rows="" name points count stop from
+    points=$(fit_points $ratio)
+    count=$(wc -w <<<"$points")
+    : > fit_$ratio.delays
+    for point in $points; do
+        name=fit_${ratio}_$k
+        read -r stop from < <(fit_window $point $k $count)
+        [ -s $name.txt ] || fail "the fit run of ratio $ratio at VCTRL $point V wrote no data; see $name.log"
+        "$measure" edges $name.txt --col 'v(lp,ln)' --threshold 0 > $name.tank
+        "$measure" edges $name.txt --col 'v(x1.ckp)' --threshold "$threshold" > $name.ckp
+        "$measure" edges $name.txt --col 'v(x1.prescaled)' --threshold "$threshold" > $name.prescaled
+        "$measure" edges $name.txt --col 'v(x1.div)' --threshold "$threshold" > $name.div
         local freq
-        freq=$(awk -v from="${from}e-9" -v to="${to}e-9" '$1 >= from && $1 < to { if (!n) first = $1; last = $1; n++ }
-            END { if (n < 11) exit 1; printf "%.6e", (n - 1) / (last - first) }' fit_$ratio.tank) \
-            || fail "ratio $ratio: the tank does not oscillate at VCTRL $point V; see fit_$ratio.log"
+        freq=$(awk -v from="${from}e-9" -v to="${stop}e-9" '$1 >= from && $1 < to { if (!n) first = $1; last = $1; n++ }
+            END { if (n < 11) exit 1; printf "%.6e", (n - 1) / (last - first) }' $name.tank) \
+            || fail "ratio $ratio: the tank does not oscillate at VCTRL $point V; see $name.log"
         rows="$rows$point $freq"$'\n'
+        awk -v from="${fit_delay_from_ns}e-9" '
+            function latest(list, n, at,   k, best) { best = -1; for (k = 1; k <= n; k++) if (list[k] < at) best = list[k]; return best }
+            FILENAME ~ /tank$/ { tank[++nt] = $1 } FILENAME ~ /ckp$/ { ckp[++nc] = $1 }
+            FILENAME ~ /prescaled$/ { pre[++np] = $1 } FILENAME ~ /div$/ { if ($1 >= from) div[++nd] = $1 }
+            END {
+                for (k = 1; k <= nd; k++) {
+                    p = latest(pre, np, div[k]); c = latest(ckp, nc, p); s = latest(tank, nt, c)
+                    if (p < 0 || c < 0 || s < 0) exit 1
+                    print div[k] - s
+                }
+            }' $name.tank $name.ckp $name.prescaled $name.div >> fit_$ratio.delays \
+            || fail "ratio $ratio: a divider edge in the fit run at VCTRL $point V has no tank edge before it"
         k=$((k + 1))
     done
     printf '%s' "$rows" > fit_$ratio.table
-    local last_from
-    last_from=$(awk -v t="$fit_first_ns" -v m="$fit_measure_ns" 'BEGIN { print (t - m) * 1e-9 }')
-    awk -v from="$last_from" -v fosc="$(tail -1 fit_$ratio.table | cut -d' ' -f2)" '
-        function latest(list, n, at,   k, best) { best = -1; for (k = 1; k <= n; k++) if (list[k] < at) best = list[k]; return best }
-        FILENAME ~ /tank$/ { tank[++nt] = $1 } FILENAME ~ /ckp$/ { ckp[++nc] = $1 }
-        FILENAME ~ /prescaled$/ { pre[++np] = $1 } FILENAME ~ /div$/ { if ($1 >= from) div[++nd] = $1 }
-        END {
-            for (k = 1; k <= nd; k++) {
-                p = latest(pre, np, div[k]); c = latest(ckp, nc, p); s = latest(tank, nt, c)
-                if (p < 0 || c < 0 || s < 0) exit 1
-                total += div[k] - s; n++
-            }
-            if (n < 1) exit 1
-            printf "%.4f\n", total / n * 1e9
-        }' fit_$ratio.tank fit_$ratio.ckp fit_$ratio.prescaled fit_$ratio.div > fit_$ratio.delay \
-        || fail "ratio $ratio: no divider edge to time in the fit run; see fit_$ratio.log"
+    awk '{ total += $1; n++ } END { if (n < 1) exit 1; printf "%.4f\n", total / n * 1e9 }' fit_$ratio.delays \
+        > fit_$ratio.delay || fail "ratio $ratio: no divider edge to time in the fit runs"
 }
 
 run_two() {
     local ratio settle_ns check_ns
     settle_ns=$(awk -v n="${cycles[25]}" -v f=$fref -v h="${hold_ns[25]}" -v b=$boot_ns 'BEGIN { printf "%.4f", b + h + n / f * 1e9 }')
 
-    # fits
+    # fits, from the operating point at ratio 25's second point near the lock
+    local fits=() point k points stop from
+    pump_gate_of "$preset_estimate"
+    op_point=$(fit_points 25 | awk '{ print $3 }')
     for ratio in 25 26; do
-        rm -f fit_$ratio.txt
-        fit_deck $ratio fit_$ratio.txt > fit_$ratio.sp
+        k=0
+        points=$(fit_points $ratio)
+        for point in $points; do
+            read -r stop from < <(fit_window $point $k $(wc -w <<<"$points"))
+            rm -f fit_${ratio}_$k.txt
+            whole_deck $ratio fit $point $stop fit_${ratio}_$k.txt > fit_${ratio}_$k.sp
+            fits+=(fit_${ratio}_$k)
+            k=$((k + 1))
+        done
     done
-    run_started fit_25 fit_26
+    run_started "${fits[@]}"
+    op_point=""
     for ratio in 25 26; do
-        [ -s fit_$ratio.txt ] || fail "the fit run of ratio $ratio wrote no data; see fit_$ratio.log"
-        fit_figures $ratio fit_$ratio.txt
+        fit_figures $ratio
         echo "fit ratio $ratio band ${band[$ratio]}: divider delay $(cat fit_$ratio.delay) ns;" \
             "frequency against VCTRL:" $(awk '{ printf "%s V %.4f GHz, ", $1, $2 / 1e9 }' fit_$ratio.table)
         awk -v m=$ratio -v f=$fref 'NR == 1 { high = $2 } { low = $2 } END { exit !(high > m * f && low < m * f) }' \
@@ -676,10 +672,14 @@ run_two() {
             settle_sequence.txt) || fail "no settled VCTRL for ratio $ratio"
         echo "ratio $ratio: transistor run from VCTRL $vlock V (settling run)"
         vlocks[$ratio]=$vlock
+    done
+    op_point=${vlocks[25]}
+    for ratio in 25 26; do
         rm -f check_$ratio.txt
-        whole_deck $ratio lock "$vlock" "$check_ns" check_$ratio.txt > check_$ratio.sp
+        whole_deck $ratio lock "${vlocks[$ratio]}" "$check_ns" check_$ratio.txt > check_$ratio.sp
     done
     run_started check_25 check_26
+    op_point=""
     for ratio in 25 26; do
         check_hold[$ratio]=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
     done
@@ -689,17 +689,25 @@ run_two() {
     done
     echo "transistor_count_ok = $count_all"
     echo "transistor_clock_ok = $clock_all"
-    echo "transistor_sign_ok = $sign_all"
-    locked=$(( settled == 1 && count_all == 1 && clock_all == 1 && sign_all == 1 ? 1 : 0 ))
+
+    # the offset's decay over the cycles after the pump's release, and the tank's drift before it
+    local correction corrected
+    correction=$("$measure" correction check_25.txt check_26.txt --ref 'v(x1.ref)' --div 'v(x1.div)' \
+        --vctrl 'v(x1.vctrl)' --tank 'v(lp,ln)' --threshold "$threshold" --from "${check_hold[25]}n,${check_hold[26]}n" \
+        --ratio 25,26 --fref $fref --cycles "$check_cycles" --sequence check_sequence.txt) \
+        || fail "the correction measurement of the transistor runs failed"
+    sed -n '/ = /!p' <<<"$correction"
+    sed -n 's/^\([a-z_]*\) = /transistor_\1 = /p' <<<"$correction"
+    corrected=$(sed -n 's/^correction_ok = //p' <<<"$correction")
+    [ -n "$corrected" ] || fail "the correction measurement printed no verdict"
+    locked=$(( settled == 1 && count_all == 1 && clock_all == 1 && corrected == 1 ? 1 : 0 ))
     echo "locked = $locked"
 }
 
 count_all=1
 clock_all=1
-sign_all=1
 declare -A vlocks check_hold
-# DIV period in tank periods, CLK_OUT edges against M times the reference, and the sign of the pump's
-# correction of the divider's late start
+# DIV period in tank periods, and CLK_OUT edges against M times the reference
 transistor_check() {
     local ratio=$1 data=$2 hold=${check_hold[$1]}
     "$measure" edges "$data" --col 'v(lp,ln)' --threshold 0 > check_$ratio.tank
@@ -738,24 +746,13 @@ transistor_check() {
         || { echo "ratio $ratio: fewer than three DIV edges"; clock_all=0; return 1; }
     local clock_ok
     clock_ok=$(awk -v m=$ratio '{ print ($1 == m * $2 && $2 == $3) ? 1 : 0 }' <<<"$clock")
-    local sign
-    sign=$("$measure" lock "$data" --ref 'v(x1.ref)' --div 'v(x1.div)' --vctrl 'v(x1.vctrl)' --threshold "$threshold" \
-        --fref $fref --cycles 2 --sequence check_$ratio.sequence > /dev/null && awk -v from="${hold}e-9" '
-        NR > 1 && $3 < from { v1 = $5; before = 1 }
-        NR > 1 && $3 >= from && $4 < 3000 && $4 > -3000 { if (!n) o1 = $4; o2 = $4; v2 = $5; n++ }
-        END { if (n < 3 || !before) exit 1; ok = (o1 > 0 && v2 < v1) || (o1 < 0 && v2 > v1)
-              printf "%d %.2f %.2f %.4f %.4f\n", ok, o1, o2, v1, v2 }' check_$ratio.sequence) \
-        || { echo "ratio $ratio: no offset sequence to judge the correction"; sign_all=0; return 1; }
-    read -r sign_ok o1 o2 v1 v2 <<<"$sign"
     read -r clock_edges div_periods ref_periods <<<"$clock"
     echo "transistor ratio $ratio: DIV periods in tank periods $counts; CLK_OUT $clock_edges edges in" \
-        "$div_periods DIV periods and $ref_periods REF periods; offset $o1 to $o2 ps with VCTRL $v1 to $v2 V"
+        "$div_periods DIV periods and $ref_periods REF periods"
     echo "transistor_count_$ratio = $(awk '{ print $1 }' <<<"$counts")"
     echo "transistor_clock_ratio_$ratio = $(awk -v a="$clock_edges" -v b="$div_periods" 'BEGIN { printf "%.4f", a / b }')"
-    echo "transistor_vctrl_step_mv_$ratio = $(awk -v a="$v1" -v b="$v2" 'BEGIN { printf "%.2f", (b - a) * 1000 }')"
     [ "$count_ok" = 1 ] || count_all=0
     [ "$clock_ok" = 1 ] || clock_all=0
-    [ "$sign_ok" = 1 ] || sign_all=0
     return 0
 }
 

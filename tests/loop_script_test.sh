@@ -51,6 +51,51 @@ expect_failure "unknown form" "not whole or two-run" \
 expect_failure "run length that is not a count" "not a count" \
     "${tt[@]}" LOOP_CYCLES=900n
 
+# The two-run form fits the oscillator with one whole deck for each VCTRL point, three of them 0.1 V apart
+# from 0.05 V below the preset's lock point. Every deck shares one operating point, held at ratio 25's
+# middle point near the lock, and starts at its own point. A stand-in ngspice that gives the pump bias its
+# operating point and fails every other deck stops the bench after the fit decks are written.
+mkdir -p "$work/bin"
+printf '#!/bin/sh\n[ "$2" = pump_gate_op.sp ] || exit 1\nprintf ".ic v(ib_pump) = 0.6\\n" > pump_gate.start\n' > "$work/bin/ngspice"
+chmod +x "$work/bin/ngspice"
+fit_points() {
+    for deck in "$work/run"/fit_25_?.sp; do
+        awk '$1 == ".ic" { for (k = 2; k <= NF; k++) if (sub(/^v\(x1\.vctrl\)=/, "", $k)) print $k }' "$deck"
+    done | sort -n | xargs
+}
+rm -f "$work/run"/fit_*.sp
+expect_failure "two-run form with a failing ngspice" "ngspice run failed" \
+    "${tt[@]}" LOOP_FORM=two-run PATH="$work/bin:$PATH"
+points=$(fit_points)
+held=$(grep -l '^\*op vop_hold x1.vctrl 0 0.92$' "$work/run"/fit_25_?.sp 2>/dev/null | wc -l)
+gate=$(grep -l '^\*op vop_pump_gate x1.ib_pump 0 0.6$' "$work/run"/fit_25_?.sp 2>/dev/null | wc -l)
+if [ "$points" = "0.40 0.82 0.92 1.02 1.30" ] && [ "$held" = 5 ] && [ "$gate" = 5 ]; then
+    echo "pass: fit decks at 0.40, 0.82, 0.92, 1.02 and 1.30 V for the tt preset at 0.873 V, each held at 0.92 V with IB_PUMP"
+    passed=$((passed + 1))
+else
+    echo "FAIL: fit decks at '$points' V, $held held at 0.92 V and $gate with IB_PUMP held, for the tt preset at 0.873 V"
+    failed=$((failed + 1))
+fi
+sed 's/^tt 25 8 0.873 /tt 25 8 1.25 /' benches/loop_presets.txt > "$work/presets_high.txt"
+rm -f "$work/run"/fit_*.sp
+expect_failure "two-run form with a preset near the top" "ngspice run failed" \
+    "${tt[@]}" LOOP_FORM=two-run PATH="$work/bin:$PATH" LOOP_PRESETS="$work/presets_high.txt"
+points=$(fit_points)
+if [ "$points" = "0.40 1.20 1.30 1.40" ]; then
+    echo "pass: fit decks at 0.40, 1.20, 1.30 and 1.40 V for a preset at 1.25 V"
+    passed=$((passed + 1))
+else
+    echo "FAIL: fit decks at '$points' V for a preset at 1.25 V"
+    failed=$((failed + 1))
+fi
+
+# a pump bias operating point without IB_PUMP
+mkdir -p "$work/nogate"
+printf '#!/bin/sh\n[ "$2" = pump_gate_op.sp ] || exit 1\nprintf ".ic v(vpreset) = 0.8\\n" > pump_gate.start\n' > "$work/nogate/ngspice"
+chmod +x "$work/nogate/ngspice"
+expect_failure "pump bias operating point without IB_PUMP" "no IB_PUMP" \
+    "${tt[@]}" PATH="$work/nogate:$PATH"
+
 # presets: a missing ratio, a row naming no run, a garbled VCTRL
 grep -v '^tt 26 ' benches/loop_presets.txt > "$work/presets_no26.txt"
 sed 's/^\(tt 25 [0-9]* [0-9.]*\) .*/\1/' benches/loop_presets.txt > "$work/presets_norun.txt"
