@@ -12,6 +12,7 @@ bench_of_pumpamp := pumpdc
 bench_of_filter := pumpdc
 bench_of_pumpdc := pumpdc
 bench_of_pumpstep := pumpstep
+bench_of_pumptrain := pumptrain
 bench_of_spur := pump
 bench_of_coil := osc
 bench_of_osc := osc
@@ -29,7 +30,7 @@ bench_of_prescaler := prescaler
 config_of_prescaler := signoff/prescaler.toml
 
 # shortest bench of each block at the crossings
-crossing_benches := $(addprefix crossings/golvane.toml:,bias refbuf pfd pumpdc pumpstep vmon osc divider fcount outgate gate) \
+crossing_benches := $(addprefix crossings/golvane.toml:,bias refbuf pfd pumpdc pumpstep pumptrain vmon osc divider fcount outgate gate) \
 	crossings/prescaler.toml:prescaler
 
 .PHONY: all tools test bench loop signoff crossings results plots clean

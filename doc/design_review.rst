@@ -228,6 +228,110 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - degrades the gate rows
      - Tank buffer duty 48 to 52 % at every corner and temperature end. CK and CLK_OUT duty printed apart.
      - Gate bench rows gate_ck_duty_low and gate_ck_duty_high, and oscillator bench rows tankbuf_duty_low and tankbuf_duty_high read after the duty-cycle loop settles.
+   * - DR-33
+     - The sink's switches sat in triode, so the sink's drain followed DUMMY, and the buffer could not hold
+       DUMMY through a DN-only interval. After eight 100 ps UP leads a 100 ps DN lead delivered +7 fC at
+       ff, the wrong sign.
+     - blocks lock_corners at ff
+     - A cascode under the sink's switches and another above the source's, each held 0.22 V from its rail
+       by a replica, so neither drain follows DUMMY. 2 pF on DUMMY, a buffer output stage of about 240 uA.
+     - Pump train bench (``benches/pumptrain.sp``): lead reversals of 0.1, 0.6 and 1 ns after eight
+       cycles the other way, at every corner and both temperature ends. Met at tt and ff (21.2 to 26.9 %
+       against 30 %, rows pump_train_reversal_tt_ff and pump_train_reversal_temps_tt_ff). ss misses
+       (30.3 % at 125 C, 31.7 % at -40 C), and DUMMY is 245 to 428 mV from VCTRL one period after a lead
+       against 10 mV, both in ``signoff/pending``. Lock at ff: see DR-29.
+   * - DR-34
+     - Equal UP and DN pulses from the detector delivered +33 to +48 fC a cycle, so the loop locked with
+       DN leading by 70 to 90 ps.
+     - degrades spur and lock margin
+     - Each switch pair's turn-off edges driven with equal strength.
+     - Pump train rows pump_train_zero and pump_train_zero_temps: 0.05 to 2.8 fC against 10 fC at every
+       corner and both temperature ends (met, schematic). The spur bench's static offsets fell from about
+       112 ps to 4 to 15 ps.
+   * - DR-35
+     - Junction areas in the pump, its buffer and the bias were those of one finger, and the netlist check
+       accepted any nonzero area.
+     - weakens every figure of those blocks
+     - Areas and perimeters as totals over every finger.
+     - ``golvane-netcheck`` compares AD, AS, PD and PS with W and nf and refuses planted netlists with the
+       areas of one finger and a garbled area (``make test``).
+   * - DR-36
+     - The varactor gates' 47 kOhm bias puts a lag pole-zero pair at the loop's crossover, and the
+       lock-point gain spreads 2.4 to 1, so the margin falls to about 47 degrees at ff hot.
+     - blocks phase_margin
+     - Varactor bias corner a decade below crossover, a larger C1, a narrower gain spread.
+     - Not built yet: ``signoff/pending`` (oscillator_gain, varactor_bias, filter_zero).
+   * - DR-37
+     - A model fed the oscillator's DC gain misses the gate network's dynamics.
+     - weakens bandwidth and margin rows
+     - The model bench measures the gain and VCTRL admittance against frequency at each lock point.
+     - Not built yet (model).
+   * - DR-38
+     - The model, logic, flow, extracted prescaler and three more faults would take CI to 205 to 275 CPU
+       minutes.
+     - blocks landing on a 2-core machine
+     - Every bench's CPU minutes printed, faults aimed at short benches, benches kept lean.
+     - ``.ci/run`` prints each bench's CPU minutes from its processes (``tools/bench_cpu.py``, with its
+       test). The budget is not met today: see ``signoff/pending`` (ci_budget).
+   * - DR-39
+     - The VCTRL preset settles in 1.8 to 2.4 us, after the first search decision, and 4.00 GHz lies at
+       the first binary decision.
+     - blocks cold start at the slow corners
+     - A stiff VPRESET started with the bias, and a bracket check after the search.
+     - Not built yet (control logic, preset rows).
+   * - DR-40
+     - An OUT_EN edge 5 ps off the gate bench's grid gave a first pulse of 35.6 % at ss 125 C: the TSPC
+       retiming stages do not regenerate.
+     - blocks gate_pulse at ss
+     - Master-slave retiming flip-flops whose latches are cross-coupled pairs.
+     - Gate bench bisects, for an enable and a disable, the OUT_EN phase at which the first flip-flop
+       resolves latest to 0.1 ps, at every corner and both temperature ends, and judges the pulse rows
+       there (rows gate_enable_worst and gate_disable_worst with their temperature rows).
+       The bisected phases give 45.66 to 50.17 % (met, schematic), and the crossing ss_low_passives meets
+       every gate row (45.60 %). The slower chain left two misses in ``signoff/pending``: 10 extra edges
+       at ss -40 C and a swept enable of 44.50 % at tt -40 C.
+   * - DR-41
+     - The fit's 6 ns VCTRL steps carried the varactor gates' settling, so the transistor cycles started
+       8.3 MHz slow.
+     - weakens lock_corners
+     - Each fit point from a whole-deck run of its own.
+     - Row loop_fit_drift at ss and ff: 0.988 to 0.997 ps a cycle at ss and 0.572 to 0.584 ps at ff
+       against 2 ps (loop bench, schematic).
+   * - DR-42
+     - The ten-cycle check passed a loop with the gain's sign wrong and failed one that overshot.
+     - weakens lock_corners
+     - The offset's magnitude must decay over the ten cycles, and VCTRL, read before each cycle's first
+       detector edge, must move against the summed offset.
+     - ``golvane-measure correction`` with test traces: a growing offset, a wrong-sign VCTRL and a slip
+       fail, an overshooting decaying offset passes (``make test``).
+   * - DR-43
+     - lock_corners stood pending with a wildcard while ss passed.
+     - weakens the gate
+     - A project row on the loop's lock at ss alone.
+     - Row lock_ss (met at ss, two-run form, schematic).
+   * - DR-44
+     - With a -125 MHz/V gain, high passives, ss at 1.71 V and ratio 26 the bandwidth is 2.73 MHz.
+     - blocks bandwidth_low
+     - Lock-point gain within -145 to -190 MHz/V.
+     - Not built yet: ``signoff/pending`` (oscillator_gain).
+   * - DR-45
+     - The bracket check after the search needs a band beyond code 0 or 15 and never ends when the
+       target lies outside every band.
+     - breaks calibration failure
+     - At the end codes only the existing neighbour, at most two steps, and an unmet bracket counts as a
+       failed search.
+     - Not built yet (control logic).
+   * - DR-46
+     - Long VCTRL steps in the model and loop benches and the oscillator bench's 672 points cost 200 to
+       280 CPU minutes.
+     - blocks every landing
+     - Steps of about 100 ns, about 40 oscillator points a run.
+     - Not built yet (model); each bench's CPU minutes are printed.
+   * - DR-47
+     - C1 is reached only through R1, so no VPRESET divider settles VCTRL with C1 within 0.3 us.
+     - weakens a check
+     - VCTRL within 5 mV of VPRESET before the first count window and C1 within 5 mV at the release.
+     - Not built yet: ``signoff/pending`` (preset_rows).
 
 Changes after the first review
 ------------------------------

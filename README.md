@@ -161,8 +161,8 @@ bench's start (the pump buffer's DUMMY node far from VCTRL at the operating poin
 | bias | `spice/bias.sp` | 34 | beta multiplier with start-up; IB_OSC from the multiplier plus a branch that falls with temperature; pump current as a supply fraction over six R1 units; VPRESET divider at 10/21 of VDD |
 | refbuf | `spice/refbuf.sp` | 70 | reference buffer, REF80 toggle, PRESENT at REF/4 from a two-stage Johnson counter on falling REF edges |
 | pfd | `spice/pfd.sp` | 142 | tri-state detector, 190 ps reset delay at tt, LATE sampled 1 ns after each REF edge and each DIV edge |
-| pump | `spice/pump.sp` | 31 | current-steering pump, 500 uA, UP sinks and DN sources |
-| pumpamp | `spice/pumpamp.sp` | 24 | complementary-input buffer holding DUMMY at VCTRL |
+| pump | `spice/pump.sp` | 42 | current-steering pump, 500 uA, UP sinks and DN sources, a cascode under the sink's switches and one above the source's, each held 0.22 V from its rail by a replica, 2 pF on DUMMY |
+| pumpamp | `spice/pumpamp.sp` | 24 | complementary-input buffer holding DUMMY at VCTRL, output stage of about 240 uA |
 | filter | `spice/filter.sp` | | R1 5.75 kOhm (two res_high_po units), C1 29 pF, C2 0.14 pF drawn (1.16 pF on VCTRL in all) |
 | vmon | `spice/vmon.sp` | 43 | VCTRL window monitor: bandgap-fed threshold divider and two comparators at 0.45 and 1.25 V |
 | coil | `spice/coil.sp` | | pi model, 1.2 nH differential, Q 10 at 4.1 GHz |
@@ -171,11 +171,13 @@ bench's start (the pump buffer's DUMMY node far from VCTRL at the operating poin
 | prescaler | `spice/prescaler.sp` | 34 | TSPC 2/3 prescaler, feedback gate merged into the first flip-flop |
 | counters | `spice/counters.sp` | 291 | TSPC P and S down-counters preset at end-of-count, load line from the reload flip-flop's own output stage, MC from the S counter's zero state through a TSPC flip-flop, DIV80 toggle |
 | fcount | `spice/fcount.sp` | 280 | 12-bit ripple counter with TSPC first stages and a gated window |
-| outgate | `spice/outgate.sp` | 65 | two TSPC retiming flip-flops with CLEAR, clocked-inverter latch, gating NAND four clock stages from CK with its enable through two inverters, three-stage taper |
-| golvane | `spice/golvane.sp` | 1088 | top: every block but the coil, with estimated wire loads |
+| outgate | `spice/outgate.sp` | 91 | two static master-slave retiming flip-flops whose latches are cross-coupled pairs, cleared by CLEAR, clocked-inverter latch, gating NAND four clock stages from CK with its enable through two inverters, three-stage taper |
+| golvane | `spice/golvane.sp` | 1125 | top: every block but the coil, with estimated wire loads |
 
 The pump has one port more than the plan (DUMMY, the steered-off branch that pumpamp holds at VCTRL). The
-transistor counts are flattened from the netlists; vmon also holds nine pnp devices.
+transistor counts are flattened from the netlists; vmon also holds nine pnp devices. Every transistor
+carries its junction areas and perimeters as totals over its fingers, which `golvane-netcheck` compares with
+its width and finger count.
 
 ## Use
 
@@ -189,7 +191,7 @@ make test                # measurement, netlist and bench-script tests
 
 | target | what it does |
 |---|---|
-| `make bench BLOCK=b CORNER=c` | the bench of block b (bias, refbuf, pfd, pump, vmon, osc, tankbuf, prescaler, counters, fcount, outgate, gate, spur, loop) at corner c; the prescaler runs in `signoff/prescaler.toml` |
+| `make bench BLOCK=b CORNER=c` | the bench of block b (bias, refbuf, pfd, pump, pumpstep, pumptrain, vmon, osc, tankbuf, prescaler, counters, fcount, outgate, gate, spur, loop) at corner c; the prescaler runs in `signoff/prescaler.toml` |
 | `make loop CORNER=c` | the whole transistor loop at corner c (tt, ss, ff) |
 | `make test` | tests of `golvane-measure`, `golvane-netcheck` and the bench scripts |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
@@ -199,7 +201,8 @@ make test                # measurement, netlist and bench-script tests
 `golvane-measure` (`tools/measure`) holds every measurement that the benches hand to a program: edges,
 frequency, band figures, divider counts, lock, power, spur and output pulses. `golvane-netcheck`
 (`tools/netcheck`) checks that the product netlists use kit devices only, with junction areas on every
-transistor, the planned ports and no multiplier on the project's own subcircuits.
+transistor that match its width and fingers as totals, the planned ports and no multiplier on the project's
+own subcircuits.
 
 ## Sign-off and CI
 

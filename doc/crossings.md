@@ -55,3 +55,14 @@ are the bench's own output. These runs are not part of CI.
 | prescaler | ff_hot_low | 0 | 1 of 1 | none | fmax_ghz=5.6  |
 | prescaler | ss_low_passives | 0 | 1 of 1 | none | fmax_ghz=5.2  |
 | prescaler | ff_high_passives | 0 | 1 of 1 | none | fmax_ghz=5.6  |
+
+## Gate bench rerun at ss_low_passives
+
+The table above predates the regenerative output gate and the gate bench's bisection. The gate bench alone
+was rerun at ss_low_passives (125 C) on the output gate of commit d2f611c with the bench of that commit's
+timeline (`signoff sim crossings/golvane.toml gate --corner ss_low_passives`, schematic). Every one of
+its 14 rows is met: the shortest pulse is 45.60 % of a period (43.28 % in the table above), the bisected
+enable phase (170 ps after the rising CK edge) gives 45.76 % and the disable phase (232 ps) 49.45 %, with
+no extra edge, CKN duty 49.49 to 49.55 % and 6.35 mW in the gate. This section is written by hand and
+is replaced when `make crossings` regenerates the file. The other crossings were not rerun for the
+repaired pump or the new output gate.

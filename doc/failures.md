@@ -89,6 +89,22 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   Open: the first-cut buffer is kept. The offset needs the bottom mirror's area, which needs a new compensation that keeps 50 MHz at ss.
 - The pump bench's preset test hung in gmin stepping at tt -40 C when it had a transient of its own, whose operating point had to meet the initial conditions of four copies at once. Fix: the preset copies run in the bench's first transient, which now lasts 3 us so that the slowest preset (2.41 us from 1.71 V at ss -40 C) ends inside it.
 
+- The sink's switches sat in triode with their gates at VDD, so the sink's drain followed whichever of VCTRL and DUMMY it was steered to (DR-33). After eight cycles of 600 ps UP leads a 600 ps DN lead delivered -19, -103, -136 up to -318 fC against -310 fC, and a 100 ps DN lead after 100 ps UP leads gave +7 fC at ff, the wrong sign. Fix: a sink cascode (160/0.5) held 0.22 V over ground by a replica on three R1 units, so the switches steer only their own capacitance, with 1/10 cascodes on the diode and the source reference so every nmos mirror sees the same drain voltage (match at tt 0.4 % against 2.7 % before the reference got its cascode), 2 pF of MIM on DUMMY, and a buffer output stage of about 240 uA. The same replay then gave +246, +260, +282 and +297 fC against +298 fC at tt and +303 to +365 fC against +373 fC at ff -40 C, and +50 to +72 fC for the 100 ps case (scratch deck, schematic).
+- The first cascode bias came from the source diode, and the operating point at ff -40 C settled with the pump dead, because the bias loop had a state with no current. Fix: the replica has a 25 uA leg of its own that does not pass through the cascode.
+- The junction areas of the pump, its buffer and the bias were those of one finger (DR-35), so the sink's drain missed about 0.23 pF. Fix: totals over every finger, and golvane-netcheck now compares each transistor's AD, AS, PD and PS with its W and nf and refuses the areas of one finger.
+- With the sink cascoded the old driver skew gave -53 fC a cycle at zero lead. Fix: each pair's turn-off edge pulled down (sink) or up (source) with equal strength, the DN nand one size weaker. The pump train bench reads 0.05 to 2.8 fC at zero lead at every corner and both temperature ends (schematic, commit e929134).
+- The pump train bench's operating point failed at ff -40 C with VCTRL floating and the detector starting with UP set. Fix: PRESET holds VCTRL at VPRESET through the pump's own switch until after the first REF and DIV edges.
+- The charge of a cycle after a lead reversal misses Icp times the lead by more than 30 % (pump train bench, schematic). Attempts:
+  1. The sink cascode alone (commit be54242): 41.8 % at ss 125 C, 35.6 % at tt 125 C and 36.2 % at ff 125 C. In an UP pulse after 1 ns DN leads the source's drain, its pmos switches in triode above about 1 V, had followed DUMMY to 1.43 V while VCTRL dipped to 0.83 V, and dumped about 170 fC into VCTRL at the reset overlap (scratch deck, tt 125 C).
+  2. A buffer with three times the fold and tail current and a 1.3 pF Miller capacitor: a 0.3 V step of DUMMY came within 25 to 72 mV of VCTRL after 6.25 ns (164 mV before), but the buffer rang at 0.8 V, and the tt train read 29.7 % against 29.5 %. Not kept. A 0.4 pF Miller capacitor alone oscillated, and a strong-inversion nmos pair starved its tail at 0.8 V.
+  3. 6 pF on DUMMY: 39.9 % at tt 125 C and 41.9 % at ss 125 C. The buffer's recovery is slew-limited, so more capacitance only slows it. Not kept.
+  4. Kept (commit e929134): a source cascode (640/0.3, replica bias) holding the source's drain 0.22 V below VDD, the source at 3200/4 and its diode at 320/4 for the headroom at 1.3 V. A 320/0.15 cascode lost current at 1.3 V to drain-induced barrier lowering (match 1.93 % at ss -40 C), the 640/0.3 device gives 0.47 %. Reversal deviation 21.2 to 26.9 % at tt and ff at every temperature, 30.3 % at ss 125 C and 31.7 % at ss -40 C.
+  5. Smaller cascodes (sink 80/0.25, source 480/0.3) to cut the steered nodes' capacitance: 97.8 % at ss -40 C, as they lose compliance in the transients. Not kept.
+  Open: at ss the worst cycles are the 100 ps UP leads (1.30 times Icp times the lead). At ss -40 C the UP and DN 100 ps cycles both read 1.30 to 1.32 with a zero-lead charge of +1.1 fC, so no trim of the balance can meet it. At a 100 ps lead the detector's UP pulse is 305.6 ps wide and DN 188.8 ps (tt, scratch deck), and UP falls 14.5 ps after DN, which alone takes about 17 % of the budget at tt and more at ss. The rest is DUMMY's drift through the steered nodes.
+- Open: DUMMY is 245 to 428 mV from VCTRL one reference period after a lead pulse (pump train bench, every corner and temperature end, schematic) against 10 mV. The buffer recovers at about 10 to 25 mV/ns, slew-limited by its fold current into the Miller capacitor, so even a 40 mV step takes about 6 ns, although its small-signal bandwidth is 68 to 150 MHz. Attempts 2 and 3 above were the tries on this row.
+- The pump buffer now draws 0.44 to 1.22 mW against 0.40 to 0.69 mW before the repair (pump bench, schematic).
+- The pump transient bench's 0.2 ns pulse pair from its own inverter drivers reads 30 to 34 fC with the repaired pump, while the detector's pulse train reads under 3 fC, so that figure no longer describes the product's zero-lead charge. It judges no row. The pump train bench holds the zero-lead charge.
+
 ## Detector, reference path, counter and output gate
 
 - The PFD's armed node never set. Cause: its keeper matched the series PMOS set path. Fix: keeper lengthened to l = 2.
@@ -202,6 +218,19 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   17. Attempt 16 with a 6.5 um enable nmos: 46.28 % at ss_low_passives (low pulse 49.05 %). ss_cold was not run, since attempt 16 already fails there by its latency.
   18. Attempt 16 with the output stacks of both set flip-flops at 4 um: at ss_cold the first output still started 2.02 ns after the opening, with a 6 or a 6.5 um enable nmos, and the measurement failed as in attempt 16. At ss_low_passives two openings gave first pulses of 20.91 and 30.05 %.
 - Attempts 13 to 18 were not run at tt, ss or ff, or at the crossings ff_hot_low and ff_high_passives. The gate stays as in attempt 12. A fix needs the enable to reach the NAND at a fixed phase when the first flip-flop resolves late, without a further period of latency at ss -40 C, and a steady high time at ss_low_passives that is nearer to the one at ss_cold.
+- An OUT_EN edge 5 ps off the gate bench's 10 ps grid gave a first pulse of 35.6 % at ss 125 C (DR-40): the TSPC retiming stages do not regenerate, so an enable near the sampling edge reached the NAND after the clock rose, and the grid missed that phase. Fix: the bench finds, for an enable and a disable, the OUT_EN phase at which the first flip-flop resolves latest by bisection to 0.1 ps, inside its one transient (the sweep gives the first bracket, and each step is an enable and a disable predicted from the six CKN edges before it), and the retiming flip-flops are static master-slave ones whose latches are cross-coupled pairs, with an inverter feeding the slave so the master's loop stays lightly loaded (commit d2f611c). The bisected phases then give 45.66 to 50.17 % at every corner and both temperature ends, and the crossing ss_low_passives meets every gate row (45.60 %, 43.28 % before). Attempts on the way (schematic):
+  1. A StrongARM sense-amplifier flip-flop with a NAND set-reset latch: at the bisected phase the sense amplifier resolved only as its clock fell, the precharge left the latch half set (sync1 at 1.2 V, decaying over 150 ps), the second flip-flop resolved a period late, and one step gave a first pulse of 37.2 % (tt). It regenerates only while its clock is high, and the NAND latch reads the common-mode dip of both outputs as a set.
+  2. Bisection steps predicted on ckd missed by 2.3 ps, because ckd's delay behind CKN moves by about 2 ps with the gate's state. Fix: predicted on CKN, with every step after the same history.
+  3. The slave fed straight from the master's loop node: at ss 125 C the slave pulled the master back and the gate barely opened. Fix: a separate inverter feeds the slave, with larger input gates.
+- The master-slave chain is about two periods slower than the TSPC one at ss -40 C, so the output follows a disable by up to 8.0 periods, past the 8 periods that `golvane-measure pulses` allows, and gate_edges_temps reads 10 there (0 with the TSPC gate). At tt -40 C one swept enable gives a first pulse of 44.50 % (48.68 % with the TSPC gate), although the bisected phase gives 45.66 %. Attempts (gate bench unless named, schematic), none kept:
+  1. Slave from the master's input node, Q through one inverter, clear through a NOR: the master's input node reached only 1.08 V by the edge at ss -40 C and caught a period late; with a 2/3 um input gate the enable followed within 1.40 ns but a disable took 1.73 ns, with a 30 % pulse.
+  2. Slave clocked inverter from the master, keeper fed from Q through a NOR (outgate bench, ss -40 C): first edge 11.96 ns against 11.72 ns, the slave node pulled back as CK fell because Q had not followed.
+  3. Clocked-inverter master and slave, the slave from the master's input node, the second flip-flop buffered by two inverters: every row met at ss -40 C (46.56 %, latency 6.94 periods), but tt 27 C read 44.49 % and tt -40 C 12.38 %, because the second flip-flop's output then lands inside the gate latch's open phase at tt. The latch's data must settle before the latch opens at every corner.
+  4. The second slave clocked on ckg and ckb: l1 rose late on disables at ss and the enable glitched. A 4.5 um latch pmos stack cleaned the disables but cut the first pulse after an enable to 30 % at ss -40 C.
+  5. The second flip-flop on its own clock inverter from ckb: the extra 7 um on ckb collapsed the NAND clock chain's swing at ss -40 C (c4 between 1.0 and 1.85 V).
+  6. Clocked-inverter latches into cross-coupled pairs, the slave from the master's input node, CLEAR on every master and slave node, the second slave driving the latch directly: both regressions gone (ss -40 C latency 6.84 periods, 0 extra edges; tt -40 C 48.63 %), but ss 125 C reads 39.51 % on one swept disable, and the crossing ss_low_passives stops at 27 and 125 C with no split of the swept edges. The second master reaches only 1.3 to 1.5 V before CK rises at ss 125 C, driving 6 um of slave gates, and the unbuffered slave pulls the latch's data only to 0.2 to 0.4 V.
+  7. As 6 with a stronger second master and slave (outgate bench, ss only): en2 still fell within 3 ps of c4 rising at ss 125 C. At ss the path from the latch through l1, enable, en1 and en2 takes about as long as from ckg falling to c4 rising (about 205 ps), so the latch-to-NAND path must also be faster, or c4 later.
+- The gate bench now starts the oscillator at 5 ns, releases CLEAR at 80 ns and sweeps from 100 ns, which pays for the bisection: one tt run takes 79.9 CPU seconds against 77.3 before (concurrent pair, schematic). The gate takes 7.30 mW at tt in the gate bench against 7.14 mW with the TSPC flip-flops.
 
 ## Loop bench
 
@@ -238,3 +267,14 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   3. Loop bench, ss 125 C, two-run form: locked = 1 (18.8 CPU minutes). The settling run settled (offset span 2.7 and 2.9 ps, VCTRL span 0.36 and 0.38 mV). The transistor runs started 891 and 899 ps late, gave the right count, clock and sign, and the sampled VCTRL fell by 347 and 357 mV over their ten cycles.
   4. Loop bench, tt 27 C, whole form: locked = 0 (37.7 CPU minutes, power 26.23 mW against 30 mW, 24.97 mW before). Ratio 26 locked (offset span 2.1 ps, VCTRL span 1.93 mV). At ratio 25 the offset held within 2.3 ps over REF edges 75 to 106, but VCTRL was still rising from 0.8855 to 0.8910 V (span 5.47 mV) when the run ended. The run lengths of 103 and 99 cycles were set before this change, and a longer run was not made.
   Open: the ff loop still loses charge in cycles with DN alone, and the candidate settles too slowly at tt ratio 25 for the run's length. The output stage is class A, so in a DN-only interval of under 1 ns its pull-up is expected to stay near its quiescent balance whatever its size, and DUMMY has to be held by something faster than the buffer's loop.
+- The whole deck's operating point falls back to a 0.4 us transient, and that left the pump's mirror gate IB_PUMP at 0.31 V against 0.62 V at ss, because the mirror gates hold about 120 pF. The pump was nearly dead in the first cycles of every transistor run, and the old correction check still read a correction (loop bench, ss 125 C, two-run form, schematic). Fix: every first pass holds IB_PUMP at the value of a small deck of bias, pump, buffer and filter that converges (0.623 V at ss, 0.667 V at tt, 0.699 V at ff).
+- The check of the two-run form's transistor cycles compared VCTRL before and after with the sign of the first offset (DR-42). On the ss run above it read a correction where the offset grew from 998 to 1024 ps and 495 to 504 ps. Fix: `golvane-measure correction` fits ln|offset| over the ten cycles and requires it to fall, with the last third of the cycles below the first, and requires VCTRL, averaged over 1 ns ending 0.1 ns before each cycle's earlier detector edge, to move against the summed offset (a late DIV lowers VCTRL, since the oscillator gain is negative).
+- The oscillator fit stepped VCTRL every 6 ns, so each point carried the varactor gates' 70 ns settling of the step before (DR-41). Attempts (loop bench, ss 125 C, schematic, pump of commit be54242):
+  1. VCTRL held through 10 Ohm, one run a point: 8.9 CPU minutes for the fit, but the whole deck then ran 0.3 % fast against it (drift -19.8 and -23.3 ps a cycle). The first UP pulse dropped VCTRL from 0.819 to 0.518 V, and the offset overshot and grew (decay 1.04 and 1.09). Not kept.
+  2. A separate operating point for each point with `.nodeset`: 15.5 s at ss, but each fell back to a transient of about 6 CPU minutes at ff. Not kept.
+  3. Kept: one whole-deck run a point (0.40 V, the preset less 0.05 V, plus 0.05 and 0.15 V, and 1.30 V) with HOLD high, all from one shared operating point and each set at its point by `.ic`, the three points near lock read over 20 to 32 ns, the window that the transistor run's drift uses. The transistor runs at ss then drift 0.997 and 0.988 ps a cycle and at ff 0.572 and 0.584 ps. The fit takes 13.2 CPU minutes at ss (3.6 before) and 21.7 at ff.
+- The ss two-run form locks with the new fit and check (loop bench, ss 125 C, commit af23b71 with the pump of be54242, schematic): settled by cycle 164 (offset span 4.66 and 4.60 ps, VCTRL span 0.68 and 0.66 mV at 0.8141 and 0.8496 V), and the transistor runs count 25 and 26 with offsets falling from 778 to 227 ps and 538 to 136 ps (decay 0.871 and 0.858 a cycle). 32.8 CPU minutes.
+- The ff two-run form with the sink-cascode pump (commit be54242) no longer slips cycles (VCTRL 0.83 to 0.85 V, offsets within 47 ps), but has not settled after 244 cycles (drift 20.7 and 21.5 ps, offset span 24.1 and 21.5 ps, VCTRL span 11.6 and 3.3 mV). Its transistor runs count right and correct (decay 0.882 and 0.872). 50.5 CPU minutes.
+- The whole tt loop with IB_PUMP held at the start (commit af23b71, pump be54242, 103 and 99 cycles) ends with the offset settled (span 3.95 and 2.91 ps) but VCTRL still moving on the R1 C1 tail (span 2.37 and 4.05 mV against 2 mV), so lock_tt reads 0 at those lengths. Power 25.66 mW. 45.0 CPU minutes.
+- The whole deck puts the lock points at 0.814 and 0.850 V at ss and about 0.849 and 0.832 V at ff, against presets of 0.808 and 0.874 V and 0.823 and 0.840 V from the oscillator bench, which holds VCTRL stiffly.
+- The whole loop at ss 125 C with the source-cascode pump (`make loop CORNER=ss` at commit e929134, whose loop bench still started from the operating point's fallback with IB_PUMP near 0.31 V) did not lock. VCTRL held 0.79 to 0.83 V for the first 680 ns, then fell to about 0.3 V by 1.1 us, and both ratios slipped cycles over the last 32 (VCTRL 0.19 to 0.38 V, CLK_OUT 792 and 826 edges against 775 and 806). The slow rise of the pump's mirror gate through the first microsecond is the likely cause, not confirmed, since the run saved no pump node. The same run at ff was stopped unfinished. Both whole runs were started again on the bench with IB_PUMP held at the start.
