@@ -95,15 +95,14 @@ for ratio in 25 26; do
 done
 
 # Reference cycles after the pump's release, by corner: the whole form for each ratio, then the two-run
-# settling run. At tt the lock rule first holds over the window ending at REF edge 100 for ratio 25 and
-# 96 for ratio 26 (whole form, tt, 127 and 115 cycles), and the runs end six edges later. The slow part
-# is C1 returning through R1 (27 reference cycles) after the 0.5 ns step has moved it. The ss settling run
-# first holds it at REF edge 147 for both ratios (200 cycles), on its offset drift.
+# settling run. With IB_PUMP held at its converged bias from the start, the whole tt loop at 103 and 99
+# cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV), so tt runs
+# 150 cycles. The ss settling run of 160 cycles holds the lock rule over its last 32.
 settle_cycles() {
     local corner=$1 column=$2
     awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
-tt 103 99 160
+tt 150 150 160
 ss 176 176 160
 ff 176 176 240
 ss_cold 176 176 200
