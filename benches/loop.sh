@@ -99,14 +99,14 @@ done
 # cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV), so tt runs
 # 150 cycles. The ss settling run of 160 cycles holds the lock rule over its last 32. The ff settling
 # run swings VCTRL between 0.18 and 1.38 V for its first 200 cycles and first holds the rule at cycle 320
-# for both ratios (300 for ratio 26), so it runs 330.
+# for both ratios (300 for ratio 26), so it runs 340.
 settle_cycles() {
     local corner=$1 column=$2
     awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
 tt 150 150 160
 ss 176 176 160
-ff 176 176 330
+ff 176 176 340
 ss_cold 176 176 200
 ff_hot_low 176 176 240
 ss_low_passives 176 176 200

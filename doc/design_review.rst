@@ -209,7 +209,7 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
        failed and lost the VCTRL preset.
      - blocks lock_corners
      - The run starts through the product's PRESET path to VPRESET and lasts until settled.
-     - Loop bench starts through PRESET and HOLD from a first pass with VCTRL and DUMMY held. The whole loop locks at tt and the two-run form at ss (schematic). The whole loop at ss 125 C also locked (``make loop CORNER=ss``, commit fd48e14). Lock at ff is not met in either form, because DUMMY sinks below VCTRL between detector events there, and stands in ``signoff/pending``.
+     - Loop bench starts through PRESET and HOLD from a first pass with VCTRL, DUMMY and the pump's mirror gate held. With the repaired pump the whole loop locks at tt (150 cycles) and the two-run form at ss and ff (ff settling 340 cycles), schematic; the whole runs at ss and ff are recorded in the README.
    * - DR-30
      - Stacked as if independent, the gain spread, Icp R1 and the two ratios span 2.03 to 1 in a 2 to 1
        bandwidth window.

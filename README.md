@@ -98,41 +98,49 @@ stand in the last column. The model, logic and flow rows are not built and have 
 | prescaler_fmax | at least 4.4 GHz |  | 5.6 | 5.6 | 5.2 | 4.8 | 5.6 | 5.6 |  |
 <!-- end of results table -->
 
-At tt the whole transistor loop locked both ratios. At ss the two-run form locked: its settling run
-settled, and its ten transistor cycles counted 25 and 26 with a correction of the right sign. At ff
-neither form locks (lock_corners reads 0 there). Between detector events the pump buffer cannot hold
-DUMMY at VCTRL, so each UP pulse shares VCTRL's charge with the sink's drain and the loop slips cycles
-(`doc/failures.md`, Loop bench), which stands in `signoff/pending`. The prescaler alone, through the tank
-buffer, counts to at least 4.8 GHz at every corner and temperature end.
+The repaired pump keeps both switch pairs in saturation with a cascode on each side, so a run of one-sided
+cycles no longer leaves charge on the steered nodes: the pump train bench reads under 3 fC a cycle at zero
+lead and 21 to 27 % from Icp times the lead after a reversal at tt and ff, and the loop locks at tt (whole
+form) and at ss and ff (two-run form). The table's lock_corners column comes from the run named above,
+whose ff settling run still had 240 cycles; the 340 cycles of the present bench rest on the 360-cycle run recorded under
+Closed-loop bench. The output gate retimes OUT_EN through regenerative master-slave flip-flops, and the gate
+bench judges its pulses at the OUT_EN phase that the first flip-flop resolves latest, found by bisection.
+The prescaler alone, through the tank buffer, counts to at least 4.8 GHz at every corner and temperature end.
 
 The crossings that the corners do not cover (ss at -40 C, ff at 125 C and 1.71 V, and the passives
-against the transistors) are in `doc/crossings.md`, written by `make crossings` outside CI. Every block
-meets its rows there except the oscillator bias current, which follows the resistor sheet (83.4 to
-122.3 uA), and the output gate at ss with low passives, whose first pulse after an enable is 43.3 % of
-a period.
+against the transistors) are in `doc/crossings.md`, written by `make crossings` outside CI before the
+repaired pump and the new output gate. The gate bench alone was rerun at ss with low passives, where every
+gate row is now met (45.60 %). The oscillator bias current still follows the resistor sheet (83.4 to
+122.3 uA at the crossings).
 
 ## Closed-loop bench
 
 The loop bench (`benches/loop.sh`) runs in one of two forms. The whole form simulates the top `golvane`
 with every block as transistors, the coil, a 160 MHz reference through 50 Ohm and a 1 pF pad, and 200 fF
 on CLK_OUT with the output gate open, both ratios side by side (one ngspice process and one thread each).
-Sign-off runs it at tt. At ss and ff a whole corner costs about 42 CPU minutes, over the 30 minutes that a
-corner may take, so sign-off runs the two-run form there: the bench first fits the oscillator (bias,
-oscillator, coil and tank buffers in the run's band at four VCTRL points) and the divider's delay at that
-corner, then settles a loop of transistor refbuf, detector, pump, pump buffer, filter and bias around a
+Sign-off runs it at tt. At ss and ff a whole corner costs over the 30 minutes that a corner may take, so
+sign-off runs the two-run form there. The bench first fits the oscillator and the divider's delay at that
+corner from the whole transistor deck itself: one run at each of five VCTRL points (0.40 V, the preset less
+0.05 V, plus 0.05 and 0.15 V, and 1.30 V), each started at its own point with HOLD high, the three near the
+lock point read over 20 to 32 ns after the tank's kick, the window in which the transistor runs read their
+drift. It then settles a loop of transistor refbuf, detector, pump, pump buffer, filter and bias around a
 phase integrator with that fit, and last runs ten reference cycles of the whole transistor deck started at
-the settled VCTRL, which must count M and correct a phase offset in the right direction. Each printed
-figure names its run (`fit_`, `settle_`, `transistor_`). `make loop CORNER=ss` runs the whole form at any
-corner.
+the settled VCTRL. Those cycles must count M, and `golvane-measure correction` must find the offset's
+magnitude decaying (a fit of ln|offset| that falls, with the last third of the cycles below the first) and
+VCTRL, averaged over 1 ns ending 0.1 ns before each cycle's first detector edge, moving against the summed
+offset, since the oscillator gain is negative. The DIV period's drift over the two reference periods before
+the first detector event is printed (`transistor_drift_ps_per_cycle`, row loop_fit_drift, under 2 ps). Each
+printed figure names its run (`fit_`, `settle_`, `transistor_`). `make loop CORNER=ss` runs the whole form
+at any corner.
 
 Every run starts through the product's own preset path. A first pass finds the operating point with PRESET
-and HOLD low and VCTRL and DUMMY held at the start voltage, and the run proper starts from it with PRESET
-and HOLD asserted, so the pump's preset switch holds VCTRL at VPRESET until the release. In the product HOLD
-steers both pump currents into DUMMY through the band search, so DUMMY sits at VCTRL when HOLD falls, and
-the bench's held start gives the same state. The ss settling run starts with VCTRL at 1.3 V. The whole tt
-loop runs 103 reference cycles after the release for ratio 25 and 99 for ratio 26, and the settling run
-160 at ss and 240 at ff. The band codes come from
-`benches/loop_presets.txt`, which names the oscillator bench run that gave each one.
+and HOLD low and VCTRL and DUMMY held at the start voltage, and with the pump's mirror gate IB_PUMP held
+where a small deck of bias, pump, buffer and filter converges (0.62 V at ss, 0.67 V at tt, 0.70 V at ff),
+since the whole deck's operating point falls back to a short transient that leaves that 120 pF gate half
+charged. The run proper starts from it with PRESET and HOLD asserted, so the pump's preset switch holds VCTRL
+at VPRESET until the release. The whole tt loop runs 150 reference cycles after the release, and the
+settling run 160 at ss and 340 at ff. The band codes come from `benches/loop_presets.txt`, which names the
+oscillator bench run that gave each one.
 
 Lock is judged over the last 32 reference cycles: the DIV-to-REF edge offset changes by less than 20 ps,
 stays within 100 ps, and its first and last values differ by under 5 ps; VCTRL, sampled once a cycle half a
@@ -140,19 +148,22 @@ reference period after the REF edge, moves by less than 2 mV and stays inside 0.
 gives exactly M edges in every reference period. Power is printed only over a window in which CLK_OUT runs
 at M times the reference.
 
-The whole form was run once at each of ss and ff (`make loop CORNER=ss` and `CORNER=ff`, commit fd48e14,
-schematic, 180 reference cycles after the release, both ratios side by side).
+These runs were made on the repaired pump (schematic, `signoff sim` with the loop bench named):
 
-| run | result | figures over the last 32 cycles | CPU minutes | wall minutes |
-|---|---|---|---|---|
-| whole loop, ss 125 C | locked, both ratios | offset span 0.75 ps, VCTRL span 0.38 mV at 0.788 V (ratio 25) and 0.857 V (ratio 26), 22.08 mW | 81.1 | 65.3 |
-| whole loop, ff -40 C | not locked in 180 cycles | VCTRL 0.58 to 1.41 V, ratio 25 gives 794 CLK_OUT edges in the 32 reference cycles against 800 | about 88 (5.6 of it the operating point) | not recorded |
+| run | commit | result | figures | CPU minutes | wall minutes |
+|---|---|---|---|---|---|
+| whole loop, tt 27 C, 150 cycles | 0981f22 with `LOOP_CYCLES=150` | locked, both ratios | offset span 0.39 ps, VCTRL span 0.15 mV at 0.852 V, 25.75 mW | 99.3 | 52.7 |
+| two-run form, ss 125 C | 452366d (the CI run below) | locked | settled by cycle 164 (offset span 4.53 and 4.47 ps, VCTRL span 0.64 and 0.63 mV at 0.811 and 0.847 V), transistor offsets 774 to 226 ps and 774 to 207 ps (decay 0.871 and 0.863 a cycle), drift 0.224 and 0.228 ps a cycle | SS_CPU | SS_WALL |
+| two-run form, ff -40 C, 360 cycles | 0981f22 with `LOOP_CYCLES=360` | locked | settled by cycle 320, transistor offsets 745 to -27 ps and 676 to -88 ps (decay 0.713 and 0.678), drift 0.293 ps a cycle | 82.1 | 50.7 |
 
-At ff the loop started about 1 ns from lock, and the first large corrections drove VCTRL to about 0.1 V,
-after which it slipped cycles. The proportional step of one pump pulse is Icp times R1, 2.86 V, onto the
-1.16 pF on VCTRL, so a phase error above about 0.3 ns saturates VCTRL, and C1 returns through R1 over about
-27 reference cycles. The loop bench's notes in `doc/failures.md` trace part of that first step to the
-bench's start (the pump buffer's DUMMY node far from VCTRL at the operating point).
+The tt and ff runs shared the machine with about ten other simulations, which inflates their CPU minutes
+against a quiet machine (the same tt loop at 103 and 99 cycles took 45.0 CPU minutes on a lighter load).
+The whole form at ss and ff has not been recorded on the repaired pump. `make loop CORNER=ss` at commit
+e929134, whose bench still started from the operating point's fallback with the pump's mirror gate half
+charged, held VCTRL near 0.8 V for 680 ns and then fell to about 0.3 V and slipped cycles (not locked);
+the ff run of that commit and both runs on the bench with the mirror gate held (commit 0981f22) were
+stopped unfinished after about 37 and 31 CPU minutes a ratio, for lack of machine time. Both stand in
+`signoff/pending`. The whole loop at ss had locked on the earlier pump (commit fd48e14, 81.1 CPU minutes).
 
 ## Blocks
 
@@ -219,9 +230,11 @@ The budget is 160 CPU minutes, what a 2-core machine finishes within CI's 120 mi
 ## Open items
 
 Everything not met or not built is listed in `signoff/pending`, which CI prints, and the last line of
-`signoff run` reads SIGNOFF OPEN until the list is empty. In short: lock at ff, where the pump buffer cannot
-hold DUMMY at VCTRL; the oscillator bias current's spread with the resistor sheet; the output gate at the ss
-crossing with low passives; the loop model and its rows; the control logic and its flow; the drawn
-prescaler; three of the four planted faults; the datasheet; and the plan's budgets that are not met
-(oscillator gain and swing, MIM capacitor stress, output gate power, pump buffer offset, the start of the
-two-run form's transistor check).
+`signoff run` reads SIGNOFF OPEN until the list is empty. In short: the pump's charge after a 100 ps lead
+reversal at ss (30.3 and 31.7 % against 30 %) and DUMMY's distance from VCTRL one period after a lead
+(245 to 428 mV against 10 mV); the output gate's extra edges at ss -40 C and one swept pulse at tt -40 C,
+both from the slower master-slave retiming; the oscillator bias current's spread with the resistor sheet;
+the loop model and its rows; the control logic and its flow; the drawn prescaler; three of the four planted
+faults; the datasheet; CI's CPU budget; and the plan's budgets that are not met (oscillator gain window and
+varactor bias corner, C1, the preset rows, oscillator swing, MIM capacitor stress, output gate power, pump
+buffer offset and power).
