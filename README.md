@@ -153,7 +153,7 @@ These runs were made on the repaired pump (schematic, `signoff sim` with the loo
 | run | commit | result | figures | CPU minutes | wall minutes |
 |---|---|---|---|---|---|
 | whole loop, tt 27 C, 150 cycles | 0981f22 with `LOOP_CYCLES=150` | locked, both ratios | offset span 0.39 ps, VCTRL span 0.15 mV at 0.852 V, 25.75 mW | 99.3 | 52.7 |
-| two-run form, ss 125 C | 452366d (the CI run below) | locked | settled by cycle 164 (offset span 4.53 and 4.47 ps, VCTRL span 0.64 and 0.63 mV at 0.811 and 0.847 V), transistor offsets 774 to 226 ps and 774 to 207 ps (decay 0.871 and 0.863 a cycle), drift 0.224 and 0.228 ps a cycle | SS_CPU | SS_WALL |
+| two-run form, ss 125 C | 452366d (the CI run below) | locked | settled by cycle 164 (offset span 4.53 and 4.47 ps, VCTRL span 0.64 and 0.63 mV at 0.811 and 0.847 V), transistor offsets 774 to 226 ps and 774 to 207 ps (decay 0.871 and 0.863 a cycle), drift 0.224 and 0.228 ps a cycle | 49.5 | 29.3 |
 | two-run form, ff -40 C, 360 cycles | 0981f22 with `LOOP_CYCLES=360` | locked | settled by cycle 320, transistor offsets 745 to -27 ps and 676 to -88 ps (decay 0.713 and 0.678), drift 0.293 ps a cycle | 82.1 | 50.7 |
 
 The tt and ff runs shared the machine with about ten other simulations, which inflates their CPU minutes
