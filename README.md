@@ -218,14 +218,17 @@ own subcircuits.
 ## Sign-off and CI
 
 `.ci/run` builds the tools, runs `make test`, signs off `signoff/golvane.toml` (kind models) and
-`signoff/prescaler.toml` (kind analog, the prescaler alone), prints `signoff/pending`, and prints its own
-CPU minutes (user and system of every child) and wall minutes. The run on a clean clone of commit e2f8994
-took 155.9 CPU minutes and 26.1 wall minutes on 8 cores, and both configurations read SIGNOFF OPEN. Of
-that, the loop bench took 33.6 CPU minutes for the whole tt loop (both ratios), 19.6 for the ss two-run form
-and 36.8 for the ff two-run form, and the spur bench 15.4 for its 11 runs (each run's own `cpu_minutes`).
-The run before it, on commit 6c75dfd, whose benches differ only in the divider count, took 145.6 CPU minutes, so the same work
-varies by several minutes from run to run on this machine and the margin under the budget is small.
-The budget is 160 CPU minutes, what a 2-core machine finishes within CI's 120 minutes.
+`signoff/prescaler.toml` (kind analog, the prescaler alone), prints `signoff/pending`, each bench's CPU
+minutes and its own CPU minutes (user and system of every child) and wall minutes. A bench's figure is the
+user and system time of the processes that ran in its folders under `build/signoff`, sampled once a second
+from `/proc` by `tools/bench_cpu.py`, so it reads low by up to a second a process.
+
+The budget is 160 CPU minutes and 40 wall minutes on 8 cores, which leaves a machine 2.5 times slower
+inside CI's 120 minutes, and it is not met (`signoff/pending`, ci_budget). A clean-clone run of commit
+452366d, started while the machine also ran other simulations, had run the loop bench for 50 minutes (ss
+two-run form 49.5 CPU minutes, whole tt loop over 83) when this was written, so its totals are not
+recorded here, and the results table above still comes from the earlier run of commit e2f8994 (155.9 CPU
+minutes, 26.1 wall minutes), made before the repaired pump and the new output gate.
 
 ## Open items
 
