@@ -225,8 +225,9 @@ from `/proc` by `tools/bench_cpu.py`, so it reads low by up to a second a proces
 
 The budget is 160 CPU minutes and 40 wall minutes on 8 cores, which leaves a machine 2.5 times slower
 inside CI's 120 minutes, and it is not met (`signoff/pending`, ci_budget). A clean-clone run of commit
-452366d, started while the machine also ran other simulations, had run the loop bench for 50 minutes (ss
-two-run form 49.5 CPU minutes, whole tt loop over 83) when this was written, so its totals are not
+452366d, started while the machine also ran other simulations, had run the loop bench for 55 minutes (ss
+two-run form 49.5 CPU minutes, ff two-run form 71.2 with 240 settling cycles, whole tt loop over 95) when
+this was written, so its totals are not
 recorded here, and the results table above still comes from the earlier run of commit e2f8994 (155.9 CPU
 minutes, 26.1 wall minutes), made before the repaired pump and the new output gate.
 
