@@ -10,22 +10,24 @@ check() {
     if [ "$2" = ok ]; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL: $1"; fi
 }
 
-# known sums, largest first whatever the order of the samples (ticks of this machine's CLK_TCK)
+# known sums and longest runs, largest first whatever the order of the samples (ticks of this machine's CLK_TCK)
 ticks=$(getconf CLK_TCK)
 scaled=$(mktemp)
 awk -v t="$ticks" 'NR == 1 { print; next } { $3 = $3 * t / 100; print }' $cases/two_benches.txt > "$scaled"
 out=$(python3 $tool report "$scaled")
 first=$(echo "$out" | head -n 1)
-[[ "$first" =~ ^"golvane loop".*" 24.0 s"$ ]] && check "loop first with 24 s" ok || check "loop first with 24 s: $first" no
-echo "$out" | grep -q '^golvane gate .* 9.0 s$' && check "gate 9 s" ok || check "gate 9 s" no
-echo "$out" | grep -q '^prescaler prescaler .* 0.6 s$' && check "prescaler apart" ok || check "prescaler apart" no
+[ "$first" = "$(printf '%-28s %11s %11s %13s' bench 'CPU min' 'CPU s' 'longest run')" ] && check "heading" ok || check "heading: $first" no
+second=$(echo "$out" | sed -n 2p)
+[[ "$second" =~ ^"golvane loop".*" 27.0 s "+"20.0 wall min"$ ]] && check "loop first with 27 s, ss run 20 min" ok || check "loop first with 27 s, ss run 20 min: $second" no
+echo "$out" | grep -q '^golvane gate .* 9.0 s  *10.0 wall min$' && check "gate 9 s, ss run 10 min" ok || check "gate 9 s, ss run 10 min" no
+echo "$out" | grep -q '^prescaler prescaler .* 0.6 s  *0.1 wall min$' && check "prescaler apart" ok || check "prescaler apart" no
 reversed=$(mktemp)
 { head -n 1 "$scaled"; tail -n +2 "$scaled" | tac; } > "$reversed"
 [ "$(python3 $tool report "$reversed")" = "$out" ] && check "order of samples" ok || check "order of samples" no
 rm -f "$scaled" "$reversed"
 
-# garbled, empty, headless and missing tables fail
-for name in garbled header_only no_header missing; do
+# garbled, empty, headless, backwards, old and missing tables fail
+for name in garbled header_only no_header backwards old_table missing; do
     if python3 $tool report $cases/$name.txt >/dev/null 2>&1; then check "$name refused" no; else check "$name refused" ok; fi
 done
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""CPU time of the sign-off benches, sampled once a second from /proc while sign-off runs.
+"""CPU time of the sign-off benches, and the wall time of each bench's longest run, sampled once a
+second from /proc while sign-off runs.
 
 Sign-off runs each bench in a folder of its own (CONFIG/spec/BENCH/CORNER), so a process's working
-folder names its bench. The last second of a process before it exits is not seen.
+folder names its bench and its run. The last second of a process before it exits is not seen, and a
+run's wall time is taken from the first to the last second in which any of its processes was seen.
 """
 import os
 import signal
@@ -10,6 +12,7 @@ import sys
 import time
 
 TICKS = os.sysconf("SC_CLK_TCK")
+HEADER = "pid start ticks first last folder"
 
 
 def bench_of(folder):
@@ -22,7 +25,7 @@ def bench_of(folder):
     raise ValueError("no bench in folder '%s'" % folder)
 
 
-def sample(root, seen):
+def sample(root, seen, now):
     for entry in os.listdir("/proc"):
         if not entry.isdigit():
             continue
@@ -37,14 +40,15 @@ def sample(root, seen):
         # fields after the command name: state is fields[0], utime and stime are stat fields 14 and 15
         ticks = int(fields[11]) + int(fields[12])
         start = fields[19]
-        seen[(entry, start)] = (ticks, folder[len(root) + 1:])
+        first = seen.get((entry, start), (0, "", now))[2]
+        seen[(entry, start)] = (ticks, folder[len(root) + 1:], first, now)
 
 
 def write(seen, out):
     with open(out + ".new", "w") as table:
-        table.write("pid start ticks folder\n")
-        for (pid, start), (ticks, folder) in sorted(seen.items()):
-            table.write("%s %s %d %s\n" % (pid, start, ticks, folder))
+        table.write(HEADER + "\n")
+        for (pid, start), (ticks, folder, first, last) in sorted(seen.items()):
+            table.write("%s %s %d %d %d %s\n" % (pid, start, ticks, first, last, folder))
     os.replace(out + ".new", out)
 
 
@@ -55,7 +59,7 @@ def watch(root, out):
     signal.signal(signal.SIGTERM, lambda *_: stop.append(1))
     passes = 0
     while not stop:
-        sample(root, seen)
+        sample(root, seen, int(time.time()))
         passes += 1
         if passes % 10 == 0:
             write(seen, out)
@@ -65,20 +69,28 @@ def watch(root, out):
 
 def report(out):
     totals = {}
+    spans = {}
     with open(out) as table:
         lines = table.read().splitlines()
-    if not lines or lines[0] != "pid start ticks folder":
+    if not lines or lines[0] != HEADER:
         raise ValueError("%s has no sample table" % out)
     for number, line in enumerate(lines[1:], 2):
-        fields = line.split(" ", 3)
-        if len(fields) != 4 or not fields[0].isdigit() or not fields[2].isdigit():
+        fields = line.split(" ", 5)
+        if len(fields) != 6 or not all(field.isdigit() for field in fields[:5]) or int(fields[4]) < int(fields[3]):
             raise ValueError("%s:%d: unreadable sample '%s'" % (out, number, line))
-        bench = bench_of(fields[3])
+        bench = bench_of(fields[5])
         totals[bench] = totals.get(bench, 0) + int(fields[2])
+        first, last = spans.get(fields[5], (int(fields[3]), int(fields[4])))
+        spans[fields[5]] = (min(first, int(fields[3])), max(last, int(fields[4])))
     if not totals:
         raise ValueError("%s holds no process of a bench" % out)
+    longest = {}
+    for folder, (first, last) in spans.items():
+        bench = bench_of(folder)
+        longest[bench] = max(longest.get(bench, 0), last - first)
+    print("%-28s %11s %11s %13s" % ("bench", "CPU min", "CPU s", "longest run"))
     for bench, ticks in sorted(totals.items(), key=lambda item: (-item[1], item[0])):
-        print("%-28s %7.1f min %9.1f s" % (bench, ticks / TICKS / 60, ticks / TICKS))
+        print("%-28s %7.1f min %9.1f s %7.1f wall min" % (bench, ticks / TICKS / 60, ticks / TICKS, longest[bench] / 60))
 
 
 def main(args):
