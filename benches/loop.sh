@@ -96,17 +96,19 @@ done
 
 # Reference cycles after the pump's release, by corner: the whole form for each ratio, then the two-run
 # settling run. With IB_PUMP held at its converged bias from the start, the whole tt loop at 103 and 99
-# cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV), so tt runs
-# 150 cycles. The ss settling run of 160 cycles holds the lock rule over its last 32. The ff settling
-# run swings VCTRL between 0.18 and 1.38 V for its first 200 cycles and first holds the rule at cycle 320
-# for both ratios (300 for ratio 26), so it runs 340.
+# cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV). In the
+# 150-cycle run of commit 452366d the rule first held at cycles 106 and 115, and read at the cycle where a
+# 125-cycle run ends, its last 32 cycles span 0.15 and 0.77 mV of VCTRL and 0.9 and 0.6 ps of offset, so
+# tt runs 125. The ss settling run of 160 cycles holds the lock rule over its last 32. The ff settling
+# run, with its pump at full current from the start, swings VCTRL between 0.16 and 1.40 V for its first
+# 120 cycles and first holds the rule at cycles 211 and 206 of a 240-cycle run, so it runs 240.
 settle_cycles() {
     local corner=$1 column=$2
     awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
-tt 150 150 160
+tt 125 125 160
 ss 176 176 160
-ff 176 176 340
+ff 176 176 240
 ss_cold 176 176 200
 ff_hot_low 176 176 240
 ss_low_passives 176 176 200
@@ -165,7 +167,10 @@ top_instance() {
 # whole deck's operating-point fallback runs. That fallback left IB_PUMP at 0.31 V against 0.62 V (ss
 # 125 C), so the pump was nearly dead through the transistor runs. The first pass of every whole deck
 # therefore holds IB_PUMP where the operating point of bias, pump, buffer and filter alone puts it; that
-# smaller deck converges.
+# smaller deck converges. The settling deck's first pass holds it too: at ff -40 C that pass fell back to
+# the transient, which left IB_PUMP at 0.52 V against 0.70 V, and the weak pump let the offset grow from
+# 0.53 to 1.1 ns over the first 60 cycles before the loop slipped for 200 more (settling run, ff -40 C,
+# commit 452366d).
 pump_gate=""
 
 # A set of whole decks shares one operating point, held at op_point when that is set, and each deck then
@@ -385,6 +390,7 @@ xdiv2 vdd 0 div_bar div bench_inv
 .ic v(phase)=-0.08 v(phase_drive)=-0.08 v(phase_late)=-0.08 $initial
 *op vop_hold vctrl 0 $vhold
 *op vop_dummy dummy 0 $vhold
+$([ -z "$pump_gate" ] || echo "*op vop_pump_gate ib_pump 0 $pump_gate")
 
 .save v(ref) v(div) v(vctrl) v(phase) v(vpreset)
 * The step is held to 10 ps. At 50 ps the detector's pulses moved by a few ps from cycle to cycle, and
@@ -424,6 +430,9 @@ EOF
 # Each operating point is that of the first deck of the set, with VCTRL held at the deck's own start. The
 # decks differ only in logic levels that settle within a nanosecond, and the first pass of ratio 26's own
 # deck fell back to a transient that ran for minutes (tt and ss), while ratio 25's converged in 40 s.
+# A deck whose held levels are those of the deck named by shared_start takes that deck's operating point
+# as well: the transistor runs share the fit's, whose fallback took 9.7 CPU minutes at ff -40 C.
+shared_start=""
 run_started() {
     local name nodes ops=() first=$1 hold
     # The transient fallback is cut from its default 10 us to 0.4 us, which still charges the pump's
@@ -434,6 +443,11 @@ run_started() {
         hold=$(grep '^\*op ' "$name.sp" | cut -c 5-)
         # a deck held where the first is shares its operating point
         [ "$name" = "$first" ] || [ "$hold" != "$first_hold" ] || continue
+        if [ -n "$shared_start" ] && [ "$hold" = "$(grep '^\*op ' "$shared_start.sp" | cut -c 5-)" ]; then
+            [ -s "$shared_start.start" ] || fail "no operating point $shared_start.start to share"
+            cp "$shared_start.start" "$name.start"
+            continue
+        fi
         # PRESET is low at the operating point: held high there, the fallback settled the bias on a false
         # point with VPRESET at 1.82 V (ff -40 C). The preset start puts the filter at VPRESET by .ic instead.
         # The tank is shunted in this pass: the fallback transient of an unshunted tank at ff -40 C began to
@@ -446,8 +460,7 @@ run_started() {
         rm -f "$name.start"
         ops+=("${name}_op")
     done
-    simulate "${ops[@]}"
-    account "${ops[@]}"
+    [ ${#ops[@]} = 0 ] || { simulate "${ops[@]}"; account "${ops[@]}"; }
     for name in "$@"; do
         if [ "$name" != "$first" ] && [ "$(grep '^\*op ' "$name.sp" | cut -c 5-)" = "$first_hold" ]; then
             cp "$first.start" "$name.start" 2>/dev/null || rm -f "$name.start"
@@ -674,13 +687,16 @@ run_two() {
         echo "ratio $ratio: transistor run from VCTRL $vlock V (settling run)"
         vlocks[$ratio]=$vlock
     done
-    op_point=${vlocks[25]}
+    # held where the fits were, so that they share the first fit's operating point
+    op_point=$(fit_points 25 | awk '{ print $3 }')
+    shared_start=fit_25_0
     for ratio in 25 26; do
         rm -f check_$ratio.txt
         whole_deck $ratio lock "${vlocks[$ratio]}" "$check_ns" check_$ratio.txt > check_$ratio.sp
     done
     run_started check_25 check_26
     op_point=""
+    shared_start=""
     for ratio in 25 26; do
         check_hold[$ratio]=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
     done
