@@ -181,7 +181,6 @@ set passive_pairs = ( xcc1p tp xosc.vg1p
 + xcfix xosc.vfix vref0
 + xcgate ib vref0 )
 
-echo "band vctrl freq amp cvctrl tail dutyp dutyn" > bands.txt
 set stress_ok = 1
 set stress_max = 0
 set stress_where = none
@@ -190,10 +189,6 @@ set passive_where = none
 set startup_all = 1
 set startup_min = 1e9
 set startup_where = none
-set code_4g00 = -1
-set code_4g16 = -1
-set best_4g00 = 1e9
-set best_4g16 = 1e9
 
 * sources are altered in place, since alterparam needs a reset that rebuilds every model
 let vsup = @vdd[dc]
@@ -214,19 +209,59 @@ let t_loop_early = 50n
 let t_loop_read = 61.5n
 let t_loop_stop = 72n
 
-* kick sizing
-* a current pulse i_kick from 15 to 35 ps starts the tank at an amplitude a_kick, read over the first period
-* after it. Each point keeps its settled amplitude and a_kick/i_kick, and the next kick is sized from the
-* neighbouring points in band and VCTRL, so that the tank starts within about 1 % of its amplitude. The
-* amplitude settles with a time constant of about 0.8 ns and moves the frequency by about 3 % per volt,
-* so a kick of the wrong size holds the frequency off for the first few ns.
+* points of a run
+* Each point is band*7 + grid at VCTRL 0.40 + 0.15*grid V. Every band is read at both ends, and bands 0 and
+* 15 over the whole grid. The bands differ only in switched capacitance, so at any VCTRL the gain grows in
+* size with the band's frequency and its least and most negative values lie on bands 15 and 0. On the other
+* bands the gain sign is judged over the chords between their own points. For each target, the bands whose
+* crossings lie nearest 0.85 V on either side also get the grid points either side of the crossing, so that
+* presets, lock points and lock gains come from single grid steps.
+let state = vector(112)*0
+let queue = vector(112)*0
+let queued = 0
+let head = 0
+let code = 0
+while code lt 16
+  let grid = 0
+  while grid lt 7
+    if (grid eq 0) or (grid eq 6) or (code eq 0) or (code eq 15)
+      let queue[queued] = 7*code + grid
+      let state[7*code + grid] = 1
+      let queued = queued + 1
+    end
+    let grid = grid + 1
+  end
+  let code = code + 1
+end
+let targets = vector(2)
+let targets[0] = 4.00e9
+let targets[1] = 4.16e9
+let search_band = vector(32)*0
+let search_low = vector(32)*0
+let search_target = vector(32)*0
+let searches = 0
+let planned = 0
+
+* point tables; state is 0 unread, 1 queued, 2 read, 3 failed
+let freq_table = vector(112)*0
 let amp_table = vector(112)*0
 let gain_table = vector(112)*0
+let cvctrl_table = vector(112)*0
+let tail_table = vector(112)*0
+let dutyp_table = vector(112)*0
+let dutyn_table = vector(112)*0
+
+* kick sizing
+* a current pulse i_kick from 15 to 35 ps starts the tank at an amplitude a_kick, read over the first period
+* after it. Each point keeps its settled amplitude and a_kick/i_kick. The next kick is sized from the nearest
+* point read below it on its band, scaled by the same step on the nearest band that holds both, so that the
+* tank starts within about 1 % of its amplitude. The amplitude settles with a time constant of about 0.8 ns
+* and moves the frequency by about 3 % per volt, so a kick of the wrong size holds the frequency off for the
+* first few ns.
 let i_kick = 45m
 let a_next = 0
 let g_next = 0
 let kick_from = 50p
-let point = 0
 
 * two runs on band 0 at VCTRL 0.4 V size the first kick
 alter vctrl dc = 0.40
@@ -262,8 +297,12 @@ if g_next le 0
   echo "kick: the tank did not start on band 0 at VCTRL 0.4 V"
 end
 
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let code = $band
+while head lt queued
+  let point = queue[head]
+  let head = head + 1
+  let code = floor(point/7)
+  let grid = point - 7*code
+  let vc = 0.40 + 0.15*grid
   let bit0 = vsup*(code - 2*floor(code/2))
   let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
   let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
@@ -272,260 +311,433 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
-  set seg_ok = 0
-  foreach vcv 0.40 0.55 0.70 0.85 1.00 1.15 1.30
-    alter vctrl dc = $vcv
+  alter vctrl dc = $&vc
 
-    * kick from the neighbours below in band and to the left in VCTRL
-    let up = point - 7
-    let left = point - 1
-    let diagonal = point - 8
-    let column = point - 7*code
-    if (up ge 0) and (column gt 0)
-      if (amp_table[up] gt 0) and (amp_table[left] gt 0) and (amp_table[diagonal] gt 0)
-        let a_next = amp_table[up]*amp_table[left]/amp_table[diagonal]
-        let g_next = gain_table[up]*gain_table[left]/gain_table[diagonal]
-      end
+  * kick from the neighbours in band and VCTRL
+  let left = -1
+  let m = 0
+  while m lt grid
+    if amp_table[7*code + m] gt 0
+      let left = m
     end
-    if (up ge 0) and (column eq 0)
-      if amp_table[up] gt 0
-        let a_next = amp_table[up]
-        let g_next = gain_table[up]
-      end
-    end
-    if (up lt 0) and (column gt 0)
-      if amp_table[left] gt 0
-        let a_next = amp_table[left]
-        let g_next = gain_table[left]
-      end
-    end
-    let i_kick = a_next/g_next
-    alter @iac[pwl] = [ 0 0 10p 0 15p $&i_kick 35p $&i_kick 40p 0 ]
-    alter @vramp[pwl] = [ 0 0 $&t_up 0 $&t_high 0.015 $&t_down 0.015 $&t_low -0.015 $&t_back -0.015 $&t_level 0 ]
-    tran 2p $&t_stop 0 $&h_max
-    let vd = v(tp) - v(tn)
-    let half = 0.5*v(vdd)
-
-    * frequency and amplitude over 6 periods after the settling
-    let t_first = 0
-    let t_last = 0
-    meas tran t_first when vd=0 rise=1 td=$&t_settle > /dev/null
-    meas tran t_last when vd=0 rise=7 td=$&t_settle > /dev/null
-    let freq_sim = 6/(t_last - t_first)
-
-    * trapezoidal steps of h slow a tank at f to atan(pi f h)/(pi h), 0.15 % low at 4.3 GHz and 5 ps, so that is undone.
-    * h is the length-weighted rms step, the maximum step itself wherever that step holds
-    let n_steps = length(time) - 1
-    let steps = time[1,n_steps] - time[0,n_steps-1]
-    let h_eff = sqrt(mean(steps*steps*steps)/mean(steps))
-    let warp = pi*freq_sim*h_eff
-    let freq = freq_sim*tan(warp)/warp
-    let vd_max = 0
-    let vd_min = 0
-    let k0 = 0
-    let k1 = 0
-    let k_max = 0
-    let k_min = 0
-    meas tran vd_max max vd from=$&t_first to=$&t_last > /dev/null
-    meas tran vd_min min vd from=$&t_first to=$&t_last > /dev/null
-    meas tran k0 when vd=0 rise=1 td=$&kick_from > /dev/null
-    meas tran k1 when vd=0 rise=2 td=$&kick_from > /dev/null
-    meas tran k_max max vd from=$&k0 to=$&k1 > /dev/null
-    meas tran k_min min vd from=$&k0 to=$&k1 > /dev/null
-    let amp = (vd_max - vd_min)/2
-    let a_kick = (k_max - k_min)/2
-
-    * capacitance at vctrl from the charge over whole periods from the high level to the low one, less
-    * the leakage, which is the whole window's charge since VCTRL ends where it began. The window is a
-    * few ns, so this is the value through the coupling capacitors, above the 2 MHz corner of the
-    * varactor bias resistors.
-    let q_base = 0
-    let q_step = 0
-    let t_from_high = 0
-    let t_from_low = 0
-    meas tran q_base integ i(vctrl) from=$&t_first to=$&t_last > /dev/null
-    meas tran t_from_high when vd=0 rise=1 td=$&t_high > /dev/null
-    meas tran t_from_low when vd=0 rise=1 td=$&t_low > /dev/null
-    meas tran q_step integ i(vctrl) from=$&t_from_high to=$&t_from_low > /dev/null
-    let cvctrl = (q_step - q_base*(t_from_low - t_from_high)/(t_last - t_first))/0.03
-
-    * core and buffer power over the same periods; the core current is the tail current
-    let i_osc = 0
-    let i_buf = 0
-    meas tran i_osc avg i(vdd_osc) from=$&t_first to=$&t_last > /dev/null
-    meas tran i_buf avg i(vdd_buf) from=$&t_first to=$&t_last > /dev/null
-    let p_osc = -1000*i_osc*v(vdd)[0]
-    let p_buf = -1000*i_buf*v(vdd)[0]
-    let tail = -i_osc
-
-    * early duty cycle of both outputs over one period, a column that the table's reader needs; the duty
-    * loop is still settling here, so the judged duty comes from the longer runs after the sweep
-    let t_duty = 0
-    meas tran t_duty when vd=0 rise=3 td=$&t_settle > /dev/null
-    let ckp_rise = 0
-    let ckp_fall = 0
-    let ckp_next = 0
-    let ckn_rise = 0
-    let ckn_fall = 0
-    let ckn_next = 0
-    meas tran ckp_rise when v(ckp)=half rise=1 td=$&t_duty > /dev/null
-    meas tran ckp_fall when v(ckp)=half fall=1 td=$&ckp_rise > /dev/null
-    meas tran ckp_next when v(ckp)=half rise=1 td=$&ckp_fall > /dev/null
-    meas tran ckn_rise when v(ckn)=half rise=1 td=$&t_duty > /dev/null
-    meas tran ckn_fall when v(ckn)=half fall=1 td=$&ckn_rise > /dev/null
-    meas tran ckn_next when v(ckn)=half rise=1 td=$&ckn_fall > /dev/null
-    let duty_p = 100*(ckp_fall - ckp_rise)/(ckp_next - ckp_rise)
-    let duty_n = 100*(ckn_fall - ckn_rise)/(ckn_next - ckn_rise)
-
-    * a measure that did not run leaves its zero, and the row then holds a word that the reader rejects
-    let ok = (t_first gt t_settle) and (t_first lt t_up) and (t_last gt t_level) and (vd_max gt 0) and (vd_min lt 0)
-    let ok = ok and (t_from_high gt t_high) and (t_from_high lt t_down) and (t_from_low gt t_low) and (t_from_low lt t_back)
-    let ok = ok and (k0 gt kick_from) and (k1 gt k0) and (k_max gt k_min)
-    let ok = ok and (i_osc lt 0) and (i_buf lt 0) and (t_duty gt t_first) and (ckp_fall gt ckp_rise) and (ckp_next gt ckp_fall) and (ckn_fall gt ckn_rise) and (ckn_next gt ckn_fall)
-
-    * peak voltage across every terminal pair over the whole transient, start-up included
-    let k = 1
-    while k le $#mos_pairs
-      set device = $mos_pairs[$&k]
-      let k = k + 1
-      set node_a = $mos_pairs[$&k]
-      let k = k + 1
-      set node_b = $mos_pairs[$&k]
-      let k = k + 1
-      let stress = -1
-      let stress = vecmax(abs(v($node_a) - v($node_b)))
-      let worst = $stress_max
-      if stress lt 0
-        set stress_ok = 0
-      end
-      if stress gt worst
-        set stress_max = "$&stress"
-        set stress_where = "$device between $node_a and $node_b at band $band vctrl $vcv"
-      end
-    end
-    let k = 1
-    while k le $#passive_pairs
-      set device = $passive_pairs[$&k]
-      let k = k + 1
-      set node_a = $passive_pairs[$&k]
-      let k = k + 1
-      set node_b = $passive_pairs[$&k]
-      let k = k + 1
-      let stress = -1
-      let stress = vecmax(abs(v($node_a) - v($node_b)))
-      let worst = $passive_max
-      if stress lt 0
-        set stress_ok = 0
-      end
-      if stress gt worst
-        set passive_max = "$&stress"
-        set passive_where = "$device between $node_a and $node_b at band $band vctrl $vcv"
-      end
-    end
-
-    * crossings of both targets on this band's curve; the one nearest VCTRL 0.85 V is each preset
-    if ok
-      if $seg_ok
-        let f0 = $prev_freq
-        let v0 = $prev_vc
-        let v1 = $vcv
-        let lo = f0
-        let hi = freq
-        if freq lt f0
-          let lo = freq
-          let hi = f0
-        end
-        if (lo le 4.00e9) and (hi ge 4.00e9) and (hi gt lo)
-          let vx = v0 + (4.00e9 - f0)*(v1 - v0)/(freq - f0)
-          let dist = abs(vx - 0.85)
-          let best = $best_4g00
-          if dist lt best
-            set best_4g00 = "$&dist"
-            set lock_4g00 = "$&vx"
-            set code_4g00 = $band
-          end
-        end
-        if (lo le 4.16e9) and (hi ge 4.16e9) and (hi gt lo)
-          let vx = v0 + (4.16e9 - f0)*(v1 - v0)/(freq - f0)
-          let dist = abs(vx - 0.85)
-          let best = $best_4g16
-          if dist lt best
-            set best_4g16 = "$&dist"
-            set lock_4g16 = "$&vx"
-            set code_4g16 = $band
+    let m = m + 1
+  end
+  let reference = -1
+  let distance = 1
+  while (distance lt 16) and (reference lt 0)
+    foreach side -1 1
+      let other = code + ($side)*distance
+      if (reference lt 0) and (other ge 0) and (other lt 16)
+        if amp_table[7*other + grid] gt 0
+          if left lt 0
+            let reference = other
+          else
+            if amp_table[7*other + left] gt 0
+              let reference = other
+            end
           end
         end
       end
-      set seg_ok = 1
-      set prev_freq = "$&freq"
-      set prev_vc = $vcv
-    else
-      set seg_ok = 0
     end
+    let distance = distance + 1
+  end
+  if (left ge 0) and (reference ge 0)
+    let a_next = amp_table[7*reference + grid]*amp_table[7*code + left]/amp_table[7*reference + left]
+    let g_next = gain_table[7*reference + grid]*gain_table[7*code + left]/gain_table[7*reference + left]
+  end
+  if (left ge 0) and (reference lt 0)
+    let a_next = amp_table[7*code + left]
+    let g_next = gain_table[7*code + left]
+  end
+  if (left lt 0) and (reference ge 0)
+    let a_next = amp_table[7*reference + grid]
+    let g_next = gain_table[7*reference + grid]
+  end
+  let i_kick = a_next/g_next
+  alter @iac[pwl] = [ 0 0 10p 0 15p $&i_kick 35p $&i_kick 40p 0 ]
+  alter @vramp[pwl] = [ 0 0 $&t_up 0 $&t_high 0.015 $&t_down 0.015 $&t_low -0.015 $&t_back -0.015 $&t_level 0 ]
+  tran 2p $&t_stop 0 $&h_max
+  let vd = v(tp) - v(tn)
+  let half = 0.5*v(vdd)
 
-    set row = "$band $vcv $&freq $&amp $&cvctrl $&tail $&duty_p $&duty_n"
-    set note = "band $band vctrl $vcv: core $&p_osc mW, buffers $&p_buf mW, tail $&tail A, duty ckp $&duty_p % ckn $&duty_n %"
-    if ok
-      set point_ok = 1
-      let amp_table[point] = amp
-      let gain_table[point] = a_kick/i_kick
-    else
-      set point_ok = 0
+  * frequency and amplitude over 6 periods after the settling
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when vd=0 rise=1 td=$&t_settle > /dev/null
+  meas tran t_last when vd=0 rise=7 td=$&t_settle > /dev/null
+  let freq_sim = 6/(t_last - t_first)
+
+  * trapezoidal steps of h slow a tank at f to atan(pi f h)/(pi h), 0.15 % low at 4.3 GHz and 5 ps, so that is undone.
+  * h is the length-weighted rms step, the maximum step itself wherever that step holds
+  let n_steps = length(time) - 1
+  let steps = time[1,n_steps] - time[0,n_steps-1]
+  let h_eff = sqrt(mean(steps*steps*steps)/mean(steps))
+  let warp = pi*freq_sim*h_eff
+  let freq = freq_sim*tan(warp)/warp
+  let vd_max = 0
+  let vd_min = 0
+  let k0 = 0
+  let k1 = 0
+  let k_max = 0
+  let k_min = 0
+  meas tran vd_max max vd from=$&t_first to=$&t_last > /dev/null
+  meas tran vd_min min vd from=$&t_first to=$&t_last > /dev/null
+  meas tran k0 when vd=0 rise=1 td=$&kick_from > /dev/null
+  meas tran k1 when vd=0 rise=2 td=$&kick_from > /dev/null
+  meas tran k_max max vd from=$&k0 to=$&k1 > /dev/null
+  meas tran k_min min vd from=$&k0 to=$&k1 > /dev/null
+  let amp = (vd_max - vd_min)/2
+  let a_kick = (k_max - k_min)/2
+
+  * capacitance at vctrl from the charge over whole periods from the high level to the low one, less
+  * the leakage, which is the whole window's charge since VCTRL ends where it began. The window is a
+  * few ns, so this is the value through the coupling capacitors, above the 2 MHz corner of the
+  * varactor bias resistors.
+  let q_base = 0
+  let q_step = 0
+  let t_from_high = 0
+  let t_from_low = 0
+  meas tran q_base integ i(vctrl) from=$&t_first to=$&t_last > /dev/null
+  meas tran t_from_high when vd=0 rise=1 td=$&t_high > /dev/null
+  meas tran t_from_low when vd=0 rise=1 td=$&t_low > /dev/null
+  meas tran q_step integ i(vctrl) from=$&t_from_high to=$&t_from_low > /dev/null
+  let cvctrl = (q_step - q_base*(t_from_low - t_from_high)/(t_last - t_first))/0.03
+
+  * core and buffer power over the same periods; the core current is the tail current
+  let i_osc = 0
+  let i_buf = 0
+  meas tran i_osc avg i(vdd_osc) from=$&t_first to=$&t_last > /dev/null
+  meas tran i_buf avg i(vdd_buf) from=$&t_first to=$&t_last > /dev/null
+  let p_osc = -1000*i_osc*v(vdd)[0]
+  let p_buf = -1000*i_buf*v(vdd)[0]
+  let tail = -i_osc
+
+  * early duty cycle of both outputs over one period, a column that the table's reader needs; the duty
+  * loop is still settling here, so the judged duty comes from the longer runs after the sweep
+  let t_duty = 0
+  meas tran t_duty when vd=0 rise=3 td=$&t_settle > /dev/null
+  let ckp_rise = 0
+  let ckp_fall = 0
+  let ckp_next = 0
+  let ckn_rise = 0
+  let ckn_fall = 0
+  let ckn_next = 0
+  meas tran ckp_rise when v(ckp)=half rise=1 td=$&t_duty > /dev/null
+  meas tran ckp_fall when v(ckp)=half fall=1 td=$&ckp_rise > /dev/null
+  meas tran ckp_next when v(ckp)=half rise=1 td=$&ckp_fall > /dev/null
+  meas tran ckn_rise when v(ckn)=half rise=1 td=$&t_duty > /dev/null
+  meas tran ckn_fall when v(ckn)=half fall=1 td=$&ckn_rise > /dev/null
+  meas tran ckn_next when v(ckn)=half rise=1 td=$&ckn_fall > /dev/null
+  let duty_p = 100*(ckp_fall - ckp_rise)/(ckp_next - ckp_rise)
+  let duty_n = 100*(ckn_fall - ckn_rise)/(ckn_next - ckn_rise)
+
+  * a measure that did not run leaves its zero, and the row then holds a word that the reader rejects
+  let ok = (t_first gt t_settle) and (t_first lt t_up) and (t_last gt t_level) and (vd_max gt 0) and (vd_min lt 0)
+  let ok = ok and (t_from_high gt t_high) and (t_from_high lt t_down) and (t_from_low gt t_low) and (t_from_low lt t_back)
+  let ok = ok and (k0 gt kick_from) and (k1 gt k0) and (k_max gt k_min)
+  let ok = ok and (i_osc lt 0) and (i_buf lt 0) and (t_duty gt t_first) and (ckp_fall gt ckp_rise) and (ckp_next gt ckp_fall) and (ckn_fall gt ckn_rise) and (ckn_next gt ckn_fall)
+
+  * peak voltage across every terminal pair over the whole transient, start-up included
+  let k = 1
+  while k le $#mos_pairs
+    set device = $mos_pairs[$&k]
+    let k = k + 1
+    set node_a = $mos_pairs[$&k]
+    let k = k + 1
+    set node_b = $mos_pairs[$&k]
+    let k = k + 1
+    let stress = -1
+    let stress = vecmax(abs(v($node_a) - v($node_b)))
+    let worst = $stress_max
+    if stress lt 0
+      set stress_ok = 0
     end
-    let point = point + 1
+    if stress gt worst
+      set stress_max = "$&stress"
+      set stress_where = "$device between $node_a and $node_b at band $&code vctrl $&vc"
+    end
+  end
+  let k = 1
+  while k le $#passive_pairs
+    set device = $passive_pairs[$&k]
+    let k = k + 1
+    set node_a = $passive_pairs[$&k]
+    let k = k + 1
+    set node_b = $passive_pairs[$&k]
+    let k = k + 1
+    let stress = -1
+    let stress = vecmax(abs(v($node_a) - v($node_b)))
+    let worst = $passive_max
+    if stress lt 0
+      set stress_ok = 0
+    end
+    if stress gt worst
+      set passive_max = "$&stress"
+      set passive_where = "$device between $node_a and $node_b at band $&code vctrl $&vc"
+    end
+  end
+
+  set note = "band $&code vctrl $&vc: core $&p_osc mW, buffers $&p_buf mW, tail $&tail A, duty ckp $&duty_p % ckn $&duty_n %"
+  if ok
+    set point_ok = 1
+    let freq_table[point] = freq
+    let amp_table[point] = amp
+    let gain_table[point] = a_kick/i_kick
+    let cvctrl_table[point] = cvctrl
+    let tail_table[point] = tail
+    let dutyp_table[point] = duty_p
+    let dutyn_table[point] = duty_n
+  else
+    set point_ok = 0
+  end
+  destroy all
+
+  * start-up margin at the balanced operating point: the pair's negative conductance over the tank loss,
+  * each read where the tank admittance is real; the loss is read with the tail off. The loss is highest
+  * at the ends of the varactor range, so only those are read.
+  set startup_ok = 1
+  if (grid eq 0) or (grid eq 6)
+    ac lin 111 3.0g 5.2g
+    let y_on = 1/(v(tn) - v(tp))
+    let yi_on = imag(y_on)
+    let yr_on = real(y_on)
+    let f_on = 0
+    let g_on = 1
+    meas ac f_on when yi_on=0 rise=1 > /dev/null
+    meas ac g_on find yr_on at=$&f_on > /dev/null
+    set g_on_s = "$&g_on"
+    set f_on_s = "$&f_on"
     destroy all
-
-    * start-up margin at the balanced operating point: the pair's negative conductance over the tank loss,
-    * each read where the tank admittance is real; the loss is read with the tail off. The loss is highest
-    * at the ends of the varactor range, so only those are read.
-    set startup_ok = 1
-    if ($vcv eq 0.4) or ($vcv eq 1.3)
-      ac lin 111 3.0g 5.2g
-      let y_on = 1/(v(tn) - v(tp))
-      let yi_on = imag(y_on)
-      let yr_on = real(y_on)
-      let f_on = 0
-      let g_on = 1
-      meas ac f_on when yi_on=0 rise=1 > /dev/null
-      meas ac g_on find yr_on at=$&f_on > /dev/null
-      set g_on_s = "$&g_on"
-      set f_on_s = "$&f_on"
-      destroy all
-      alter ven_osc dc = 0
-      ac lin 111 3.0g 5.2g
-      alter ven_osc dc = $&vsup
-      let y_off = 1/(v(tn) - v(tp))
-      let yi_off = imag(y_off)
-      let yr_off = real(y_off)
-      let f_off = 0
-      let g_off = 0
-      meas ac f_off when yi_off=0 rise=1 > /dev/null
-      meas ac g_off find yr_off at=$&f_off > /dev/null
-      let g_on = $g_on_s
-      let startup = (g_off - g_on)/g_off
-      if (f_off gt 0) and (g_off gt 0) and ($f_on_s gt 0) and ($g_on_s lt 1)
-        let worst = $startup_min
-        if startup lt worst
-          set startup_min = "$&startup"
-          set startup_where = "band $band vctrl $vcv"
-        end
-        set note = "$note, start-up margin $&startup"
-      else
-        set startup_ok = 0
-        set startup_all = 0
+    alter ven_osc dc = 0
+    ac lin 111 3.0g 5.2g
+    alter ven_osc dc = $&vsup
+    let y_off = 1/(v(tn) - v(tp))
+    let yi_off = imag(y_off)
+    let yr_off = real(y_off)
+    let f_off = 0
+    let g_off = 0
+    meas ac f_off when yi_off=0 rise=1 > /dev/null
+    meas ac g_off find yr_off at=$&f_off > /dev/null
+    let g_on = $g_on_s
+    let startup = (g_off - g_on)/g_off
+    if (f_off gt 0) and (g_off gt 0) and ($f_on_s gt 0) and ($g_on_s lt 1)
+      let worst = $startup_min
+      if startup lt worst
+        set startup_min = "$&startup"
+        set startup_where = "band $&code vctrl $&vc"
       end
-      destroy all
-    end
-
-    if $point_ok and $startup_ok
-      echo "$row" >> bands.txt
-      echo "$note"
+      set note = "$note, start-up margin $&startup"
     else
-      echo "$band $vcv failed failed failed failed failed failed" >> bands.txt
-      echo "band $band vctrl $vcv: a measure failed"
+      set startup_ok = 0
+      set startup_all = 0
     end
     destroy all
   end
+
+  if $point_ok and $startup_ok
+    let state[point] = 2
+    echo "$note"
+  else
+    let state[point] = 3
+    echo "band $&code vctrl $&vc: a measure failed"
+  end
+  destroy all
+
+  * once the queue is read, pick the bands near each target. A band's crossing is estimated from its ends on
+  * the curves of bands 0 and 15, each scaled to its own ends and weighted by code, since the straight chord
+  * between the ends is up to 0.1 V off where the gain changes along the range.
+  if (head eq queued) and (planned eq 0)
+    let planned = 1
+    let shape0 = vector(7)/6
+    let shape15 = vector(7)/6
+    let whole = 0
+    let grid = 0
+    while grid lt 7
+      if (state[grid] eq 2) and (state[105 + grid] eq 2)
+        let whole = whole + 1
+      end
+      let grid = grid + 1
+    end
+    if whole eq 7
+      let grid = 0
+      while grid lt 7
+        let shape0[grid] = (freq_table[0] - freq_table[grid])/(freq_table[0] - freq_table[6])
+        let shape15[grid] = (freq_table[105] - freq_table[105 + grid])/(freq_table[105] - freq_table[111])
+        let grid = grid + 1
+      end
+    end
+    let t = 0
+    while t lt 2
+      let target = targets[t]
+      let estimate = vector(16)*0 - 1
+      let chord = vector(16)*0 - 1
+      let below = -1
+      let above = 9
+      let code = 0
+      while code lt 16
+        if (state[7*code] eq 2) and (state[7*code + 6] eq 2)
+          let f_high = freq_table[7*code]
+          let f_low = freq_table[7*code + 6]
+          if (f_low le target) and (f_high ge target) and (f_high gt f_low)
+            let share = (f_high - target)/(f_high - f_low)
+            let chord[code] = 0.40 + 0.90*share
+            let grid = 0
+            while grid lt 6
+              let u0 = ((15 - code)*shape0[grid] + code*shape15[grid])/15
+              let u1 = ((15 - code)*shape0[grid + 1] + code*shape15[grid + 1])/15
+              if (u0 le share) and (u1 ge share) and (u1 gt u0) and (estimate[code] lt 0)
+                let estimate[code] = 0.40 + 0.15*(grid + (share - u0)/(u1 - u0))
+              end
+              let grid = grid + 1
+            end
+            if estimate[code] lt 0
+              let estimate[code] = chord[code]
+            end
+            let vx = estimate[code]
+            if (vx le 0.85) and (vx gt below)
+              let below = vx
+            end
+            if (vx gt 0.85) and (vx lt above)
+              let above = vx
+            end
+          end
+        end
+        let code = code + 1
+      end
+
+      * the nearest band either side of 0.85 V, and any band whose chord would read nearer 0.85 V
+      let gap = 1
+      if below ge 0
+        let gap = 0.85 - below
+      end
+      if above - 0.85 lt gap
+        let gap = above - 0.85
+      end
+      let code = 0
+      while code lt 16
+        if estimate[code] ge 0
+          if (estimate[code] eq below) or (estimate[code] eq above) or (abs(chord[code] - 0.85) lt gap + 0.01)
+            let search_band[searches] = code
+            let search_target[searches] = target
+            let search_low[searches] = floor((estimate[code] - 0.40)/0.15)
+            if search_low[searches] gt 5
+              let search_low[searches] = 5
+            end
+            let searches = searches + 1
+          end
+        end
+        let code = code + 1
+      end
+      let t = t + 1
+    end
+  end
+
+  * then bracket each crossing between neighbouring grid points, stepping along the band if it lies outside
+  if head eq queued
+    let s = 0
+    while s lt searches
+      let base = 7*search_band[s]
+      let low = search_low[s]
+      let target = search_target[s]
+      let moving = 1
+      while moving
+        let moving = 0
+        if (state[base + low] eq 2) and (state[base + low + 1] eq 2)
+          let f0 = freq_table[base + low]
+          let f1 = freq_table[base + low + 1]
+          if (f0 gt target) and (f1 gt target) and (low lt 5)
+            let low = low + 1
+            let moving = 1
+          end
+          if (f0 lt target) and (f1 lt target) and (low gt 0)
+            let low = low - 1
+            let moving = 1
+          end
+        end
+      end
+      let search_low[s] = low
+      foreach offset 0 1
+        let n = base + low + $offset
+        if state[n] eq 0
+          let queue[queued] = n
+          let state[n] = 1
+          let queued = queued + 1
+        end
+      end
+      let s = s + 1
+    end
+  end
+end
+
+* band table in band and VCTRL order
+echo "band vctrl freq amp cvctrl tail dutyp dutyn" > bands.txt
+let points_read = 0
+let n = 0
+while n lt 112
+  let row_code = floor(n/7)
+  let row_vctrl = 0.40 + 0.15*(n - 7*row_code)
+  if state[n] eq 2
+    let row_freq = freq_table[n]
+    let row_amp = amp_table[n]
+    let row_cvctrl = cvctrl_table[n]
+    let row_tail = tail_table[n]
+    let row_dutyp = dutyp_table[n]
+    let row_dutyn = dutyn_table[n]
+    echo "$&row_code $&row_vctrl $&row_freq $&row_amp $&row_cvctrl $&row_tail $&row_dutyp $&row_dutyn" >> bands.txt
+    let points_read = points_read + 1
+  end
+  if state[n] eq 3
+    echo "$&row_code $&row_vctrl failed failed failed failed failed failed" >> bands.txt
+  end
+  let n = n + 1
+end
+echo "points: $&points_read of 112"
+
+* crossings of both targets between neighbouring points of a band; the one nearest VCTRL 0.85 V is each preset
+let preset_code = vector(2)*0 - 1
+let preset_lock = vector(2)*0
+let preset_near = vector(2)*0
+let preset_span = vector(2)*0
+let preset_best = vector(2)*0 + 1e9
+let code = 0
+while code lt 16
+  let previous = -1
+  let grid = 0
+  while grid lt 7
+    let n = 7*code + grid
+    if state[n] eq 3
+      let previous = -1
+    end
+    if state[n] eq 2
+      if previous ge 0
+        let f0 = freq_table[previous]
+        let f1 = freq_table[n]
+        let v0 = 0.40 + 0.15*(previous - 7*code)
+        let v1 = 0.40 + 0.15*grid
+        let t = 0
+        while t lt 2
+          let target = targets[t]
+          if ((f0 - target)*(f1 - target) le 0) and (f0 ne f1)
+            let vx = v0 + (target - f0)*(v1 - v0)/(f1 - f0)
+            if abs(vx - 0.85) lt preset_best[t]
+              let preset_best[t] = abs(vx - 0.85)
+              let preset_lock[t] = vx
+              let preset_code[t] = code
+              let preset_span[t] = v1 - v0
+              let preset_near[t] = n
+              if abs(vx - v0) lt abs(vx - v1)
+                let preset_near[t] = previous
+              end
+            end
+          end
+          let t = t + 1
+        end
+      end
+      let previous = n
+    end
+    let grid = grid + 1
+  end
+  let code = code + 1
 end
 
 * a start from a small kick at the point of largest settled amplitude, where the swing stresses the
@@ -604,69 +816,71 @@ end
 * settled duty of both buffer outputs at each preset band and lock point, read over 40 periods
 * from 61.5 ns; the buffers' duty cycle loop settles in about 45 to 60 ns from the kick
 set duty_ok = 1
-if ($code_4g00 lt 0) or ($code_4g16 lt 0)
+if (preset_code[0] lt 0) or (preset_code[1] lt 0)
   set duty_ok = 0
   echo "settled duty: no preset for a target"
-  set presets = ( )
-else
-  set presets = ( $code_4g00 $lock_4g00 $code_4g16 $lock_4g16 )
+end
+if (preset_span[0] gt 0.16) or (preset_span[1] gt 0.16)
+  set duty_ok = 0
+  echo "settled duty: a preset lies between points more than one grid step apart"
 end
 set duty_min = 100
 set duty_max = 0
 alter @vramp[pwl] = [ 0 0 1 0 ]
-let k = 1
-while k le $#presets
-  set pcode = $presets[$&k]
-  let k = k + 1
-  set plock = $presets[$&k]
-  let k = k + 1
-  let code = $pcode
-  let bit0 = vsup*(code - 2*floor(code/2))
-  let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
-  let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
-  let bit3 = vsup*floor(code/8)
-  alter vb0 dc = $&bit0
-  alter vb1 dc = $&bit1
-  alter vb2 dc = $&bit2
-  alter vb3 dc = $&bit3
-  alter vctrl dc = $plock
-  let nearest = 7*code + floor(($plock - 0.40)/0.15 + 0.5)
-  if gain_table[nearest] gt 0
-    let i_kick = amp_table[nearest]/gain_table[nearest]
-  end
-  alter @iac[pwl] = [ 0 0 10p 0 15p $&i_kick 35p $&i_kick 40p 0 ]
-  tran 2p $&t_loop_stop 0 $&h_max
-  let half = 0.5*v(vdd)
-  foreach side ckp ckn
-    foreach from $&t_loop_early $&t_loop_read
-      let r1 = 0
-      let f40 = 0
-      let r41 = 0
-      meas tran r1 when v($side)=half rise=1 from=$from > /dev/null
-      meas tran f40 when v($side)=half fall=40 from=$&r1 > /dev/null
-      meas tran r41 when v($side)=half rise=41 from=$from > /dev/null
-      if (r1 le $from) or (f40 le r1) or (r41 le f40) or (r41 ge $&t_loop_stop)
-        set duty_ok = 0
-        set read_ok = 0
-        echo "band $pcode vctrl $plock: $side duty not measured over 40 periods from $from s"
-      else
-        set read_ok = 1
-        let duty = ((f40 - r1) - 39*(r41 - r1)/40)/((r41 - r1)/40)*100
-        echo "band $pcode vctrl $plock: $side duty $&duty % over 40 periods from $from s"
+let t = 0
+while t lt 2
+  if preset_code[t] ge 0
+    let pcode = preset_code[t]
+    let plock = preset_lock[t]
+    let nearest = preset_near[t]
+    let code = pcode
+    let bit0 = vsup*(code - 2*floor(code/2))
+    let bit1 = vsup*(floor(code/2) - 2*floor(code/4))
+    let bit2 = vsup*(floor(code/4) - 2*floor(code/8))
+    let bit3 = vsup*floor(code/8)
+    alter vb0 dc = $&bit0
+    alter vb1 dc = $&bit1
+    alter vb2 dc = $&bit2
+    alter vb3 dc = $&bit3
+    alter vctrl dc = $&plock
+    if gain_table[nearest] gt 0
+      let i_kick = amp_table[nearest]/gain_table[nearest]
+    end
+    alter @iac[pwl] = [ 0 0 10p 0 15p $&i_kick 35p $&i_kick 40p 0 ]
+    tran 2p $&t_loop_stop 0 $&h_max
+    let half = 0.5*v(vdd)
+    foreach side ckp ckn
+      foreach from $&t_loop_early $&t_loop_read
+        let r1 = 0
+        let f40 = 0
+        let r41 = 0
+        meas tran r1 when v($side)=half rise=1 from=$from > /dev/null
+        meas tran f40 when v($side)=half fall=40 from=$&r1 > /dev/null
+        meas tran r41 when v($side)=half rise=41 from=$from > /dev/null
+        if (r1 le $from) or (f40 le r1) or (r41 le f40) or (r41 ge $&t_loop_stop)
+          set duty_ok = 0
+          set read_ok = 0
+          echo "band $&pcode vctrl $&plock: $side duty not measured over 40 periods from $from s"
+        else
+          set read_ok = 1
+          let duty = ((f40 - r1) - 39*(r41 - r1)/40)/((r41 - r1)/40)*100
+          echo "band $&pcode vctrl $&plock: $side duty $&duty % over 40 periods from $from s"
+        end
+      end
+      if $read_ok
+        let low = $duty_min
+        let high = $duty_max
+        if duty lt low
+          set duty_min = "$&duty"
+        end
+        if duty gt high
+          set duty_max = "$&duty"
+        end
       end
     end
-    if $read_ok
-      let low = $duty_min
-      let high = $duty_max
-      if duty lt low
-        set duty_min = "$&duty"
-      end
-      if duty gt high
-        set duty_max = "$&duty"
-      end
-    end
+    destroy all
   end
-  destroy all
+  let t = t + 1
 end
 if $duty_ok
   echo "ck_duty_min_pct = $duty_min"

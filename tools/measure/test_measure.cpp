@@ -1143,6 +1143,31 @@ void test_bands()
               succeeded(three) && near(figure(three, "overlap_min_pct"), 5.0, 1e-6), describe(three));
     }
 
+    // uneven points as the oscillator bench reads them: ends only, and ends with the grid steps round 4.00 GHz,
+    // written out of VCTRL order
+    const std::string ends = "10 0.4 4.046e9 0.8 0.3e-12 5e-3 50 50\n10 1.3 3.913e9 0.8 0.3e-12 5e-3 50 50\n";
+    const std::string refined = "9 0.4 4.07e9 0.8 0.3e-12 5e-3 50 50\n9 1.3 3.935e9 0.8 0.3e-12 5e-3 50 50\n"
+                                "9 0.85 4.0057e9 0.8 0.3e-12 5e-3 50 50\n9 1 3.979e9 0.8 0.3e-12 5e-3 50 50\n";
+    for (const auto& [name, text] : {std::pair<std::string, std::string>{"refined band first", refined + ends},
+                                     {"ends-only band first", ends + refined}}) {
+        const Run uneven = run({"bands", write_text("bands_uneven.txt", header + text)});
+        check("bands: uneven points give the preset on the single step that crosses 4.00 GHz, " + name,
+              succeeded(uneven) && figure(uneven, "preset_4g00_code") == 9 &&
+                  near(figure(uneven, "lock_4g00_vctrl_v"), 0.85 + 0.0057 / (0.0267 / 0.15), 1e-6) &&
+                  near(figure(uneven, "kvco_4g00_mhz_per_v"), -26.7 / 0.15, 1e-3),
+              describe(uneven));
+        check("bands: uneven points give the gain range and margin over every segment, " + name,
+              succeeded(uneven) && near(figure(uneven, "kvco_max_mhz_per_v"), -64.3 / 0.45, 1e-3) &&
+                  near(figure(uneven, "kvco_min_mhz_per_v"), -26.7 / 0.15, 1e-3) &&
+                  near(figure(uneven, "margin_4g00_pct"), 0.065 / 4.00 * 100, 1e-6),
+              describe(uneven));
+    }
+    const std::string repeat = "9 0.85 4.0057e9 0.8 0.3e-12 5e-3 50 50\n";
+    check_failure("bands: a repeated VCTRL point fails",
+                  {"bands", write_text("bands_repeat.txt", header + refined + repeat + ends)});
+    check_failure("bands: a garbled VCTRL fails",
+                  {"bands", write_text("bands_garbled.txt", header + ends + "9 0.4 4.07e9 0.8 0.3e-12 5e-3 50 50\n"
+                                                                          "9 0.8S 4.0057e9 0.8 0.3e-12 5e-3 50 50\n")});
     check_failure("bands: a band with one VCTRL point fails", {"bands", case_file("bands_one_point.txt")});
     check_failure("bands: a missing cvctrl column fails", {"bands", case_file("bands_no_cvctrl.txt")});
     check_failure("bands: a missing duty column fails",
