@@ -170,8 +170,12 @@ top_instance() {
 # smaller deck converges. The settling deck's first pass holds it too: at ff -40 C that pass fell back to
 # the transient, which left IB_PUMP at 0.52 V against 0.70 V, and the weak pump let the offset grow from
 # 0.53 to 1.1 ns over the first 60 cycles before the loop slipped for 200 more (settling run, ff -40 C,
-# commit 452366d).
+# commit 452366d). The source's mirror gate pg holds as much, and the fallback left it at 0.90 V against
+# 0.63 V (ff -40 C) and 1.02 against 0.71 V (ss 125 C), so the source was nearly off, the sink pulled DUMMY
+# to 0.05 V while HOLD steered both currents into it, and the first UP pulse then shared VCTRL with the
+# sink's drain and took it from 0.85 to 0.07 V (transistor run, ff -40 C). Both gates are held.
 pump_gate=""
+pump_source_gate=""
 
 # A set of whole decks shares one operating point, held at op_point when that is set, and each deck then
 # starts VCTRL, the filter and DUMMY at its own voltage by .ic. The whole deck's operating point falls back
@@ -244,6 +248,7 @@ cload clk_out 0 200f
 *op vop_hold x1.vctrl 0 ${op_point:-$vhold}
 *op vop_dummy x1.dummy 0 ${op_point:-$vhold}
 $([ -z "$pump_gate" ] || echo "*op vop_pump_gate x1.ib_pump 0 $pump_gate")
+$([ -z "$pump_source_gate" ] || echo "*op vop_pump_source_gate x1.xpump.pg 0 $pump_source_gate")
 
 .save v(x1.ref) v(x1.div) v(x1.vctrl) v(x1.vpreset) v(clk_out) v(lp) v(ln) i(vsupply) $extra
 .tran 5p ${stop_ns}n 0 ${step_ps}p uic
@@ -391,6 +396,7 @@ xdiv2 vdd 0 div_bar div bench_inv
 *op vop_hold vctrl 0 $vhold
 *op vop_dummy dummy 0 $vhold
 $([ -z "$pump_gate" ] || echo "*op vop_pump_gate ib_pump 0 $pump_gate")
+$([ -z "$pump_source_gate" ] || echo "*op vop_pump_source_gate xpump.pg 0 $pump_source_gate")
 
 .save v(ref) v(div) v(vctrl) v(phase) v(vpreset)
 * The step is held to 10 ps. At 50 ps the detector's pulses moved by a few ps from cycle to cycle, and
@@ -546,7 +552,10 @@ EOF
     account pump_gate_op
     pump_gate=$(awk '$2 == "v(ib_pump)" { print $4; found = 1 } END { if (!found) exit 1 }' pump_gate.start) \
         || fail "no IB_PUMP in pump_gate.start; see pump_gate_op.log"
-    echo "IB_PUMP $pump_gate V at the operating point of bias, pump, buffer and filter"
+    pump_source_gate=$(awk '$2 == "v(xpump.pg)" { print $4; found = 1 } END { if (!found) exit 1 }' pump_gate.start) \
+        || fail "no source mirror gate in pump_gate.start; see pump_gate_op.log"
+    echo "IB_PUMP $pump_gate V and the source's mirror gate $pump_source_gate V at the operating point of bias," \
+        "pump, buffer and filter"
 }
 
 run_whole() {

@@ -278,3 +278,5 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The whole tt loop with IB_PUMP held at the start (commit af23b71, pump be54242, 103 and 99 cycles) ends with the offset settled (span 3.95 and 2.91 ps) but VCTRL still moving on the R1 C1 tail (span 2.37 and 4.05 mV against 2 mV), so lock_tt reads 0 at those lengths. Power 25.66 mW. 45.0 CPU minutes.
 - The whole deck puts the lock points at 0.814 and 0.850 V at ss and about 0.849 and 0.832 V at ff, against presets of 0.808 and 0.874 V and 0.823 and 0.840 V from the oscillator bench, which holds VCTRL stiffly.
 - The whole loop at ss 125 C with the source-cascode pump (`make loop CORNER=ss` at commit e929134, whose loop bench still started from the operating point's fallback with IB_PUMP near 0.31 V) did not lock. VCTRL held 0.79 to 0.83 V for the first 680 ns, then fell to about 0.3 V by 1.1 us, and both ratios slipped cycles over the last 32 (VCTRL 0.19 to 0.38 V, CLK_OUT 792 and 826 edges against 775 and 806). The slow rise of the pump's mirror gate through the first microsecond is the likely cause, not confirmed, since the run saved no pump node. The same run at ff was stopped unfinished. Both whole runs were started again on the bench with IB_PUMP held at the start.
+- The settling run's first pass fell back to the transient at ff -40 C, which left IB_PUMP at 0.52 V against the 0.70 V that bias, pump, buffer and filter alone converge to, because only the whole deck's first pass held the mirror gate. The weak pump let the offset grow from 0.53 to 1.1 ns over the first 60 cycles, and the loop then slipped for about 200 cycles and first held the lock rule at cycle 320 (settling run, ff -40 C, commit 452366d, schematic). Fix: the settling deck's first pass holds IB_PUMP as the whole deck's does. The ff settling run then holds the rule from cycles 211 and 206, settles over the last 32 of 240 cycles (offset span 0.83 and 0.34 ps, VCTRL span 0.26 and 0.11 mV at 0.860 and 0.842 V), and the transistor runs count 25 and 26 and correct (decay 0.713 and 0.678 a cycle, drift 0.083 and 0.287 ps a cycle). 83.4 CPU minutes at a load of about 8 on 8 cores (loop bench, ff -40 C, `LOOP_CYCLES=240` on the bench of commit 6cfaf6f, schematic). The transistor runs now take the fit's operating point, whose fallback alone took 7.4 CPU minutes a set at ff.
+- At ff the first detector event after HOLD fell moved VCTRL far more than the pump's charge gives. In the transistor runs above, VCTRL read before the second detector edge was 0.551 and 0.541 V against 0.853 and 0.835 V before the first, after a 0.75 ns lead, and in the settling run the first events took VCTRL from 0.885 to 0.40 V within four cycles, after which the loop slipped cycles until about cycle 120. A 45 ns rerun of the ratio 25 transistor run that saved the pump's nodes showed the cause in the bench's start (ff -40 C, schematic). The source's mirror gate pg holds about 120 pF, as IB_PUMP does, and the operating point's fallback left it at 0.90 V against the 0.63 V at which bias, pump, buffer and filter converge (1.02 against 0.71 V in the whole deck at ss 125 C). The source was nearly off, with its drain at 0.23 V, so while HOLD steered both currents into DUMMY the sink pulled DUMMY and its own drain to 0.05 V. The first UP pulse then shared VCTRL with that drain and took it from 0.85 to 0.07 V. Fix: every first pass holds pg as well as IB_PUMP at the small deck's values. The whole-loop runs at ss and ff that had started on the old bench were stopped.
