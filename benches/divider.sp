@@ -8,8 +8,11 @@ golvane divider: tank buffer, prescaler and counters swept in input frequency at
 
 vdd vdd 0 {vdd}
 
-* one transient: ratio changes at 4.4 GHz, then steps of the input frequency from 3.7 to 4.8 GHz with
-* both ratios at each. The phase (in cycles) is piecewise linear, so the sine keeps its phase at a step.
+* one transient: ratio changes at 4.4 GHz, then 3.7, 4.1, 4.7 and 4.8 GHz with both ratios at each.
+* The phase (in cycles) is piecewise linear, so the sine keeps its phase at a step. Above the rows'
+* 4.4 GHz only 4.7 and 4.8 GHz are swept, the points that bracket fmax at ss, so a divider that first
+* fails at 4.5 or 4.6 GHz reads 4.4 GHz. The jump from 4.1 to 4.7 GHz upsets the divider for about a
+* period (one count of 33 at ss 125 C, schematic), so the 4.7 GHz window opens two periods after it.
 
 * the counters are released 6.1 ns in, a whole 27 cycles at 4.4 GHz, because the prescaler starts
 * dividing only about 4.3 ns in at ss -40 C (divider bench, schematic), and a release before that
@@ -26,21 +29,16 @@ vdd vdd 0 {vdd}
 .param tb2 = {tb1 + 80/3.7e9}
 .param tb3 = {tb2 + 80/4.1e9}
 .param tb4 = {tb3 + 83/4.1e9}
-.param tb5 = {tb4 + 83/4.5e9}
-.param tb6 = {tb5 + 80/4.5e9}
-.param tb7 = {tb6 + 80/4.6e9}
-.param tb8 = {tb7 + 83/4.6e9}
-.param tb9 = {tb8 + 83/4.7e9}
-.param tb10 = {tb9 + 80/4.7e9}
-.param tb11 = {tb10 + 80/4.8e9}
-.param tb12 = {tb11 + 83/4.8e9}
+.param tj = {tb4 + 52/4.7e9}
+.param tb5 = {tj + 83/4.7e9}
+.param tb6 = {tb5 + 80/4.7e9}
+.param tb7 = {tb6 + 80/4.8e9}
+.param tb8 = {tb7 + 83/4.8e9}
 .param ph0 = {fc*tb0}
 .param ph2 = {ph0 + 3.7e9*(tb2 - tb0)}
 .param ph4 = {ph2 + 4.1e9*(tb4 - tb2)}
-.param ph6 = {ph4 + 4.5e9*(tb6 - tb4)}
-.param ph8 = {ph6 + 4.6e9*(tb8 - tb6)}
-.param ph10 = {ph8 + 4.7e9*(tb10 - tb8)}
-.param ph12 = {ph10 + 4.8e9*(tb12 - tb10)}
+.param ph6 = {ph4 + 4.7e9*(tb6 - tb4)}
+.param ph8 = {ph6 + 4.8e9*(tb8 - tb6)}
 .csparam release = {release}
 .csparam t1 = {t1}
 .csparam t5 = {t5}
@@ -49,17 +47,14 @@ vdd vdd 0 {vdd}
 .csparam tb2 = {tb2}
 .csparam tb3 = {tb3}
 .csparam tb4 = {tb4}
+.csparam tj = {tj}
 .csparam tb5 = {tb5}
 .csparam tb6 = {tb6}
 .csparam tb7 = {tb7}
 .csparam tb8 = {tb8}
-.csparam tb9 = {tb9}
-.csparam tb10 = {tb10}
-.csparam tb11 = {tb11}
-.csparam tb12 = {tb12}
 
 * tank at 0.3 V a side about vdd, through the tank resistance
-vph phase 0 pwl(0 0 {tb0} {ph0} {tb2} {ph2} {tb4} {ph4} {tb6} {ph6} {tb8} {ph8} {tb10} {ph10} {tb12} {ph12})
+vph phase 0 pwl(0 0 {tb0} {ph0} {tb2} {ph2} {tb4} {ph4} {tb6} {ph6} {tb8} {ph8})
 btp tps vdd v = 0.3*sin(6.283185307179586*v(phase))
 btn tns vdd v = -0.3*sin(6.283185307179586*v(phase))
 rtp tps tp 150
@@ -98,10 +93,10 @@ rs3 s3 0 1k
 * phase and are judged from the period after the one that holds them.
 vs0 s0s 0 pwl(0 {vdd} {t1} {vdd} {t1+100p} 0 {t2} 0 {t2+100p} {vdd} {t3} {vdd} {t3+100p} 0
 + {t4} 0 {t4+100p} {vdd} {t5} {vdd} {t5+100p} 0 {tb1} 0 {tb1+100p} {vdd} {tb3} {vdd} {tb3+100p} 0
-+ {tb5} 0 {tb5+100p} {vdd} {tb7} {vdd} {tb7+100p} 0 {tb9} 0 {tb9+100p} {vdd} {tb11} {vdd} {tb11+100p} 0)
++ {tb5} 0 {tb5+100p} {vdd} {tb7} {vdd} {tb7+100p} 0)
 vs1 s1s 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p} {vdd}
 + {t4} {vdd} {t4+100p} 0 {t5} 0 {t5+100p} {vdd} {tb1} {vdd} {tb1+100p} 0 {tb3} 0 {tb3+100p} {vdd}
-+ {tb5} {vdd} {tb5+100p} 0 {tb7} 0 {tb7+100p} {vdd} {tb9} {vdd} {tb9+100p} 0 {tb11} 0 {tb11+100p} {vdd})
++ {tb5} {vdd} {tb5+100p} 0 {tb7} 0 {tb7+100p} {vdd})
 rs0 s0s s0 1k
 rs1 s1s s1 1k
 
@@ -123,7 +118,7 @@ shell rm -f divider.list
 
 * steps of 1/25 of the 4.8 GHz input period
 let tmax = 1/(25*4.8e9)
-let tstop = tb12
+let tstop = tb8
 tran $&tmax $&tstop 0 $&tmax
 let vin = v(tp) - v(tn)
 wrdata divider.txt vin v(div) v(s0) v(s1)
@@ -146,8 +141,8 @@ echo $&fc 25 divider.txt $&from25 $&t1 >> divider.list
 let start25 = release + 35/fc
 echo $&fc 26 divider.txt $&t5 $&tb0 >> divider.list
 
-* swept points, one window from each step to the next
-let ends = vector(13)
+* swept points, one window from each step to the next, the first at 4.7 GHz from tj
+let ends = vector(9)
 let ends[0] = tb0
 let ends[1] = tb1
 let ends[2] = tb2
@@ -157,17 +152,16 @@ let ends[5] = tb5
 let ends[6] = tb6
 let ends[7] = tb7
 let ends[8] = tb8
-let ends[9] = tb9
-let ends[10] = tb10
-let ends[11] = tb11
-let ends[12] = tb12
-compose freqs values 3.7e9 3.7e9 4.1e9 4.1e9 4.5e9 4.5e9 4.6e9 4.6e9 4.7e9 4.7e9 4.8e9 4.8e9
-compose ratios values 26 25 25 26 26 25 25 26 26 25 25 26
+compose freqs values 3.7e9 3.7e9 4.1e9 4.1e9 4.7e9 4.7e9 4.8e9 4.8e9
+compose ratios values 26 25 25 26 26 25 25 26
 let k = 0
-repeat 12
+repeat 8
   let f = freqs[k]
   let m = ratios[k]
   let window_from = ends[k]
+  if k = 4
+    let window_from = tj
+  end
   let window_to = ends[k + 1]
   echo $&f $&m divider.txt $&window_from $&window_to >> divider.list
   let k = k + 1

@@ -33,15 +33,25 @@ jobs=${SPUR_JOBS:-1}
 fref=160e6
 ratio=25
 # Each run is a whole number of reference periods, so that its end state starts the next run at the
-# same phase of the reference. Six cycles settle the start, and the last 16 are judged.
+# same phase of the reference. The first run settles nine cycles from the operating point, and the last
+# five of every run are judged. A run from the end of the one before needs no settling, because the
+# restart leaves the edge offset and VCTRL where they were.
 period_ns=6.25
-settle=6
-cycles=16
-stop_ns=$(awk -v p=$period_ns -v n=$((settle + cycles + 1)) 'BEGIN { print p * n }')
-record_ns=$(awk -v p=$period_ns -v n=$settle 'BEGIN { print p * n - 2.5 }')
-# a point whose edge offset still moves by more than 1 ps over the window runs on from its end state
-steady_ps=1
-runs=${SPUR_RUNS:-6}
+settle=9
+cycles=5
+run_ns() { awk -v p=$period_ns -v n=$(($1 + cycles + 1)) 'BEGIN { print p * n }'; }
+record_ns() { awk -v p=$period_ns -v n=$1 'BEGIN { t = p * n - 2.5; print (t > 0 ? t : 0) }'; }
+first_ns=$(run_ns $settle)
+next_ns=$(run_ns 0)
+# The settle rules are rates: 1 ps for the hold rule, and 20 ps and 2 mV for the judged bounds, each
+# over 15 cycles, scaled here to the window's 4.
+rate() { awk -v r="$1" -v n=$cycles 'BEGIN { print r * (n - 1) / 15 }'; }
+steady_ps=$(rate 1)
+bound_ps=$(rate 20)
+bound_mv=$(rate 2)
+# a point whose edge offset still moves by more than steady_ps over the window runs on from its end
+# state, up to 19 more runs (114 cycles)
+runs=${SPUR_RUNS:-20}
 
 # The largest gain magnitude of the table, over every corner and temperature, with the run that measured
 # it: the rest of its row, or else the comment line that names the row's corner.
@@ -91,7 +101,10 @@ preset() {
 }
 
 deck() {
-    local mode=$1 vlock=$2 name=$3 phase=${4:-0}
+    local mode=$1 vlock=$2 name=$3 phase=${4:-0} settling=${5:-0}
+    local stop_ns record
+    stop_ns=$(run_ns "$settling")
+    record=$(record_ns "$settling")
     cat <<EOF
 golvane reference spur, lock at VCTRL $vlock V, corner $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
@@ -188,7 +201,7 @@ EOF
 
 .save v(ref) v(div) v(vctrl) v(phase)
 * A 50 ps step limit leaves about 1 mV of numerical wander on VCTRL from cycle to cycle, 20 ps none.
-.tran 10p ${stop_ns}n ${record_ns}n 20p uic
+.tran 10p ${stop_ns}n ${record}n 20p uic
 
 .control
 set num_threads=1
@@ -228,8 +241,8 @@ lock_of() {
 
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# Operating point in lock, then runs of the whole length, each from the end of the one before, until
-# the edge offset holds within 1 ps over the window.
+# Operating point in lock, then a first run that settles and runs without settling, each from the end
+# of the one before, until the edge offset holds within steady_ps over the window.
 settle_point() {
     local point=$1 phase=$2 name run lock span
     name=spur_$(tag "$point")
@@ -241,7 +254,7 @@ settle_point() {
         END { exit !(v > 0.6 && v < 1.1 && up != "" && up < vdd / 2 && dn != "" && dn < vdd / 2) }' "$name.start" \
         || { echo "the operating point has VPRESET off 0.6 to 1.1 V or a pump switch on; see $name.start"; return 1; }
     for run in $(seq 1 "$runs"); do
-        deck tran "$point" "${name}_$run" > "${name}_$run.sp"
+        deck tran "$point" "${name}_$run" 0 "$([ "$run" = 1 ] && echo $settle || echo 0)" > "${name}_$run.sp"
         cp "$name.start" "${name}_$run.start"
         simulate "${name}_$run" || { echo "ngspice failed in run $run; see ${name}_$run.log"; return 1; }
         [ -s "${name}_$run.txt" ] && [ -s "${name}_$run.end" ] || { echo "run $run wrote no data; see ${name}_$run.log"; return 1; }
@@ -308,7 +321,7 @@ for point in $points; do
     drift=$(sed -n 's/^offset_drift_ps = //p' <<<"$lock")
     [ -n "$offset" ] && [ -n "$offset_span" ] && [ -n "$vctrl_span" ] && [ -n "$drift" ] \
         || fail "no lock figures at $point V"
-    awk -v a="$offset_span" -v b="$vctrl_span" 'BEGIN { exit !(a < 20 && b < 2) }' \
+    awk -v a="$offset_span" -v b="$vctrl_span" -v la=$bound_ps -v lb=$bound_mv 'BEGIN { exit !(a < la && b < lb) }' \
         || fail "not settled at $point V after $(cat "$name.runs") runs: offset span $offset_span ps, drift $drift ps," \
             "sampled VCTRL span $vctrl_span mV"
 
@@ -322,7 +335,8 @@ for point in $points; do
     phase_end=$(awk '$2 == "v(phase)" { print $4; exit }' "$name.end")
     [ -n "$phase_end" ] || fail "no divided phase in $name.end"
     echo "point $point V: spur $dbc dBc, ripple $ripple mV peak to peak, edge offset up to $offset ps" \
-        "(span $offset_span ps, VCTRL span $vctrl_span mV) in $(cat "$name.runs") of up to $runs runs of $stop_ns ns"
+        "(span $offset_span ps, VCTRL span $vctrl_span mV) in $(cat "$name.runs") of up to $runs runs" \
+        "($first_ns ns, then $next_ns ns each)"
     echo "point $point V ends at the divided phase $(awk -v p="$phase_end" -v f=$fref 'BEGIN { printf "%.3f", p / f * 1e12 }') ps"
     echo "spur_dbc_$(tag "$point") = $dbc"
     worst=$(awk -v a="$worst" -v b="$dbc" 'BEGIN { print (a == "" || b + 0 > a + 0) ? b : a }')
