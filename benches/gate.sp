@@ -43,26 +43,26 @@ cw_vpreset vpreset 0 20f
 * smooth steps rather than pwl corners, which stall trap integration while the tank runs
 .func step(t0) {0.5*(1+tanh((time-t0)/25p))}
 
-* out_en sweep: opening k at 100 ns + k*(16 + 1/24) periods, closing 7 periods later, so
+* out_en sweep: opening k at 81 ns + k*(16 + 1/24) periods, closing 7 periods later, so
 * that 24 openings and 24 closings each step through one period in 1/24 of it. The output
 * follows OUT_EN by up to 7.4 periods (ss -40 C), so each closing lasts 9 periods.
-.func at(k) {100n + k*(16 + 1/24)*v(per)*1n}
+.func at(k) {81n + k*(16 + 1/24)*v(per)*1n}
 .func open(k) {step(at(k)) - step(at(k) + 7*v(per)*1n)}
 * reference loss after the bisection: a last opening, dropped after 8 periods while the
 * oscillator runs on; clear is set 8 periods later and the oscillator and bias stop 6 periods
 * after that
 .func loss(n) {v(tl)*1n + n*v(per)*1n}
 
-* the bias starts at its operating point and the oscillator and buffers are enabled at 5 ns.
-* Clear is released 75 ns later, once the tank and the buffers' duty cycle loops have settled
-* (the sequencer waits 100 ns).
+* the bias starts at its operating point and the oscillator and buffers are enabled at 1 ns.
+* Clear is released at 69 ns and the sweep starts at 81 ns, 60 ns after the tank starts, once
+* the tank and the buffers' duty cycle loops have settled (the sequencer waits 100 ns).
 ben_bias bsrc 0 v = {vdd}*(1 - step(loss(22)))
 rbias bsrc en_bias 500
 cw_en_bias en_bias 0 10f
-ben esrc 0 v = {vdd}*(step(5n) - step(loss(22)))
+ben esrc 0 v = {vdd}*(step(1n) - step(loss(22)))
 ren esrc en 500
 cw_en en 0 10f
-bclr csrc 0 v = {vdd}*(1 - step(80n) + step(loss(16)))
+bclr csrc 0 v = {vdd}*(1 - step(69n) + step(loss(16)))
 rclr csrc clear 500
 cw_clear clear 0 10f
 bout osrc 0 v = {vdd}*(open(0) + open(1) + open(2) + open(3) + open(4) + open(5) + open(6) + open(7)
@@ -72,11 +72,9 @@ bout osrc 0 v = {vdd}*(open(0) + open(1) + open(2) + open(3) + open(4) + open(5)
 rout osrc out_en 500
 cw_out_en out_en 0 10f
 
-* pulses of 0.1 ns and 1 mA into one side 20, 40 and 60 ns after the enable stand for the
-* noise that starts the tank
-istart1 tp 0 pulse(0 1m 25n 50p 50p 0.1n 1)
-istart2 tp 0 pulse(0 1m 45n 50p 50p 0.1n 1)
-istart3 tp 0 pulse(0 1m 65n 50p 50p 0.1n 1)
+* a pulse of 0.1 ns and 1 mA into one side 20 ns after the enable, once the tail is up, stands
+* for the noise that starts the tank
+istart tp 0 pulse(0 1m 21n 50p 50p 0.1n 1)
 
 xcoil tp tn vdd coil
 xosc vdd vss tp tn vctrl b0 b1 b2 b3 en ib osc
@@ -108,31 +106,31 @@ set wr_vecnames
 
 * the operating point must have found the bias in its conducting state, steady before the
 * oscillator's enable
-stop when time > 4.5n
+stop when time > 0.9n
 run
 let ib_early = 0
 let ib_late = 0
-meas tran ib_early find v(ib_buf) at=1n > /dev/null
-meas tran ib_late find v(ib_buf) at=4.5n > /dev/null
+meas tran ib_early find v(ib_buf) at=0.2n > /dev/null
+meas tran ib_late find v(ib_buf) at=0.9n > /dev/null
 if (ib_late lt 0.3) or (abs(ib_late - ib_early) gt 0.005)
-  echo "error: the bias is not up and steady, ib_buf $&ib_early V at 1 ns and $&ib_late V at 4.5 ns"
+  echo "error: the bias is not up and steady, ib_buf $&ib_early V at 0.2 ns and $&ib_late V at 0.9 ns"
   quit 1
 end
 delete all
 
 * the period from 36 periods of ckn just ahead of the sweep, with the tank settled
-stop when time > 98n
+stop when time > 79n
 resume
 delete all
 let supply = v(vdd)[0]
 let half = supply/2
 let tck1 = 0
 let tck2 = 0
-meas tran tck1 when v(ckn)=half rise=1 from=88n > /dev/null
-meas tran tck2 when v(ckn)=half rise=37 from=88n > /dev/null
+meas tran tck1 when v(ckn)=half rise=1 from=69n > /dev/null
+meas tran tck2 when v(ckn)=half rise=37 from=69n > /dev/null
 let period = (tck2 - tck1) / 36
-if (tck1 le 88n) or (tck2 le tck1) or (tck2 gt 98n)
-  echo "error: ckn has no 36 whole periods between 88 and 98 ns"
+if (tck1 le 69n) or (tck2 le tck1) or (tck2 gt 79n)
+  echo "error: ckn has no 36 whole periods between 69 and 79 ns"
   quit 1
 end
 let per_ns = period*1e9
@@ -142,7 +140,7 @@ echo "freq_ghz = $&freq_ghz"
 
 * sweep, up to the second clock edge after its last closing
 let sweep_step = (16 + 1/24)*period
-let last_close = 100n + 23*sweep_step + 7*period
+let last_close = 81n + 23*sweep_step + 7*period
 let t_pause = last_close + 3.5*period
 stop when time > $&t_pause
 resume
@@ -151,10 +149,10 @@ delete all
 * both buffer outputs over 40 periods from 10 ns ahead of the sweep
 let ckp_swing = 0
 let ckn_swing = 0
-meas tran ckp_hi max v(ckp) from=90n to=100n > /dev/null
-meas tran ckp_lo min v(ckp) from=90n to=100n > /dev/null
-meas tran ckn_hi max v(ckn) from=90n to=100n > /dev/null
-meas tran ckn_lo min v(ckn) from=90n to=100n > /dev/null
+meas tran ckp_hi max v(ckp) from=71n to=81n > /dev/null
+meas tran ckp_lo min v(ckp) from=71n to=81n > /dev/null
+meas tran ckn_hi max v(ckn) from=71n to=81n > /dev/null
+meas tran ckn_lo min v(ckn) from=71n to=81n > /dev/null
 let ckp_swing = (ckp_hi - ckp_lo)/supply*100
 let ckn_swing = (ckn_hi - ckn_lo)/supply*100
 echo "ckp_swing_pct = $&ckp_swing"
@@ -162,21 +160,30 @@ echo "ckn_swing_pct = $&ckn_swing"
 let ckp_r = 0
 let ckp_f = 0
 let ckp_e = 0
-meas tran ckp_r when v(ckp)=half rise=1 from=90n > /dev/null
+meas tran ckp_r when v(ckp)=half rise=1 from=71n > /dev/null
 meas tran ckp_f when v(ckp)=half fall=40 from=$&ckp_r > /dev/null
-meas tran ckp_e when v(ckp)=half rise=41 from=90n > /dev/null
+meas tran ckp_e when v(ckp)=half rise=41 from=71n > /dev/null
 let ckp_duty_pct = ((ckp_f - ckp_r) - 39*(ckp_e - ckp_r)/40)/((ckp_e - ckp_r)/40)*100
-if (ckp_r le 90n) or (ckp_f le ckp_r) or (ckp_e le ckp_f)
+if (ckp_r le 71n) or (ckp_f le ckp_r) or (ckp_e le ckp_f)
   echo "error: ckp duty not measured"
   quit 1
 end
 echo "ckp_duty_pct = $&ckp_duty_pct"
 
-* power while the fifth opening's output runs, and idle once it has stopped, ahead of the next
-* opening's output
-let t_open = 100n + 4*sweep_step + 7.5*period
+* power over four periods of the fifth opening's output, from three quarters of a period after
+* its first rising edge, and idle once it has stopped, ahead of the next opening's output. The
+* output follows OUT_EN by 3 to 8 periods over the corners, so a window fixed to OUT_EN would
+* take in part of the stop at the fast corners.
+let t_src = 81n + 4*sweep_step
+let t_on = 0
+meas tran t_on when v(clk_out)=half rise=1 from=$&t_src > /dev/null
+if (t_on le t_src) or (t_on gt t_src + 8*period)
+  echo "error: no output after the fifth opening"
+  quit 1
+end
+let t_open = t_on + 0.75*period
 let t_shut = t_open + 4*period
-let t_idle = 100n + 4*sweep_step + 15*period
+let t_idle = t_src + 15*period
 let t_idle_end = t_idle + 3*period
 let ibuf = 1
 let igate_on = 1
@@ -207,7 +214,7 @@ let case_d = vector(24)
 let k = 0
 while k lt 48
   let kk = floor(k/2)
-  let t_src = 100n + kk*sweep_step
+  let t_src = 81n + kk*sweep_step
   if k ne 2*kk
     let t_src = t_src + 7*period
   end
@@ -293,7 +300,7 @@ let b_e = b_e - 1p
 let a_d = a_d + 1p
 let b_d = b_d - 1p
 
-* bisection. Each step places an enable ten CK periods after the last disable and a disable
+* bisection. Each step places an enable nine CK periods after the last disable and a disable
 * six periods after the enable, each at the middle of its bracket ahead of a CK edge predicted
 * from the six edges before the step's pause, and halves both brackets by the cases found.
 * Every step has the same history, so the prediction's small error is the same in each. The
@@ -329,7 +336,7 @@ while ((a_e - b_e) gt bracket) or ((a_d - b_d) gt bracket)
     end
     if k eq 0
       let lead = (a_e + b_e)/2
-      let gap = 10*period
+      let gap = 9*period
     else
       let lead = (a_d + b_d)/2
       let gap = 6*period
@@ -399,8 +406,8 @@ if (src_ae eq 0) or (src_be eq 0) or (src_ad eq 0) or (src_bd eq 0)
 end
 echo "bisection_steps = $&steps"
 
-* reference loss 10 periods after the last disable, then the oscillator's stop
-let t_loss = edge_prev + 10*period
+* reference loss 9 periods after the last disable, then the oscillator's stop
+let t_loss = edge_prev + 9*period
 let tl_ns = t_loss*1e9
 alter vtl dc = tl_ns
 let t_end = t_loss + 22*period + 1.2n
