@@ -1,17 +1,17 @@
 .control
 set num_threads=1
 save v(vctrl) v(dummy) i(vq) i(vib)
-tran 10p 510n 0 20p
+tran 10p 507n 0 20p
 rusage time
 let last = time[length(time) - 1]
-if last lt 509n
+if last lt 506.9n
   echo "error: transient stopped at $&last s"
   quit 1
 end
 let failed = 0
 
 * the pump's design current, ten times its reference from the bias block
-meas tran ib avg i(vib) from=10n to=510n
+meas tran ib avg i(vib) from=10n to=507n
 let icp = 10*ib
 let icp_ua = icp*1e6
 echo "icp_ua = $&icp_ua"
@@ -91,8 +91,8 @@ while k < 81
 end
 
 let t1 = 3n + 9*6.25n - 2.5n
-meas tran gap_high max gap from=$&t1 to=510n
-meas tran gap_low min gap from=$&t1 to=510n
+meas tran gap_high max gap from=$&t1 to=507n
+meas tran gap_low min gap from=$&t1 to=507n
 let dummy_peak_mv = max(abs(gap_high), abs(gap_low))*1e3
 
 if failed = 1
