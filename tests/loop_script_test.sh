@@ -56,7 +56,7 @@ expect_failure "run length that is not a count" "not a count" \
 # middle point near the lock, and starts at its own point. A stand-in ngspice that gives the pump bias its
 # operating point and fails every other deck stops the bench after the fit decks are written.
 mkdir -p "$work/bin"
-printf '#!/bin/sh\n[ "$2" = pump_gate_op.sp ] || exit 1\nprintf ".ic v(ib_pump) = 0.6\\n" > pump_gate.start\n' > "$work/bin/ngspice"
+printf '#!/bin/sh\n[ "$2" = pump_gate_op.sp ] || exit 1\nprintf ".ic v(ib_pump) = 0.6\\n.ic v(xpump.pg) = 1.2\\n" > pump_gate.start\n' > "$work/bin/ngspice"
 chmod +x "$work/bin/ngspice"
 fit_points() {
     for deck in "$work/run"/fit_25_?.sp; do
@@ -69,11 +69,12 @@ expect_failure "two-run form with a failing ngspice" "ngspice run failed" \
 points=$(fit_points)
 held=$(grep -l '^\*op vop_hold x1.vctrl 0 0.92$' "$work/run"/fit_25_?.sp 2>/dev/null | wc -l)
 gate=$(grep -l '^\*op vop_pump_gate x1.ib_pump 0 0.6$' "$work/run"/fit_25_?.sp 2>/dev/null | wc -l)
-if [ "$points" = "0.40 0.82 0.92 1.02 1.30" ] && [ "$held" = 5 ] && [ "$gate" = 5 ]; then
-    echo "pass: fit decks at 0.40, 0.82, 0.92, 1.02 and 1.30 V for the tt preset at 0.873 V, each held at 0.92 V with IB_PUMP"
+source_gate=$(grep -l '^\*op vop_pump_source_gate x1.xpump.pg 0 1.2$' "$work/run"/fit_25_?.sp 2>/dev/null | wc -l)
+if [ "$points" = "0.40 0.82 0.92 1.02 1.30" ] && [ "$held" = 5 ] && [ "$gate" = 5 ] && [ "$source_gate" = 5 ]; then
+    echo "pass: fit decks at 0.40, 0.82, 0.92, 1.02 and 1.30 V for the tt preset at 0.873 V, each held at 0.92 V with both mirror gates"
     passed=$((passed + 1))
 else
-    echo "FAIL: fit decks at '$points' V, $held held at 0.92 V and $gate with IB_PUMP held, for the tt preset at 0.873 V"
+    echo "FAIL: fit decks at '$points' V, $held held at 0.92 V, $gate with IB_PUMP and $source_gate with pg held, for the tt preset at 0.873 V"
     failed=$((failed + 1))
 fi
 sed 's/^tt 25 8 0.873 /tt 25 8 1.25 /' benches/loop_presets.txt > "$work/presets_high.txt"
@@ -89,11 +90,14 @@ else
     failed=$((failed + 1))
 fi
 
-# a pump bias operating point without IB_PUMP
+# a pump bias operating point without IB_PUMP, then without pg
 mkdir -p "$work/nogate"
 printf '#!/bin/sh\n[ "$2" = pump_gate_op.sp ] || exit 1\nprintf ".ic v(vpreset) = 0.8\\n" > pump_gate.start\n' > "$work/nogate/ngspice"
 chmod +x "$work/nogate/ngspice"
 expect_failure "pump bias operating point without IB_PUMP" "no IB_PUMP" \
+    "${tt[@]}" PATH="$work/nogate:$PATH"
+printf '#!/bin/sh\n[ "$2" = pump_gate_op.sp ] || exit 1\nprintf ".ic v(ib_pump) = 0.6\\n" > pump_gate.start\n' > "$work/nogate/ngspice"
+expect_failure "pump bias operating point without the source's mirror gate" "no source mirror gate" \
     "${tt[@]}" PATH="$work/nogate:$PATH"
 
 # presets: a missing ratio, a row naming no run, a garbled VCTRL
