@@ -177,7 +177,7 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - degrades, likely blocks divider_fmax once extracted
      - A separate 4-bit TSPC S counter preset at end-of-count, with MC from its zero state through a
        flip-flop.
-     - Divider bench sweep from 3.7 to 4.8 GHz with 4.4, 4.5 and 4.6 GHz points, rows divider_mc_margin and divider_mc_margin_cold (MC slack at 4.4 GHz, 15 % of a period at least).
+     - Divider bench ratio changes at 4.4 GHz and a sweep at 3.7, 4.1, 4.7 and 4.8 GHz, rows divider_mc_margin and divider_mc_margin_cold (MC slack at 4.4 GHz, 15 % of a period at least).
    * - DR-24
      - With S compared live, a ratio change between the two compares of a cycle counted 24.
      - degrades

@@ -150,12 +150,13 @@ printed figure names its run (`fit_`, `settle_`, `transistor_`). `make loop CORN
 at any corner.
 
 Every run starts through the product's own preset path. A first pass finds the operating point with PRESET
-and HOLD low and VCTRL and DUMMY held at the start voltage, and with the pump's mirror gate IB_PUMP held
-where a small deck of bias, pump, buffer and filter converges (0.62 V at ss, 0.67 V at tt, 0.70 V at ff),
-since the whole deck's operating point falls back to a short transient that leaves that 120 pF gate half
-charged. The run proper starts from it with PRESET and HOLD asserted, so the pump's preset switch holds VCTRL
-at VPRESET until the release. The whole tt loop runs 150 reference cycles after the release, and the
-settling run 160 at ss and 340 at ff. The band codes come from `benches/loop_presets.txt`, which names the
+and HOLD low and VCTRL and DUMMY held at the start voltage, and with the pump's two mirror gates, IB_PUMP
+for the sink and pg for the source, held where a small deck of bias, pump, buffer and filter converges
+(IB_PUMP 0.62 V at ss, 0.67 V at tt, 0.70 V at ff), since the whole deck's operating point falls back to a
+short transient that leaves those gates of about 120 pF each half charged. The run proper starts from it
+with PRESET and HOLD asserted, so the pump's preset switch holds VCTRL at VPRESET until the release. The
+transistor runs of the two-run form take the fit's operating point. The whole tt loop runs 125 reference
+cycles after the release, and the settling run 160 at ss and 240 at ff. The band codes come from `benches/loop_presets.txt`, which names the
 oscillator bench run that gave each one.
 
 Lock is judged over the last 32 reference cycles: the DIV-to-REF edge offset changes by less than 20 ps,

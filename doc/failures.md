@@ -72,6 +72,8 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - At ss -40 C the prescaler starts dividing only about 4.3 ns into the run (first DIV edge at 9.4 ns at 4.4 GHz against 7.2 ns at tt, divider bench, schematic). With the counters released at 2.05 ns the 4.4 GHz points held two judged periods and failed on that count (fmax_ghz 4.1), and the ratio change run had no whole period before its first step and went unjudged. The late start also moves every step of S by about 0.4 of a divider period, which brings one close to the reload. Fix: RESTART is released at 6.1 ns, 27 whole periods at 4.4 GHz. The bench then reads fmax_ghz 4.4, ratio_change_ok 1 and mc_margin_ps 143.66 at ss -40 C.
 - Open: at ss -40 C with the present tank buffer the divider counts 28 27 26 at 4.5 GHz and ratio 26 (divider bench, schematic), and the earlier fifteen-run bench counted 26 26 26 25 there, so fmax_ghz is 4.4 at ss -40 C against the 4.5 read with the earlier tank buffer.
 
+- The divider sweep dropped its 4.5 and 4.6 GHz steps and now runs 3.7, 4.1, 4.7 and 4.8 GHz after the ratio changes at 4.4 GHz, 19 % less simulated time, with every judged count, fmax and MC margin unchanged at tt, ss and ff (divider bench, schematic). A divider that first fails at 4.5 or 4.6 GHz now reads 4.4 GHz. Going straight from 4.1 to 4.7 GHz gave one count of 33 at ss 125 C, so the 4.7 GHz window opens two divider periods after the jump.
+
 ## Pump, buffer, bias and filter
 
 - Up current fell 2.3 % at VCTRL 0.4 V at ss. Cause: the sink ran near vdsat with little output resistance. Fix: sink 1600/8, NMOS switches 16/0.15.
@@ -166,6 +168,8 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - After the phase preset the pump buffer's inner node (x) and the pump's pmos mirror gate still settle with a time constant of about 100 ns (0.6 mV and 60 uV over 300 ns at tt, 1.30 V), and the spur at 1.30 V moves from -78.3 to -78.7 dBc with them, while the 0.40 V figure moves under 0.1 dB (scratch copies of the spur deck, tt and ff -40 C, schematic). Presets taken from the end of such a short run were worse starts than those of the 0.5 us runs from zero phase: started from them, the 1.30 V point of tt sample 1 read -75.5 dBc in its first run and -79.2 dBc after four. A second rule that ran a point on until the spur of the window's two halves agreed within 0.2 dB settled every point to that level, moved the worst figure of each run by 0.55 dB at most (tt sample 7 at 0.40 V, -66.11 against -66.66 dBc) and the row's worst not at all (sample 6, -64.36 dBc), but raised the 11 runs from 15.1 to 22.6 CPU minutes at load 10 (spur bench, schematic). Not kept. Open: the figures at 0.85 and 1.30 V, which never set the row, may sit up to about 1.2 dB off their settled values (tt sample 6 at 1.30 V, -77.92 against -79.09 dBc).
 - A 40 ps step limit left about 3 ps of numerical jitter on the edge offset, and a 50 ps limit with `trtol=1` or `reltol=1e-4` was slower than 20 ps and still jittered 5 to 7 ps. KLU cut the run by 11 % with the same figures to 0.001 dB, so the bench keeps the 20 ps limit and uses KLU.
 
+- The spur bench's runs carried settling time that no figure used. Each point now settles 9 cycles from its operating point and is judged over the last 5 (93.75 ns), and a point that has not held runs on from its end state in 37.5 ns runs, at most 20, with the hold bounds kept at the old rates a cycle (0.267 ps of offset, 5.33 ps and 0.533 mV over the judged window). The spur figures moved by at most 0.03 dB, except 0.2 dB at ff 1.30 V, where the sampled VCTRL steps by about 0.26 mV once in any window, and every mismatch sample held in one run (spur bench, tt, ss, ff and the eight tt samples, schematic). A hold rule on VCTRL as well kept that ff point running for all its runs and was dropped. The bench took about 40 % less CPU.
+
 ## Oscillator, tank buffer and divider
 
 - The oscillator bench took 5.5 to 6.3 CPU minutes a run in CI, against the 2.0 that its six runs can have. Cause: each of the 112 points ran 8.6 ns at 5 ps steps. The first 3 ns waited for the tank to settle from its `.ic` kick, which set the coil current to about 32 mA and started the swing about 15 % above its settled value. The swing settles with a time constant of about 0.8 ns and moves the frequency by about 3 % per volt. The capacitance ramp then took another 2.5 ns after the frequency window. Fix: the tank starts from its balanced operating point with a 20 ps current pulse on the test source, sized from the settled swing and the kick response of the neighbouring points in band and VCTRL, so the swing starts within about 1 % of its settled value and the frequency is read over 6 periods from 0.5 ns. Inside that window VCTRL steps 15 mV up, 30 mV down and back, each level held for a period, so the window's mean VCTRL is the point's own and the charge between the two held levels gives the capacitance. A point now runs 2.5 ns. The bench took 121 CPU s at ss -40 C and at tt -40 C on the osc.sp of the last CI run (machine load about 12), and 116 s a run at tt with the present osc.sp (osc bench, schematic).
@@ -231,6 +235,10 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   6. Clocked-inverter latches into cross-coupled pairs, the slave from the master's input node, CLEAR on every master and slave node, the second slave driving the latch directly: both regressions gone (ss -40 C latency 6.84 periods, 0 extra edges; tt -40 C 48.63 %), but ss 125 C reads 39.51 % on one swept disable, and the crossing ss_low_passives stops at 27 and 125 C with no split of the swept edges. The second master reaches only 1.3 to 1.5 V before CK rises at ss 125 C, driving 6 um of slave gates, and the unbuffered slave pulls the latch's data only to 0.2 to 0.4 V.
   7. As 6 with a stronger second master and slave (outgate bench, ss only): en2 still fell within 3 ps of c4 rising at ss 125 C. At ss the path from the latch through l1, enable, en1 and en2 takes about as long as from ckg falling to c4 rising (about 205 ps), so the latch-to-NAND path must also be faster, or c4 later.
 - The gate bench now starts the oscillator at 5 ns, releases CLEAR at 80 ns and sweeps from 100 ns, which pays for the bisection: one tt run takes 79.9 CPU seconds against 77.3 before (concurrent pair, schematic). The gate takes 7.30 mW at tt in the gate bench against 7.14 mW with the TSPC flip-flops.
+
+- The gate bench now enables the oscillator and buffers at 1 ns, kicks the tank once 20 ns later, releases CLEAR at 69 ns and sweeps from 81 ns, and the bisection's enables follow a disable by nine periods; the run ends at 205 to 211 ns instead of 226 to 229 ns (gate bench, every corner and temperature end, schematic). Starting the oscillator enabled at the operating point left its period drifting for over 150 ns. Five-period openings let the disable arrive before the output had started at ss -40 C, and were not kept.
+- The gate power was read over a window fixed to OUT_EN that took in part of the output stopping at the fast corners. Read over four periods of the fifth opening's own output, it is 7.34 mW at tt and 8.11 mW at ff -40 C (5.84 mW before), against the 7 mW budget.
+- Open: the shortest swept pulse depends on which phases the sweep and the bisection land on. With the sweep moved 60 ps later and nothing else changed, a swept enable at tt -40 C gave a 31.75 % first pulse, where the committed sweep gives 45.50 % and the bisected worst phase 45.49 % (gate bench, tt -40 C, schematic). So the latest-resolving phase that the bisection finds does not bound the pulse there, and gate_pulse_temps is met at the committed sweep only.
 
 ## Loop bench
 
