@@ -100,15 +100,16 @@ done
 # 150-cycle run of commit 452366d the rule first held at cycles 106 and 115, and read at the cycle where a
 # 125-cycle run ends, its last 32 cycles span 0.15 and 0.77 mV of VCTRL and 0.9 and 0.6 ps of offset, so
 # tt runs 125. The ss settling run of 160 cycles holds the lock rule over its last 32. The ff settling
-# run, with its pump at full current from the start, swings VCTRL between 0.16 and 1.40 V for its first
-# 120 cycles and first holds the rule at cycles 211 and 206 of a 240-cycle run, so it runs 240.
+# run starts with DN's edge flip-flop set, so the detector pairs each DIV edge with the next REF edge and
+# VCTRL swings between 0.61 and 1.74 V over the first 50 cycles; it first holds the rule at cycles 171
+# and 166 of a 240-cycle run, and ends 200 cycles with spans of 0.06 ps and 0.02 mV, so it runs 200.
 settle_cycles() {
     local corner=$1 column=$2
     awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
 tt 125 125 160
 ss 176 176 160
-ff 176 176 240
+ff 176 176 200
 ss_cold 176 176 200
 ff_hot_low 176 176 240
 ss_low_passives 176 176 200

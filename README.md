@@ -156,7 +156,7 @@ for the sink and pg for the source, held where a small deck of bias, pump, buffe
 short transient that leaves those gates of about 120 pF each half charged. The run proper starts from it
 with PRESET and HOLD asserted, so the pump's preset switch holds VCTRL at VPRESET until the release. The
 transistor runs of the two-run form take the fit's operating point. The whole tt loop runs 125 reference
-cycles after the release, and the settling run 160 at ss and 240 at ff. The band codes come from `benches/loop_presets.txt`, which names the
+cycles after the release, and the settling run 160 at ss and 200 at ff. The band codes come from `benches/loop_presets.txt`, which names the
 oscillator bench run that gave each one.
 
 Lock is judged over the last 32 reference cycles: the DIV-to-REF edge offset changes by less than 20 ps,
