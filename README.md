@@ -171,16 +171,16 @@ These runs were made on the repaired pump (schematic, `signoff sim` with the loo
 |---|---|---|---|---|---|
 | whole loop, tt 27 C, 150 cycles | 0981f22 with `LOOP_CYCLES=150` | locked, both ratios | offset span 0.39 ps, VCTRL span 0.15 mV at 0.852 V, 25.75 mW | 99.3 | 52.7 |
 | two-run form, ss 125 C | 452366d (the CI run below) | locked | settled by cycle 164 (offset span 4.53 and 4.47 ps, VCTRL span 0.64 and 0.63 mV at 0.811 and 0.847 V), transistor offsets 774 to 226 ps and 774 to 207 ps (decay 0.871 and 0.863 a cycle), drift 0.224 and 0.228 ps a cycle | 49.5 | 29.3 |
-| two-run form, ff -40 C, 360 cycles | 0981f22 with `LOOP_CYCLES=360` | locked | settled by cycle 320, transistor offsets 745 to -27 ps and 676 to -88 ps (decay 0.713 and 0.678), drift 0.293 ps a cycle | 82.1 | 50.7 |
+| two-run form, ff -40 C, 240 cycles | 7b44aea with `LOOP_CYCLES=240` | locked | rule first held at cycles 171 and 166, transistor offsets 770 to 253 ps and 704 to 212 ps (decay 0.884 and 0.876), drift 0.084 and 0.258 ps a cycle | 61.0 | 35.4 |
+| whole loop, ss 125 C, 176 cycles | 7b44aea, `make loop CORNER=ss` | locked, both ratios | rule first held at cycles 122 and 165; offset span 0.58 and 0.99 ps, VCTRL span 0.20 and 1.38 mV at 0.824 and 0.838 V; 21.95 mW | 110.9 | 57.0 |
+| whole loop, ff -40 C, 176 cycles | 7b44aea, `make loop CORNER=ff` | locked, both ratios | rule first held at cycles 128 and 111; offset span 0.05 and 0.61 ps, VCTRL span 0.03 and 0.38 mV at 0.831 and 0.790 V; 30.22 mW | 144.6 | 77.1 |
 
-The tt and ff runs shared the machine with about ten other simulations, which inflates their CPU minutes
-against a quiet machine (the same tt loop at 103 and 99 cycles took 45.0 CPU minutes on a lighter load).
-The whole form at ss and ff has not been recorded on the repaired pump. `make loop CORNER=ss` at commit
-e929134, whose bench still started from the operating point's fallback with the pump's mirror gate half
-charged, held VCTRL near 0.8 V for 680 ns and then fell to about 0.3 V and slipped cycles (not locked);
-the ff run of that commit and both runs on the bench with the mirror gate held (commit 0981f22) were
-stopped unfinished after about 37 and 31 CPU minutes a ratio, for lack of machine time. Both stand in
-`signoff/pending`. The whole loop at ss had locked on the earlier pump (commit fd48e14, 81.1 CPU minutes).
+The whole form at ss and ff was run once each on the repaired pump, with both of the pump's mirror gates
+held at the start, by `make loop CORNER=ss` and `make loop CORNER=ff` at commit 7b44aea. Both locked at
+both ratios, with no cycle slipped (VCTRL between 0.50 and 0.95 V over the first 40 cycles at ff). The ff
+run draws 29.78 and 30.22 mW at -40 C and 1.89 V, above the 30 mW that the specification sets at tt.
+Those two runs shared the machine with four to six other simulations. Earlier whole runs at ss and ff
+started with the source's mirror gate nearly off (doc/failures.md, Loop bench) and did not lock.
 
 ## Blocks
 
