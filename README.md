@@ -117,9 +117,8 @@ stand in the last column. The model, logic and flow rows are not built and have 
 The repaired pump keeps both switch pairs in saturation with a cascode on each side, so a run of one-sided
 cycles no longer leaves charge on the steered nodes: the pump train bench reads under 3 fC a cycle at zero
 lead and 21 to 27 % from Icp times the lead after a reversal at tt and ff, and the loop locks at tt (whole
-form) and at ss and ff (two-run form). The table's lock_corners column comes from the run named above,
-whose ff settling run still had 240 cycles; the 340 cycles of the present bench rest on the 360-cycle run recorded under
-Closed-loop bench. The output gate retimes OUT_EN through regenerative master-slave flip-flops, and the gate
+form) and at ss and ff (two-run form), and the whole loop also locks at ss and ff (Closed-loop bench).
+The output gate retimes OUT_EN through regenerative master-slave flip-flops, and the gate
 bench judges its pulses at the OUT_EN phase that the first flip-flop resolves latest, found by bisection.
 The prescaler alone, through the tank buffer, counts to at least 4.8 GHz at every corner and temperature end.
 
@@ -285,8 +284,8 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints,
 `signoff run` reads SIGNOFF OPEN until the list is empty. In short: the pump's charge after a 100 ps lead
 reversal at ss (30.3 and 31.7 % against 30 %) and DUMMY's distance from VCTRL one period after a lead
 (245 to 428 mV against 10 mV); the output gate's extra edges at ss -40 C, from the slower master-slave
-retiming, and a short pulse at tt -40 C when its sweep lands 60 ps later; the oscillator bias current's spread with the resistor sheet;
-the loop model and its rows; the control logic and its flow; the drawn prescaler; three of the four planted
+retiming, and a short pulse at tt -40 C when its sweep lands 60 ps later; the oscillator bias current's
+spread with the resistor sheet; the loop model and its rows; the control logic and its flow; the drawn prescaler; three of the four planted
 faults; the datasheet; CI's CPU budget; and the plan's budgets that are not met (oscillator gain window and
 varactor bias corner, C1, the preset rows, oscillator swing, MIM capacitor stress, output gate power, pump
 buffer offset and power).
