@@ -107,6 +107,8 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The pump buffer now draws 0.44 to 1.22 mW against 0.40 to 0.69 mW before the repair (pump bench, schematic).
 - The pump transient bench's 0.2 ns pulse pair from its own inverter drivers reads 30 to 34 fC with the repaired pump, while the detector's pulse train reads under 3 fC, so that figure no longer describes the product's zero-lead charge. It judges no row. The pump train bench holds the zero-lead charge.
 
+- Sign-off notes that the pump train deck's operating point at ff -40 C converges only by ngspice's transient fallback. Its two mirror gates there start at 0.6284 V (pg) and 0.6989 V (IB_PUMP), the values at which bias, pump, buffer and filter alone converge, and move by under 0.2 mV over the train (pump train deck of the CI run of 0f015f4 with both gates saved, ff -40 C, schematic), so that bench's figures at ff do not rest on a half-charged gate.
+
 ## Detector, reference path, counter and output gate
 
 - The PFD's armed node never set. Cause: its keeper matched the series PMOS set path. Fix: keeper lengthened to l = 2.
