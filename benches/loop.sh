@@ -99,7 +99,9 @@ done
 # cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV). In the
 # 150-cycle run of commit 452366d the rule first held at cycles 106 and 115, and read at the cycle where a
 # 125-cycle run ends, its last 32 cycles span 0.15 and 0.77 mV of VCTRL and 0.9 and 0.6 ps of offset, so
-# tt runs 125. The ss settling run of 160 cycles holds the lock rule over its last 32. The ff settling
+# tt runs 125. The ss settling run of 160 cycles met the rule's 5 ps bound on its first and last offsets
+# with 0.4 ps to spare (4.61 ps); read where a 176-cycle run ends, that drift is 2.67 ps and VCTRL spans
+# 0.39 mV (a 200-cycle run, commit 4b5fa87), so ss runs 176. The ff settling
 # run starts with DN's edge flip-flop set, so the detector pairs each DIV edge with the next REF edge and
 # VCTRL swings between 0.61 and 1.74 V over the first 50 cycles; it first holds the rule at cycles 171
 # and 166 of a 240-cycle run, and ends 200 cycles with spans of 0.06 ps and 0.02 mV, so it runs 200.
@@ -108,7 +110,7 @@ settle_cycles() {
     awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
 tt 125 125 160
-ss 176 176 160
+ss 176 176 176
 ff 176 176 200
 ss_cold 176 176 200
 ff_hot_low 176 176 240

@@ -155,7 +155,7 @@ for the sink and pg for the source, held where a small deck of bias, pump, buffe
 short transient that leaves those gates of about 120 pF each half charged. The run proper starts from it
 with PRESET and HOLD asserted, so the pump's preset switch holds VCTRL at VPRESET until the release. The
 transistor runs of the two-run form take the fit's operating point. The whole tt loop runs 125 reference
-cycles after the release, and the settling run 160 at ss and 200 at ff. The band codes come from `benches/loop_presets.txt`, which names the
+cycles after the release, and the settling run 176 at ss and 200 at ff. The band codes come from `benches/loop_presets.txt`, which names the
 oscillator bench run that gave each one.
 
 Lock is judged over the last 32 reference cycles: the DIV-to-REF edge offset changes by less than 20 ps,
@@ -182,7 +182,10 @@ run draws 29.78 and 30.22 mW at -40 C and 1.89 V, above the 30 mW that the speci
 Those two runs shared the machine with four to six other simulations, and the runs in CI with the other
 benches, which inflates their CPU minutes against a quiet machine. Earlier whole runs at ss and ff started
 with the source's mirror gate nearly off (doc/failures.md, Loop bench) and did not lock. The ss settling
-run meets the lock rule's 5 ps bound on its first and last offsets with 0.4 ps to spare.
+run of 160 cycles in the CI run met the lock rule's 5 ps bound on its first and last offsets with 0.4 ps
+to spare, so it now lasts 176 cycles, where a 200-cycle run on its own (commit 4b5fa87, 28.7 CPU and 14.7
+wall minutes on an otherwise idle machine, locked, drift 0.339 and 0.262 ps a cycle) reads 2.67 ps. That
+bench is not the one of the CI run.
 
 ## Blocks
 
