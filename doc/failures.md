@@ -291,11 +291,10 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The settling run's first pass fell back to the transient at ff -40 C, which left IB_PUMP at 0.52 V against the 0.70 V that bias, pump, buffer and filter alone converge to, because only the whole deck's first pass held the mirror gate. The weak pump let the offset grow from 0.53 to 1.1 ns over the first 60 cycles, and the loop then slipped for about 200 cycles and first held the lock rule at cycle 320 (settling run, ff -40 C, commit 452366d, schematic). Fix: the settling deck's first pass holds IB_PUMP as the whole deck's does. The ff settling run then holds the rule from cycles 211 and 206, settles over the last 32 of 240 cycles (offset span 0.83 and 0.34 ps, VCTRL span 0.26 and 0.11 mV at 0.860 and 0.842 V), and the transistor runs count 25 and 26 and correct (decay 0.713 and 0.678 a cycle, drift 0.083 and 0.287 ps a cycle). 83.4 CPU minutes at a load of about 8 on 8 cores (loop bench, ff -40 C, `LOOP_CYCLES=240` on the bench of commit 6cfaf6f, schematic). The transistor runs now take the fit's operating point, whose fallback alone took 7.4 CPU minutes a set at ff.
 - At ff the first detector event after HOLD fell moved VCTRL far more than the pump's charge gives. In the transistor runs above, VCTRL read before the second detector edge was 0.551 and 0.541 V against 0.853 and 0.835 V before the first, after a 0.75 ns lead, and in the settling run the first events took VCTRL from 0.885 to 0.40 V within four cycles, after which the loop slipped cycles until about cycle 120. A 45 ns rerun of the ratio 25 transistor run that saved the pump's nodes showed the cause in the bench's start (ff -40 C, schematic). The source's mirror gate pg holds about 120 pF, as IB_PUMP does, and the operating point's fallback left it at 0.90 V against the 0.63 V at which bias, pump, buffer and filter converge (1.02 against 0.71 V in the whole deck at ss 125 C). The source was nearly off, with its drain at 0.23 V, so while HOLD steered both currents into DUMMY the sink pulled DUMMY and its own drain to 0.05 V. The first UP pulse then shared VCTRL with that drain and took it from 0.85 to 0.07 V. Fix: every first pass holds pg as well as IB_PUMP at the small deck's values. The whole-loop runs at ss and ff that had started on the old bench were stopped.
 - With both mirror gates held, the ff settling run locks sooner but starts wrong in another way. The operating point leaves DN's edge flip-flop set, and the settling deck's behavioural divider runs from the start, so the detector pairs each DIV edge with the next REF edge: DN stays high for about 5.7 ns a cycle after HOLD falls, VCTRL rises to 1.74 V, and the loop slips until about cycle 50. It first holds the rule at cycles 171 and 166, and over the last 32 of 200 cycles the offset spans 0.06 ps and VCTRL 0.02 mV. The transistor runs count and correct (decay 0.884 and 0.876 a cycle, drift 0.084 and 0.258 ps a cycle), in 61.0 CPU minutes at a load of about 8 on 8 cores (loop bench, ff -40 C, `LOOP_CYCLES=240` on the bench of commit 7b44aea, schematic). The settling run now lasts 200 cycles. Holding both edge flip-flops reset at the operating point, as the spur bench does, was tried: the ratio 25 settling run then stopped at 738.5 ns with a timestep too small at the logic-low source (ff -40 C, schematic), so it was not kept, and the wrong pairing at the start stays open.
+- The ss settling run of 160 cycles met the lock rule's bound on its first and last offsets by 0.4 ps (4.61 and 4.59 ps against 5 ps, CI run of 0f015f4). A 200-cycle run reads 2.67 and 2.65 ps at the cycle where a 176-cycle run ends and 1.15 and 1.14 ps at its own end, and its transistor runs correct as before (decay 0.870 and 0.857 a cycle, drift 0.339 and 0.262 ps a cycle). It took 28.7 CPU minutes on an otherwise idle machine, against 39.2 for the 160-cycle form inside CI (loop bench, ss 125 C, `LOOP_CYCLES=200` at commit 4b5fa87, schematic). The ss settling run now lasts 176 cycles.
 
 ## CI time
 
 - The clean-clone run of commit 452366d took 353.0 CPU and 65.4 wall minutes on 8 cores, for its first half on a machine also running other simulations, against the budget of 160 and 40. The loop bench took 220.9 of them: the whole tt loop of 150 cycles about 100, the ss two-run form 49.5 and the ff two-run form 71.2, in which the settling deck's and the transistor runs' operating points each fell back to a transient of 7 to 10 CPU minutes.
 - The cuts since then, each checked against the figures of the runs before it: the transistor runs share the fit's operating point, the whole tt loop runs 125 cycles and the ff settling run 200 (both shorter once the pump's mirror gates were held at the start), the oscillator bench reads 46 to 50 points a run instead of 112, the spur bench judges five cycles after nine of settling, the divider sweep dropped 4.5 and 4.6 GHz, and the gate bench starts its sweep 19 ns sooner. The clean-clone run of commit 0f015f4 then took 257.6 CPU and 48.3 wall minutes, the loop bench 169.7 of them (whole tt loop 77.3, ss 39.2, ff 53.0). The whole tt loop alone runs 41.9 wall minutes, since each ratio is one ngspice process, so the wall budget cannot be met while that loop runs 125 cycles at this machine's speed. Open: the whole tt loop's CPU a simulated nanosecond (about 2.8 CPU s) is the largest share, and the fit's ten whole-deck runs the next (14.5 CPU minutes at ss and 18.4 at ff, with 7.3 more for the fit's operating point at ff).
 - Device bypass in the transistor pass (`.option bypass=1`) cut a 40 ns run of the whole tt deck from 102.0 to 81.6 CPU s at the same 5429 time points, but moved the DIV edges by 8 to 16 ps within those 40 ns and VCTRL by up to 28 mV (loop bench deck, tt, ratio 25, schematic, run by hand from the CI run of 0f015f4). Not kept, since the lock rule judges offsets to 5 ps.
-- The ss settling run of 160 cycles met the lock rule's bound on its first and last offsets by 0.4 ps (4.61 and 4.59 ps against 5 ps, CI run of 0f015f4). A 200-cycle run reads 2.67 and 2.65 ps at the cycle where a 176-cycle run ends and 1.15 and 1.14 ps at its own end, and its transistor runs correct as before (decay 0.870 and 0.857 a cycle, drift 0.339 and 0.262 ps a cycle). It took 28.7 CPU minutes on an otherwise idle machine, against 39.2 for the 160-cycle form inside CI (loop bench, ss 125 C, `LOOP_CYCLES=200` at commit 4b5fa87, schematic). The ss settling run now lasts 176 cycles.
-
