@@ -30,7 +30,7 @@ reference-loss detection, registers) is not built yet, so the benches drive the 
 
 Every figure below comes from the transistor schematics (no extracted layout exists yet). The table is
 written by `make results` (`tools/results.sh`) from sign-off's `values.csv` of one `.ci/run` on a clean clone
-of commit 0f015f4, and holds every row that the run judged at every corner and temperature end where it
+of commit cab6bb7, and holds every row that the run judged at every corner and temperature end where it
 judged it. tt is 27 C at 1.8 V, ss 125 C at 1.71 V and ff -40 C at 1.89 V. The other columns are the same
 process and supply at the other end of the temperature range. The spur's mismatch samples, run at tt,
 stand in the last column. The model, logic and flow rows are not built and have no figure.
@@ -110,7 +110,7 @@ stand in the last column. The model, logic and flow rows are not built and have 
 | vmon_window | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
 | vmon_vctrl_cin | at most 20 fF | 5.31109 |  |  | 5.62941 |  | 5.04287 |  |  |
 | lock_ss | at least 1 |  |  |  | 1.0 |  |  |  |  |
-| loop_fit_drift | at most 2 ps |  |  |  | 0.266 |  | 0.258 |  |  |
+| loop_fit_drift | at most 2 ps |  |  |  | 0.309 |  | 0.258 |  |  |
 | prescaler_fmax | at least 4.4 GHz |  | 5.6 | 5.6 | 5.2 | 4.8 | 5.6 | 5.6 |  |
 <!-- end of results table -->
 
@@ -168,9 +168,9 @@ These runs were made on the repaired pump (schematic, `signoff sim` with the loo
 
 | run | commit | result | figures | CPU minutes | wall minutes |
 |---|---|---|---|---|---|
-| whole loop, tt 27 C, 125 cycles | 0f015f4 (the CI run below) | locked, both ratios | rule first held at cycles 99 and 101; offset span 0.04 and 0.41 ps, VCTRL span 0.06 and 0.18 mV at 0.852 V; 25.75 mW | 77.3 | 41.9 |
-| two-run form, ss 125 C | 0f015f4 (the CI run below) | locked | settled by cycle 164 (offset span 4.61 and 4.59 ps against 5 ps, VCTRL span 0.65 mV at 0.807 and 0.842 V), transistor offsets falling 0.870 and 0.857 a cycle, drift 0.266 and 0.185 ps a cycle | 39.2 | 22.5 |
-| two-run form, ff -40 C, 200 cycles | 0f015f4 (the CI run below) | locked | offset span 0.03 and 0.06 ps, transistor offsets falling 0.884 and 0.876 a cycle, drift 0.084 and 0.258 ps a cycle | 53.0 | 33.1 |
+| whole loop, tt 27 C, 125 cycles | cab6bb7 (the CI run below) | locked, both ratios | rule first held at cycles 99 and 101; offset span 0.04 and 0.41 ps, VCTRL span 0.06 and 0.18 mV at 0.852 V; 25.75 mW | 50.2 | 27.2 |
+| two-run form, ss 125 C, 176 cycles | cab6bb7 (the CI run below) | locked | offset span 2.67 and 2.65 ps, VCTRL span 0.40 and 0.39 mV at 0.807 and 0.842 V, transistor offsets falling 0.870 and 0.857 a cycle, drift 0.309 and 0.229 ps a cycle | 28.2 | 16.2 |
+| two-run form, ff -40 C, 200 cycles | cab6bb7 (the CI run below) | locked | offset span 0.03 and 0.06 ps, transistor offsets falling 0.884 and 0.876 a cycle, drift 0.084 and 0.258 ps a cycle | 34.9 | 22.0 |
 | two-run form, ff -40 C, 240 cycles | 7b44aea with `LOOP_CYCLES=240` | locked | rule first held at cycles 171 and 166, transistor offsets 770 to 253 ps and 704 to 212 ps (decay 0.884 and 0.876), drift 0.084 and 0.258 ps a cycle | 61.0 | 35.4 |
 | whole loop, ss 125 C, 176 cycles | 7b44aea, `make loop CORNER=ss` | locked, both ratios | rule first held at cycles 122 and 165; offset span 0.58 and 0.99 ps, VCTRL span 0.20 and 1.38 mV at 0.824 and 0.838 V; 21.95 mW | 110.9 | 57.0 |
 | whole loop, ff -40 C, 176 cycles | 7b44aea, `make loop CORNER=ff` | locked, both ratios | rule first held at cycles 128 and 111; offset span 0.05 and 0.61 ps, VCTRL span 0.03 and 0.38 mV at 0.831 and 0.790 V; 30.22 mW | 144.6 | 77.1 |
@@ -182,10 +182,8 @@ run draws 29.78 and 30.22 mW at -40 C and 1.89 V, above the 30 mW that the speci
 Those two runs shared the machine with four to six other simulations, and the runs in CI with the other
 benches, which inflates their CPU minutes against a quiet machine. Earlier whole runs at ss and ff started
 with the source's mirror gate nearly off (doc/failures.md, Loop bench) and did not lock. The ss settling
-run of 160 cycles in the CI run met the lock rule's 5 ps bound on its first and last offsets with 0.4 ps
-to spare, so it now lasts 176 cycles, where a 200-cycle run on its own (commit 4b5fa87, 28.7 CPU and 14.7
-wall minutes on an otherwise idle machine, locked, drift 0.339 and 0.262 ps a cycle) reads 2.67 ps. That
-bench is not the one of the CI run.
+run of 160 cycles in the CI run of commit 0f015f4 met the lock rule's 5 ps bound on its first and last
+offsets with 0.4 ps to spare (4.61 ps), so it now lasts 176 cycles and reads 2.67 ps.
 
 ## Blocks
 
@@ -246,35 +244,36 @@ and wall minutes. A bench's figure is the
 user and system time of the processes that ran in its folders under `build/signoff`, sampled once a second
 from `/proc` by `tools/bench_cpu.py`, so it reads low by up to a second a process.
 
-The run on a clean clone of commit 0f015f4 took 257.6 CPU minutes and 48.3 wall minutes on 8 cores,
-over the budget of 160 CPU minutes and 40 wall minutes (`signoff/pending`, ci_budget). The machine ran
-nothing but CI after its first four minutes, and CI itself kept about ten processes on the 8 cores for
-its first half. Both
-configurations read SIGNOFF OPEN: every row that fails stands in `signoff/pending`. The commits after it
-change documents and `signoff/pending` only. Each bench's share in that run, with the wall time of its
-longest single run (one corner or temperature end), which every bench's time-out (`minutes` in
-`signoff/golvane.toml` and `signoff/prescaler.toml`) exceeds at least three times:
+The run on a clean clone of commit cab6bb7 took 175.7 CPU minutes and 31.6 wall minutes on 8 cores, on a
+machine running nothing else. The wall budget of 40 minutes is met and the CPU budget of 160 minutes is
+not (`signoff/pending`, ci_budget). Both configurations read SIGNOFF OPEN: every row that fails stands in
+`signoff/pending`. The commits after it change documents and `signoff/pending` only. The run before it, of
+commit 0f015f4 with the ss settling run at 160 cycles, took 257.6 CPU and 48.3 wall minutes on the same
+machine with every bench slower by 20 to 50 %, so these figures move with the machine. Each bench's share
+in the run of cab6bb7, with the wall time of its longest single run (one corner or temperature end),
+which every bench's time-out (`minutes` in `signoff/golvane.toml` and `signoff/prescaler.toml`) exceeds
+at least three times:
 
 | configuration | bench | CPU minutes | longest run, wall minutes | time-out, minutes |
 |---|---|---|---|---|
-| golvane | loop | 169.7 | 41.9 | 155 |
-| golvane | gate | 17.6 | 2.6 | 10 |
-| golvane | pumptrain | 15.7 | 2.7 | 10 |
-| golvane | pump | 13.3 | 1.4 | 20 |
-| golvane | osc | 12.6 | 2.8 | 15 |
-| golvane | divider | 10.0 | 2.7 | 40 |
-| prescaler | prescaler | 4.6 | 0.9 | 20 |
-| golvane | pfd | 4.0 | 0.7 | 5 |
-| golvane | fcount | 2.9 | 1.4 | 5 |
-| golvane | pumpstep | 1.4 | 0.9 | 5 |
-| golvane | refbuf | 1.0 | 0.5 | 2 |
-| golvane | faults | 0.9 | 0.3 | 2 |
-| golvane | pumpdc | 0.7 | 0.1 | 2 |
-| golvane | vmon | 0.3 | 0.0 | 2 |
-| golvane | bias | 0.1 | 0.0 | 2 |
+| golvane | loop | 113.4 | 27.2 | 155 |
+| golvane | gate | 13.1 | 2.0 | 10 |
+| golvane | pumptrain | 10.6 | 1.6 | 10 |
+| golvane | osc | 8.9 | 1.9 | 15 |
+| golvane | pump | 8.6 | 0.9 | 20 |
+| golvane | divider | 6.9 | 1.9 | 40 |
+| prescaler | prescaler | 3.7 | 0.7 | 20 |
+| golvane | pfd | 2.8 | 0.4 | 5 |
+| golvane | fcount | 2.2 | 1.0 | 5 |
+| golvane | pumpstep | 1.1 | 0.5 | 5 |
+| golvane | refbuf | 0.7 | 0.4 | 2 |
+| golvane | faults | 0.7 | 0.2 | 2 |
+| golvane | pumpdc | 0.5 | 0.1 | 2 |
+| golvane | vmon | 0.2 | 0.0 | 2 |
+| golvane | bias | 0.0 | 0.0 | 2 |
 
-The loop bench's 169.7 minutes are the whole tt loop (77.3), the ss two-run form (39.2) and the ff two-run
-form (53.0). Against the run of commit 452366d (353.0 CPU minutes, on a machine also running other
+The loop bench's 113.4 minutes are the whole tt loop (50.2), the ss two-run form (28.2) and the ff two-run
+form (34.9). Against the run of commit 452366d (353.0 CPU minutes, on a machine also running other
 simulations), the loop bench lost its second operating point at ss and ff, 25 tt cycles and 140 ff
 settling cycles, the oscillator bench runs 46 to 50 points instead of 112 (its band ends, the whole grid
 of bands 0 and 15, which decide the gain extremes, and the grid steps round each target), the spur bench
