@@ -298,4 +298,4 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The clean-clone run of commit 452366d took 353.0 CPU and 65.4 wall minutes on 8 cores, for its first half on a machine also running other simulations, against the budget of 160 and 40. The loop bench took 220.9 of them: the whole tt loop of 150 cycles about 100, the ss two-run form 49.5 and the ff two-run form 71.2, in which the settling deck's and the transistor runs' operating points each fell back to a transient of 7 to 10 CPU minutes.
 - The cuts since then, each checked against the figures of the runs before it: the transistor runs share the fit's operating point, the whole tt loop runs 125 cycles and the ff settling run 200 (both shorter once the pump's mirror gates were held at the start), the oscillator bench reads 46 to 50 points a run instead of 112, the spur bench judges five cycles after nine of settling, the divider sweep dropped 4.5 and 4.6 GHz, and the gate bench starts its sweep 19 ns sooner. The clean-clone run of commit 0f015f4 then took 257.6 CPU and 48.3 wall minutes, the loop bench 169.7 of them (whole tt loop 77.3, ss 39.2, ff 53.0). The whole tt loop alone runs 41.9 wall minutes, since each ratio is one ngspice process, so the wall budget cannot be met while that loop runs 125 cycles at this machine's speed. Open: the whole tt loop's CPU a simulated nanosecond (about 2.8 CPU s) is the largest share, and the fit's ten whole-deck runs the next (14.5 CPU minutes at ss and 18.4 at ff, with 7.3 more for the fit's operating point at ff).
 - Device bypass in the transistor pass (`.option bypass=1`) cut a 40 ns run of the whole tt deck from 102.0 to 81.6 CPU s at the same 5429 time points, but moved the DIV edges by 8 to 16 ps within those 40 ns and VCTRL by up to 28 mV (loop bench deck, tt, ratio 25, schematic, run by hand from the CI run of 0f015f4). Not kept, since the lock rule judges offsets to 5 ps.
-- The clean-clone run of commit cab6bb7, whose only bench change is the ss settling run of 176 cycles, took 175.7 CPU and 31.6 wall minutes on a machine running nothing else (loop bench 113.4: whole tt loop 50.2 in 27.2 wall minutes, ss 28.2, ff 34.9). Every bench read 20 to 50 % less CPU than in the run of 0f015f4 on the same machine, so the machine's state moves these figures as much as the cuts do. The wall budget is met there and the CPU budget is missed by 15.7 minutes.
+- The clean-clone run of commit cab6bb7, whose only bench change is the ss settling run of 176 cycles, took 175.7 CPU and 31.6 wall minutes on a machine running nothing else (loop bench 113.4: whole tt loop 50.2 in 27.2 wall minutes, ss 28.2, ff 34.9). Every bench read 19 to 35 % less CPU than in the run of 0f015f4 on the same machine, so the machine's state moves these figures as much as the cuts do. The wall budget is met there and the CPU budget is missed by 15.7 minutes.
