@@ -249,7 +249,7 @@ machine running nothing else. The wall budget of 40 minutes is met and the CPU b
 not (`signoff/pending`, ci_budget). Both configurations read SIGNOFF OPEN: every row that fails stands in
 `signoff/pending`. The commits after it change documents and `signoff/pending` only. The run before it, of
 commit 0f015f4 with the ss settling run at 160 cycles, took 257.6 CPU and 48.3 wall minutes on the same
-machine with every bench slower by 24 to 55 %, so these figures move with the machine. Each bench's share
+machine with every bench slower by 24 to 55 %, so these figures move with the machine. A last run on a clean clone of commit cb4b6be, with the same benches, read SIGNOFF OPEN on both configurations in 215.9 CPU and 38.3 wall minutes (loop bench 140.2: tt 61.2, ss 36.0, ff 42.9). Each bench's share
 in the run of cab6bb7, with the wall time of its longest single run (one corner or temperature end),
 which every bench's time-out (`minutes` in `signoff/golvane.toml` and `signoff/prescaler.toml`) exceeds
 at least three times:
