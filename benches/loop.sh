@@ -96,22 +96,25 @@ done
 
 # Reference cycles after the pump's release, by corner: the whole form for each ratio, then the two-run
 # settling run. With IB_PUMP held at its converged bias from the start, the whole tt loop at 103 and 99
-# cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV). In the
-# 150-cycle run of commit 452366d the rule first held at cycles 106 and 115, and read at the cycle where a
-# 125-cycle run ends, its last 32 cycles span 0.15 and 0.77 mV of VCTRL and 0.9 and 0.6 ps of offset, so
-# tt runs 125. The ss settling run of 160 cycles met the rule's 5 ps bound on its first and last offsets
-# with 0.4 ps to spare (4.61 ps); read where a 176-cycle run ends, that drift is 2.67 ps and VCTRL spans
-# 0.39 mV (a 200-cycle run, commit 4b5fa87), so ss runs 176. The ff settling
-# run starts with DN's edge flip-flop set, so the detector pairs each DIV edge with the next REF edge and
-# VCTRL swings between 0.61 and 1.74 V over the first 50 cycles; it first holds the rule at cycles 171
-# and 166 of a 240-cycle run, and ends 200 cycles with spans of 0.06 ps and 0.02 mV, so it runs 200.
+# cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV). With the
+# repaired pump (clean-clone CI of commit cb4b6be, 125 cycles) the rule first held at cycles 99 and 101 of
+# the 129-cycle sequence, and read where a 110-cycle run ends, the last 32 cycles span 0.55 and 0.33 ps of
+# offset and 0.20 and 0.24 mV of VCTRL, so tt runs 110. The ss settling run of 160 cycles met the rule's
+# 5 ps bound on its first and last offsets with 0.4 ps to spare (4.61 ps); read where a 176-cycle run
+# ends, that drift is 2.67 ps and VCTRL spans 0.39 mV (a 200-cycle run, commit 4b5fa87), so ss runs 176.
+# The ff settling run started with DN's edge flip-flop set, so the detector paired each DIV edge with the
+# next REF edge, VCTRL swung between 0.61 and 1.74 V over the first 50 cycles, and the rule first held at
+# cycles 171 and 166 of a 240-cycle run. With both detector edges reset at the operating point, the edges
+# pair rightly from the start and the rule first holds at cycles 106 and 105 of a 204-cycle sequence; read
+# where a 130-cycle run ends, the last 32 cycles span 0.34 and 0.11 ps of offset and 0.08 and 0.02 mV of
+# VCTRL (settling run, ff -40 C, schematic), so ff runs 130.
 settle_cycles() {
     local corner=$1 column=$2
     awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
-tt 125 125 160
+tt 110 110 160
 ss 176 176 176
-ff 176 176 200
+ff 176 176 130
 ss_cold 176 176 200
 ff_hot_low 176 176 240
 ss_low_passives 176 176 200
@@ -276,18 +279,21 @@ EOF
 
 # The fit runs the whole deck from its fit start, one run for each VCTRL point, each from the operating
 # point with VCTRL, the filter and DUMMY at that point, as the transistor runs start from theirs. The tank
-# is read over the same time after its kick as the transistor run's drift, 20 to 32 ns, where the runs
-# near the lock point end; the points at the ends of the range run 20 ns and are read from 16 ns. A
+# is read over about the same time after its kick as the transistor run's drift (the two reference periods
+# before the pump's release at 28 ns), 16 to 28 ns, where the runs near the lock point end; the points at
+# the ends of the range, which only the pull-in crosses, run 16 ns and are read from 12 ns. Against the
+# windows of 20 to 32 and 16 to 20 ns, these read within 0.005 % near the lock and 0.007 % at the ends
+# (fit runs, ss 125 C and ff -40 C, both ratios, schematic). A
 # separate deck with VCTRL held through 10 Ohm read 0.3 % slow against the whole deck at the same VCTRL
 # (ss 125 C, band 7, 0.81 V, 4.0023 against about 4.0142 GHz), because VCTRL in the product sits on the
 # filter and carries the varactors' ripple. Stepped through the points in one run, each point also carried
 # the previous step for the 70 ns that the varactor gates take to settle. The three points near the lock
 # lie 0.1 V apart from 0.05 V below the preset's VCTRL, which the oscillator bench gives with VCTRL held,
 # because the whole deck puts the lock higher.
-fit_far_ns=20
-fit_near_ns=32
+fit_far_ns=16
+fit_near_ns=28
 fit_measure_ns=4
-fit_near_from_ns=20
+fit_near_from_ns=16
 fit_delay_from_ns=6
 fit_points() {
     awk -v p="${vctrl_preset[$1]}" 'BEGIN {
@@ -325,7 +331,8 @@ settle_deck() {
 golvane settling run, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.option method=trap
+* KLU gave the same DIV edges and VCTRL to the last printed digit as the default solver, 15 % sooner
+.option method=trap klu
 
 .param fref=$fref ratio=$ratio tdelay=${delay}n
 * phase origin at the buffered reference edge, with the divider 0.5 ns late at the start
@@ -400,11 +407,22 @@ xdiv2 vdd 0 div_bar div bench_inv
 *op vop_dummy dummy 0 $vhold
 $([ -z "$pump_gate" ] || echo "*op vop_pump_gate ib_pump 0 $pump_gate")
 $([ -z "$pump_source_gate" ] || echo "*op vop_pump_source_gate xpump.pg 0 $pump_source_gate")
+* The divided phase and both detector edges are held at their start for the operating point, as in the
+* spur bench. Left free, the phase integrator's node took any value there (437 V at ff -40 C), so DIV
+* could start high and fall at the first step, and DN's edge came out set; the detector then paired each
+* DIV edge with the next REF edge for the first 50 cycles.
+*op vop_phase phase 0 -0.08
+*op vop_up xpfd.qup 0 0
+*op vop_upb xpfd.xup.qb 0 {vdd}
+*op vop_dn xpfd.qdn 0 0
+*op vop_dnb xpfd.xdn.qb 0 {vdd}
 
 .save v(ref) v(div) v(vctrl) v(phase) v(vpreset)
-* The step is held to 10 ps. At 50 ps the detector's pulses moved by a few ps from cycle to cycle, and
-* VCTRL wandered by 4.7 mV over the lock window without settling (settling run, ss 125 C, ratio 25).
-.tran 10p ${stop_ns}n 0 10p uic
+* The step is held to 15 ps. At 50 ps the detector's pulses moved by a few ps from cycle to cycle, and
+* VCTRL wandered by 4.7 mV over the lock window without settling (settling run, ss 125 C, ratio 25). Against
+* 10 ps, 15 ps ended the ss and ff runs at the same VCTRL within 0.01 mV, with the last 32 cycles' offset
+* spans 2.63 against 2.57 ps (ss) and 0.12 against 0.04 ps (ff), in 55 % of the CPU time (ratio 25).
+.tran 10p ${stop_ns}n 0 15p uic
 
 .control
 set num_threads=1
