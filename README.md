@@ -137,8 +137,8 @@ Sign-off runs it at tt. At ss and ff a whole corner costs over the 30 minutes th
 sign-off runs the two-run form there. The bench first fits the oscillator and the divider's delay at that
 corner from the whole transistor deck itself: one run at each of five VCTRL points (0.40 V, the preset less
 0.05 V, plus 0.05 and 0.15 V, and 1.30 V), each started at its own point with HOLD high, the three near the
-lock point read over 20 to 32 ns after the tank's kick, the window in which the transistor runs read their
-drift. It then settles a loop of transistor refbuf, detector, pump, pump buffer, filter and bias around a
+lock point read over 16 to 28 ns after the tank's kick, about the window in which the transistor runs read
+their drift, and the two ends over 12 to 16 ns. It then settles a loop of transistor refbuf, detector, pump, pump buffer, filter and bias around a
 phase integrator with that fit, and last runs ten reference cycles of the whole transistor deck started at
 the settled VCTRL. Those cycles must count M, and `golvane-measure correction` must find the offset's
 magnitude decaying (a fit of ln|offset| that falls, with the last third of the cycles below the first) and
@@ -154,8 +154,10 @@ for the sink and pg for the source, held where a small deck of bias, pump, buffe
 (IB_PUMP 0.62 V at ss, 0.67 V at tt, 0.70 V at ff), since the whole deck's operating point falls back to a
 short transient that leaves those gates of about 120 pF each half charged. The run proper starts from it
 with PRESET and HOLD asserted, so the pump's preset switch holds VCTRL at VPRESET until the release. The
-transistor runs of the two-run form take the fit's operating point. The whole tt loop runs 125 reference
-cycles after the release, and the settling run 176 at ss and 200 at ff. The band codes come from `benches/loop_presets.txt`, which names the
+transistor runs of the two-run form take the fit's operating point. The settling deck's first pass also
+holds both of the detector's edge flip-flops reset, since the ff operating point left DN's set and the
+detector then paired each DIV edge with the next REF edge for the first 50 cycles. The whole tt loop runs
+110 reference cycles after the release, and the settling run 176 at ss and 130 at ff. The band codes come from `benches/loop_presets.txt`, which names the
 oscillator bench run that gave each one.
 
 Lock is judged over the last 32 reference cycles: the DIV-to-REF edge offset changes by less than 20 ps,

@@ -103,7 +103,8 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   4. Kept (commit e929134): a source cascode (640/0.3, replica bias) holding the source's drain 0.22 V below VDD, the source at 3200/4 and its diode at 320/4 for the headroom at 1.3 V. A 320/0.15 cascode lost current at 1.3 V to drain-induced barrier lowering (match 1.93 % at ss -40 C), the 640/0.3 device gives 0.47 %. Reversal deviation 21.2 to 26.9 % at tt and ff at every temperature, 30.3 % at ss 125 C and 31.7 % at ss -40 C.
   5. Smaller cascodes (sink 80/0.25, source 480/0.3) to cut the steered nodes' capacitance: 97.8 % at ss -40 C, as they lose compliance in the transients. Not kept.
   Open: at ss the worst cycles are the 100 ps UP leads (1.30 times Icp times the lead). At ss -40 C the UP and DN 100 ps cycles both read 1.30 to 1.32 with a zero-lead charge of +1.1 fC, so no trim of the balance can meet it. At a 100 ps lead the detector's UP pulse is 305.6 ps wide and DN 188.8 ps (tt, scratch deck), and UP falls 14.5 ps after DN, which alone takes about 17 % of the budget at tt and more at ss. The rest is DUMMY's drift through the steered nodes.
-- Open: DUMMY is 245 to 428 mV from VCTRL one reference period after a lead pulse (pump train bench, every corner and temperature end, schematic) against 10 mV. The buffer recovers at about 10 to 25 mV/ns, slew-limited by its fold current into the Miller capacitor, so even a 40 mV step takes about 6 ns, although its small-signal bandwidth is 68 to 150 MHz. Attempts 2 and 3 above were the tries on this row.
+- Open: DUMMY is 245 to 428 mV from VCTRL one reference period after a lead pulse (pump train bench, every corner and temperature end, schematic) against 10 mV. The buffer recovers at about 10 to 25 mV/ns, slew-limited by its fold current into the Miller capacitor, so even a 40 mV step takes about 6 ns, although its small-signal bandwidth is 68 to 150 MHz. Attempts 2 and 3 above were the tries on this row, and a third followed:
+  6. A single-stage current-mirror OTA whose dominant pole is DUMMY itself, with the same complementary input pairs and tail diversion, 4:1 output mirrors, 8 uA keeping the cross-mirror diodes alive, and a slope feed-forward (0.2 pF from VCTRL into each of two biased diodes, mirrored into DUMMY). It does not ring (under 0.6 mV late after a 20 mV step at tt, ss -40 C and ff -40 C), and DUMMY comes within 82 mV of VCTRL at tt 27 C and 61 mV at ss 125 C (321 and 284 mV today), with the reversal deviation at 19.2 and 26.8 %. Without the feed-forward it reads 123 and 93 mV. Not kept: it misses 10 mV, its nmos pair leaves saturation near 1.3 V (offset -152 mV there at ss -40 C, so the pump DC bench stops at tt), its transconductance falls to 0.46 mS between 0.55 and 0.65 V at ss -40 C, and the feed-forward adds 0.4 pF to VCTRL (pump train bench and scratch decks, tt 27 C and ss 125 C, schematic; ff, the other temperature ends and mismatch not run). Ideal linear followers in the same deck at tt 27 C give 62 mV with a 1 ns time constant, 16.3 mV with 0.25 ns and 6.2 mV with 0.1 ns, since VCTRL is still moving at 41 to 46 mV/ns where the row reads it, so feedback alone needs about 0.15 ns on DUMMY (about 15 mS), and an ideal 1 ns follower with an ideal slope feed-forward gives 6.3 mV.
 - The pump buffer now draws 0.44 to 1.22 mW against 0.40 to 0.69 mW before the repair (pump bench, schematic).
 - The pump transient bench's 0.2 ns pulse pair from its own inverter drivers reads 30 to 34 fC with the repaired pump, while the detector's pulse train reads under 3 fC, so that figure no longer describes the product's zero-lead charge. It judges no row. The pump train bench holds the zero-lead charge.
 
@@ -292,6 +293,7 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - At ff the first detector event after HOLD fell moved VCTRL far more than the pump's charge gives. In the transistor runs above, VCTRL read before the second detector edge was 0.551 and 0.541 V against 0.853 and 0.835 V before the first, after a 0.75 ns lead, and in the settling run the first events took VCTRL from 0.885 to 0.40 V within four cycles, after which the loop slipped cycles until about cycle 120. A 45 ns rerun of the ratio 25 transistor run that saved the pump's nodes showed the cause in the bench's start (ff -40 C, schematic). The source's mirror gate pg holds about 120 pF, as IB_PUMP does, and the operating point's fallback left it at 0.90 V against the 0.63 V at which bias, pump, buffer and filter converge (1.02 against 0.71 V in the whole deck at ss 125 C). The source was nearly off, with its drain at 0.23 V, so while HOLD steered both currents into DUMMY the sink pulled DUMMY and its own drain to 0.05 V. The first UP pulse then shared VCTRL with that drain and took it from 0.85 to 0.07 V. Fix: every first pass holds pg as well as IB_PUMP at the small deck's values. The whole-loop runs at ss and ff that had started on the old bench were stopped.
 - With both mirror gates held, the ff settling run locks sooner but starts wrong in another way. The operating point leaves DN's edge flip-flop set, and the settling deck's behavioural divider runs from the start, so the detector pairs each DIV edge with the next REF edge: DN stays high for about 5.7 ns a cycle after HOLD falls, VCTRL rises to 1.74 V, and the loop slips until about cycle 50. It first holds the rule at cycles 171 and 166, and over the last 32 of 200 cycles the offset spans 0.06 ps and VCTRL 0.02 mV. The transistor runs count and correct (decay 0.884 and 0.876 a cycle, drift 0.084 and 0.258 ps a cycle), in 61.0 CPU minutes at a load of about 8 on 8 cores (loop bench, ff -40 C, `LOOP_CYCLES=240` on the bench of commit 7b44aea, schematic). The settling run now lasts 200 cycles. Holding both edge flip-flops reset at the operating point, as the spur bench does, was tried: the ratio 25 settling run then stopped at 738.5 ns with a timestep too small at the logic-low source (ff -40 C, schematic), so it was not kept, and the wrong pairing at the start stays open.
 - The ss settling run of 160 cycles met the lock rule's bound on its first and last offsets by 0.4 ps (4.61 and 4.59 ps against 5 ps, CI run of 0f015f4). A 200-cycle run reads 2.67 and 2.65 ps at the cycle where a 176-cycle run ends and 1.15 and 1.14 ps at its own end, and its transistor runs correct as before (decay 0.870 and 0.857 a cycle, drift 0.339 and 0.262 ps a cycle). It took 28.7 CPU minutes on an otherwise idle machine, against 39.2 for the 160-cycle form inside CI (loop bench, ss 125 C, `LOOP_CYCLES=200` at commit 4b5fa87, schematic). The ss settling run now lasts 176 cycles.
+- The wrong pairing at the start of the ff settling run came from the phase integrator. The first pass drops the deck's `.ic` lines, so the integrator's node, a 1 nF capacitor fed by the fitted rate across 1 TOhm, took any value at the operating point (437.5 V at ff -40 C). With one fit the behavioural DIV then started high and fell at the first step, the DN edge's state nodes were left inconsistent with its clock, and DN came out set; with the fit of the run before, DIV happened to start low (settling run, ff -40 C, schematic). Fix: the first pass holds the phase at its start (-0.08 cycles), as the spur bench does, and both detector edges reset. The edges then pair rightly from the first REF edge, the ff run first holds the lock rule at cycles 106 and 105 of a 204-cycle sequence instead of 171 and 166, and the ff settling run now lasts 130 cycles. The attempt recorded above, which held the edges without the phase, stopped on a too-small time step with the 10 ps step and the default solver; with KLU and a 15 ps step every run finished.
 
 ## CI time
 
@@ -299,3 +301,10 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The cuts since then, each checked against the figures of the runs before it: the transistor runs share the fit's operating point, the whole tt loop runs 125 cycles and the ff settling run 200 (both shorter once the pump's mirror gates were held at the start), the oscillator bench reads 46 to 50 points a run instead of 112, the spur bench judges five cycles after nine of settling, the divider sweep dropped 4.5 and 4.6 GHz, and the gate bench starts its sweep 19 ns sooner. The clean-clone run of commit 0f015f4 then took 257.6 CPU and 48.3 wall minutes, the loop bench 169.7 of them (whole tt loop 77.3, ss 39.2, ff 53.0). The whole tt loop alone runs 41.9 wall minutes, since each ratio is one ngspice process, so the wall budget cannot be met while that loop runs 125 cycles at this machine's speed. Open: the whole tt loop's CPU a simulated nanosecond (about 2.8 CPU s) is the largest share, and the fit's ten whole-deck runs the next (14.5 CPU minutes at ss and 18.4 at ff, with 7.3 more for the fit's operating point at ff).
 - Device bypass in the transistor pass (`.option bypass=1`) cut a 40 ns run of the whole tt deck from 102.0 to 81.6 CPU s at the same 5429 time points, but moved the DIV edges by 8 to 16 ps within those 40 ns and VCTRL by up to 28 mV (loop bench deck, tt, ratio 25, schematic, run by hand from the CI run of 0f015f4). Not kept, since the lock rule judges offsets to 5 ps.
 - The clean-clone run of commit cab6bb7, whose only bench change is the ss settling run of 176 cycles, took 175.7 CPU and 31.6 wall minutes on a machine running nothing else (loop bench 113.4: whole tt loop 50.2 in 27.2 wall minutes, ss 28.2, ff 34.9). Every bench read 19 to 35 % less CPU than in the run of 0f015f4 on the same machine, so the machine's state moves these figures as much as the cuts do. The wall budget is met there and the CPU budget is missed by 15.7 minutes.
+- The clean-clone run of commit cb4b6be, with the same benches, took 215.9 CPU and 38.3 wall minutes (loop bench 140.2: whole tt loop 61.2, ss 36.0, ff 42.9). In that run the whole tt loop's two runs took 1779 and 1786 CPU s, each settling run 400 to 404 CPU s, each fit run 64 to 116 CPU s and the fit's operating point at ff 424 CPU s (loop bench folders of that run).
+- Cuts, each checked against the figures of the runs before it (schematic):
+  1. KLU in the settling deck gave the same DIV edges and VCTRL to the last printed digit in 15 % less CPU, and a 15 ps largest step in place of 10 ps ended the ss and ff settling runs at the same VCTRL within 0.01 mV, in 55 % of the CPU time (settling decks of the run of cb4b6be, run by hand). A 20 ps step moved the offsets by 1.8 ps over 64 cycles and was not used.
+  2. KLU in the gate and pump train decks: the gate bench's figures are the same to the last printed digit and 14 % sooner, the pump train's cycle charges within 0.3 fC and 12 % sooner (tt). The oscillator bench gained 1 % and was left as it is.
+  3. The whole tt loop runs 110 cycles instead of 125 (the rule first held at cycles 99 and 101), the ff settling run 130 instead of 200 with the phase held at the operating point (above), the fit's near points run 28 ns instead of 32 and its end points 16 ns instead of 20.
+  4. Tried and not kept: a looser `reltol`, `abstol` or `vntol` left the whole deck's Newton iterations at four a time point (52125 against 51983 for 13093 points) and saved nothing, since device evaluation takes 79 % of its time. The fit's operating point at ff, with gmin and source stepping skipped, still took 337 CPU s on a loaded machine (424 in CI with them), so most of it is ngspice's 400 ns transient fallback. Cut to 100 ns, the fallback left the bias core off, and nodesets from the small bias deck did not let the direct solution converge.
+
