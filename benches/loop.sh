@@ -98,22 +98,24 @@ done
 # settling run. With IB_PUMP held at its converged bias from the start, the whole tt loop at 103 and 99
 # cycles ended with the offset settled but VCTRL still moving on the R1 C1 tail (span 4.05 mV). With the
 # repaired pump (clean-clone CI of commit cb4b6be, 125 cycles) the rule first held at cycles 99 and 101 of
-# the 129-cycle sequence, and read where a 110-cycle run ends, the last 32 cycles span 0.55 and 0.33 ps of
-# offset and 0.20 and 0.24 mV of VCTRL, so tt runs 110. The ss settling run of 160 cycles met the rule's
-# 5 ps bound on its first and last offsets with 0.4 ps to spare (4.61 ps); read where a 176-cycle run
-# ends, that drift is 2.67 ps and VCTRL spans 0.39 mV (a 200-cycle run, commit 4b5fa87), so ss runs 176.
-# The ff settling run started with DN's edge flip-flop set, so the detector paired each DIV edge with the
-# next REF edge, VCTRL swung between 0.61 and 1.74 V over the first 50 cycles, and the rule first held at
-# cycles 171 and 166 of a 240-cycle run. With both detector edges reset at the operating point, the edges
-# pair rightly from the start and the rule first holds at cycles 106 and 105 of a 204-cycle sequence; read
-# where a 130-cycle run ends, the last 32 cycles span 0.34 and 0.11 ps of offset and 0.08 and 0.02 mV of
-# VCTRL (settling run, ff -40 C, schematic), so ff runs 130.
+# the 129-cycle sequence, and read where a 104-cycle run ends, the last 32 cycles span 1.30 and 0.24 ps of
+# offset and 0.50 and 0.65 mV of VCTRL (clean-clone CI of commit f3e75b0, 110 cycles), so tt runs 104.
+# The ss settling run started at VCTRL 1.3 V and needed 176 cycles to meet the rule's 5 ps bound on its
+# first and last offsets with 2.3 ps to spare. The ff settling run started with DN's edge flip-flop set, so
+# the detector paired each DIV edge with the next REF edge, VCTRL swung between 0.61 and 1.74 V over the
+# first 50 cycles, and the rule first held at cycles 171 and 166 of a 240-cycle run. Both now start from
+# the preset with the phase and both detector edges held at the operating point. At ss the rule first
+# holds at cycles 124 and 131 of a 180-cycle sequence, and read where a 160-cycle run ends, the drift is
+# 1.15 and 1.50 ps and VCTRL spans 0.19 and 0.25 mV (settling run, ss 125 C, schematic), so ss runs 160.
+# At ff it first holds at cycles 106 and 105 of a 204-cycle sequence, and read where a 130-cycle run ends,
+# the last 32 cycles span 0.34 and 0.11 ps of offset and 0.08 and 0.02 mV of VCTRL (settling run, ff
+# -40 C, schematic), so ff runs 130.
 settle_cycles() {
     local corner=$1 column=$2
     awk -v corner="$corner" -v column="$column" '$1 == corner { print $column; found = 1 }
         END { if (!found) exit 1 }' <<'TABLE'
-tt 110 110 160
-ss 176 176 176
+tt 104 104 160
+ss 176 176 160
 ff 176 176 130
 ss_cold 176 176 200
 ff_hot_low 176 176 240
@@ -688,9 +690,8 @@ run_two() {
             END { printf "%.1f", (f2 - f1) / (v2 - v1) / 1e6 }' fit_$ratio.table)"
     done
 
-    # settling around the fit, from preset codes with a phase error; the slow corner from VCTRL 1.3 V
+    # settling around the fit, from preset codes with a phase error
     local vstart=preset
-    case $SIGNOFF_CORNER in ss*) vstart=1.3 ;; esac
     for ratio in 25 26; do
         local table delay
         table=$(awk '{ printf "%s%s, %s", (NR > 1 ? ", " : ""), $1, $2 }' fit_$ratio.table)
