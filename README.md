@@ -156,8 +156,9 @@ short transient that leaves those gates of about 120 pF each half charged. The r
 with PRESET and HOLD asserted, so the pump's preset switch holds VCTRL at VPRESET until the release. The
 transistor runs of the two-run form take the fit's operating point. The settling deck's first pass also
 holds both of the detector's edge flip-flops reset, since the ff operating point left DN's set and the
-detector then paired each DIV edge with the next REF edge for the first 50 cycles. The whole tt loop runs
-110 reference cycles after the release, and the settling run 176 at ss and 130 at ff. The band codes come from `benches/loop_presets.txt`, which names the
+detector then paired each DIV edge with the next REF edge for the first 50 cycles. The settling run starts
+from the preset at both corners. The whole tt loop runs 104 reference cycles after the release, and the
+settling run 160 at ss and 130 at ff. The band codes come from `benches/loop_presets.txt`, which names the
 oscillator bench run that gave each one.
 
 Lock is judged over the last 32 reference cycles: the DIV-to-REF edge offset changes by less than 20 ps,

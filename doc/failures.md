@@ -293,7 +293,7 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - At ff the first detector event after HOLD fell moved VCTRL far more than the pump's charge gives. In the transistor runs above, VCTRL read before the second detector edge was 0.551 and 0.541 V against 0.853 and 0.835 V before the first, after a 0.75 ns lead, and in the settling run the first events took VCTRL from 0.885 to 0.40 V within four cycles, after which the loop slipped cycles until about cycle 120. A 45 ns rerun of the ratio 25 transistor run that saved the pump's nodes showed the cause in the bench's start (ff -40 C, schematic). The source's mirror gate pg holds about 120 pF, as IB_PUMP does, and the operating point's fallback left it at 0.90 V against the 0.63 V at which bias, pump, buffer and filter converge (1.02 against 0.71 V in the whole deck at ss 125 C). The source was nearly off, with its drain at 0.23 V, so while HOLD steered both currents into DUMMY the sink pulled DUMMY and its own drain to 0.05 V. The first UP pulse then shared VCTRL with that drain and took it from 0.85 to 0.07 V. Fix: every first pass holds pg as well as IB_PUMP at the small deck's values. The whole-loop runs at ss and ff that had started on the old bench were stopped.
 - With both mirror gates held, the ff settling run locks sooner but starts wrong in another way. The operating point leaves DN's edge flip-flop set, and the settling deck's behavioural divider runs from the start, so the detector pairs each DIV edge with the next REF edge: DN stays high for about 5.7 ns a cycle after HOLD falls, VCTRL rises to 1.74 V, and the loop slips until about cycle 50. It first holds the rule at cycles 171 and 166, and over the last 32 of 200 cycles the offset spans 0.06 ps and VCTRL 0.02 mV. The transistor runs count and correct (decay 0.884 and 0.876 a cycle, drift 0.084 and 0.258 ps a cycle), in 61.0 CPU minutes at a load of about 8 on 8 cores (loop bench, ff -40 C, `LOOP_CYCLES=240` on the bench of commit 7b44aea, schematic). The settling run now lasts 200 cycles. Holding both edge flip-flops reset at the operating point, as the spur bench does, was tried: the ratio 25 settling run then stopped at 738.5 ns with a timestep too small at the logic-low source (ff -40 C, schematic), so it was not kept, and the wrong pairing at the start stays open.
 - The ss settling run of 160 cycles met the lock rule's bound on its first and last offsets by 0.4 ps (4.61 and 4.59 ps against 5 ps, CI run of 0f015f4). A 200-cycle run reads 2.67 and 2.65 ps at the cycle where a 176-cycle run ends and 1.15 and 1.14 ps at its own end, and its transistor runs correct as before (decay 0.870 and 0.857 a cycle, drift 0.339 and 0.262 ps a cycle). It took 28.7 CPU minutes on an otherwise idle machine, against 39.2 for the 160-cycle form inside CI (loop bench, ss 125 C, `LOOP_CYCLES=200` at commit 4b5fa87, schematic). The ss settling run now lasts 176 cycles.
-- The wrong pairing at the start of the ff settling run came from the phase integrator. The first pass drops the deck's `.ic` lines, so the integrator's node, a 1 nF capacitor fed by the fitted rate across 1 TOhm, took any value at the operating point (437.5 V at ff -40 C). With one fit the behavioural DIV then started high and fell at the first step, the DN edge's state nodes were left inconsistent with its clock, and DN came out set; with the fit of the run before, DIV happened to start low (settling run, ff -40 C, schematic). Fix: the first pass holds the phase at its start (-0.08 cycles), as the spur bench does, and both detector edges reset. The edges then pair rightly from the first REF edge, the ff run first holds the lock rule at cycles 106 and 105 of a 204-cycle sequence instead of 171 and 166, and the ff settling run now lasts 130 cycles. The attempt recorded above, which held the edges without the phase, stopped on a too-small time step with the 10 ps step and the default solver; with KLU and a 15 ps step every run finished.
+- The wrong pairing at the start of the ff settling run came from the phase integrator. The first pass drops the deck's `.ic` lines, so the integrator's node, a 1 nF capacitor fed by the fitted rate across 1 TOhm, took any value at the operating point (437.5 V at ff -40 C). With one fit the behavioural DIV then started high and fell at the first step, the DN edge's state nodes were left inconsistent with its clock, and DN came out set; with the fit of the run before, DIV happened to start low (settling run, ff -40 C, schematic). Fix: the first pass holds the phase at its start (-0.08 cycles), as the spur bench does, and both detector edges reset. The edges then pair rightly from the first REF edge, the ff run first holds the lock rule at cycles 106 and 105 of a 204-cycle sequence instead of 171 and 166, and the ff settling run now lasts 130 cycles. The ss settling run, which had started at VCTRL 1.3 V since the presets were refreshed, now starts from the preset as well: it first holds the rule at cycles 124 and 131 of a 180-cycle sequence, ends 176 cycles with a first-to-last drift of 0.64 and 0.83 ps against 2.58 and 2.59 ps from 1.3 V, and its transistor runs correct (decay 0.869 a cycle, drift 0.055 ps a cycle) (loop bench, ss 125 C, schematic). It now lasts 160 cycles. The attempt recorded above, which held the edges without the phase, stopped on a too-small time step with the 10 ps step and the default solver; with KLU and a 15 ps step every run finished.
 
 ## CI time
 
@@ -305,6 +305,6 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - Cuts, each checked against the figures of the runs before it (schematic):
   1. KLU in the settling deck gave the same DIV edges and VCTRL to the last printed digit in 15 % less CPU, and a 15 ps largest step in place of 10 ps ended the ss and ff settling runs at the same VCTRL within 0.01 mV, in 55 % of the CPU time (settling decks of the run of cb4b6be, run by hand). A 20 ps step moved the offsets by 1.8 ps over 64 cycles and was not used.
   2. KLU in the gate and pump train decks: the gate bench's figures are the same to the last printed digit and 14 % sooner, the pump train's cycle charges within 0.3 fC and 12 % sooner (tt). The oscillator bench gained 1 % and was left as it is.
-  3. The whole tt loop runs 110 cycles instead of 125 (the rule first held at cycles 99 and 101), the ff settling run 130 instead of 200 with the phase held at the operating point (above), the fit's near points run 28 ns instead of 32 and its end points 16 ns instead of 20.
+  3. The whole tt loop runs 104 cycles instead of 125 (the rule first held at cycles 99 and 101), the ss settling run 160 instead of 176 from the preset, the ff settling run 130 instead of 200 with the phase held at the operating point (above), the fit's near points run 28 ns instead of 32 and its end points 16 ns instead of 20.
   4. Tried and not kept: a looser `reltol`, `abstol` or `vntol` left the whole deck's Newton iterations at four a time point (52125 against 51983 for 13093 points) and saved nothing, since device evaluation takes 79 % of its time. The fit's operating point at ff, with gmin and source stepping skipped, still took 337 CPU s on a loaded machine (424 in CI with them), so most of it is ngspice's 400 ns transient fallback. Cut to 100 ns, the fallback left the bias core off, and nodesets from the small bias deck did not let the direct solution converge.
 
