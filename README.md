@@ -30,7 +30,7 @@ reference-loss detection, registers) is not built yet, so the benches drive the 
 
 Every figure below comes from the transistor schematics (no extracted layout exists yet). The table is
 written by `make results` (`tools/results.sh`) from sign-off's `values.csv` of one `.ci/run` on a clean clone
-of commit cab6bb7, and holds every row that the run judged at every corner and temperature end where it
+of commit c3aa8c5, and holds every row that the run judged at every corner and temperature end where it
 judged it. tt is 27 C at 1.8 V, ss 125 C at 1.71 V and ff -40 C at 1.89 V. The other columns are the same
 process and supply at the other end of the temperature range. The spur's mismatch samples, run at tt,
 stand in the last column. The model, logic and flow rows are not built and have no figure.
@@ -44,20 +44,20 @@ stand in the last column. The model, logic and flow rows are not built and have 
 | divider_fmax | at least 4.4 GHz | 4.8 |  |  | 4.7 |  | 4.8 |  |  |
 | spur | at most -40 dBc |  |  |  |  |  |  |  | tt sample 1: -66.511, tt sample 2: -68.194, tt sample 3: -66.513, tt sample 4: -66.13, tt sample 5: -66.398, tt sample 6: -68.322, tt sample 7: -66.457, tt sample 8: -68.789 |
 | spur_stretch | at most -45 dBc | -67.073 |  |  | -62.397 |  | -70.023 |  |  |
-| gate_pulse | at least 45 % of a period | 48.9455 |  |  | 46.772 |  | 49.2853 |  |  |
+| gate_pulse | at least 45 % of a period | 48.9455 |  |  | 46.772 |  | 49.2878 |  |  |
 | gate_edges | at most 0 | 0.0 |  |  | 0.0 |  | 0.0 |  |  |
-| power | at most 30 mW | 25.750843 |  |  |  |  |  |  |  |
+| power | at most 30 mW | 25.750906 |  |  |  |  |  |  |  |
 | lock_tt | at least 1 | 1.0 |  |  |  |  |  |  |  |
 | lock_corners | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
-| gate_pulse_temps | at least 45 % of a period |  | 45.5008 | 48.7474 | 46.772 | 46.0697 | 49.2853 | 48.4575 |  |
+| gate_pulse_temps | at least 45 % of a period |  | 45.501 | 48.7474 | 46.772 | 46.0697 | 49.2878 | 48.4575 |  |
 | gate_edges_temps | at most 0 |  | 0.0 | 0.0 | 0.0 | 10.0 | 0.0 | 0.0 |  |
-| gate_pulse_temps_ss_ff | at least 45 % of a period |  |  |  | 46.772 | 46.0697 | 49.2853 | 48.4575 |  |
+| gate_pulse_temps_ss_ff | at least 45 % of a period |  |  |  | 46.772 | 46.0697 | 49.2878 | 48.4575 |  |
 | gate_edges_temps_tt_ff | at most 0 |  | 0.0 | 0.0 |  |  | 0.0 | 0.0 |  |
 | gate_sweep_enables | at least 25 |  | 32.0 | 32.0 | 33.0 | 32.0 | 32.0 | 32.0 |  |
 | gate_sweep_disables | at least 25 |  | 32.0 | 32.0 | 33.0 | 32.0 | 32.0 | 32.0 |  |
-| gate_sweep_enable_gap | at most 10 % of a period |  | 4.176 | 4.3131 | 4.569 | 4.3249 | 4.665 | 4.247 |  |
-| gate_sweep_disable_gap | at most 10 % of a period |  | 4.1823 | 4.3147 | 4.5752 | 4.325 | 4.6231 | 4.2543 |  |
-| gate_ck_duty_low | at least 48 % |  | 49.1341 | 49.9314 | 50.0768 | 49.5418 | 49.9818 | 50.3327 |  |
+| gate_sweep_enable_gap | at most 10 % of a period |  | 4.176 | 4.3131 | 4.569 | 4.3249 | 4.6659 | 4.247 |  |
+| gate_sweep_disable_gap | at most 10 % of a period |  | 4.1823 | 4.3147 | 4.5752 | 4.325 | 4.6238 | 4.2543 |  |
+| gate_ck_duty_low | at least 48 % |  | 49.1341 | 49.9314 | 50.0768 | 49.5418 | 49.9817 | 50.3327 |  |
 | gate_ck_duty_high | at most 52 % |  | 49.2525 | 50.0211 | 50.193 | 49.6799 | 50.0793 | 50.3765 |  |
 | gate_enable_worst | at least 45 % of a period | 49.0786 |  |  | 47.8996 |  | 50.1671 |  |  |
 | gate_enable_worst_temps | at least 45 % of a period |  | 45.4927 | 49.5378 | 47.8996 | 47.6282 | 50.1671 | 49.768 |  |
@@ -72,14 +72,14 @@ stand in the last column. The model, logic and flow rows are not built and have 
 | pump_match_temp | at most 2 % |  | 0.227621 | 0.350823 | 0.437967 | 0.32169 | 0.172399 | 0.615933 |  |
 | icp_r1 | 2.657 to 3.057 V |  | 2.84442 | 2.86572 | 2.71761 | 2.69673 | 2.99066 | 3.01223 |  |
 | pump_sign | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
-| pump_train_zero | at most 10 fC | 0.0507159 |  |  | 2.28532 |  | 0.412826 |  |  |
-| pump_train_zero_temps | at most 10 fC |  | 0.478519 | 2.75757 | 2.28532 | 1.11033 | 0.412826 | 1.37146 |  |
-| pump_train_reversal | at most 30 % | 23.0443 |  |  | 30.3079 |  | 24.8829 |  |  |
-| pump_train_reversal_tt_ff | at most 30 % | 23.0443 |  |  |  |  | 24.8829 |  |  |
-| pump_train_reversal_temps | at most 30 % |  | 21.2046 | 26.5999 | 30.3079 | 31.6983 | 24.8829 | 26.8528 |  |
-| pump_train_reversal_temps_tt_ff | at most 30 % |  | 21.2046 | 26.5999 |  |  | 24.8829 | 26.8528 |  |
-| pumpamp_dummy | at most 10 mV | 321.226 |  |  | 283.833 |  | 335.364 |  |  |
-| pumpamp_dummy_temps | at most 10 mV |  | 375.882 | 263.146 | 283.833 | 428.081 | 335.364 | 245.169 |  |
+| pump_train_zero | at most 10 fC | 0.0535877 |  |  | 2.28531 |  | 0.412671 |  |  |
+| pump_train_zero_temps | at most 10 fC |  | 0.57097 | 2.75621 | 2.28531 | 1.11033 | 0.412671 | 0.521474 |  |
+| pump_train_reversal | at most 30 % | 23.0383 |  |  | 30.3079 |  | 24.883 |  |  |
+| pump_train_reversal_tt_ff | at most 30 % | 23.0383 |  |  |  |  | 24.883 |  |  |
+| pump_train_reversal_temps | at most 30 % |  | 20.9149 | 26.6058 | 30.3079 | 31.6983 | 24.883 | 27.1804 |  |
+| pump_train_reversal_temps_tt_ff | at most 30 % |  | 20.9149 | 26.6058 |  |  | 24.883 | 27.1804 |  |
+| pumpamp_dummy | at most 10 mV | 321.215 |  |  | 283.833 |  | 335.363 |  |  |
+| pumpamp_dummy_temps | at most 10 mV |  | 377.551 | 263.108 | 283.833 | 428.081 | 335.363 | 229.916 |  |
 | ib_osc_tt | 90 to 110 uA |  | 99.0095 | 97.545 |  |  |  |  |  |
 | ib_osc | 90 to 110 uA |  | 99.0095 | 97.545 | 85.0901 | 87.3158 | 116.446 | 116.128 |  |
 | bias_power | at most 0.4 mW |  | 0.274932 | 0.289043 | 0.231718 | 0.219972 | 0.352186 | 0.371101 |  |
@@ -110,7 +110,7 @@ stand in the last column. The model, logic and flow rows are not built and have 
 | vmon_window | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
 | vmon_vctrl_cin | at most 20 fF | 5.31109 |  |  | 5.62941 |  | 5.04287 |  |  |
 | lock_ss | at least 1 |  |  |  | 1.0 |  |  |  |  |
-| loop_fit_drift | at most 2 ps |  |  |  | 0.309 |  | 0.258 |  |  |
+| loop_fit_drift | at most 2 ps |  |  |  | 0.065 |  | 0.258 |  |  |
 | prescaler_fmax | at least 4.4 GHz |  | 5.6 | 5.6 | 5.2 | 4.8 | 5.6 | 5.6 |  |
 <!-- end of results table -->
 
@@ -171,9 +171,9 @@ These runs were made on the repaired pump (schematic, `signoff sim` with the loo
 
 | run | commit | result | figures | CPU minutes | wall minutes |
 |---|---|---|---|---|---|
-| whole loop, tt 27 C, 125 cycles | cab6bb7 (the CI run below) | locked, both ratios | rule first held at cycles 99 and 101; offset span 0.04 and 0.41 ps, VCTRL span 0.06 and 0.18 mV at 0.852 V; 25.75 mW | 50.2 | 27.2 |
-| two-run form, ss 125 C, 176 cycles | cab6bb7 (the CI run below) | locked | offset span 2.67 and 2.65 ps, VCTRL span 0.40 and 0.39 mV at 0.807 and 0.842 V, transistor offsets falling 0.870 and 0.857 a cycle, drift 0.309 and 0.229 ps a cycle | 28.2 | 16.2 |
-| two-run form, ff -40 C, 200 cycles | cab6bb7 (the CI run below) | locked | offset span 0.03 and 0.06 ps, transistor offsets falling 0.884 and 0.876 a cycle, drift 0.084 and 0.258 ps a cycle | 34.9 | 22.0 |
+| whole loop, tt 27 C, 104 cycles | c3aa8c5 (the CI run below) | locked, both ratios | rule first held at cycles 99 and 101; offset span 1.30 and 0.24 ps, VCTRL span 0.50 and 0.65 mV at 0.852 V; 25.75 mW | 55.5 | 30.2 |
+| two-run form, ss 125 C, 160 cycles from the preset | c3aa8c5 (the CI run below) | locked | offset span 1.15 and 1.50 ps, VCTRL span 0.19 and 0.25 mV at 0.806 and 0.842 V, transistor offsets falling 0.869 and 0.856 a cycle, drift 0.065 and -0.041 ps a cycle | 26.7 | 15.6 |
+| two-run form, ff -40 C, 130 cycles | c3aa8c5 (the CI run below) | locked | offset span 0.36 and 0.11 ps, VCTRL span 0.08 and 0.02 mV at 0.847 and 0.828 V, transistor offsets falling 0.884 and 0.876 a cycle, drift 0.122 and 0.258 ps a cycle | 33.2 | 21.6 |
 | two-run form, ff -40 C, 240 cycles | 7b44aea with `LOOP_CYCLES=240` | locked | rule first held at cycles 171 and 166, transistor offsets 770 to 253 ps and 704 to 212 ps (decay 0.884 and 0.876), drift 0.084 and 0.258 ps a cycle | 61.0 | 35.4 |
 | whole loop, ss 125 C, 176 cycles | 7b44aea, `make loop CORNER=ss` | locked, both ratios | rule first held at cycles 122 and 165; offset span 0.58 and 0.99 ps, VCTRL span 0.20 and 1.38 mV at 0.824 and 0.838 V; 21.95 mW | 110.9 | 57.0 |
 | whole loop, ff -40 C, 176 cycles | 7b44aea, `make loop CORNER=ff` | locked, both ratios | rule first held at cycles 128 and 111; offset span 0.05 and 0.61 ps, VCTRL span 0.03 and 0.38 mV at 0.831 and 0.790 V; 30.22 mW | 144.6 | 77.1 |
@@ -184,9 +184,10 @@ both ratios, with no cycle slipped (VCTRL between 0.50 and 0.95 V over the first
 run draws 29.78 and 30.22 mW at -40 C and 1.89 V, above the 30 mW that the specification sets at tt.
 Those two runs shared the machine with four to six other simulations, and the runs in CI with the other
 benches, which inflates their CPU minutes against a quiet machine. Earlier whole runs at ss and ff started
-with the source's mirror gate nearly off (doc/failures.md, Loop bench) and did not lock. The ss settling
-run of 160 cycles in the CI run of commit 0f015f4 met the lock rule's 5 ps bound on its first and last
-offsets with 0.4 ps to spare (4.61 ps), so it now lasts 176 cycles and reads 2.67 ps.
+with the source's mirror gate nearly off (doc/failures.md, Loop bench) and did not lock. Started at VCTRL 1.3 V,
+the ss settling run of 160 cycles in the CI run of commit 0f015f4 met the lock rule's 5 ps bound on its
+first and last offsets with 0.4 ps to spare (4.61 ps). Started from the preset, it reads 1.15 and 1.50 ps
+after 160 cycles.
 
 ## Blocks
 
@@ -247,41 +248,45 @@ and wall minutes. A bench's figure is the
 user and system time of the processes that ran in its folders under `build/signoff`, sampled once a second
 from `/proc` by `tools/bench_cpu.py`, so it reads low by up to a second a process.
 
-The run on a clean clone of commit cab6bb7 took 175.7 CPU minutes and 31.6 wall minutes on 8 cores, on a
-machine running nothing else. The wall budget of 40 minutes is met and the CPU budget of 160 minutes is
-not (`signoff/pending`, ci_budget). Both configurations read SIGNOFF OPEN: every row that fails stands in
-`signoff/pending`. The commits after it change documents and `signoff/pending` only. The run before it, of
-commit 0f015f4 with the ss settling run at 160 cycles, took 257.6 CPU and 48.3 wall minutes on the same
-machine with every bench slower by 24 to 55 %, so these figures move with the machine. A last run on a clean clone of commit cb4b6be, with the same benches, read SIGNOFF OPEN on both configurations in 215.9 CPU and 38.3 wall minutes (loop bench 140.2: tt 61.2, ss 36.0, ff 42.9). Each bench's share
-in the run of cab6bb7, with the wall time of its longest single run (one corner or temperature end),
-which every bench's time-out (`minutes` in `signoff/golvane.toml` and `signoff/prescaler.toml`) exceeds
-at least three times:
+The last run on a clean clone, of commit c3aa8c5, took 186.3 CPU minutes and 35.5 wall minutes on 8 cores
+with nothing else running. Both configurations read SIGNOFF OPEN: every row that fails stands in
+`signoff/pending`. The wall budget of 40 minutes is met and the CPU budget of 160 minutes is not
+(`signoff/pending`, ci_budget). The commits after it change documents and `signoff/pending` only. These
+figures move with the machine by about a third: the same whole tt deck took 1.79 CPU s a simulated
+nanosecond in the run of cab6bb7 (175.7 CPU minutes), 2.20 in that of cb4b6be (215.9) and 2.37 in this one,
+and scaled by that ratio this run would read about 141 minutes at cab6bb7's speed (an estimate, not a
+run). The cuts are listed in doc/failures.md, CI time.
+Each bench's share in the run of c3aa8c5, with the wall time of its longest single run (one corner or
+temperature end), which every bench's time-out (`minutes` in `signoff/golvane.toml` and
+`signoff/prescaler.toml`) exceeds at least three times:
 
 | configuration | bench | CPU minutes | longest run, wall minutes | time-out, minutes |
 |---|---|---|---|---|
-| golvane | loop | 113.4 | 27.2 | 155 |
-| golvane | gate | 13.1 | 2.0 | 10 |
-| golvane | pumptrain | 10.6 | 1.6 | 10 |
-| golvane | osc | 8.9 | 1.9 | 15 |
-| golvane | pump | 8.6 | 0.9 | 20 |
-| golvane | divider | 6.9 | 1.9 | 40 |
-| prescaler | prescaler | 3.7 | 0.7 | 20 |
-| golvane | pfd | 2.8 | 0.4 | 5 |
-| golvane | fcount | 2.2 | 1.0 | 5 |
-| golvane | pumpstep | 1.1 | 0.5 | 5 |
-| golvane | refbuf | 0.7 | 0.4 | 2 |
-| golvane | faults | 0.7 | 0.2 | 2 |
-| golvane | pumpdc | 0.5 | 0.1 | 2 |
+| golvane | loop | 115.5 | 30.2 | 155 |
+| golvane | gate | 13.6 | 2.2 | 10 |
+| golvane | pumptrain | 12.0 | 2.1 | 10 |
+| golvane | osc | 10.2 | 2.2 | 15 |
+| golvane | pump | 9.6 | 1.1 | 20 |
+| golvane | divider | 8.2 | 2.2 | 40 |
+| prescaler | prescaler | 4.6 | 0.8 | 20 |
+| golvane | pfd | 3.4 | 0.6 | 5 |
+| golvane | fcount | 2.5 | 1.1 | 5 |
+| golvane | pumpstep | 1.3 | 0.7 | 5 |
+| golvane | faults | 0.8 | 0.3 | 2 |
+| golvane | refbuf | 0.8 | 0.4 | 2 |
+| golvane | pumpdc | 0.6 | 0.1 | 2 |
 | golvane | vmon | 0.2 | 0.0 | 2 |
 | golvane | bias | 0.0 | 0.0 | 2 |
 
-The loop bench's 113.4 minutes are the whole tt loop (50.2), the ss two-run form (28.2) and the ff two-run
-form (34.9). Against the run of commit 452366d (353.0 CPU minutes, on a machine also running other
-simulations), the loop bench lost its second operating point at ss and ff, 25 tt cycles and 140 ff
-settling cycles, the oscillator bench runs 46 to 50 points instead of 112 (its band ends, the whole grid
-of bands 0 and 15, which decide the gain extremes, and the grid steps round each target), the spur bench
-judges five cycles after nine of settling, the divider sweep dropped 4.5 and 4.6 GHz, and the gate bench
-starts its sweep 19 ns sooner.
+The loop bench's 115.5 minutes are the whole tt loop (55.5), the ss two-run form (26.7) and the ff two-run
+form (33.2). Against the run of commit 452366d (353.0 CPU minutes, on a machine also running other
+simulations), the loop bench lost its second operating point at ss and ff, 46 tt cycles, 16 ss and 70 ff
+settling cycles (the settling runs start from the preset with the divided phase and the detector held at
+the operating point), a third of each fit run, and four tenths of each settling run's time steps (KLU and a
+15 ps step); the gate and pump train decks use KLU; the oscillator bench runs 46 to 50 points instead of
+112 (its band ends, the whole grid of bands 0 and 15, which decide the gain extremes, and the grid steps
+round each target); the spur bench judges five cycles after nine of settling; the divider sweep dropped
+4.5 and 4.6 GHz; and the gate bench starts its sweep 19 ns sooner.
 
 ## Open items
 
