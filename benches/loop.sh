@@ -317,18 +317,13 @@ fit_window() {
 # a phase integrator for the oscillator and divider. The integrator holds the divided phase in cycles,
 # less that of an exact reference; its rate is the fitted frequency over M less the reference.
 settle_deck() {
-    local ratio=$1 vstart=$2 stop_ns=$3 data=$4 table=$5 delay=$6
+    local ratio=$1 stop_ns=$2 data=$3 table=$4 delay=$5
     local -a b
     mapfile -t b < <(bits "${band[$ratio]}" 4)
-    local preset_drive=0 hold
+    local hold preset_drive phase_start=-0.08
     hold=$(awk -v t="${hold_ns[$ratio]}" -v b=$boot_ns 'BEGIN { print t + b }')
-    local initial="v(vctrl)=$vstart v(xfilter.nr)=$vstart v(xfilter.nc)=$vstart v(dummy)=$vstart"
-    local vhold=$vstart
-    if [ "$vstart" = preset ]; then
-        vhold=$preset_estimate
-        preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
-        initial="v(vctrl)=@vpreset@ v(xfilter.nr)=@vpreset@ v(xfilter.nc)=@vpreset@ v(dummy)=@vpreset@"
-    fi
+    preset_drive="pwl(0 {vdd} ${hold}n {vdd} '${hold}n+100p' 0)"
+    local initial="v(vctrl)=@vpreset@ v(xfilter.nr)=@vpreset@ v(xfilter.nc)=@vpreset@ v(dummy)=@vpreset@"
     cat <<EOF
 golvane settling run, ratio $ratio band ${band[$ratio]}, corner $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
@@ -404,16 +399,16 @@ bdiv div_sense 0 v = {vdd}*0.5*(1 + tanh(sin(2*pi*({fref}*(time - {tdiv}) + v(ph
 xdiv1 vdd 0 div_sense div_bar bench_inv
 xdiv2 vdd 0 div_bar div bench_inv
 
-.ic v(phase)=-0.08 v(phase_drive)=-0.08 v(phase_late)=-0.08 $initial
-*op vop_hold vctrl 0 $vhold
-*op vop_dummy dummy 0 $vhold
+.ic v(phase)=$phase_start v(phase_drive)=$phase_start v(phase_late)=$phase_start $initial
+*op vop_hold vctrl 0 $preset_estimate
+*op vop_dummy dummy 0 $preset_estimate
 $([ -z "$pump_gate" ] || echo "*op vop_pump_gate ib_pump 0 $pump_gate")
 $([ -z "$pump_source_gate" ] || echo "*op vop_pump_source_gate xpump.pg 0 $pump_source_gate")
 * The divided phase and both detector edges are held at their start for the operating point, as in the
 * spur bench. Left free, the phase integrator's node took any value there (437 V at ff -40 C), so DIV
 * could start high and fall at the first step, and DN's edge came out set; the detector then paired each
 * DIV edge with the next REF edge for the first 50 cycles.
-*op vop_phase phase 0 -0.08
+*op vop_phase phase 0 $phase_start
 *op vop_up xpfd.qup 0 0
 *op vop_upb xpfd.xup.qb 0 {vdd}
 *op vop_dn xpfd.qdn 0 0
@@ -691,13 +686,12 @@ run_two() {
     done
 
     # settling around the fit, from preset codes with a phase error
-    local vstart=preset
     for ratio in 25 26; do
         local table delay
         table=$(awk '{ printf "%s%s, %s", (NR > 1 ? ", " : ""), $1, $2 }' fit_$ratio.table)
         delay=$(cat fit_$ratio.delay)
         rm -f settle_$ratio.txt
-        settle_deck $ratio $vstart "$settle_ns" settle_$ratio.txt "$table" "$delay" > settle_$ratio.sp
+        settle_deck $ratio "$settle_ns" settle_$ratio.txt "$table" "$delay" > settle_$ratio.sp
     done
     run_started settle_25 settle_26
     local settle
