@@ -209,7 +209,7 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
        failed and lost the VCTRL preset.
      - blocks lock_corners
      - The run starts through the product's PRESET path to VPRESET and lasts until settled.
-     - Loop bench starts through PRESET and HOLD from a first pass with VCTRL, DUMMY and both of the pump's mirror gates held. The settling deck's first pass also holds the detector's edge flip-flops reset. With the repaired pump the whole loop locks at tt (104 cycles in CI) and the two-run form at ss and ff (settling from the preset, 160 cycles at ss and 130 at ff), and the whole loop locks at ss and ff (176 cycles, commit 7b44aea, recorded in the README), schematic.
+     - Loop bench starts through PRESET and HOLD from a first pass with VCTRL, DUMMY and both of the pump's mirror gates held. The settling deck's first pass also holds the divided phase at its start and the detector's edge flip-flops reset. With the repaired pump the whole loop locks at tt (104 cycles in CI) and the two-run form at ss and ff (settling from the preset, 160 cycles at ss and 130 at ff), and the whole loop locks at ss and ff (176 cycles, commit 7b44aea, recorded in the README), schematic.
    * - DR-30
      - Stacked as if independent, the gain spread, Icp R1 and the two ratios span 2.03 to 1 in a 2 to 1
        bandwidth window.

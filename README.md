@@ -251,7 +251,11 @@ from `/proc` by `tools/bench_cpu.py`, so it reads low by up to a second a proces
 The last run on a clean clone, of commit c3aa8c5, took 186.3 CPU minutes and 35.5 wall minutes on 8 cores
 with nothing else running. Both configurations read SIGNOFF OPEN: every row that fails stands in
 `signoff/pending`. The wall budget of 40 minutes is met and the CPU budget of 160 minutes is not
-(`signoff/pending`, ci_budget). The commits after it change documents and `signoff/pending` only. These
+(`signoff/pending`, ci_budget). The one bench change after it, commit 7e4a7f8, writes the same settling
+deck (compared file for file at ss). Its clean-clone run, on the same machine later the same day, read
+SIGNOFF OPEN on both configurations, locked at every corner, and took 234.7 CPU and 46.6 wall minutes, over
+both budgets, with every bench 8 to 50 % slower than in the run of c3aa8c5 (the whole tt deck 3.06 CPU s a
+simulated nanosecond). The commits after that change documents and `signoff/pending` only. These
 figures move with the machine by about a third: the same whole tt deck took 1.79 CPU s a simulated
 nanosecond in the run of cab6bb7 (175.7 CPU minutes), 2.20 in that of cb4b6be (215.9) and 2.37 in this one,
 and scaled by that ratio this run would read about 141 minutes at cab6bb7's speed (an estimate, not a
