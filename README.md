@@ -254,7 +254,7 @@ with nothing else running. Both configurations read SIGNOFF OPEN: every row that
 (`signoff/pending`, ci_budget). The one bench change after it, commit 7e4a7f8, writes the same settling
 deck (compared file for file at ss). Its clean-clone run, on the same machine later the same day, read
 SIGNOFF OPEN on both configurations, locked at every corner, and took 234.7 CPU and 46.6 wall minutes, over
-both budgets, with every bench 8 to 50 % slower than in the run of c3aa8c5 (the whole tt deck 3.06 CPU s a
+both budgets, with each bench of over a minute 9 to 50 % slower than in the run of c3aa8c5 (the whole tt deck 3.06 CPU s a
 simulated nanosecond). The commits after that change documents and `signoff/pending` only. These
 figures move with the machine by about a third: the same whole tt deck took 1.79 CPU s a simulated
 nanosecond in the run of cab6bb7 (175.7 CPU minutes), 2.20 in that of cb4b6be (215.9) and 2.37 in this one,

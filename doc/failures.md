@@ -309,5 +309,5 @@ Each entry is a failure met while building and repairing the blocks, with its ca
   4. Tried and not kept: a looser `reltol`, `abstol` or `vntol` left the whole deck's Newton iterations at four a time point (52125 against 51983 for 13093 points) and saved nothing, since device evaluation takes 79 % of its time. The fit's operating point at ff, with gmin and source stepping skipped, still took 337 CPU s on a loaded machine (424 in CI with them), so most of it is ngspice's 400 ns transient fallback. Cut to 100 ns, the fallback left the bias core off, and nodesets from the small bias deck did not let the direct solution converge.
 - The clean-clone run of commit f3e75b0, with cuts 1 to 3 except the ss settling start and the 104-cycle tt loop, took 191.8 CPU and 39.3 wall minutes (loop bench 128.6: whole tt loop 64.1 in 34.6 wall minutes, ss 27.9, ff 36.4), every configuration SIGNOFF OPEN. The machine was slower than in the runs before it: the same ten-cycle transistor deck at ss took 283 to 287 CPU s against 219 in the run of cb4b6be, and the whole tt deck 2.62 CPU s a simulated nanosecond against 2.20, so that run reads about 30 % high against cb4b6be's and the CPU budget stays unmet there.
 - The clean-clone run of commit c3aa8c5, with every cut above, took 186.3 CPU and 35.5 wall minutes (loop bench 115.5: whole tt loop 55.5 in 30.2 wall minutes, ss 26.7, ff 33.2), both configurations SIGNOFF OPEN. Its whole tt deck took 2.37 CPU s a simulated nanosecond, against 1.79 in the run of cab6bb7 and 2.20 in that of cb4b6be. Open: the CPU budget is missed on the machine as it ran that day; scaled by the tt deck's ratio the run would read about 141 minutes at cab6bb7's speed, which is an estimate and not a measurement. The largest shares left are the whole tt loop, the two transistor check runs of each two-run corner (227 to 290 CPU s each) and the fit's operating point at ff (388 CPU s).
-- The clean-clone run of commit 7e4a7f8, whose bench change writes the same settling deck, took 234.7 CPU and 46.6 wall minutes later the same day (loop bench 146.1: whole tt loop 72.2 in 39.5 wall minutes, ss 40.6, ff 33.1), both configurations SIGNOFF OPEN and every corner locked. Every bench ran 8 to 50 % slower than in the run of c3aa8c5 and the whole tt deck took 3.06 CPU s a simulated nanosecond, so on the machine as it ran then both budgets are missed.
+- The clean-clone run of commit 7e4a7f8, whose bench change writes the same settling deck, took 234.7 CPU and 46.6 wall minutes later the same day (loop bench 146.1: whole tt loop 72.2 in 39.5 wall minutes, ss 40.6, ff 33.1), both configurations SIGNOFF OPEN and every corner locked. Each bench of over a minute ran 9 to 50 % slower than in the run of c3aa8c5 (the ff two-run form alone took the same time) and the whole tt deck took 3.06 CPU s a simulated nanosecond, so on the machine as it ran then both budgets are missed.
 
