@@ -50,6 +50,7 @@ test: tools
 	tests/results_test.sh
 	tests/bench_cpu_test.sh
 	tests/pumptrain_measure_test.sh
+	tests/gate_script_test.sh
 
 bench: tools
 	@test -n "$(bench_of_$(BLOCK))" || { echo "no bench for block $(BLOCK)"; exit 1; }

@@ -1,5 +1,7 @@
-gate: bias from its operating point, oscillator from rest, tank buffer and output gate into 200 fF, enable and disable swept over a clock period and bisected to the phase at which the first retiming stage resolves latest
+gate: bias from its operating point, oscillator from rest at one lock point, tank buffer and output gate into 200 fF, enable and disable swept over a clock period and bisected to the phase at which the first retiming stage resolves latest
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* lock point: band code and VCTRL, set by benches/gate.sh from benches/gate_presets.txt
+.param band=8 vlock=0.8639
 .include spice/bias.sp
 .include spice/coil.sp
 .include spice/osc.sp
@@ -19,12 +21,12 @@ vte te 0 dc 1e3
 vtd td 0 dc 1e3
 vtl tl 0 dc 1e3
 
-* band 3 near 4.16 GHz, vctrl at the preset through the filter's resistance
-vb0 b0 0 {vdd}
-vb1 b1 0 {vdd}
-vb2 b2 0 0
-vb3 b3 0 0
-vvc vcsrc 0 0.85
+* band bits, and vctrl through the filter's resistance
+vb0 b0 0 {vdd*(band - 2*floor(band/2))}
+vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+vb3 b3 0 {vdd*floor(band/8)}
+vvc vcsrc 0 {vlock}
 rvc vcsrc vctrl 5.75k
 cvc vctrl 0 1.16p
 
