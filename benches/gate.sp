@@ -47,7 +47,7 @@ cw_vpreset vpreset 0 20f
 
 * out_en sweep: opening k at 81 ns + k*(16 + 1/24) periods, closing 7 periods later, so
 * that 24 openings and 24 closings each step through one period in 1/24 of it. The output
-* follows OUT_EN by up to 7.4 periods (ss -40 C), so each closing lasts 9 periods.
+* follows OUT_EN by up to 4.8 periods (ss 125 C), so each closing lasts 9 periods.
 .func at(k) {81n + k*(16 + 1/24)*v(per)*1n}
 .func open(k) {step(at(k)) - step(at(k) + 7*v(per)*1n)}
 * reference loss after the bisection: a last opening, dropped after 8 periods while the
@@ -90,14 +90,12 @@ cw_ckp ckp 0 20f
 cw_ckn ckn 0 15f
 cload clk_out 0 200f
 
-* every state element of the gate starts at 1 and must be cleared
-.ic v(xgate.xsync1.m)={vdd} v(xgate.xsync1.s)={vdd} v(xgate.xsync1.sn)=0 v(xgate.sync1)={vdd}
-+ v(xgate.xsync2.m)={vdd} v(xgate.xsync2.s)={vdd} v(xgate.xsync2.sn)=0 v(xgate.sync2)={vdd}
-+ v(xgate.xgate.l1)=0 v(xgate.enable)={vdd}
+* every flip-flop of the gate starts in its enabled state and must be cleared
+.ic v(xgate.sync1)=0 v(xgate.sync2)={vdd} v(xgate.sync3)=0 v(xgate.enable)={vdd}
 * KLU: the same figures as the default solver, 14 % sooner (tt)
 .option method=trap klu
 .save v(vdd) v(ib_buf) v(ckp) v(ckn) v(clk_out) v(out_en) v(clear) i(vdd_buf) i(vdd_gate)
-+ v(xgate.ckd) v(xgate.sync1)
++ v(xgate.ckf) v(xgate.sync1)
 
 * the run is stopped in the control block once the oscillator has stopped
 .tran 5p 300n 0 5p
@@ -206,8 +204,9 @@ echo "gate_power_mw = $&gate_power_mw"
 echo "gate_idle_mw = $&gate_idle_mw"
 
 * retiming of each swept edge. Edge 1 is the first rising CK edge after the OUT_EN source's
-* mid-swing time and the lead the time from the OUT_EN edge to it. The ckd edge that caught
-* the OUT_EN edge is the last before sync1's mid-swing, counted in whole periods from edge 1.
+* mid-swing time and the lead the time from the OUT_EN edge to it. The ckf edge that caught
+* the OUT_EN edge is the last before sync1's mid-swing (sync1 is the inverse of OUT_EN), counted
+* in whole periods from edge 1.
 * Edges are searched from half a period away, and each search start is checked to within 1 ps,
 * since echoed times keep six digits.
 let lead_e = vector(24)
@@ -241,12 +240,12 @@ while k lt 48
   let catch = 0
   let sync_edge = 0
   if k eq 2*kk
-    meas tran sync_edge when v(xgate.sync1)=half rise=1 from=$&t_src > /dev/null
-  else
     meas tran sync_edge when v(xgate.sync1)=half fall=1 from=$&t_src > /dev/null
+  else
+    meas tran sync_edge when v(xgate.sync1)=half rise=1 from=$&t_src > /dev/null
   end
   let t_from = sync_edge - 1.5*period
-  meas tran catch when v(xgate.ckd)=half rise=last from=$&t_from to=$&sync_edge > /dev/null
+  meas tran catch when v(xgate.ckf)=half rise=last from=$&t_from to=$&sync_edge > /dev/null
   if (catch lt t_from - 1p) or (sync_edge le t_src) or (sync_edge gt t_src + 5*period)
     echo "error: sync1 does not follow the swept OUT_EN edge at $&t_src s"
     quit 1
@@ -262,7 +261,7 @@ while k lt 48
   let k = k + 1
 end
 
-* initial brackets. Each swept edge is caught at one of two successive ckd edges, counted from
+* initial brackets. Each swept edge is caught at one of two successive ckf edges, counted from
 * the CK edge after it; the earlier (case a) needs the longer lead. The bracket runs from the
 * longest lead of case b to the shortest of case a, which must not overlap, widened by 1 ps
 * so that the small offset between measured and predicted edges cannot leave the boundary out.
@@ -275,7 +274,7 @@ let b_d = 0
 let kk = 0
 while kk lt 24
   if (case_e[kk] gt first_e + 1) or (case_d[kk] gt first_d + 1)
-    echo "error: the swept edges are caught over more than two ckd edges"
+    echo "error: the swept edges are caught over more than two ckf edges"
     print lead_e case_e lead_d case_d
     quit 1
   end
@@ -370,12 +369,12 @@ while ((a_e - b_e) gt bracket) or ((a_d - b_d) gt bracket)
     let catch = 0
     let sync_edge = 0
     if k eq 0
-      meas tran sync_edge when v(xgate.sync1)=half rise=1 from=$&t_src > /dev/null
-    else
       meas tran sync_edge when v(xgate.sync1)=half fall=1 from=$&t_src > /dev/null
+    else
+      meas tran sync_edge when v(xgate.sync1)=half rise=1 from=$&t_src > /dev/null
     end
     let t_from = sync_edge - 1.5*period
-    meas tran catch when v(xgate.ckd)=half rise=last from=$&t_from to=$&sync_edge > /dev/null
+    meas tran catch when v(xgate.ckf)=half rise=last from=$&t_from to=$&sync_edge > /dev/null
     if (catch lt t_from - 1p) or (sync_edge le t_src) or (sync_edge gt t_pause)
       echo "error: sync1 does not follow the OUT_EN edge of bisection step $&steps"
       quit 1

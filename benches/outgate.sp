@@ -30,10 +30,8 @@ cw_clear clear 0 10f
 xdut vdd vss ck out_en clear clk_out outgate
 cload clk_out 0 200f
 
-* every state element starts at 1 and must be cleared
-.ic v(xdut.xsync1.m)={vdd} v(xdut.xsync1.s)={vdd} v(xdut.xsync1.sn)=0 v(xdut.sync1)={vdd}
-+ v(xdut.xsync2.m)={vdd} v(xdut.xsync2.s)={vdd} v(xdut.xsync2.sn)=0 v(xdut.sync2)={vdd}
-+ v(xdut.xgate.l1)=0 v(xdut.enable)={vdd}
+* every flip-flop starts in its enabled state and must be cleared
+.ic v(xdut.sync1)=0 v(xdut.sync2)={vdd} v(xdut.sync3)=0 v(xdut.enable)={vdd}
 
 .tran 1p 50n 0 5p
 

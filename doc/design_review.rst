@@ -332,6 +332,11 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - weakens a check
      - VCTRL within 5 mV of VPRESET before the first count window and C1 within 5 mV at the release.
      - Not built yet: ``signoff/pending`` (preset_rows).
+   * - DR-50
+     - The latch passed a late enable into c4's high phase: 13.6 % at tt 4.00 GHz.
+     - blocks gate_pulse
+     - No latch: three TSPC flip-flops on one edge.
+     - Gate bench at both lock points, all corners (45.09 % lowest).
 
 Changes after the first review
 ------------------------------

@@ -118,15 +118,21 @@ The repaired pump keeps both switch pairs in saturation with a cascode on each s
 cycles no longer leaves charge on the steered nodes: the pump train bench reads under 3 fC a cycle at zero
 lead and 21 to 27 % from Icp times the lead after a reversal at tt and ff, and the loop locks at tt (whole
 form) and at ss and ff (two-run form), and the whole loop also locks at ss and ff (Closed-loop bench).
-The output gate retimes OUT_EN through regenerative master-slave flip-flops, and the gate
-bench judges its pulses at the OUT_EN phase that the first flip-flop resolves latest, found by bisection.
+The output gate retimes OUT_EN through three TSPC flip-flops on one clock edge, whose clock rises about
+one and a half inverter stages before the gating NAND's clock falls, so each enable edge is launched by
+a clock edge and reaches the NAND early in its clock's low phase at any clock frequency. The gate bench
+runs at both lock points (4.00 and 4.16 GHz, band and VCTRL from `benches/gate_presets.txt`) at every
+corner and temperature end, and judges the pulses over a sweep of 24 OUT_EN phases and at the phase that
+the first flip-flop resolves latest, found by bisection. The shortest pulse is 45.09 % at ss -40 C and
+4.156 GHz, the output follows OUT_EN within 4.8 periods, and no run gives an extra edge (gate bench at
+tt, ss and ff and both temperature ends, schematic).
 The prescaler alone, through the tank buffer, counts to at least 4.8 GHz at every corner and temperature end.
 
 The crossings that the corners do not cover (ss at -40 C, ff at 125 C and 1.71 V, and the passives
 against the transistors) are in `doc/crossings.md`, written by `make crossings` outside CI before the
-repaired pump and the new output gate. The gate bench alone was rerun at ss with low passives, where every
-gate row is now met (45.60 %). The oscillator bias current still follows the resistor sheet (83.4 to
-122.3 uA at the crossings).
+repaired pump and the present output gate. The gate bench has no lock points for the crossing corners in
+`benches/gate_presets.txt`, so the present output gate has not been run there. The oscillator bias
+current still follows the resistor sheet (83.4 to 122.3 uA at the crossings).
 
 ## Closed-loop bench
 
@@ -206,8 +212,8 @@ after 160 cycles.
 | prescaler | `spice/prescaler.sp` | 34 | TSPC 2/3 prescaler, feedback gate merged into the first flip-flop |
 | counters | `spice/counters.sp` | 291 | TSPC P and S down-counters preset at end-of-count, load line from the reload flip-flop's own output stage, MC from the S counter's zero state through a TSPC flip-flop, DIV80 toggle |
 | fcount | `spice/fcount.sp` | 280 | 12-bit ripple counter with TSPC first stages and a gated window |
-| outgate | `spice/outgate.sp` | 91 | two static master-slave retiming flip-flops whose latches are cross-coupled pairs, cleared by CLEAR, clocked-inverter latch, gating NAND four clock stages from CK with its enable through two inverters, three-stage taper |
-| golvane | `spice/golvane.sp` | 1125 | top: every block but the coil, with estimated wire loads |
+| outgate | `spice/outgate.sp` | 61 | three TSPC retiming flip-flops on a clock of their own, OUT_EN blocked by CLEAR at the first, a NOR of the last one and CLEAR driving the gating NAND's enable, the NAND's clock four stages from CK, three-stage taper |
+| golvane | `spice/golvane.sp` | 1095 | top: every block but the coil, with estimated wire loads |
 
 The pump has one port more than the plan (DUMMY, the steered-off branch that pumpamp holds at VCTRL). The
 transistor counts are flattened from the netlists; vmon also holds nine pnp devices. Every transistor
@@ -297,8 +303,7 @@ round each target); the spur bench judges five cycles after nine of settling; th
 Everything not met or not built is listed in `signoff/pending`, which CI prints, and the last line of
 `signoff run` reads SIGNOFF OPEN until the list is empty. In short: the pump's charge after a 100 ps lead
 reversal at ss (30.3 and 31.7 % against 30 %) and DUMMY's distance from VCTRL one period after a lead
-(245 to 428 mV against 10 mV); the output gate's extra edges at ss -40 C, from the slower master-slave
-retiming, and a short pulse at tt -40 C when its sweep lands 60 ps later; the oscillator bias current's
+(245 to 428 mV against 10 mV); the oscillator bias current's
 spread with the resistor sheet; the loop model and its rows; the control logic and its flow; the drawn prescaler; three of the four planted
 faults; the datasheet; CI's CPU budget; and the plan's budgets that are not met (oscillator gain window and
 varactor bias corner, C1, the preset rows, oscillator swing, MIM capacitor stress, output gate power, pump

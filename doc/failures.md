@@ -243,6 +243,14 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The gate power was read over a window fixed to OUT_EN that took in part of the output stopping at the fast corners. Read over four periods of the fifth opening's own output, it is 7.34 mW at tt and 8.11 mW at ff -40 C (5.84 mW before), against the 7 mW budget.
 - Open: the shortest swept pulse depends on which phases the sweep and the bisection land on. With the sweep moved 60 ps later and nothing else changed, a swept enable at tt -40 C gave a 31.75 % first pulse, where the committed sweep gives 45.50 % and the bisected worst phase 45.49 % (gate bench, tt -40 C, schematic). So the latest-resolving phase that the bisection finds does not bound the pulse there, and gate_pulse_temps is met at the committed sweep only.
 
+- The gate bench ran one band (code 3 at VCTRL 0.85 V, 4.10 to 4.16 GHz) and never the ratio-25 lock frequency. Run at both lock points (`benches/gate.sh`, commit 624893d), the gate above cut the first pulse to 13.60 % at tt 4.000 GHz, 40.31 % at tt -40 C 4.156 GHz and 6.46 % at ss -40 C 3.997 GHz, with 4 extra edges at ss -40 C 4.156 GHz and a bisected disable of 38.01 % there (gate bench, every corner and temperature end, schematic). Cause: the enable reached the NAND a fixed time after the flip-flops' clock edge, not at a fixed phase of CK. At 4.00 GHz sync2 changed late in the latch's open phase, and the latch passed it on through l1, enable, en1 and en2 (about 200 ps at tt) into c4's high phase. The latch bounds nothing while its data moves during its open phase. Fix: no latch. Three TSPC flip-flops on one edge of their own clock ckf, which rises about one and a half stages before c4 falls, and a NOR with CLEAR drive the NAND's enable, so each enable edge is launched by a clock edge, and each flip-flop has a whole period to pass its input on. The gate's open and closed points above refer to the master-slave gate. Attempts on the way (the gate bench's deck at both lock points, stopped after the sweep, with the gate's nodes saved, schematic):
+  1. The latch clocked by c4 and c3, as the NAND is, driving the NAND through one inverter: from the latch opening to a falling enable took 134 to 150 ps at tt, past the half period. 33.99 % at tt 4.16 GHz, 20.14 % at ss -40 C 4.00 GHz.
+  2. Three master-slave flip-flops on ckb, the third driving the NAND: clock to output 140 to 230 ps at tt and over 400 ps at ss 125 C and ss -40 C, where nothing passed in a period and the output never started. 43.37 % at tt 4.00 GHz.
+  3. TSPC flip-flops on an inverter of ckc: the 18 um of flip-flop clocks on ckc moved the NAND clock chain's duty, and the enable came late at ss. 34.82 % at ss -40 C.
+  4. TSPC flip-flops on ckb with an inverter before the NOR: the enable's two edges lay 50 to 70 ps apart, and a disable landed 1.5 ps before c4 fell at tt. 42.17 % at ss -40 C.
+  5. The kept structure with the last flip-flop like the others: 44.72 % at ss -40 C 4.16 GHz. The first pulse after an opening was 6 % of a period shorter than the steady high pulse there, its rising edge 10 ps late through the NAND and the taper started from rest. A 3/10 um NOR: 45.04 %, with a disable 19 ps into c4's high phase. A 9/11 um NAND with a lighter b1 and b2: 41.77 %. c4's pmos at 10 um: CLK_OUT's high time moved by 7 to 9 % of a period at ss, 38.92 %.
+  6. Kept: the last flip-flop with a 2.2 um evaluation stack and a 3 um output pmos, and c4's pmos at 8.2 um. Over the sweep both enable edges reach the NAND 23 to 54 ps after c4 falls and 45 ps or more before it rises, at every corner and temperature end at both lock points. Gate bench (every row met, schematic): shortest pulse 49.30 % at tt, 48.49 % at tt -40 C, 47.99 % at tt 125 C, 45.55 % at ss 125 C, 45.09 % at ss -40 C, 49.48 % at ff -40 C and 49.42 % at ff 125 C, no extra edge, CKN duty 49.16 to 50.38 %, and the output follows OUT_EN within 4.0 to 4.8 periods. The sweep moved 60 ps later at tt -40 C gives 48.83 and 48.46 %, as the committed sweep does (sweep only, schematic). The gate takes 7.29 and 7.57 mW at tt at 4.00 and 4.16 GHz against 7.10 and 7.41 mW before, and 2.0 mW against 1.7 mW while closed.
+
 ## Loop bench
 
 - The charge step at the first detector event after the pump's release is charge sharing at the pump's sink, not an event of the HOLD release (loop bench, tt, ratio 25, a 48 ns run saving the pump's nodes, schematic). HOLD and PRESET fall at 28.0 ns and VCTRL stays between 0.83 and 0.89 V until the first REF edge at 33.0 ns. When UP closes the VCTRL sink switch, VCTRL falls from 0.89 to 0.53 V within 0.1 ns, which is what 1.16 pF at 0.89 V shared with about 1 pF at the sink's drain (0.11 V) gives, and the 500 uA then carries it to 0.15 V. The sink's drain is that low because DUMMY sits at 0.08 to 0.2 V from the first nanosecond on instead of at VCTRL (0.18 V at 45 ns). The cause is the bench's start. At the operating point the idle detector holds DN high, so the source feeds VCTRL and the sink feeds DUMMY, which the pump buffer can pull up by only about 65 uA, and DUMMY settles at 0.013 V. From there, with both DUMMY switches on, the sink in triode kicks the 30 pF mirror gate up and DUMMY takes 100 to 300 ns to return to VCTRL (pump, buffer and bias alone, tt, from DUMMY at 0.01 V). Open: holding DUMMY at the start voltage in the operating-point pass, as VCTRL is held, should remove the step. The same step drives VCTRL to 0.06 V in the ff settling run, where the loop slips cycles for about 180 cycles.
