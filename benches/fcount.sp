@@ -1,8 +1,11 @@
-fcount: 2 GHz count over a 20 ns window from a preset of 760, hold, clear, count rate sweep and power
+fcount: 2 GHz count over a 20 ns window from a preset of 760, hold, clear, count rate sweep, power, and counts on the prescaler output
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/fcount.sp
+.include spice/prescaler.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap
 .param freq=2e9 window=20n preset=760 span=30n settle=8n lead=4n
+.param prescaled=0
 
 .subckt bench_driver VDD VSS A Y
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,17 +15,19 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* prescaler-like clock through 100 ohm and an output inverter
-vck cksrc 0 pulse({vdd} 0 1n 30p 30p {0.5/freq-30p} {1/freq})
+* prescaler-like clock through 100 ohm and an output inverter, cut off by rsel_ck while the
+* prescaler clocks the counter
+vck cksrc 0 pulse({vdd} {vdd*prescaled} 1n 30p 30p {0.5/freq-30p} {1/freq})
 rck cksrc ckin 100
-xckdrv vdd vss ckin ck bench_driver
-cw_ck ck 0 5f
+xckdrv vdd vss ckin ckdrv bench_driver
+cw_ck ckdrv 0 5f
+rsel_ck ckdrv ck {1 + 1e12*prescaled}
 
 * window from the 80 MHz logic, opened and closed a quarter period into a high phase of
 * the clock, while the window latch is shut, so that the count is exact; clear is set
 * again a span after the window closes
 vwin winsrc 0 pwl(0 0 {lead+0.25/freq} 0 {lead+0.25/freq+50p} {vdd} {lead+window+0.25/freq} {vdd} {lead+window+0.25/freq+50p} 0)
-rwin winsrc window 500
+rwin winsrc window {500 + 1e12*prescaled}
 cw_window window 0 10f
 vclr clrsrc 0 pwl(0 0 {lead+window+span} 0 {lead+window+span+0.1n} {vdd})
 rclr clrsrc clear 500
@@ -58,6 +63,39 @@ cw_c8 c8 0 10f
 cw_c9 c9 0 10f
 cw_c10 c10 0 10f
 cw_c11 c11 0 10f
+
+* prescaler run
+* the prescaler, on its own supply and cut off by rsel_prescaled in the other runs, clocks the
+* counter from a squared sine. The sine's phase is piecewise linear, so the input steps from
+* 4.0 to 4.4 GHz between the two windows without a phase jump. MC is held low, so the prescaler
+* divides by 2 and CK has its short low phase throughout. The counters are left out, since
+* every other run would carry them idle, which more than doubles the bench's time. WINDOW comes from a kit
+* buffer, whose output resistance adds to that of the window latch's pass gates.
+.param open1=2n wlen=12n
+.param close1={open1+wlen}
+.param fstep={close1+0.5n}
+.param open2={close1+3.5n}
+.param close2={open2+wlen}
+.param tend={close2+3.1n}
+.csparam open1={open1}
+.csparam close1={close1}
+.csparam open2={open2}
+.csparam close2={close2}
+.csparam tend={tend}
+vddp vddp 0 {vdd}
+vph phase 0 pwl(0 0 {fstep} {4.0e9*fstep} {tend+1n} {4.0e9*fstep+4.4e9*(tend+1n-fstep)})
+bin insrc 0 v = {0.5*vdd*prescaled}*(1 + tanh(3*sin(6.283185307179586*v(phase))))
+rin insrc ckp 50
+cw_ckp ckp 0 5f
+xpre vddp vss ckp 0 prescaled prescaler
+cw_prescaled prescaled 0 10f
+rsel_prescaled prescaled ck {1 + 1e12*(1 - prescaled)}
+* the counters' clock inputs, about 100 fF
+cin_counters prescaled 0 100f
+vwinp winsrc_p 0 pwl(0 0 {open1} 0 {open1+50p} {vdd} {close1} {vdd} {close1+50p} 0
++ {open2} 0 {open2+50p} {vdd} {close2} {vdd} {close2+50p} 0)
+xwin winsrc_p vss vss vddp vddp window_p sky130_fd_sc_hd__buf_2
+rsel_window window_p window {1 + 1e12*(1 - prescaled)}
 
 .tran 2p {lead+window+span+settle+2n} 0 10p
 
@@ -245,5 +283,105 @@ echo "hold_ok = $&hold_ok"
 echo "fmax_count_ghz = $&fmax_count_ghz"
 echo "power_mw = $&power_mw"
 echo "idle_power_mw = $&idle_power_mw"
+
+* count on the prescaler output
+* every rising edge of the prescaler output between the WINDOW crossings is present, and the
+* count read 3 ns after a window less the count read before it is counted; CLEAR stays low.
+* Steps are 1/28 of the 4.4 GHz input period.
+alterparam prescaled = 1
+alterparam preset = 0
+alterparam span = 1e-6
+reset
+let tmax = 8e-12
+tran $&tmax $&tend 0 $&tmax
+let half = v(vdd)[0]/2
+let opens = vector(2)
+let opens[0] = open1
+let opens[1] = open2
+let closes = vector(2)
+let closes[0] = close1
+let closes[1] = close2
+let reads = vector(3)
+let reads[0] = open1 - 0.3e-9
+let reads[1] = open2 - 0.5e-9
+let reads[2] = tend - 0.1e-9
+let values = vector(3)
+let m = 0
+repeat 3
+  let value = 0
+  let weight = 1
+  let j = 0
+  let tread = reads[m]
+  repeat 12
+    let bit = -1
+    meas tran bit find v(c$&j) at=$&tread > /dev/null
+    if bit lt -0.5
+      echo "error: c$&j not read at $&tread s"
+      quit 1
+    end
+    if abs(bit - half) lt 0.3 * half
+      echo "error: c$&j still changing at $&tread s"
+      quit 1
+    end
+    if bit gt half
+      let value = value + weight
+    end
+    let weight = weight * 2
+    let j = j + 1
+  end
+  let values[m] = value
+  let m = m + 1
+end
+let count_error_max = 0
+let inputs = vector(2)
+let inputs[0] = 4.0
+let inputs[1] = 4.4
+let m = 0
+repeat 2
+  let wopen = -1
+  let wclose = -1
+  let tfrom = opens[m] - 0.2e-9
+  meas tran wopen when v(window)=$&half rise=1 from=$&tfrom > /dev/null
+  let tfrom = closes[m] - 0.2e-9
+  meas tran wclose when v(window)=$&half fall=1 from=$&tfrom > /dev/null
+  if wopen lt 0 or wclose lt wopen
+    echo "error: the WINDOW crossings of window $&m were not found"
+    quit 1
+  end
+  let present = 0
+  let done = 0
+  let n = 1
+  repeat 200
+    if done eq 0
+      let edge = -1
+      meas tran edge when v(prescaled)=$&half rise=$&n from=$&wopen > /dev/null
+      if edge lt 0
+        echo "error: prescaler edge $&n of window $&m not found"
+        quit 1
+      end
+      if edge gt wclose
+        let done = 1
+      else
+        let present = present + 1
+      end
+      let n = n + 1
+    end
+  end
+  if done eq 0
+    echo "error: more than 200 prescaler edges in window $&m"
+    quit 1
+  end
+  let counted = values[m + 1] - values[m]
+  if counted lt 0
+    let counted = counted + 4096
+  end
+  let input = inputs[m]
+  echo "prescaler output at $&input GHz: counted $&counted of $&present edges"
+  if abs(counted - present) gt count_error_max
+    let count_error_max = abs(counted - present)
+  end
+  let m = m + 1
+end
+echo "count_error_max = $&count_error_max"
 .endc
 .end
