@@ -345,3 +345,22 @@ Two changes to the reviewed plan were made during the first cut: the swallow cou
 counter's state instead of counted in a separate S counter, and Icp was cut to 427 uA with seven R1 units
 in the pump reference. The second round reviewed both and reversed them (DR-20, DR-23), so the circuits
 follow the plan again.
+
+Found by the benches
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - fcount's window latch could not be written in the prescaler output's short low phase: no edge
+       counted at ss -40 C.
+     - breaks the band search
+     - Keeper cut while the latch is open.
+     - fcount bench row fcount_prescaled, every corner (at most one).

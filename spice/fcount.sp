@@ -62,18 +62,26 @@ XNclr T CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 Xclrb VDD VSS CLEAR clrb fcount_inv
 
 * clock gate
-* the latch is open while CK is low and samples the asynchronous window; the gate's clock
-* ck2 falls two stages after the latch opens and the latch needs three to pass, so a window
-* edge can only drop or shorten the first pulse, a count error of one at most
-Xck1 VDD VSS CK ck1 fcount_inv $ 3 fF on the prescaler output with the latch pmos
-Xck2 VDD VSS ck1 ck2 fcount_inv wn=0.84 wp=2
-XwinN WINDOW ck1 l1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five times the keeper
-XwinP WINDOW CK l1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five times the keeper
+* the latch is open while CK is low and samples the asynchronous window. ck2 falls two stages
+* after the latch opens and the latch needs three to pass, so w never moves as a pulse starts.
+* A window edge late in a low phase is left to the keeper as CK rises and can move w after ck2
+* has risen, so the first or the last pulse of a window can be dropped, shortened or cut to a
+* runt, and the count can differ by one from the rising CK edges between the WINDOW edges
+Xck1 VDD VSS CK ck1 fcount_inv $ 3 fF on the prescaler output with the latch pmos and keeper nmos
+Xck2 VDD VSS ck1 ck2 fcount_inv wn=1 wp=1.5 $ early fall and late rise keep the short low phase of CK
+XwinN WINDOW ck1 l1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ through buf_2, l1 crosses half the supply within 115 ps of a 160 ps low phase at ss -40 c
+XwinP WINDOW CK l1 VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ through buf_2, l1 crosses half the supply within 115 ps of a 160 ps low phase at ss -40 c
 Xwinb VDD VSS l1 wb fcount_inv
-Xwink VDD VSS wb l1 fcount_inv wn=0.42 wp=0.42 l=1 $ keeper; at 0.42 um pass gates it held l1 at 1 V
+
+* keeper, cut while the latch is open so that the pass gates never fight it
+XwinkP1 kp wb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds l1 while CK is high
+XwinkP2 l1 ck1 kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds l1 while CK is high
+XwinkN2 l1 CK kn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds l1 while CK is high
+XwinkN1 kn wb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds l1 while CK is high
+
 Xwinq VDD VSS wb w fcount_inv wn=0.84 wp=1.68
 Xgate VDD VSS w ck2 gckb fcount_nand wn=1 wp=1
-Xgck VDD VSS gckb gck fcount_inv wn=1.5 wp=3.5 $ 7 fF of tspc clock at 60 ps edges
+Xgck VDD VSS gckb gck fcount_inv wn=1.5 wp=2 $ 7 fF of tspc clock; a light pmos on gckb keeps the low phase of CK
 
 * first bit at the full rate, the rest static so the count holds once the window shuts
 Xbit0 VDD VSS gck CLEAR t0 fcount_tspc

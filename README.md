@@ -214,9 +214,9 @@ after 160 cycles.
 | tankbuf | `spice/tankbuf.sp` | 36 | two AC-coupled buffers with a duty-cycle loop each, outputs held low while disabled |
 | prescaler | `spice/prescaler.sp` | 34 | TSPC 2/3 prescaler, feedback gate merged into the first flip-flop |
 | counters | `spice/counters.sp` | 291 | TSPC P and S down-counters preset at end-of-count, load line from the reload flip-flop's own output stage, MC from the S counter's zero state through a TSPC flip-flop, DIV80 toggle |
-| fcount | `spice/fcount.sp` | 280 | 12-bit ripple counter with TSPC first stages and a gated window |
+| fcount | `spice/fcount.sp` | 282 | 12-bit ripple counter with TSPC first stages and a gated window, whose latch keeper is cut while the latch is open; judged with WINDOW from sky130_fd_sc_hd__buf_2 and CK from the prescaler dividing by 2 at 4.0 and 4.4 GHz input (fcount bench) |
 | outgate | `spice/outgate.sp` | 61 | three TSPC retiming flip-flops on a clock of their own, OUT_EN blocked by CLEAR at the first, a NOR of the last one and CLEAR driving the gating NAND's enable, the NAND's clock four stages from CK, three-stage taper |
-| golvane | `spice/golvane.sp` | 1095 | top: every block but the coil, with estimated wire loads |
+| golvane | `spice/golvane.sp` | 1097 | top: every block but the coil, with estimated wire loads |
 
 The pump has one port more than the plan (DUMMY, the steered-off branch that pumpamp holds at VCTRL). The
 transistor counts are flattened from the netlists; vmon also holds nine pnp devices. Every transistor

@@ -126,6 +126,11 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - Static transmission-gate flip-flops in the output gate failed at 4.16 GHz. Fix: TSPC flip-flops with clear, and a static inverter between flip-flop and latch to avoid charge sharing.
 - Output pulses were 26 to 44 % at ss. Cause: buffer stages underdriven at ss 125 C. Fix: a larger taper.
 - fcount counted 0. Cause: the window latch's pass gate lost to its keeper. Fix: 1 um pass devices.
+- fcount missed most or all of its counts at -40 C. The fcount bench clocked CK with a 50 % square wave through an inverter and was signed off at ss 125 C and ff -40 C only. Clocked from the prescaler dividing by 2 at 4.0 and 4.4 GHz input, with WINDOW from sky130_fd_sc_hd__buf_2 (commit 313f270), it counted none of 24 and 26 edges at ss -40 C and tt -40 C and missed 2 at ss 125 C (fcount bench, schematic). Cause: the window latch is open only while CK is low, and its 1 um pass gates had to lift l1 past the next inverter's threshold against the keeper within one low phase (160 to 190 ps at ss -40 C). l1 peaked near 0.9 V and the keeper pulled it back as CK rose. Fix: the keeper is cut while the latch is open (two series devices on each side, clocked by CK and ck1), so the pass gates, now 0.64 um, fight nothing and l1 crosses half the supply 72 to 112 ps after CK falls at ss -40 C. With the latch written in time, the gated clock's low phase was 84 ps against 162 ps on CK at ss -40 C, because gckb rose slowly through the NAND's 1 um pmos into the 1.5/3.5 um gck inverter, and the first bit missed edges at 4.4 GHz. Fix: ck2 at 1/1.5 and gck at 1.5/2, which keep 128 to 137 ps. The bench then reads at most one count off at every corner and temperature end (0 at tt, tt 125 C and ff 125 C), count 800 of 800, hold and clear met, 0.457 to 0.608 mW while counting (0.471 to 0.633 before), fmax_count_ghz unchanged (fcount bench, schematic). A scratch deck with the tank buffer, the prescaler and counters at ratio 25, the top's wire loads and buf_2 counted within one at all seven points, and with buf_1 driving WINDOW the bench reads one at ss -40 C and ss 125 C (schematic, not committed). Attempts (fcount bench and that scratch deck, schematic):
+  1. The cut keeper with 1 um pass gates and the gate path unchanged: the bench read one at ss -40 C, but the scratch deck counted 26 of 32 edges at 4.4 GHz, the gated clock's low phase 84 ps. The bench's own gated low phase is 90 ps there, so it passes this circuit.
+  2. The cut keeper with ck1 at 0.84/1.68, the NAND's pmos at 2 um and gck at 2/3.5: within one everywhere, but 0.514 mW at ss -40 C and 0.542 mW at ss 125 C against the 0.5 mW budget.
+  3. The cut keeper with gck's pmos at 2 um alone: within one (0.463 mW at ss -40 C), replaced by the kept sizes, which take less power.
+- The fcount bench's prescaler run uses a 100 fF load in place of the counters (measured at tt) and no tank buffer, because a bench carrying the tank buffer, the counters and a second counter took 129 s instead of 16 s for its 2 GHz run and passed its time-out at ss -40 C. The 100 fF load leaves CK's low phase 4 to 5 ps longer than the real counters do (167 against 162 ps at ss -40 C, 150 against 146 ps at ss 125 C), so the bench is that much easier on the latch than the top.
 - In the gate bench at ss 125 C the tank buffer's CKN was nearly a sine with 46 % high time, and the four clock inverters and the gating NAND's weak stack left no output pulse (DR-18). Fix: two inverters from CK to the gating NAND, the fewest that keep CLK_OUT low while CK rests low; an 8 um NAND stack with the clock on its top device; and the pmos widths of the NAND and the three buffer stages set together, so that CLK_OUT keeps CK's duty cycle within a point at tt, ss 125 C and ff -40 C with a sharp CK (outgate bench, schematic).
 - With one inverter from CK to the NAND, CLK_OUT sat high while CK rested low with the latch at 1, and the first pulses were runts. Fix: two inverters, as above.
 - The first pulse after an enable was short (33 % at tt, outgate bench). Cause: the latch, its NAND and the enable inverter took 181 ps from the latch opening to the enable at tt, against 163 ps to the next rising edge of the gate's clock. Attempts: the latch pmos on CK (tt 46.5 %, ss 38.3 %); a wider latch NAND and a 1 um enable pmos in the gating NAND (ss 42.7 %); a latch whose stored node drives the enable through one NOR with CLEAR, opened by ckb and ckd (tt 47.0 %, ss 43.7 %, ff 48.7 %, outgate bench, schematic). Open: the latch's window is too narrow at the temperature ends. In the outgate bench the first pulse after an enable is 35.8 % at ss -40 C, and at ff 125 C the last pulse before a disable is cut to 17.6 %, because the latch's nmos passes the new data one stage after CK falls and the NOR follows before ckg has fallen (outgate bench at both temperature ends, schematic). The gate bench, with the tank buffer's slower CKN, shows 44.9 % at ff 125 C.
