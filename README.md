@@ -123,12 +123,15 @@ lead and 21 to 27 % from Icp times the lead after a reversal at tt and ff, and t
 form) and at ss and ff (two-run form), and the whole loop also locks at ss and ff (Closed-loop bench).
 The output gate retimes OUT_EN through three TSPC flip-flops on one clock edge, whose clock rises about
 one and a half inverter stages before the gating NAND's clock falls, so each enable edge is launched by
-a clock edge and reaches the NAND early in its clock's low phase at any clock frequency. The gate bench
+a clock edge and reaches the NAND 23 to 54 ps into its clock's low phase at both lock frequencies. The gate bench
 runs at both lock points (4.00 and 4.16 GHz, band and VCTRL from `benches/gate_presets.txt`) at every
 corner and temperature end, and judges the pulses over a sweep of 24 OUT_EN phases and at the phase that
 the first flip-flop resolves latest, found by bisection. The shortest pulse is 45.09 % at ss -40 C and
 4.156 GHz, the output follows OUT_EN within 4.8 periods, and no run gives an extra edge (gate bench at
 tt, ss and ff and both temperature ends, schematic).
+fcount, clocked from the prescaler dividing by 2 at 4.0 and 4.4 GHz input with WINDOW from
+sky130_fd_sc_hd__buf_2, counts within one of the prescaler's edges inside the window at every corner and
+temperature end (fcount bench, schematic).
 The prescaler alone, through the tank buffer, counts to at least 4.8 GHz at every corner and temperature end.
 
 The crossings that the corners do not cover (ss at -40 C, ff at 125 C and 1.71 V, and the passives
