@@ -77,8 +77,10 @@ the matching row stands in ``signoff/pending``.
      - The output gate's flip-flops and latch have no reset, so the growing oscillator's first short
        pulses reach CLK_OUT.
      - blocks gate rows
-     - CLEAR holds the flip-flops and latch at 0. tankbuf holds CK low while disabled.
-     - outgate has CLEAR from the first cut. Gate bench at every corner: pending.
+     - CLEAR blocks the retiming chain's input and holds the NAND's enable low. tankbuf holds CK low
+       while disabled.
+     - Gate bench at every corner and temperature end, the flip-flops started in their enabled state.
+       No extra edge (met, schematic).
    * - DR-11
      - A lock test that demands 2 mV of VCTRL span over every time point fails a loop that meets its
        spur target.
@@ -148,7 +150,7 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - blocks gate rows at ss
      - Shorter clock path to a wider gating NAND. Power is printed only while CLK_OUT runs at M times the
        reference.
-     - Gate bench rows gate_pulse and gate_pulse_temps at every corner and both temperature ends (met, schematic: 46.2 % at ss -40 C is the shortest pulse), and the loop bench, which fails unless CLK_OUT runs at M times the reference over the power window.
+     - Gate bench rows gate_pulse and gate_pulse_temps at every corner and both temperature ends (met, schematic: 45.09 % at ss -40 C and 4.156 GHz is the shortest pulse), and the loop bench, which fails unless CLK_OUT runs at M times the reference over the power window.
    * - DR-19
      - The tank buffer's first stage lost its gain at ss -40 C, so CKP reached 1.0 V and the divider
        stopped above 3.8 GHz.
@@ -283,13 +285,13 @@ findings that held are below. DR-12 to DR-16 are also the five cases of the seco
      - An OUT_EN edge 5 ps off the gate bench's grid gave a first pulse of 35.6 % at ss 125 C: the TSPC
        retiming stages do not regenerate.
      - blocks gate_pulse at ss
-     - Master-slave retiming flip-flops whose latches are cross-coupled pairs.
+     - Three TSPC flip-flops on one clock edge, so the first has a whole period to resolve, and an
+       enable launched by a clock edge (DR-50).
      - Gate bench bisects, for an enable and a disable, the OUT_EN phase at which the first flip-flop
-       resolves latest to 0.1 ps, at every corner and both temperature ends, and judges the pulse rows
-       there (rows gate_enable_worst and gate_disable_worst with their temperature rows).
-       The bisected phases give 45.66 to 50.17 % (met, schematic), and the crossing ss_low_passives meets
-       every gate row (45.60 %). The slower chain left two misses in ``signoff/pending``: 10 extra edges
-       at ss -40 C and a swept enable of 44.50 % at tt -40 C.
+       resolves latest to 0.1 ps, at both lock points, every corner and both temperature ends, and
+       judges the pulse rows there (rows gate_enable_worst and gate_disable_worst with their
+       temperature rows). The bisected phases give 45.22 to 54.30 % (met, schematic). The crossings
+       have not been run with this gate.
    * - DR-41
      - The fit's 6 ns VCTRL steps carried the varactor gates' settling, so the transistor cycles started
        8.3 MHz slow.

@@ -30,7 +30,7 @@ reference-loss detection, registers) is not built yet, so the benches drive the 
 
 Every figure below comes from the transistor schematics (no extracted layout exists yet). The table is
 written by `make results` (`tools/results.sh`) from sign-off's `values.csv` of one `.ci/run` on a clean clone
-of commit c3aa8c5, and holds every row that the run judged at every corner and temperature end where it
+of commit 70e40f0, and holds every row that the run judged at every corner and temperature end where it
 judged it. tt is 27 C at 1.8 V, ss 125 C at 1.71 V and ff -40 C at 1.89 V. The other columns are the same
 process and supply at the other end of the temperature range. The spur's mismatch samples, run at tt,
 stand in the last column. The model, logic and flow rows are not built and have no figure. The band rows
@@ -47,25 +47,23 @@ slope between a band's two outer points (oscillator bench at every corner and te
 | divider_fmax | at least 4.4 GHz | 4.8 |  |  | 4.7 |  | 4.8 |  |  |
 | spur | at most -40 dBc |  |  |  |  |  |  |  | tt sample 1: -66.511, tt sample 2: -68.194, tt sample 3: -66.513, tt sample 4: -66.13, tt sample 5: -66.398, tt sample 6: -68.322, tt sample 7: -66.457, tt sample 8: -68.789 |
 | spur_stretch | at most -45 dBc | -67.073 |  |  | -62.397 |  | -70.023 |  |  |
-| gate_pulse | at least 45 % of a period | 48.9455 |  |  | 46.772 |  | 49.2878 |  |  |
+| gate_pulse | at least 45 % of a period | 49.3455; 49.3006 |  |  | 45.6341; 45.5526 |  | 49.4969; 49.4846 |  |  |
 | gate_edges | at most 0 | 0.0 |  |  | 0.0 |  | 0.0 |  |  |
-| power | at most 30 mW | 25.750906 |  |  |  |  |  |  |  |
+| power | at most 30 mW | 25.98526 |  |  |  |  |  |  |  |
 | lock_tt | at least 1 | 1.0 |  |  |  |  |  |  |  |
 | lock_corners | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
-| gate_pulse_temps | at least 45 % of a period |  | 45.501 | 48.7474 | 46.772 | 46.0697 | 49.2878 | 48.4575 |  |
-| gate_edges_temps | at most 0 |  | 0.0 | 0.0 | 0.0 | 10.0 | 0.0 | 0.0 |  |
-| gate_pulse_temps_ss_ff | at least 45 % of a period |  |  |  | 46.772 | 46.0697 | 49.2878 | 48.4575 |  |
-| gate_edges_temps_tt_ff | at most 0 |  | 0.0 | 0.0 |  |  | 0.0 | 0.0 |  |
-| gate_sweep_enables | at least 25 |  | 32.0 | 32.0 | 33.0 | 32.0 | 32.0 | 32.0 |  |
-| gate_sweep_disables | at least 25 |  | 32.0 | 32.0 | 33.0 | 32.0 | 32.0 | 32.0 |  |
-| gate_sweep_enable_gap | at most 10 % of a period |  | 4.176 | 4.3131 | 4.569 | 4.3249 | 4.6659 | 4.247 |  |
-| gate_sweep_disable_gap | at most 10 % of a period |  | 4.1823 | 4.3147 | 4.5752 | 4.325 | 4.6238 | 4.2543 |  |
-| gate_ck_duty_low | at least 48 % |  | 49.1341 | 49.9314 | 50.0768 | 49.5418 | 49.9817 | 50.3327 |  |
-| gate_ck_duty_high | at most 52 % |  | 49.2525 | 50.0211 | 50.193 | 49.6799 | 50.0793 | 50.3765 |  |
-| gate_enable_worst | at least 45 % of a period | 49.0786 |  |  | 47.8996 |  | 50.1671 |  |  |
-| gate_enable_worst_temps | at least 45 % of a period |  | 45.4927 | 49.5378 | 47.8996 | 47.6282 | 50.1671 | 49.768 |  |
-| gate_disable_worst | at least 45 % of a period | 49.2845 |  |  | 52.6977 |  | 50.0848 |  |  |
-| gate_disable_worst_temps | at least 45 % of a period |  | 48.3903 | 50.1109 | 52.6977 | 50.9975 | 50.0848 | 49.7272 |  |
+| gate_pulse_temps | at least 45 % of a period |  | 48.8016; 48.4905 | 47.9919; 48.0839 | 45.6341; 45.5526 | 45.9734; 45.0932 | 49.4969; 49.4846 | 49.422; 49.5411 |  |
+| gate_edges_temps | at most 0 |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |
+| gate_sweep_enables | at least 25 |  | 32.0 | 32.0 | 33.0 | 33.0; 32.0 | 32.0 | 32.0 |  |
+| gate_sweep_disables | at least 25 |  | 32.0 | 32.0 | 33.0 | 33.0; 32.0 | 32.0 | 32.0 |  |
+| gate_sweep_enable_gap | at most 10 % of a period |  | 4.2571; 5.1957 | 4.3131; 4.3335 | 4.5476; 4.5855 | 4.3708; 4.3446 | 4.2883; 4.2932 | 4.2093; 4.4005 |  |
+| gate_sweep_disable_gap | at most 10 % of a period |  | 4.2839; 5.2081 | 4.3064; 4.3351 | 4.5549; 4.5946 | 4.3687; 4.3434 | 4.2818; 4.3011 | 4.2128; 4.4109 |  |
+| gate_ck_duty_low | at least 48 % |  | 49.161; 49.1801 | 49.983; 49.9768 | 50.142; 50.1073 | 49.6037; 49.5662 | 49.9584; 49.9832 | 50.3383; 50.3577 |  |
+| gate_ck_duty_high | at most 52 % |  | 49.2736; 49.2843 | 50.0313; 50.0381 | 50.2433; 50.2136 | 49.7108; 49.7113 | 50.0785; 50.1055 | 50.3638; 50.3842 |  |
+| gate_enable_worst | at least 45 % of a period | 49.6806; 49.2766 |  |  | 48.0117; 46.4774 |  | 50.2411; 50.216 |  |  |
+| gate_enable_worst_temps | at least 45 % of a period |  | 48.8876; 48.503 | 50.3874; 49.8518 | 48.0117; 46.4774 | 46.0412; 45.2203 | 50.2411; 50.216 | 49.9746; 49.6416 |  |
+| gate_disable_worst | at least 45 % of a period | 50.5606; 50.5241 |  |  | 54.2132; 54.3 |  | 50.3209; 50.3406 |  |  |
+| gate_disable_worst_temps | at least 45 % of a period |  | 49.4072; 49.3342 | 51.9083; 51.7659 | 54.2132; 54.3 | 50.7173; 51.6209 | 50.3209; 50.3406 | 50.5343; 50.3484 |  |
 | osc_stress | at most 1.95 V |  | 1.80027 | 1.80025 | 1.71031 | 1.71027 | 1.89026 | 1.89 |  |
 | osc_gain_sign | at most 0 MHz/V |  | -89.0667 | -62.8 | -71.2667 | -59.4667 | -97.6667 | -54.0 |  |
 | osc_startup | at least 2 |  | 3.10158 | 2.33896 | 2.11854 | 2.7184 | 3.64375 | 2.36348 |  |
@@ -91,6 +89,7 @@ slope between a band's two outer points (oscillator bench at every corner and te
 | pfd_dead_zone | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
 | fcount_clear | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
 | fcount_hold | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
+| fcount_prescaled | at most 1 |  | 1.0 | 0.0 | 1.0 | 1.0 | 1.0 | 0.0 |  |
 | refbuf_toggles | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
 | divider_fmax_cold | at least 4.4 GHz |  |  |  |  | 4.7 |  |  |  |
 | divider_mc_margin | at least 34.1 ps | 206.61 |  |  | 156.61 |  | 258.91 |  |  |
@@ -113,7 +112,7 @@ slope between a band's two outer points (oscillator bench at every corner and te
 | vmon_window | at least 1 | 1.0 |  |  | 1.0 |  | 1.0 |  |  |
 | vmon_vctrl_cin | at most 20 fF | 5.31109 |  |  | 5.62941 |  | 5.04287 |  |  |
 | lock_ss | at least 1 |  |  |  | 1.0 |  |  |  |  |
-| loop_fit_drift | at most 2 ps |  |  |  | 0.065 |  | 0.258 |  |  |
+| loop_fit_drift | at most 2 ps |  |  |  | 0.065 |  | 0.263 |  |  |
 | prescaler_fmax | at least 4.4 GHz |  | 5.6 | 5.6 | 5.2 | 4.8 | 5.6 | 5.6 |  |
 <!-- end of results table -->
 
@@ -183,9 +182,9 @@ These runs were made on the repaired pump (schematic, `signoff sim` with the loo
 
 | run | commit | result | figures | CPU minutes | wall minutes |
 |---|---|---|---|---|---|
-| whole loop, tt 27 C, 104 cycles | c3aa8c5 (the CI run below) | locked, both ratios | rule first held at cycles 99 and 101; offset span 1.30 and 0.24 ps, VCTRL span 0.50 and 0.65 mV at 0.852 V; 25.75 mW | 55.5 | 30.2 |
-| two-run form, ss 125 C, 160 cycles from the preset | c3aa8c5 (the CI run below) | locked | offset span 1.15 and 1.50 ps, VCTRL span 0.19 and 0.25 mV at 0.806 and 0.842 V, transistor offsets falling 0.869 and 0.856 a cycle, drift 0.065 and -0.041 ps a cycle | 26.7 | 15.6 |
-| two-run form, ff -40 C, 130 cycles | c3aa8c5 (the CI run below) | locked | offset span 0.36 and 0.11 ps, VCTRL span 0.08 and 0.02 mV at 0.847 and 0.828 V, transistor offsets falling 0.884 and 0.876 a cycle, drift 0.122 and 0.258 ps a cycle | 33.2 | 21.6 |
+| whole loop, tt 27 C, 104 cycles | 70e40f0 (the CI run below) | locked, both ratios | offset span 1.27 and 0.26 ps, VCTRL span 0.47 and 0.64 mV at 0.852 and 0.853 V; 25.99 mW | 45.9 | 27.6 |
+| two-run form, ss 125 C, 160 cycles from the preset | 70e40f0 (the CI run below) | locked | offset span 1.15 and 1.50 ps, VCTRL span 0.19 and 0.25 mV at 0.806 and 0.842 V, transistor offsets falling 0.869 and 0.856 a cycle, drift 0.065 and -0.041 ps a cycle | 21.7 | 14.6 |
+| two-run form, ff -40 C, 130 cycles | 70e40f0 (the CI run below) | locked | offset span 0.36 and 0.11 ps, VCTRL span 0.08 and 0.02 mV at 0.847 and 0.828 V, transistor offsets falling 0.854 and 0.839 a cycle, drift 0.054 and 0.263 ps a cycle | 28.9 | 20.6 |
 | two-run form, ff -40 C, 240 cycles | 7b44aea with `LOOP_CYCLES=240` | locked | rule first held at cycles 171 and 166, transistor offsets 770 to 253 ps and 704 to 212 ps (decay 0.884 and 0.876), drift 0.084 and 0.258 ps a cycle | 61.0 | 35.4 |
 | whole loop, ss 125 C, 176 cycles | 7b44aea, `make loop CORNER=ss` | locked, both ratios | rule first held at cycles 122 and 165; offset span 0.58 and 0.99 ps, VCTRL span 0.20 and 1.38 mV at 0.824 and 0.838 V; 21.95 mW | 110.9 | 57.0 |
 | whole loop, ff -40 C, 176 cycles | 7b44aea, `make loop CORNER=ff` | locked, both ratios | rule first held at cycles 128 and 111; offset span 0.05 and 0.61 ps, VCTRL span 0.03 and 0.38 mV at 0.831 and 0.790 V; 30.22 mW | 144.6 | 77.1 |
@@ -260,42 +259,37 @@ and wall minutes. A bench's figure is the
 user and system time of the processes that ran in its folders under `build/signoff`, sampled once a second
 from `/proc` by `tools/bench_cpu.py`, so it reads low by up to a second a process.
 
-The last run on a clean clone, of commit c3aa8c5, took 186.3 CPU minutes and 35.5 wall minutes on 8 cores
+The last run on a clean clone, of commit 70e40f0, took 180.2 CPU minutes and 33.0 wall minutes on 8 cores
 with nothing else running. Both configurations read SIGNOFF OPEN: every row that fails stands in
 `signoff/pending`. The wall budget of 40 minutes is met and the CPU budget of 160 minutes is not
-(`signoff/pending`, ci_budget). The one bench change after it, commit 7e4a7f8, writes the same settling
-deck (compared file for file at ss). Its clean-clone run, on the same machine later the same day, read
-SIGNOFF OPEN on both configurations, locked at every corner, and took 234.7 CPU and 46.6 wall minutes, over
-both budgets, with each bench of over a minute 9 to 50 % slower than in the run of c3aa8c5 (the whole tt deck 3.06 CPU s a
-simulated nanosecond). The commits after that change documents and `signoff/pending` only. These
-figures move with the machine by about a third: the same whole tt deck took 1.79 CPU s a simulated
-nanosecond in the run of cab6bb7 (175.7 CPU minutes), 2.20 in that of cb4b6be (215.9) and 2.37 in this one,
-and scaled by that ratio this run would read about 141 minutes at cab6bb7's speed (an estimate, not a
-run). The cuts are listed in doc/failures.md, CI time.
-Each bench's share in the run of c3aa8c5, with the wall time of its longest single run (one corner or
+(`signoff/pending`, ci_budget). The whole tt deck took 1.98 CPU s a simulated nanosecond, against 2.37 in
+the run of c3aa8c5 (186.3 CPU minutes), so this machine ran about a sixth faster. The gate bench now runs
+both lock points (22.2 CPU minutes against 13.6) and the fcount bench its prescaler run (10.8 against 2.5).
+The commits after 70e40f0 change documents only. The cuts are listed in doc/failures.md, CI time.
+Each bench's share in the run of 70e40f0, with the wall time of its longest single run (one corner or
 temperature end), which every bench's time-out (`minutes` in `signoff/golvane.toml` and
 `signoff/prescaler.toml`) exceeds at least three times:
 
 | configuration | bench | CPU minutes | longest run, wall minutes | time-out, minutes |
 |---|---|---|---|---|
-| golvane | loop | 115.5 | 30.2 | 155 |
-| golvane | gate | 13.6 | 2.2 | 10 |
-| golvane | pumptrain | 12.0 | 2.1 | 10 |
-| golvane | osc | 10.2 | 2.2 | 15 |
-| golvane | pump | 9.6 | 1.1 | 20 |
-| golvane | divider | 8.2 | 2.2 | 40 |
-| prescaler | prescaler | 4.6 | 0.8 | 20 |
-| golvane | pfd | 3.4 | 0.6 | 5 |
-| golvane | fcount | 2.5 | 1.1 | 5 |
-| golvane | pumpstep | 1.3 | 0.7 | 5 |
-| golvane | faults | 0.8 | 0.3 | 2 |
-| golvane | refbuf | 0.8 | 0.4 | 2 |
-| golvane | pumpdc | 0.6 | 0.1 | 2 |
-| golvane | vmon | 0.2 | 0.0 | 2 |
-| golvane | bias | 0.0 | 0.0 | 2 |
+| golvane | loop | 96.9 | 27.6 | 155 |
+| golvane | gate | 22.2 | 2.5 | 10 |
+| golvane | fcount | 10.8 | 2.0 | 8 |
+| golvane | osc | 10.3 | 2.3 | 15 |
+| golvane | pumptrain | 10.1 | 1.5 | 10 |
+| golvane | pump | 9.1 | 1.3 | 20 |
+| golvane | divider | 7.2 | 2.1 | 40 |
+| prescaler | prescaler | 4.0 | 0.8 | 20 |
+| golvane | pfd | 3.0 | 0.5 | 5 |
+| golvane | pumpstep | 1.1 | 0.6 | 5 |
+| golvane | faults | 1.0 | 0.3 | 2 |
+| golvane | refbuf | 0.9 | 0.4 | 2 |
+| golvane | pumpdc | 0.6 | 0.2 | 2 |
+| golvane | vmon | 0.2 | 0.1 | 2 |
+| golvane | bias | 0.1 | 0.0 | 2 |
 
-The loop bench's 115.5 minutes are the whole tt loop (55.5), the ss two-run form (26.7) and the ff two-run
-form (33.2). Against the run of commit 452366d (353.0 CPU minutes, on a machine also running other
+The loop bench's 96.9 minutes are the whole tt loop (45.9), the ss two-run form (21.7) and the ff two-run
+form (28.9). Against the run of commit 452366d (353.0 CPU minutes, on a machine also running other
 simulations), the loop bench lost its second operating point at ss and ff, 46 tt cycles, 16 ss and 70 ff
 settling cycles (the settling runs start from the preset with the divided phase and the detector held at
 the operating point), a third of each fit run, and four tenths of each settling run's time steps (KLU and a

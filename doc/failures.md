@@ -324,3 +324,4 @@ Each entry is a failure met while building and repairing the blocks, with its ca
 - The clean-clone run of commit c3aa8c5, with every cut above, took 186.3 CPU and 35.5 wall minutes (loop bench 115.5: whole tt loop 55.5 in 30.2 wall minutes, ss 26.7, ff 33.2), both configurations SIGNOFF OPEN. Its whole tt deck took 2.37 CPU s a simulated nanosecond, against 1.79 in the run of cab6bb7 and 2.20 in that of cb4b6be. Open: the CPU budget is missed on the machine as it ran that day; scaled by the tt deck's ratio the run would read about 141 minutes at cab6bb7's speed, which is an estimate and not a measurement. The largest shares left are the whole tt loop, the two transistor check runs of each two-run corner (227 to 290 CPU s each) and the fit's operating point at ff (388 CPU s).
 - The clean-clone run of commit 7e4a7f8, whose bench change writes the same settling deck, took 234.7 CPU and 46.6 wall minutes later the same day (loop bench 146.1: whole tt loop 72.2 in 39.5 wall minutes, ss 40.6, ff 33.1), both configurations SIGNOFF OPEN and every corner locked. Each bench of over a minute ran 9 to 50 % slower than in the run of c3aa8c5 (the ff two-run form alone took the same time) and the whole tt deck took 3.06 CPU s a simulated nanosecond, so on the machine as it ran then both budgets are missed.
 
+- The clean-clone run of commit 70e40f0, with the gate bench at both lock points and the fcount bench's prescaler run, took 180.2 CPU and 33.0 wall minutes (loop bench 96.9: whole tt loop 45.9 in 27.6 wall minutes, ss 21.7, ff 28.9; gate 22.2 against 13.6; fcount 10.8 against 2.5), both configurations SIGNOFF OPEN, locked at every corner. The whole tt deck took 1.98 CPU s a simulated nanosecond, so the machine was faster than in the run of c3aa8c5 (2.37). The gate bench's two lock points run side by side, so its longest run grew from 2.2 to 2.5 wall minutes only.
